@@ -1,0 +1,29 @@
+# ---------------------------------------------------------------------------
+# Makefile  build and sign off the comparator bank
+# ---------------------------------------------------------------------------
+
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all build test unit signoff views clean
+
+all: build
+
+build:
+	$(PYTHON) -m oriel.compiler.build --out build
+
+views: build
+	cp build/netlist/*.spice views/netlist/
+
+unit: build
+	$(PYTHON) -m pytest -q tests
+
+# Signoff runs even when it fails, so that the pending list is always printed.
+signoff: build
+	status=0; signoff run signoff/cmpbank.toml || status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

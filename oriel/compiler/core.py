@@ -1,0 +1,182 @@
+# ---------------------------------------------------------------------------
+# core.py  StrongARM comparator core with embedded threshold
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+from oriel.layout.placement import Placement
+from oriel.layout.primitives import Finger, Island
+
+PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN"]
+NFET, PFET = "nfet_01v8", "pfet_01v8"
+
+
+@dataclass(frozen=True)
+class Unbalance:
+    """Mu and its dummy.  side "p" puts Mu beside the INP device (negative threshold)."""
+    side: str
+    w: int
+    l: int
+
+    def __post_init__(self):
+        if self.side not in ("p", "n"):
+            raise ValueError(f"unbalance side must be 'p' or 'n', not {self.side!r}")
+
+
+@dataclass(frozen=True)
+class Comparator:
+    name: str
+    group: str
+    threshold_mv: float
+
+
+def check_table(rows):
+    """Turn (name, group, threshold_mv) rows into comparators, refusing a malformed table."""
+    if not rows:
+        raise ValueError("threshold table is empty")
+    seen = set()
+    table = []
+    for row in rows:
+        if not isinstance(row, (tuple, list)) or len(row) != 3:
+            raise ValueError(f"threshold table row {row!r} must hold name, group and threshold")
+        name, group, value = row
+        if not isinstance(name, str) or not name.isidentifier():
+            raise ValueError(f"threshold table: bad comparator name {name!r}")
+        if name in seen:
+            raise ValueError(f"threshold table: comparator {name} is listed twice")
+        if group not in ("coarse", "fine"):
+            raise ValueError(f"threshold table: {name} has group {group!r}, not coarse or fine")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"threshold table: {name} has threshold {value!r}, not a number of mV")
+        seen.add(name)
+        table.append(Comparator(name, group, float(value)))
+    return table
+
+
+def core(name, sizes, unbalance):
+    """Circuit and placement of one core.  unbalance None gives the 0 mV core."""
+    p = Placement(name, PORTS)
+
+    def size(role):
+        w, l, fingers = sizes[role]
+        return w, l, fingers
+
+    def dev(device, kind, role, d, g, s):
+        w, l, _ = size(role)
+        body = "VSS" if kind == NFET else "VDD"
+        return p.device(device, kind, w, l, d, g, s, body)
+
+    # clock buffer
+    dev("MCK1N", NFET, "clock1_n", "clkb", "CLK", "VSS")
+    dev("MCK1P", PFET, "clock1_p", "clkb", "CLK", "VDD")
+    dev("MCK2N", NFET, "clock2_n", "clki", "clkb", "VSS")
+    dev("MCK2P", PFET, "clock2_p", "clki", "clkb", "VDD")
+
+    # integrating stage
+    dev("MT", NFET, "tail", "tail", "clki", "VSS")
+    dev("MIP", NFET, "input", "xp", "INP", "tail")
+    dev("MIN", NFET, "input", "xn", "INN", "tail")
+    dev("MDI", NFET, "input", "xp", "VSS", "tail")
+    if unbalance is None:
+        sites = [("MUDP", "xp", "xp"), ("MUDN", "xn", "xn")]
+        w_u, l_u = sizes["unbalance_dummy"][:2]
+    else:
+        w_u, l_u = unbalance.w, unbalance.l
+        node, other = ("xp", "xn") if unbalance.side == "p" else ("xn", "xp")
+        sites = [("MU", node, "tail"), ("MUD", other, other)]
+    for device, d, s in sites:
+        p.device(device, NFET, w_u, l_u, d, "VDD", s, "VSS")
+
+    # regeneration
+    dev("MLN1", NFET, "latch_n", "rn", "rp", "xp")
+    dev("MLN2", NFET, "latch_n", "rp", "rn", "xn")
+    dev("MLP1", PFET, "latch_p", "rn", "rp", "VDD")
+    dev("MLP2", PFET, "latch_p", "rp", "rn", "VDD")
+    dev("MRX1", PFET, "reset", "xp", "clki", "VDD")
+    dev("MRX2", PFET, "reset", "xn", "clki", "VDD")
+    dev("MRL1", PFET, "reset", "rn", "clki", "VDD")
+    dev("MRL2", PFET, "reset", "rp", "clki", "VDD")
+
+    # SR latch and output inverters
+    dev("MSN1A", NFET, "nand_n", "q", "rn", "sn1")
+    dev("MSN1B", NFET, "nand_n", "sn1", "qb", "VSS")
+    dev("MSP1A", PFET, "nand_p", "q", "rn", "VDD")
+    dev("MSP1B", PFET, "nand_p", "q", "qb", "VDD")
+    dev("MSN2A", NFET, "nand_n", "qb", "rp", "sn2")
+    dev("MSN2B", NFET, "nand_n", "sn2", "q", "VSS")
+    dev("MSP2A", PFET, "nand_p", "qb", "rp", "VDD")
+    dev("MSP2B", PFET, "nand_p", "qb", "q", "VDD")
+    dev("MON1", NFET, "out_n", "OUTP", "qb", "VSS")
+    dev("MOP1", PFET, "out_p", "OUTP", "qb", "VDD")
+    dev("MON2", NFET, "out_n", "OUTN", "q", "VSS")
+    dev("MOP2", PFET, "out_p", "OUTN", "q", "VDD")
+
+    def island(kind, role, sd, fingers, down=()):
+        w, l, _ = size(role)
+        return Island(kind, w, l, list(sd), [Finger(d, g) for d, g in fingers], list(down))
+
+    def repeat(device, gate, count):
+        return [(device, gate)] * count
+
+    n_tail = size("tail")[2]
+    n_in = size("input")[2]
+    n_ck2 = size("clock2_n")[2]
+
+    # input pair ABBA with a dummy finger at each end
+    half = n_in // 2
+    pair = ([("MDI", "VSS", "xp")] + [("MIP", "INP", "xp")] * half + [("MIN", "INN", "xn")] * n_in
+            + [("MIP", "INP", "xp")] * half + [("MDI", "VSS", "xp")])
+    pair_sd = _shared_source("tail", [drain for _, _, drain in pair])
+    pair_fingers = [(device, gate) for device, gate, _ in pair]
+
+    unbalance_islands = []
+    for device, d, s in sites:
+        unbalance_islands.append(Island(NFET, w_u, l_u, [s, d], [Finger(device, "VDD")], ["tail"] if s == "tail" else []))
+
+    nmos = [
+        island(NFET, "clock1_n", ["clkb", "VSS"], [("MCK1N", "CLK")]),
+        island(NFET, "clock2_n", _alternate_sd("clki", "VSS", n_ck2), repeat("MCK2N", "clkb", n_ck2)),
+        island(NFET, "tail", _alternate_sd("VSS", "tail", n_tail), repeat("MT", "clki", n_tail)),
+        unbalance_islands[0],
+        island(NFET, "input", pair_sd, pair_fingers, ["tail"]),
+        unbalance_islands[1],
+        island(NFET, "latch_n", ["xp", "rn"], [("MLN1", "rp")]),
+        island(NFET, "latch_n", ["rp", "xn"], [("MLN2", "rn")]),
+        island(NFET, "nand_n", ["q", "sn1", "VSS"], [("MSN1A", "rn"), ("MSN1B", "qb")]),
+        island(NFET, "nand_n", ["VSS", "sn2", "qb"], [("MSN2B", "q"), ("MSN2A", "rp")]),
+        island(NFET, "out_n", ["OUTP", "VSS"], [("MON1", "qb")]),
+        island(NFET, "out_n", ["VSS", "OUTN"], [("MON2", "q")]),
+    ]
+    pmos = [
+        island(PFET, "clock1_p", ["clkb", "VDD"], [("MCK1P", "CLK")]),
+        island(PFET, "clock2_p", _alternate_sd("clki", "VDD", n_ck2), repeat("MCK2P", "clkb", n_ck2)),
+        island(PFET, "reset", ["xp", "VDD", "xn"], [("MRX1", "clki"), ("MRX2", "clki")]),
+        island(PFET, "latch_p", ["rn", "VDD"], [("MLP1", "rp")]),
+        island(PFET, "latch_p", ["VDD", "rp"], [("MLP2", "rn")]),
+        island(PFET, "reset", ["rn", "VDD", "rp"], [("MRL1", "clki"), ("MRL2", "clki")]),
+        island(PFET, "nand_p", ["q", "VDD", "q"], [("MSP1A", "rn"), ("MSP1B", "qb")]),
+        island(PFET, "nand_p", ["qb", "VDD", "qb"], [("MSP2B", "q"), ("MSP2A", "rp")]),
+        island(PFET, "out_p", ["OUTP", "VDD"], [("MOP1", "qb")]),
+        island(PFET, "out_p", ["VDD", "OUTN"], [("MOP2", "q")]),
+    ]
+    p.row("n", "VSS", nmos)
+    p.row("p", "VDD", pmos)
+    return p
+
+
+def _alternate_sd(first, second, fingers):
+    return [first if i % 2 == 0 else second for i in range(fingers + 1)]
+
+
+def _shared_source(source, drains):
+    """Diffusion nets of fingers that share source regions, one drain per finger."""
+    sd = [source]
+    for drain in drains:
+        if sd[-1] == source:
+            sd.append(drain)
+        elif sd[-1] == drain:
+            sd.append(source)
+        else:
+            raise ValueError(f"finger with drain {drain} cannot follow a region of {sd[-1]}")
+    return sd
