@@ -26,7 +26,7 @@ THRESHOLDS = [
 
 SIZES = {
     #  role           w      l    fingers
-    "input":        (2000,  300,  2),
+    "input":        (1000,  300,  4),
     "tail":         (1000,  150,  2),
     "latch_n":      (1000,  150,  1),
     "latch_p":      (1000,  150,  1),

@@ -77,7 +77,7 @@ def core(name, sizes, unbalance):
     dev("MT", NFET, "tail", "tail", "clki", "VSS")
     dev("MIP", NFET, "input", "xp", "INP", "tail")
     dev("MIN", NFET, "input", "xn", "INN", "tail")
-    dev("MDI", NFET, "input", "xp", "VSS", "tail")
+    dev("MDI", NFET, "input", "tail", "VSS", "tail")
     if unbalance is None:
         sites = [("MUDP", "xp", "xp"), ("MUDN", "xn", "xn")]
         w_u, l_u = sizes["unbalance_dummy"][:2]
@@ -123,10 +123,10 @@ def core(name, sizes, unbalance):
     n_in = size("input")[2]
     n_ck2 = size("clock2_n")[2]
 
-    # input pair ABBA with a dummy finger at each end
+    # input pair AABBBBAA, a dummy finger at each end on the tail
     half = n_in // 2
-    pair = ([("MDI", "VSS", "xp")] + [("MIP", "INP", "xp")] * half + [("MIN", "INN", "xn")] * n_in
-            + [("MIP", "INP", "xp")] * half + [("MDI", "VSS", "xp")])
+    pair = ([("MDI", "VSS", "tail")] + [("MIP", "INP", "xp")] * half + [("MIN", "INN", "xn")] * n_in
+            + [("MIP", "INP", "xp")] * half + [("MDI", "VSS", "tail")])
     pair_sd = _shared_source("tail", [drain for _, _, drain in pair])
     pair_fingers = [(device, gate) for device, gate, _ in pair]
 
