@@ -162,6 +162,8 @@ def core(name, sizes, unbalance):
     ]
     p.row("n", "VSS", nmos)
     p.row("p", "VDD", pmos)
+    p.reserve("trim_p", sizes["trim_room"][0])
+    p.reserve("trim_n", sizes["trim_room"][0])
     return p
 
 

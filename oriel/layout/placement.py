@@ -33,6 +33,7 @@ class Layout:
     ports: dict
     rings: list
     groups: list
+    reserved: dict
 
 
 class Placement:
@@ -43,12 +44,17 @@ class Placement:
         self.ports = list(ports)
         self.devices = {}
         self.rows = []
+        self.reserved = []
 
     def device(self, name, kind, w, l, drain, gate, source, body):
         if name in self.devices:
             raise ValueError(f"{self.name}: device {name} is defined twice")
         self.devices[name] = Device(name, kind, w, l, drain, gate, source, body)
         return name
+
+    def reserve(self, name, width):
+        """Keep an empty column of the given width at the right of the tile."""
+        self.reserved.append((name, snap(width)))
 
     def row(self, polarity, ring_net, islands):
         for island in islands:
@@ -169,8 +175,13 @@ class Placement:
         self._assign_columns(bars, width)
         ports = self._route(shapes, [b for b, _ in bars], y)
         box = shapes.bbox()
-        shapes.add("boundary", box)
-        return Layout(shapes, ports, rings, groups)
+        reserved = {}
+        x = box.x1
+        for name, room in self.reserved:
+            reserved[name] = Box(x, box.y0, x + room, box.y1)
+            x += room
+        shapes.add("boundary", Box(box.x0, box.y0, x, box.y1))
+        return Layout(shapes, ports, rings, groups, reserved)
 
     def _slots(self, row, need, width):
         base = [i.width + 2 * SLOT_MARGIN for i in row.islands]
