@@ -1,0 +1,117 @@
+# ---------------------------------------------------------------------------
+# test_primitives.py  transistor islands and guard rings
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from oriel.layout import primitives as prim
+from oriel.layout.primitives import Finger, Island, RowFrame, draw_island, draw_ring
+from oriel.layout.shapes import Box
+
+KINDS = ["nfet_01v8", "pfet_01v8"]
+
+
+def island(kind="nfet_01v8", w=420, l=150, fingers=1):
+    sd = ["d" if i % 2 == 0 else "s" for i in range(fingers + 1)]
+    return Island(kind, w, l, sd, [Finger("M1", "g")] * fingers)
+
+
+# ---------------------------------------------------------------------------
+# Size limits
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_width_at_kit_minimum_is_accepted(kind):
+    assert island(kind, w=420).w == 420
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_width_below_kit_minimum_is_refused(kind):
+    with pytest.raises(ValueError, match=f"{kind}.*minimum"):
+        island(kind, w=415)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_length_at_kit_minimum_is_accepted(kind):
+    assert island(kind, l=150).l == 150
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_length_below_kit_minimum_is_refused(kind):
+    with pytest.raises(ValueError, match=f"{kind}.*minimum"):
+        island(kind, l=145)
+
+
+@pytest.mark.parametrize("w, l", [(422, 150), (420, 152), (1001, 300)])
+def test_size_off_grid_is_refused(w, l):
+    with pytest.raises(ValueError, match="grid"):
+        island(w=w, l=l)
+
+
+def test_unknown_device_kind_is_refused():
+    with pytest.raises(ValueError, match="nokit_fet"):
+        island("nokit_fet")
+
+
+def test_diffusion_count_must_follow_fingers():
+    with pytest.raises(ValueError, match="one more source or drain"):
+        Island("nfet_01v8", 420, 150, ["d", "s", "d"], [Finger("M1", "g")])
+
+
+def test_close_fingers_with_separate_gates_are_refused():
+    fingers = [Finger("M1", "a"), Finger("M2", "b")]
+    with pytest.raises(ValueError, match="too close"):
+        Island("nfet_01v8", 420, 150, ["d", "s", "d"], fingers)
+
+
+# ---------------------------------------------------------------------------
+# Drawn island
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("w, l, fingers", [(420, 150, 1), (1000, 150, 2), (2000, 300, 4)])
+def test_drawn_island_matches_its_size(w, l, fingers):
+    device = island(w=w, l=l, fingers=fingers)
+    shapes, bars = draw_island(device, RowFrame([device], "VSS"), 1000)
+
+    assert shapes.on("diff") == [Box(1000, 0, 1000 + device.width, w)]
+    across = [b for b in shapes.on("poly") if b.y0 < 0 and b.y1 > w]
+    assert len(across) == fingers
+    assert all(b.width == l for b in across)
+    assert [b.x0 for b in across] == [1000 + device.gate_x(i) for i in range(fingers)]
+    assert {bar.net for bar in bars} == {"d", "s", "g"}
+
+
+def test_drawn_island_keeps_licon_inside_diffusion():
+    device = island(w=1000, fingers=2)
+    shapes, _ = draw_island(device, RowFrame([device], "VSS"), 0)
+    diff = shapes.on("diff")[0]
+    inside = [b for b in shapes.on("licon") if b.y1 <= diff.y1 and b.y0 >= diff.y0]
+    assert len(inside) == len(device.licon_rows()) * len(device.sd_nets)
+    for b in inside:
+        assert b.x0 >= diff.x0 + prim.rule("licon.5a") and b.x1 <= diff.x1 - prim.rule("licon.5a")
+
+
+# ---------------------------------------------------------------------------
+# Guard ring
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("polarity, implant", [("p", "psdm"), ("n", "nsdm")])
+def test_ring_is_closed_and_implanted(polarity, implant):
+    outer = Box(0, 0, 10000, 5000)
+    shapes = draw_ring(outer, polarity)
+
+    taps = shapes.on("tap")
+    assert len(taps) == 4
+    assert sum(b.width * b.height for b in taps) == (
+        outer.width * outer.height - (outer.width - 2 * prim.TAP_W) * (outer.height - 2 * prim.TAP_W))
+    assert Box(min(b.x0 for b in taps), min(b.y0 for b in taps),
+               max(b.x1 for b in taps), max(b.y1 for b in taps)) == outer
+    assert len(shapes.on(implant)) == 4
+    assert shapes.on("nsdm" if implant == "psdm" else "psdm") == []
+    assert len(shapes.on("licon")) >= 4
+
+
+def test_only_the_n_ring_sits_in_nwell():
+    outer = Box(0, 0, 10000, 5000)
+    assert draw_ring(outer, "p").on("nwell") == []
+    assert draw_ring(outer, "n").on("nwell") == [outer.grown(prim.rule("difftap.8"))]
