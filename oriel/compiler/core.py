@@ -98,15 +98,19 @@ def core(name, sizes, unbalance):
     dev("MRL1", PFET, "reset", "rn", "clki", "VDD")
     dev("MRL2", PFET, "reset", "rp", "clki", "VDD")
 
-    # SR latch and output inverters
-    dev("MSN1A", NFET, "nand_n", "q", "rn", "sn1")
-    dev("MSN1B", NFET, "nand_n", "sn1", "qb", "VSS")
-    dev("MSP1A", PFET, "nand_p", "q", "rn", "VDD")
-    dev("MSP1B", PFET, "nand_p", "q", "qb", "VDD")
-    dev("MSN2A", NFET, "nand_n", "qb", "rp", "sn2")
-    dev("MSN2B", NFET, "nand_n", "sn2", "q", "VSS")
-    dev("MSP2A", PFET, "nand_p", "qb", "rp", "VDD")
-    dev("MSP2B", PFET, "nand_p", "qb", "q", "VDD")
+    # buffers, NOR latch and output inverters
+    dev("MBN1", NFET, "buffer_n", "s", "rn", "VSS")
+    dev("MBP1", PFET, "buffer_p", "s", "rn", "VDD")
+    dev("MBN2", NFET, "buffer_n", "r", "rp", "VSS")
+    dev("MBP2", PFET, "buffer_p", "r", "rp", "VDD")
+    dev("MSN1A", NFET, "nor_n", "q", "r", "VSS")
+    dev("MSN1B", NFET, "nor_n", "q", "qb", "VSS")
+    dev("MSP1A", PFET, "nor_p", "sp1", "r", "VDD")
+    dev("MSP1B", PFET, "nor_p", "q", "qb", "sp1")
+    dev("MSN2A", NFET, "nor_n", "qb", "s", "VSS")
+    dev("MSN2B", NFET, "nor_n", "qb", "q", "VSS")
+    dev("MSP2A", PFET, "nor_p", "sp2", "s", "VDD")
+    dev("MSP2B", PFET, "nor_p", "qb", "q", "sp2")
     dev("MON1", NFET, "out_n", "OUTP", "qb", "VSS")
     dev("MOP1", PFET, "out_p", "OUTP", "qb", "VDD")
     dev("MON2", NFET, "out_n", "OUTN", "q", "VSS")
@@ -134,34 +138,51 @@ def core(name, sizes, unbalance):
     for device, d, s in sites:
         unbalance_islands.append(Island(NFET, w_u, l_u, [s, d], [Finger(device, "VDD")], ["tail"] if s == "tail" else []))
 
+    # stacks of one NMOS and one PMOS island, in signal order
+    tail_half = island(NFET, "tail", ["VSS", "tail"], [("MT", "clki")])
+    tail_mirror = island(NFET, "tail", ["tail", "VSS"], [("MT", "clki")])
+    if n_tail != 2:
+        raise ValueError("the tail switch is drawn as one finger on each side of the pair")
     nmos = [
         island(NFET, "clock1_n", ["clkb", "VSS"], [("MCK1N", "CLK")]),
         island(NFET, "clock2_n", _alternate_sd("clki", "VSS", n_ck2), repeat("MCK2N", "clkb", n_ck2)),
-        island(NFET, "tail", _alternate_sd("VSS", "tail", n_tail), repeat("MT", "clki", n_tail)),
+        tail_half,
         unbalance_islands[0],
         island(NFET, "input", pair_sd, pair_fingers, ["tail"]),
         unbalance_islands[1],
+        tail_mirror,
         island(NFET, "latch_n", ["xp", "rn"], [("MLN1", "rp")]),
         island(NFET, "latch_n", ["rp", "xn"], [("MLN2", "rn")]),
-        island(NFET, "nand_n", ["q", "sn1", "VSS"], [("MSN1A", "rn"), ("MSN1B", "qb")]),
-        island(NFET, "nand_n", ["VSS", "sn2", "qb"], [("MSN2B", "q"), ("MSN2A", "rp")]),
+        island(NFET, "buffer_n", ["s", "VSS"], [("MBN1", "rn")]),
+        island(NFET, "buffer_n", ["VSS", "r"], [("MBN2", "rp")]),
+        island(NFET, "nor_n", ["q", "VSS", "q"], [("MSN1A", "r"), ("MSN1B", "qb")]),
+        island(NFET, "nor_n", ["qb", "VSS", "qb"], [("MSN2B", "q"), ("MSN2A", "s")]),
         island(NFET, "out_n", ["OUTP", "VSS"], [("MON1", "qb")]),
         island(NFET, "out_n", ["VSS", "OUTN"], [("MON2", "q")]),
     ]
     pmos = [
         island(PFET, "clock1_p", ["clkb", "VDD"], [("MCK1P", "CLK")]),
         island(PFET, "clock2_p", _alternate_sd("clki", "VDD", n_ck2), repeat("MCK2P", "clkb", n_ck2)),
+        island(PFET, "reset", ["rn", "VDD"], [("MRL1", "clki")]),
+        None,
         island(PFET, "reset", ["xp", "VDD", "xn"], [("MRX1", "clki"), ("MRX2", "clki")]),
+        None,
+        island(PFET, "reset", ["VDD", "rp"], [("MRL2", "clki")]),
         island(PFET, "latch_p", ["rn", "VDD"], [("MLP1", "rp")]),
         island(PFET, "latch_p", ["VDD", "rp"], [("MLP2", "rn")]),
-        island(PFET, "reset", ["rn", "VDD", "rp"], [("MRL1", "clki"), ("MRL2", "clki")]),
-        island(PFET, "nand_p", ["q", "VDD", "q"], [("MSP1A", "rn"), ("MSP1B", "qb")]),
-        island(PFET, "nand_p", ["qb", "VDD", "qb"], [("MSP2B", "q"), ("MSP2A", "rp")]),
+        island(PFET, "buffer_p", ["s", "VDD"], [("MBP1", "rn")]),
+        island(PFET, "buffer_p", ["VDD", "r"], [("MBP2", "rp")]),
+        island(PFET, "nor_p", ["VDD", "sp1", "q"], [("MSP1A", "r"), ("MSP1B", "qb")]),
+        island(PFET, "nor_p", ["qb", "sp2", "VDD"], [("MSP2B", "q"), ("MSP2A", "s")]),
         island(PFET, "out_p", ["OUTP", "VDD"], [("MOP1", "qb")]),
         island(PFET, "out_p", ["VDD", "OUTN"], [("MOP2", "q")]),
     ]
     p.row("n", "VSS", nmos)
     p.row("p", "VDD", pmos)
+    # Sensitive nodes, buffered decisions and held state stay apart because
+    # coupling from a node that holds the last decision gives the core memory.
+    p.separate(["xp", "xn", "tail", "INP", "INN"], ["rn"], ["rp"], ["s"], ["r"], ["q", "qb", "OUTP", "OUTN"],
+               ["clkb", "CLK", "clki"])
     p.reserve("trim_p", sizes["trim_room"][0])
     p.reserve("trim_n", sizes["trim_room"][0])
     return p

@@ -12,7 +12,6 @@ from oriel.tech.sky130 import rule, snap
 SLOT_MARGIN = 200
 RING_CLEAR = 300
 ROW_GAP = {("n", "n"): 2000, ("n", "p"): 700, ("p", "n"): 700, ("p", "p"): 400}
-SPARE_COLUMNS = 1.25
 
 
 @dataclass
@@ -45,6 +44,7 @@ class Placement:
         self.devices = {}
         self.rows = []
         self.reserved = []
+        self.group_of = {}
 
     def device(self, name, kind, w, l, drain, gate, source, body):
         if name in self.devices:
@@ -52,12 +52,23 @@ class Placement:
         self.devices[name] = Device(name, kind, w, l, drain, gate, source, body)
         return name
 
+    def separate(self, *groups):
+        """Keep a free track between wires of nets that belong to different groups."""
+        for index, group in enumerate(groups):
+            for net in group:
+                self.group_of[net] = index
+
+    def _clash(self, a, b):
+        ga, gb = self.group_of.get(a), self.group_of.get(b)
+        return ga is not None and gb is not None and ga != gb
+
     def reserve(self, name, width):
         """Keep an empty column of the given width at the right of the tile."""
         self.reserved.append((name, snap(width)))
 
     def row(self, polarity, ring_net, islands):
-        for island in islands:
+        """Add a row.  Entry k of every row sits in stack k; None leaves a gap."""
+        for island in filter(None, islands):
             if ring_net in island.sd_nets and ring_net not in island.down:
                 island.down.append(ring_net)
         self.rows.append(Row(polarity, ring_net, islands))
@@ -69,7 +80,7 @@ class Placement:
     def circuit(self):
         count = {name: 0 for name in self.devices}
         for row in self.rows:
-            for island in row.islands:
+            for island in filter(None, row.islands):
                 for index, finger in enumerate(island.fingers):
                     if finger.device not in self.devices:
                         raise ValueError(f"{self.name}: finger of unknown device {finger.device}")
@@ -93,7 +104,7 @@ class Placement:
     def internal_nets(self):
         uses = {}
         for row in self.rows:
-            for island in row.islands:
+            for island in filter(None, row.islands):
                 for net in island.sd_nets:
                     uses[net] = uses.get(net, 0) + 1
                 for finger in island.fingers:
@@ -112,18 +123,32 @@ class Placement:
         self.circuit()
         internal = self.internal_nets()
         for row in self.rows:
-            for island in row.islands:
+            for island in filter(None, row.islands):
                 island.internal = {n for n in island.sd_nets if n in internal}
-        frames = [prim.RowFrame(row.islands, row.ring_net) for row in self.rows]
-        needs = [[self._columns_needed(island, row.ring_net) for island in row.islands] for row in self.rows]
-        total = sum(sum(n) for n in needs) + len(self.rows)
-        width = max(max(sum(i.width + 2 * SLOT_MARGIN for i in row.islands) for row in self.rows),
-                    int(total * SPARE_COLUMNS) * prim.COLUMN_PITCH)
-        while True:
+        stacks = len(self.rows[0].islands)
+        if any(len(row.islands) != stacks for row in self.rows):
+            raise ValueError(f"{self.name}: every row must list the same number of stacks")
+        frames = [prim.RowFrame([i for i in row.islands if i], row.ring_net) for row in self.rows]
+        for spread in (1.0, 1.25, 1.5, 2.0, 3.0):
             try:
-                return self._draw(frames, needs, snap(width))
+                return self._draw(frames, self._stack_slots(spread))
             except _NoColumn:
-                width = int(width * 1.1)
+                continue
+        raise ValueError(f"{self.name}: the router found no free column")
+
+    def _stack_slots(self, spread):
+        edge = 2 * (prim.VIA1_PAD_W // 2 + rule("m1.2") // 2 + 70)
+        slots = []
+        x = 0
+        for k in range(len(self.rows[0].islands)):
+            members = [(row.islands[k], row.ring_net) for row in self.rows if row.islands[k]]
+            need = sum(self._columns_needed(island, ring) for island, ring in members)
+            width = max([island.width + 2 * SLOT_MARGIN for island, _ in members]
+                        + [int(need * spread) * prim.COLUMN_PITCH + edge])
+            width = -(-width // prim.COLUMN_PITCH) * prim.COLUMN_PITCH
+            slots.append((x, x + width))
+            x += width
+        return slots
 
     @staticmethod
     def _columns_needed(island, ring_net):
@@ -133,7 +158,8 @@ class Placement:
             return len(sd) + 1
         return len(sd) + len([g for g in gates if g != ring_net])
 
-    def _draw(self, frames, needs, width):
+    def _draw(self, frames, slots):
+        width = slots[-1][1]
         shapes = Shapes()
         bars = []
         rings = []
@@ -143,7 +169,6 @@ class Placement:
             if index:
                 y += ROW_GAP[(self.rows[index - 1].polarity, row.polarity)]
             base = y - frame.bottom + RING_CLEAR + prim.TAP_W
-            slots = self._slots(row, needs[index], width)
             outer = Box(-RING_CLEAR - prim.TAP_W, base + frame.bottom - RING_CLEAR - prim.TAP_W,
                         width + RING_CLEAR + prim.TAP_W, base + frame.top + RING_CLEAR + prim.TAP_W)
             shapes.extend(prim.draw_ring(outer, row.ring_polarity))
@@ -155,6 +180,8 @@ class Placement:
 
             xs = []
             for island, (sx0, sx1) in zip(row.islands, slots):
+                if island is None:
+                    continue
                 x0 = snap((sx0 + sx1 - island.width) / 2)
                 drawn, island_bars = prim.draw_island(island, frame, x0)
                 shapes.extend(drawn, 0, base)
@@ -183,19 +210,6 @@ class Placement:
         shapes.add("boundary", Box(box.x0, box.y0, x, box.y1))
         return Layout(shapes, ports, rings, groups, reserved)
 
-    def _slots(self, row, need, width):
-        base = [i.width + 2 * SLOT_MARGIN for i in row.islands]
-        spare = width - sum(base)
-        weights = [max(n, 1) for n in need]
-        slots = []
-        x = 0
-        for b, weight in zip(base, weights):
-            extra = snap(spare * weight / sum(weights))
-            slots.append((x, x + b + extra))
-            x += b + extra
-        slots[-1] = (slots[-1][0], width)
-        return slots
-
     @staticmethod
     def _draw_rail(shapes, bar, inner_bottom, inner_top):
         half = prim.BAR // 2
@@ -204,19 +218,23 @@ class Placement:
         else:
             shapes.add("met1", Box(bar.x0, bar.y - half, bar.x1, inner_top))
 
-    @staticmethod
-    def _assign_columns(bars, width):
+    def _assign_columns(self, bars, width):
         pitch = prim.COLUMN_PITCH
         count = width // pitch + 1
         free = [True] * count
+        owner = [None] * count
         edge = prim.VIA1_PAD_W // 2 + rule("m1.2") // 2 + 70
-        order = sorted(bars, key=lambda item: (item[1][1], item[1][0]))
+        order = sorted(bars, key=lambda item: (item[1][1] - item[1][0], item[1][0]))
         for bar, (sx0, sx1) in order:
             first = -(-(sx0 + edge) // pitch)
             last = (sx1 - edge) // pitch
-            for k in range(max(first, 0), min(last, count - 1) + 1):
-                if free[k]:
+            centre = (bar.x0 + bar.x1) / 2
+            choices = sorted(range(max(first, 0), min(last, count - 1) + 1), key=lambda k: abs(k * pitch - centre))
+            for k in choices:
+                beside = [owner[j] for j in (k - 1, k + 1) if 0 <= j < count and owner[j]]
+                if free[k] and not any(self._clash(bar.net, other) for other in beside):
                     free[k] = False
+                    owner[k] = bar.net
                     bar.column = k * pitch
                     break
             else:
@@ -237,7 +255,12 @@ class Placement:
         while len(slots) < len(nets):
             slots.append(slots[-1] + prim.TRUNK_PITCH if slots else bottom + prim.TRUNK_PITCH // 2)
         names = sorted(nets, key=lambda n: sum(b.y for b in nets[n]) / len(nets[n]))
-        trunk_y = _spread(names, [sum(b.y for b in nets[n]) / len(nets[n]) for n in names], slots)
+        targets = [sum(b.y for b in nets[n]) / len(nets[n]) for n in names]
+        while True:
+            trunk_y = _spread(names, targets, slots, self._clash)
+            if trunk_y is not None:
+                break
+            slots.append(slots[-1] + prim.TRUNK_PITCH)
 
         ports = {}
         for net in names:
@@ -267,27 +290,34 @@ class _NoColumn(Exception):
     pass
 
 
-def _spread(names, targets, slots):
-    """Give each net its own trunk slot, in order, with the least total travel."""
+def _spread(names, targets, slots, clash):
+    """Give each net its own trunk slot, in order, with the least total travel.
+
+    Two nets that clash keep one empty slot between them.  None means the slots
+    are too few.
+    """
     n, m = len(names), len(slots)
     inf = float("inf")
-    cost = [[inf] * (m + 1) for _ in range(n + 1)]
-    pick = [[False] * (m + 1) for _ in range(n + 1)]
-    for j in range(m + 1):
-        cost[0][j] = 0.0
-    for i in range(1, n + 1):
-        for j in range(1, m + 1):
-            skip = cost[i][j - 1]
-            take = cost[i - 1][j - 1] + abs(targets[i - 1] - slots[j - 1])
-            if take <= skip:
-                cost[i][j], pick[i][j] = take, True
-            else:
-                cost[i][j] = skip
+    cost = [[inf] * m for _ in range(n)]
+    back = [[None] * m for _ in range(n)]
+    for j in range(m):
+        cost[0][j] = abs(targets[0] - slots[j])
+    for i in range(1, n):
+        for j in range(i, m):
+            gap = 2 if clash(names[i - 1], names[i]) else 1
+            best, arg = inf, None
+            for k in range(0, j - gap + 1):
+                if cost[i - 1][k] < best:
+                    best, arg = cost[i - 1][k], k
+            if arg is not None:
+                cost[i][j] = best + abs(targets[i] - slots[j])
+                back[i][j] = arg
+    last = min(range(m), key=lambda j: cost[n - 1][j])
+    if cost[n - 1][last] == inf:
+        return None
     result = {}
-    i, j = n, m
-    while i > 0:
-        if pick[i][j]:
-            result[names[i - 1]] = slots[j - 1]
-            i -= 1
-        j -= 1
+    j = last
+    for i in range(n - 1, -1, -1):
+        result[names[i]] = slots[j]
+        j = back[i][j]
     return result
