@@ -33,6 +33,7 @@ class Layout:
     rings: list
     groups: list
     reserved: dict
+    wiring: dict
 
 
 class Placement:
@@ -68,7 +69,7 @@ class Placement:
 
     def row(self, polarity, ring_net, islands):
         """Add a row.  Entry k of every row sits in stack k; None leaves a gap."""
-        for island in filter(None, islands):
+        for island in (i for entry in islands for i in _members(entry)):
             if ring_net in island.sd_nets and ring_net not in island.down:
                 island.down.append(ring_net)
         self.rows.append(Row(polarity, ring_net, islands))
@@ -80,7 +81,7 @@ class Placement:
     def circuit(self):
         count = {name: 0 for name in self.devices}
         for row in self.rows:
-            for island in filter(None, row.islands):
+            for island in _islands(row):
                 for index, finger in enumerate(island.fingers):
                     if finger.device not in self.devices:
                         raise ValueError(f"{self.name}: finger of unknown device {finger.device}")
@@ -104,7 +105,7 @@ class Placement:
     def internal_nets(self):
         uses = {}
         for row in self.rows:
-            for island in filter(None, row.islands):
+            for island in _islands(row):
                 for net in island.sd_nets:
                     uses[net] = uses.get(net, 0) + 1
                 for finger in island.fingers:
@@ -123,12 +124,12 @@ class Placement:
         self.circuit()
         internal = self.internal_nets()
         for row in self.rows:
-            for island in filter(None, row.islands):
+            for island in _islands(row):
                 island.internal = {n for n in island.sd_nets if n in internal}
         stacks = len(self.rows[0].islands)
         if any(len(row.islands) != stacks for row in self.rows):
             raise ValueError(f"{self.name}: every row must list the same number of stacks")
-        frames = [prim.RowFrame([i for i in row.islands if i], row.ring_net) for row in self.rows]
+        frames = [prim.RowFrame(_islands(row), row.ring_net) for row in self.rows]
         for spread in (1.0, 1.25, 1.5, 2.0, 3.0):
             try:
                 return self._draw(frames, self._stack_slots(spread))
@@ -141,9 +142,11 @@ class Placement:
         slots = []
         x = 0
         for k in range(len(self.rows[0].islands)):
-            members = [(row.islands[k], row.ring_net) for row in self.rows if row.islands[k]]
-            need = sum(self._columns_needed(island, ring) for island, ring in members)
-            width = max([island.width + 2 * SLOT_MARGIN for island, _ in members]
+            members = [(_members(row.islands[k]), row.ring_net) for row in self.rows]
+            nets = {net for group, ring in members for island in group for net in self._column_nets(island, ring)}
+            kinds = {self.group_of.get(net, -1 - i) for i, net in enumerate(sorted(nets))}
+            need = len(nets) + len(kinds) - 1
+            width = max([sum(island.width + 2 * SLOT_MARGIN for island in group) for group, _ in members]
                         + [int(need * spread) * prim.COLUMN_PITCH + edge])
             width = -(-width // prim.COLUMN_PITCH) * prim.COLUMN_PITCH
             slots.append((x, x + width))
@@ -151,12 +154,12 @@ class Placement:
         return slots
 
     @staticmethod
-    def _columns_needed(island, ring_net):
-        sd = [n for n in island.contacted_nets() if n != ring_net]
+    def _column_nets(island, ring_net):
+        nets = [n for n in island.contacted_nets() if n != ring_net]
         gates = island.gate_nets()
         if island.strapped():
-            return len(sd) + 1
-        return len(sd) + len([g for g in gates if g != ring_net])
+            return nets + gates
+        return nets + [g for g in gates if g != ring_net]
 
     def _draw(self, frames, slots):
         width = slots[-1][1]
@@ -176,22 +179,20 @@ class Placement:
             inner_bottom = outer.y0 + prim.TAP_W // 2 + prim.BAR // 2
             inner_top = outer.y1 - prim.TAP_W // 2 - prim.BAR // 2
             ring_bar = prim.Bar(row.ring_net, outer.y1 - prim.TAP_W // 2, 0, width)
-            bars.append((ring_bar, (0, width)))
+            bars.append((ring_bar, (0, width), ("ring", index)))
 
             xs = []
-            for island, (sx0, sx1) in zip(row.islands, slots):
-                if island is None:
-                    continue
-                x0 = snap((sx0 + sx1 - island.width) / 2)
-                drawn, island_bars = prim.draw_island(island, frame, x0)
-                shapes.extend(drawn, 0, base)
-                xs.append((x0, x0 + island.width))
-                for bar in island_bars:
-                    bar = prim.Bar(bar.net, bar.y + base, bar.x0, bar.x1, bar.rail)
-                    if bar.rail:
-                        self._draw_rail(shapes, bar, inner_bottom, inner_top)
-                    else:
-                        bars.append((bar, (sx0, sx1)))
+            for stack, (entry, slot) in enumerate(zip(row.islands, slots)):
+                for island, x0, (sx0, sx1) in _sub_slots(_members(entry), slot):
+                    drawn, island_bars = prim.draw_island(island, frame, x0)
+                    shapes.extend(drawn, 0, base)
+                    xs.append((x0, x0 + island.width))
+                    for bar in island_bars:
+                        bar = prim.Bar(bar.net, bar.y + base, bar.x0, bar.x1, bar.rail)
+                        if bar.rail:
+                            self._draw_rail(shapes, bar, inner_bottom, inner_top)
+                        else:
+                            bars.append((bar, (sx0, sx1), stack))
             implant = "nsdm" if row.polarity == "n" else "psdm"
             grow = rule("nsd.5a")
             shapes.add(implant, Box(xs[0][0] - grow, base - grow, xs[-1][1] + grow, base + frame.wmax + grow))
@@ -199,8 +200,9 @@ class Placement:
             groups.append((row.polarity, Box(xs[0][0], base, xs[-1][1], base + frame.wmax)))
             y = outer.y1 + (rule("difftap.8") if row.ring_polarity == "n" else 0)
 
-        self._assign_columns(bars, width)
-        ports = self._route(shapes, [b for b, _ in bars], y)
+        columns = _column_groups(bars)
+        self._assign_columns(columns, width)
+        ports, wiring = self._route(shapes, columns, y)
         box = shapes.bbox()
         reserved = {}
         x = box.x1
@@ -208,7 +210,7 @@ class Placement:
             reserved[name] = Box(x, box.y0, x + room, box.y1)
             x += room
         shapes.add("boundary", Box(box.x0, box.y0, x, box.y1))
-        return Layout(shapes, ports, rings, groups, reserved)
+        return Layout(shapes, ports, rings, groups, reserved, wiring)
 
     @staticmethod
     def _draw_rail(shapes, bar, inner_bottom, inner_top):
@@ -218,64 +220,103 @@ class Placement:
         else:
             shapes.add("met1", Box(bar.x0, bar.y - half, bar.x1, inner_top))
 
-    def _assign_columns(self, bars, width):
+    def _assign_columns(self, columns, width):
         pitch = prim.COLUMN_PITCH
         count = width // pitch + 1
-        free = [True] * count
         owner = [None] * count
         edge = prim.VIA1_PAD_W // 2 + rule("m1.2") // 2 + 70
-        order = sorted(bars, key=lambda item: (item[1][1] - item[1][0], item[1][0]))
-        for bar, (sx0, sx1) in order:
-            first = -(-(sx0 + edge) // pitch)
-            last = (sx1 - edge) // pitch
-            centre = (bar.x0 + bar.x1) / 2
+        for column in sorted(columns, key=lambda c: (c.x1 - c.x0, c.x0)):
+            first = -(-(column.x0 + edge) // pitch)
+            last = (column.x1 - edge) // pitch
+            centre = sum((b.x0 + b.x1) / 2 for b in column.bars) / len(column.bars)
             choices = sorted(range(max(first, 0), min(last, count - 1) + 1), key=lambda k: abs(k * pitch - centre))
             for k in choices:
                 beside = [owner[j] for j in (k - 1, k + 1) if 0 <= j < count and owner[j]]
-                if free[k] and not any(self._clash(bar.net, other) for other in beside):
-                    free[k] = False
-                    owner[k] = bar.net
-                    bar.column = k * pitch
+                if owner[k] is None and not any(self._clash(column.net, other) for other in beside):
+                    owner[k] = column.net
+                    column.x = k * pitch
                     break
             else:
-                raise _NoColumn(bar.net)
+                raise _NoColumn(column.net)
 
-    def _route(self, shapes, bars, top):
+    def _tracks(self, nets, bottom, top):
+        """A track for each net's met3 trunk, near its bars.
+
+        Trunks whose spans do not overlap may share a track, and trunks of
+        clashing nets that do overlap keep one free track between them.
+        """
+        half_pad = rule("via2.1a") // 2 + rule("m3.4")
+        room = half_pad + rule("m3.2")
+        span = {}
+        for net, members in nets.items():
+            xs = [c.x for c in members]
+            x0, x1 = min(xs) - half_pad, max(max(xs) + half_pad, min(xs) - half_pad + 1000)
+            span[net] = (x0, x1)
+        first = bottom + prim.TRUNK_PITCH // 2
+        count = (top - first) // prim.TRUNK_PITCH + 1
+        taken = {}
+        placed = {}
+        order = sorted(nets, key=lambda n: -(span[n][1] - span[n][0]))
+        for net in order:
+            ys = [b.y for c in nets[net] for b in c.bars]
+            target = sum(ys) / len(ys)
+            x0, x1 = span[net]
+            candidates = sorted(range(-4, count + 8), key=lambda k: abs(first + k * prim.TRUNK_PITCH - target))
+            for k in candidates:
+                free = True
+                for other, (ox0, ox1) in taken.items():
+                    if ox0 - room < x1 and x0 < ox1 + room:
+                        distance = abs(placed[other] - k)
+                        if distance == 0 or (distance == 1 and self._clash(net, other)):
+                            free = False
+                            break
+                if free:
+                    placed[net] = k
+                    taken[net] = (x0, x1)
+                    break
+            else:
+                raise ValueError(f"{self.name}: no track for {net}")
+        return {net: first + k * prim.TRUNK_PITCH for net, k in placed.items()}
+
+    def _route(self, shapes, columns, top):
         half = prim.BAR // 2
         pad = prim.VIA1_PAD_W // 2
         nets = {}
-        for bar in bars:
-            shapes.add("met1", Box(min(bar.x0, bar.column - pad), bar.y - half,
-                                   max(bar.x1, bar.column + pad), bar.y + half))
-            prim.via1(shapes, bar.column, bar.y)
-            nets.setdefault(bar.net, []).append(bar)
+        wiring = {}
+        for column in columns:
+            for bar in column.bars:
+                shapes.add("met1", Box(min(bar.x0, column.x - pad), bar.y - half,
+                                       max(bar.x1, column.x + pad), bar.y + half))
+                prim.via1(shapes, column.x, bar.y)
+            nets.setdefault(column.net, []).append(column)
+            usage = wiring.setdefault(column.net, {"met1_um": 0.0, "met2_um": 0.0, "met3_um": 0.0})
+            usage["met1_um"] += sum(max(b.x1, column.x + pad) - min(b.x0, column.x - pad) for b in column.bars) / 1000
 
-        bottom = shapes.bbox().y0
-        slots = list(range(bottom + prim.TRUNK_PITCH // 2, top - prim.TRUNK_PITCH // 2 + 1, prim.TRUNK_PITCH))
-        while len(slots) < len(nets):
-            slots.append(slots[-1] + prim.TRUNK_PITCH if slots else bottom + prim.TRUNK_PITCH // 2)
-        names = sorted(nets, key=lambda n: sum(b.y for b in nets[n]) / len(nets[n]))
-        targets = [sum(b.y for b in nets[n]) / len(nets[n]) for n in names]
-        while True:
-            trunk_y = _spread(names, targets, slots, self._clash)
-            if trunk_y is not None:
-                break
-            slots.append(slots[-1] + prim.TRUNK_PITCH)
+        trunked = {net: members for net, members in nets.items() if len(members) > 1 or net in self.ports}
+        box = shapes.bbox()
+        trunk_y = self._tracks(trunked, box.y0, max(top, box.y1)) if trunked else {}
 
         ports = {}
-        for net in names:
+        reach = rule("via2.1a") // 2 + rule("via2.5")
+        for net in sorted(nets):
+            for column in nets[net]:
+                ys = [b.y for b in column.bars]
+                low, high = min(ys) - half, max(ys) + half
+                if net in trunk_y:
+                    prim.via2(shapes, column.x, trunk_y[net])
+                    low, high = min(low, trunk_y[net] - reach), max(high, trunk_y[net] + reach)
+                shapes.add("met2", Box(column.x - prim.COLUMN_W // 2, low, column.x + prim.COLUMN_W // 2, high))
+                wiring[net]["met2_um"] += (high - low) / 1000
+            if net not in trunk_y:
+                continue
             ty = trunk_y[net]
-            xs = [b.column for b in nets[net]]
-            for bar in nets[net]:
-                reach = rule("via2.1a") // 2 + rule("via2.5")
-                shapes.add("met2", Box(bar.column - prim.COLUMN_W // 2, min(bar.y, ty) - reach,
-                                       bar.column + prim.COLUMN_W // 2, max(bar.y, ty) + reach))
-                prim.via2(shapes, bar.column, ty)
+            xs = [c.x for c in nets[net]]
             half_pad = rule("via2.1a") // 2 + rule("m3.4")
             x0, x1 = min(xs) - half_pad, max(xs) + half_pad
             x1 = max(x1, x0 + 1000)
             trunk = Box(x0, ty - prim.TRUNK_H // 2, x1, ty + prim.TRUNK_H // 2)
             shapes.add("met3", trunk)
+            wiring[net]["met3_um"] = trunk.width / 1000
             if net in self.ports:
                 shapes.add("met3.pin", trunk)
                 shapes.label("met3.label", net, (x0 + x1) // 2 // 5 * 5, ty)
@@ -283,41 +324,63 @@ class Placement:
         missing = [p for p in self.ports if p not in ports]
         if missing:
             raise ValueError(f"{self.name}: ports {missing} have no wire to carry a pin")
-        return ports
+        return ports, wiring
+
+
+@dataclass
+class _Column:
+    net: str
+    x0: int
+    x1: int
+    bars: list
+    x: int = None
+
+
+def _column_groups(items):
+    """One met2 column for the bars of a net within one stack wherever their slots overlap."""
+    edge = 2 * (prim.VIA1_PAD_W // 2 + rule("m1.2") // 2 + 70)
+    groups = {}
+    for bar, (x0, x1), stack in items:
+        groups.setdefault((bar.net, stack), []).append((bar, x0, x1))
+    columns = []
+    for (net, _), members in groups.items():
+        members.sort(key=lambda m: m[1])
+        current = None
+        for bar, x0, x1 in members:
+            if current and min(current.x1, x1) - max(current.x0, x0) >= edge:
+                current.x0, current.x1 = max(current.x0, x0), min(current.x1, x1)
+                current.bars.append(bar)
+            else:
+                current = _Column(net, x0, x1, [bar])
+                columns.append(current)
+    return columns
 
 
 class _NoColumn(Exception):
     pass
 
 
-def _spread(names, targets, slots, clash):
-    """Give each net its own trunk slot, in order, with the least total travel.
+def _members(entry):
+    if entry is None:
+        return []
+    if isinstance(entry, (list, tuple)):
+        return list(entry)
+    return [entry]
 
-    Two nets that clash keep one empty slot between them.  None means the slots
-    are too few.
-    """
-    n, m = len(names), len(slots)
-    inf = float("inf")
-    cost = [[inf] * m for _ in range(n)]
-    back = [[None] * m for _ in range(n)]
-    for j in range(m):
-        cost[0][j] = abs(targets[0] - slots[j])
-    for i in range(1, n):
-        for j in range(i, m):
-            gap = 2 if clash(names[i - 1], names[i]) else 1
-            best, arg = inf, None
-            for k in range(0, j - gap + 1):
-                if cost[i - 1][k] < best:
-                    best, arg = cost[i - 1][k], k
-            if arg is not None:
-                cost[i][j] = best + abs(targets[i] - slots[j])
-                back[i][j] = arg
-    last = min(range(m), key=lambda j: cost[n - 1][j])
-    if cost[n - 1][last] == inf:
-        return None
-    result = {}
-    j = last
-    for i in range(n - 1, -1, -1):
-        result[names[i]] = slots[j]
-        j = back[i][j]
-    return result
+
+def _sub_slots(group, slot):
+    """Islands of one stack side by side, centred, the outer ones taking the spare room."""
+    total = sum(island.width + 2 * SLOT_MARGIN for island in group)
+    left = snap((slot[0] + slot[1] - total) / 2)
+    placed = []
+    for position, island in enumerate(group):
+        right = left + island.width + 2 * SLOT_MARGIN
+        sx0 = slot[0] if position == 0 else left
+        sx1 = slot[1] if position == len(group) - 1 else right
+        placed.append((island, left + SLOT_MARGIN, (sx0, sx1)))
+        left = right
+    return placed
+
+
+def _islands(row):
+    return [island for entry in row.islands for island in _members(entry)]
