@@ -1,0 +1,355 @@
+# ---------------------------------------------------------------------------
+# search.py  transient threshold search of comparator cores
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TEMPLATE = Path(__file__).with_name("search.sp")
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# ---------------------------------------------------------------------------
+# Corners: model section, VDD (V), temperature (C)
+# ---------------------------------------------------------------------------
+
+CORNERS = {
+    "tt":      ("tt", 1.80,  27),
+    "ss_cold": ("ss", 1.62, -40),
+    "ss_hot":  ("ss", 1.62, 125),
+    "ff_hot":  ("ff", 1.98, 125),
+    "fs":      ("fs", 1.80,  27),
+    "sf":      ("sf", 1.80,  27),
+    "ss_room": ("ss", 1.62,  27),
+    "ff_room": ("ff", 1.98,  27),
+}
+
+# ---------------------------------------------------------------------------
+# Bench settings
+# ---------------------------------------------------------------------------
+
+VCM = 0.90          # V
+PERIOD_NS = 4.0     # 250 MHz
+DELAY_NS = 0.5      # reset before the first rising edge
+READ_NS = 1.5       # decision read after the rising edge, 0.5 ns into reset
+LOAD_FF = 5.0
+# The print step also caps the time step. At 10 ps a -348 mV threshold came
+# out 2.7 mV short, while 2 ps agreed with 1 ps to the search resolution.
+TSTEP_PS = 2
+# Off centre, so that no step lands on exactly 0 mV, where a symmetric core
+# stays metastable and gives no decision.
+WINDOW_MV = (-400.5, 399.5)
+RESOLUTION_MV = 0.25
+
+LINE = re.compile(r"^(EDGE|STEP)\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+class SearchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Core:
+    label: str
+    netlist: Path
+    window_mv: tuple = WINDOW_MV
+    cell: str = ""
+
+    def __post_init__(self):
+        self.netlist = Path(self.netlist)
+        if not self.label.isidentifier():
+            raise SearchError(f"core label {self.label!r} is not a plain name")
+        if not self.cell:
+            self.cell = subcircuit_name(self.netlist)
+        low, high = self.window_mv
+        if not low < high:
+            raise SearchError(f"{self.label}: window {self.window_mv} mV is empty")
+
+
+@dataclass
+class Result:
+    label: str
+    cell: str
+    low_mv: float
+    high_mv: float
+    decisions: list = field(default_factory=list)
+
+    @property
+    def threshold_mv(self):
+        return (self.low_mv + self.high_mv) / 2
+
+
+@dataclass
+class Run:
+    results: dict
+    steps: int
+    cycles_per_step: int
+    transients: int
+    cpu_s: float
+    deck: Path
+    log: Path
+
+    @property
+    def cycles(self):
+        return self.transients * self.cycles_per_step
+
+    @property
+    def cpu_per_search_s(self):
+        return self.cpu_s / len(self.results)
+
+
+def subcircuit_name(netlist):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise SearchError(f"cannot read netlist {netlist}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                break
+            return words[1]
+    raise SearchError(f"netlist {netlist} holds no .subckt line")
+
+
+def step_count(window_mv, resolution_mv):
+    return max(1, math.ceil(math.log2((window_mv[1] - window_mv[0]) / resolution_mv)))
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF):
+    section, _, temperature = CORNERS[corner]
+    read_ns = DELAY_NS + (cycles - 1) * PERIOD_NS + READ_NS
+    includes = sorted({str(core.netlist.resolve()) for core in cores})
+
+    instances = []
+    for i, core in enumerate(cores):
+        instances += [
+            f"VINP{i}  inp{i} 0 {vcm}",
+            f"VINN{i}  inn{i} 0 {vcm}",
+            f"XCORE{i} vdd vss clk inp{i} inn{i} outp{i} outn{i} {core.cell}",
+            f"CLP{i}   outp{i} 0 {load_ff}f",
+            f"CLN{i}   outn{i} 0 {load_ff}f",
+            "",
+        ]
+
+    def apply(name):
+        lines = []
+        for i in range(len(cores)):
+            lines += [
+                f"let vp{i} = {vcm} + {name}{i} / 2",
+                f"let vn{i} = {vcm} - {name}{i} / 2",
+                f"alter vinp{i} dc = vp{i}",
+                f"alter vinn{i} dc = vn{i}",
+            ]
+        lines.append(f"tran {TSTEP_PS}p {read_ns + 0.05:.4f}n")
+        for i in range(len(cores)):
+            lines += [
+                f"meas tran p{i} find v(outp{i}) at={read_ns:.4f}n",
+                f"meas tran n{i} find v(outn{i}) at={read_ns:.4f}n",
+            ]
+        return lines
+
+    control = []
+    for i, core in enumerate(cores):
+        low, high = core.window_mv
+        control += [f"let lo{i} = {low / 1000:.9f}", f"let hi{i} = {high / 1000:.9f}"]
+
+    # window edges
+    for edge in ("lo", "hi"):
+        control += apply(edge)
+        for i in range(len(cores)):
+            control += [f"let mv{i} = {edge}{i} * 1000", f"echo EDGE {edge} {i} $&mv{i} $&p{i} $&n{i}"]
+        control.append("destroy all")
+
+    # bisection
+    control += ["let step = 0", f"while step < {steps}"]
+    body = [f"let mid{i} = (lo{i} + hi{i}) / 2" for i in range(len(cores))]
+    body += apply("mid")
+    for i in range(len(cores)):
+        body += [
+            f"let mv{i} = mid{i} * 1000",
+            f"echo STEP $&step {i} $&mv{i} $&p{i} $&n{i}",
+            f"if p{i} > {vdd / 2}",
+            f"  let hi{i} = mid{i}",
+            "else",
+            f"  let lo{i} = mid{i}",
+            "end",
+        ]
+    body += ["destroy all", "let step = step + 1"]
+    control += ["  " + line for line in body] + ["end"]
+
+    names = ", ".join(core.cell for core in cores)
+    return TEMPLATE.read_text().format(
+        title=f"{names} at {corner}, VDD {vdd} V",
+        models=MODELS, section=section, temperature=temperature,
+        includes="\n".join(f".include {path}" for path in includes),
+        vdd=vdd, delay=DELAY_NS, period=PERIOD_NS,
+        cores="\n".join(instances).rstrip(), control="\n".join(control),
+    )
+
+
+# ---------------------------------------------------------------------------
+# Run and parse
+# ---------------------------------------------------------------------------
+
+def search(cores, run_dir, corner="tt", vdd=None, vcm=VCM, resolution_mv=RESOLUTION_MV,
+           cycles=1, load_ff=LOAD_FF, ngspice="ngspice"):
+    if not cores:
+        raise SearchError("no core to search")
+    if corner not in CORNERS:
+        raise SearchError(f"unknown corner {corner!r}, known: {', '.join(CORNERS)}")
+    labels = [core.label for core in cores]
+    if len(set(labels)) != len(labels):
+        raise SearchError(f"core labels repeat: {labels}")
+    by_cell = {}
+    for core in cores:
+        if by_cell.setdefault(core.cell, core.netlist.resolve()) != core.netlist.resolve():
+            raise SearchError(f"cell {core.cell} comes from two netlists")
+    if cycles < 1:
+        raise SearchError("a step needs at least one clock cycle")
+    vdd = CORNERS[corner][1] if vdd is None else vdd
+    steps = max(step_count(core.window_mv, resolution_mv) for core in cores)
+
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise SearchError(f"{ngspice} not found on PATH, the threshold search cannot run")
+    if not MODELS.is_file():
+        raise SearchError(f"model library {MODELS} is missing")
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck_path = run_dir / "search.sp"
+    log_path = run_dir / "search.log"
+    deck_path.write_text(deck(cores, corner, vdd, steps, cycles, vcm, load_ff))
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+
+    # wait4 gives this child's own CPU time, also when searches run side by side
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        process = subprocess.Popen([executable, "-b", deck_path.name], cwd=run_dir, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+
+    if process.returncode < 0:
+        raise SearchError(f"ngspice was killed by signal {-process.returncode}, see {log_path}")
+    if process.returncode != 0:
+        raise SearchError(f"ngspice stopped with status {process.returncode}, see {log_path}")
+    results = parse(log_path.read_text(errors="replace"), cores, steps, vdd, log_path)
+    return Run(results, steps, cycles, steps + 2, cpu, deck_path, log_path)
+
+
+def parse(text, cores, steps, vdd, log_path):
+    lines = text.splitlines()
+    if "DONE" not in (line.strip() for line in lines):
+        raise SearchError(f"ngspice did not finish the search, see {log_path}")
+    errors = [line for line in lines if re.match(r"\s*error", line, re.IGNORECASE)]
+    if errors:
+        raise SearchError(f"ngspice reported: {errors[0].strip()} (see {log_path})")
+
+    edges = {}
+    decisions = {i: [] for i in range(len(cores))}
+    for line in lines:
+        if not line.startswith(("EDGE", "STEP")):
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise SearchError(f"cannot parse bench line {line!r} in {log_path}")
+        kind, tag, index, v, outp, outn = match.groups()
+        index = int(index)
+        try:
+            v, outp, outn = float(v), float(outp), float(outn)
+        except ValueError:
+            raise SearchError(f"cannot parse bench line {line!r} in {log_path}") from None
+        if index >= len(cores):
+            raise SearchError(f"bench line names core {index}, which is not in the deck")
+        high = decide(outp, outn, vdd, cores[index], v)
+        if kind == "EDGE":
+            edges[(index, tag)] = high
+        else:
+            decisions[index].append((int(tag), v, high))
+
+    results = {}
+    for i, core in enumerate(cores):
+        if (i, "lo") not in edges or (i, "hi") not in edges:
+            raise SearchError(f"{core.label}: window edge decisions missing from {log_path}")
+        if len(decisions[i]) != steps:
+            raise SearchError(f"{core.label}: {len(decisions[i])} of {steps} search steps found in {log_path}")
+        low, high = core.window_mv
+        if edges[(i, "lo")] or not edges[(i, "hi")]:
+            raise SearchError(
+                f"{core.label}: the comparator does not flip inside {low:g} to {high:g} mV "
+                f"(OUTP {'high' if edges[(i, 'lo')] else 'low'} at {low:g} mV, "
+                f"{'high' if edges[(i, 'hi')] else 'low'} at {high:g} mV)")
+        for step, v, decided_high in decisions[i]:
+            middle = (low + high) / 2
+            if abs(v - middle) > 0.002:
+                raise SearchError(f"{core.label}: step {step} applied {v} mV, expected {middle} mV")
+            if decided_high:
+                high = middle
+            else:
+                low = middle
+        results[core.label] = Result(core.label, core.cell, low, high, decisions[i])
+    return results
+
+
+def decide(outp, outn, vdd, core, v):
+    """True when OUTP is high; both outputs must sit near opposite rails."""
+    margin = 0.2 * vdd
+    if outp > vdd - margin and outn < margin:
+        return True
+    if outn > vdd - margin and outp < margin:
+        return False
+    raise SearchError(f"{core.label}: no clean decision at {v:.4f} mV "
+                      f"(OUTP {outp:.3f} V, OUTN {outn:.3f} V)")
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches.threshold.search",
+                                     description="Transient threshold search of comparator cores.")
+    parser.add_argument("netlists", nargs="+", type=Path, help="core netlists, one .subckt each")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--vdd", type=float, help="supply in V, the corner's by default")
+    parser.add_argument("--vcm", type=float, default=VCM)
+    parser.add_argument("--window", type=float, nargs=2, default=WINDOW_MV, metavar=("LOW", "HIGH"),
+                        help="search window in mV")
+    parser.add_argument("--resolution", type=float, default=RESOLUTION_MV, help="mV")
+    parser.add_argument("--cycles", type=int, default=1, help="clock cycles per search step")
+    parser.add_argument("--run", type=Path, default=Path("build/threshold/search"))
+    args = parser.parse_args(argv)
+
+    try:
+        cores = [Core(netlist.stem, netlist, tuple(args.window)) for netlist in args.netlists]
+        run = search(cores, args.run, args.corner, args.vdd, args.vcm, args.resolution, args.cycles)
+    except SearchError as error:
+        print(f"threshold search failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"{'core':<12} {'threshold mV':>13} {'interval mV':>22}")
+    for result in run.results.values():
+        print(f"{result.label:<12} {result.threshold_mv:13.3f} "
+              f"{result.low_mv:10.3f} {result.high_mv:10.3f}")
+    print(f"{run.transients} transients of {run.cycles_per_step} cycle(s), {run.cycles} cycles, "
+          f"{run.steps} bisection steps")
+    print(f"cpu {run.cpu_s:.1f} s in one ngspice run, {run.cpu_per_search_s:.1f} s per search")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
