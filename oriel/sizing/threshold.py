@@ -18,11 +18,24 @@ def ratio(wu, lu, pair_w, pair_l):
 
 
 def magnitude(r):
-    """Threshold magnitude (mV) of a core whose Mu has the W/L ratio r to one input device."""
-    return fit.SLOPE_MV * r + fit.CURVE_MV * r * r
+    """Threshold magnitude (mV) of a core whose Mu has the W/L ratio r to the input pair."""
+    return fit.OFFSET_MV + fit.SLOPE_MV * r + fit.CURVE_MV * r * r
+
+
+def check_fitted(wu, lu, pair_w, pair_l):
+    # The fit holds only at the width it was measured at, because the dummy's
+    # channel charge and narrow-width effects do not scale with W/L.
+    shortest, longest = fit.LENGTH_NM
+    if wu != fit.WIDTH_NM or not shortest <= lu <= longest:
+        raise ValueError(f"Mu of {wu}/{lu} nm lies outside the fitted sizes, "
+                         f"Wu {fit.WIDTH_NM} nm and Lu {shortest} to {longest} nm")
+    if (pair_w, pair_l) != tuple(fit.PAIR_NM):
+        raise ValueError(f"input pair {pair_w}/{pair_l} nm is not the fitted pair "
+                         f"{fit.PAIR_NM[0]}/{fit.PAIR_NM[1]} nm")
 
 
 def predict(wu, lu, side, pair_w, pair_l):
+    check_fitted(wu, lu, pair_w, pair_l)
     value = magnitude(ratio(wu, lu, pair_w, pair_l))
     return -value if side == "p" else value
 
@@ -40,17 +53,16 @@ def size_unbalance(threshold_mv, pair_w, pair_l):
     if not low <= target <= high:
         raise ValueError(f"threshold {threshold_mv} mV lies outside the range that can be sized, "
                          f"{low} to {high} mV in magnitude")
-    if fit.CURVE_MV:
-        a, b = fit.CURVE_MV, fit.SLOPE_MV
-        r = (-b + math.sqrt(b * b + 4 * a * target)) / (2 * a)
-    else:
-        r = target / fit.SLOPE_MV
-    wu = W_MIN
+
+    a, b, c = fit.CURVE_MV, fit.SLOPE_MV, fit.OFFSET_MV - target
+    r = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a) if a else -c / b
+    wu = fit.WIDTH_NM
     lu = sky130.snap(wu / (r * pair_w / pair_l))
     if lu < L_MIN:
         lu = L_MIN
         wu = sky130.snap(r * pair_w / pair_l * lu)
     if lu > L_MAX or wu > W_MAX:
         raise ValueError(f"threshold {threshold_mv} mV needs Mu of {wu}/{lu} nm, beyond the sizing limits")
+    check_fitted(wu, lu, pair_w, pair_l)
     side = "p" if threshold_mv < 0 else "n"
     return side, wu, lu
