@@ -1,0 +1,179 @@
+# ---------------------------------------------------------------------------
+# test_threshold_search.py  threshold equation against transient search
+# ---------------------------------------------------------------------------
+
+import os
+import stat
+
+import pytest
+
+from benches.threshold import cores
+from benches.threshold import search
+from blocks import cmpbank
+from oriel.compiler import core
+from oriel.sizing import threshold
+
+PAIR_W, PAIR_L, PAIR_FINGERS = cmpbank.SIZES["input"]
+PAIR = (PAIR_W * PAIR_FINGERS, PAIR_L)
+DESIGN = {name: value for name, _, value in cmpbank.THRESHOLDS}
+
+# A factor of two or a wrong sign must fail, while the fit residual
+# (5 mV) and the search resolution must not.
+RELATIVE = 0.25
+ABSOLUTE_MV = 10.0
+
+
+def tolerance(predicted):
+    return max(RELATIVE * abs(predicted), ABSOLUTE_MV)
+
+
+def sized(name):
+    side, wu, lu = threshold.size_unbalance(DESIGN[name], *PAIR)
+    return core.Unbalance(side, wu, lu), threshold.predict(wu, lu, side, *PAIR)
+
+
+def assert_agrees(name, predicted, measured):
+    assert (measured > 0) == (predicted > 0), f"{name}: searched {measured:.2f} mV, predicted {predicted:.2f} mV"
+    assert abs(measured - predicted) <= tolerance(predicted), (
+        f"{name}: searched {measured:.2f} mV, predicted {predicted:.2f} mV, "
+        f"allowed {tolerance(predicted):.1f} mV")
+
+
+# ---------------------------------------------------------------------------
+# Second method: one ngspice run for both coarse cores
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def searched(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("second_method")
+    c0, c0_predicted = sized("c0")
+    c2, c2_predicted = sized("c2")
+    product = cores.write(directory, "cmp_c0", cores.schematic("cmp_c0", c0))
+    fixed = cores.write(directory, "cmp_c2_tail",
+                        cores.pair_dummy_on_tail(cores.schematic("cmp_c2_tail", c2)))
+    run = search.search([search.Core("c0", product, (-600.5, -0.5)),
+                         search.Core("c2_tail", fixed, (0.5, 600.5))], directory / "run")
+    return run, {"c0": c0_predicted, "c2_tail": c2_predicted}
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="core.py puts the drains of the input pair's end dummies on xp, so the "
+                          "product's c0 searches at about -156 mV against the predicted -251 mV")
+def test_c0_schematic_matches_equation(searched):
+    run, predicted = searched
+    assert_agrees("c0", predicted["c0"], run.results["c0"].threshold_mv)
+
+
+def test_c2_with_pair_dummies_on_tail_matches_equation(searched):
+    run, predicted = searched
+    assert_agrees("c2", predicted["c2_tail"], run.results["c2_tail"].threshold_mv)
+
+
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason="f5 (+56.25 mV) cannot be sized, because the capacitor-connected dummy "
+                          "keeps every threshold at 95.7 mV or more at tt")
+def test_f5_schematic_matches_equation(tmp_path):
+    f5, predicted = sized("f5")
+    netlist = cores.write(tmp_path, "cmp_f5", cores.schematic("cmp_f5", f5))
+    run = search.search([search.Core("f5", netlist, (-0.5, 300.5))], tmp_path / "run")
+    assert_agrees("f5", predicted, run.results["f5"].threshold_mv)
+
+
+def test_search_reports_its_cost(searched):
+    run, _ = searched
+    assert run.transients == run.steps + 2
+    assert run.cycles == run.transients
+    assert run.cpu_s > 0
+    assert (600.0 / 2 ** run.steps) <= search.RESOLUTION_MV
+
+
+# ---------------------------------------------------------------------------
+# Failures of the bench
+# ---------------------------------------------------------------------------
+
+def c1_netlist(directory):
+    return cores.write(directory, "cmp_c1", cores.schematic("cmp_c1", None))
+
+
+def test_never_flipping_core_fails(tmp_path):
+    netlist = c1_netlist(tmp_path)
+    with pytest.raises(search.SearchError, match="does not flip inside 50.5 to 100.5 mV"):
+        search.search([search.Core("c1", netlist, (50.5, 100.5))], tmp_path / "run", resolution_mv=25.0)
+
+
+def fake_ngspice(directory, body):
+    path = directory / "fake-ngspice"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return str(path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
+    netlist = c1_netlist(tmp_path)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert search.main([str(netlist), "--run", str(tmp_path / "run")]) == 1
+    assert "ngspice not found on PATH" in capsys.readouterr().err
+
+
+def test_crashing_ngspice_fails(tmp_path):
+    netlist = c1_netlist(tmp_path)
+    executable = fake_ngspice(tmp_path, "kill -SEGV $$")
+    with pytest.raises(search.SearchError, match="killed by signal"):
+        search.search([search.Core("c1", netlist)], tmp_path / "run", ngspice=executable)
+
+
+def test_failing_ngspice_fails(tmp_path):
+    netlist = c1_netlist(tmp_path)
+    executable = fake_ngspice(tmp_path, "echo 'Error: no such model'; exit 1")
+    with pytest.raises(search.SearchError, match="status 1"):
+        search.search([search.Core("c1", netlist)], tmp_path / "run", ngspice=executable)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("", "did not finish"),
+    ("EDGE lo 0 -400.5 0.0 1.8\\nEDGE hi 0 399.5 x 0\\nDONE", "cannot parse"),
+    ("EDGE lo 0 -400.5 0.0 1.8\\nDONE", "edge decisions missing"),
+    ("Error: measure p0 failed\\nDONE", "ngspice reported"),
+])
+def test_unparsed_output_fails(tmp_path, output, message):
+    netlist = c1_netlist(tmp_path)
+    executable = fake_ngspice(tmp_path, f"printf '{output}\\n'")
+    with pytest.raises(search.SearchError, match=message):
+        search.search([search.Core("c1", netlist)], tmp_path / "run", ngspice=executable)
+
+
+def synthetic(edges, steps, vdd=1.8):
+    lines = [f"EDGE {tag} 0 {value} {outp} {outn}" for tag, value, outp, outn in edges]
+    lines += [f"STEP {k} 0 {value} {outp} {outn}" for k, (value, outp, outn) in enumerate(steps)]
+    return "\n".join(lines + ["DONE"])
+
+
+def test_low_output_at_both_edges_fails(tmp_path):
+    core_ = search.Core("c1", c1_netlist(tmp_path), (-1.0, 1.0))
+    text = synthetic([("lo", -1.0, 0.0, 1.8), ("hi", 1.0, 0.0, 1.8)], [(0.0, 0.0, 1.8)])
+    with pytest.raises(search.SearchError, match="does not flip"):
+        search.parse(text, [core_], 1, 1.8, "log")
+
+
+def test_mid_rail_outputs_fail(tmp_path):
+    core_ = search.Core("c1", c1_netlist(tmp_path), (-1.0, 1.0))
+    text = synthetic([("lo", -1.0, 0.0, 1.8), ("hi", 1.0, 1.8, 0.0)], [(0.0, 0.9, 0.95)])
+    with pytest.raises(search.SearchError, match="no clean decision"):
+        search.parse(text, [core_], 1, 1.8, "log")
+
+
+def test_bisection_is_recomputed(tmp_path):
+    core_ = search.Core("c1", c1_netlist(tmp_path), (-1.0, 1.0))
+    good = synthetic([("lo", -1.0, 0.0, 1.8), ("hi", 1.0, 1.8, 0.0)], [(0.0, 1.8, 0.0), (-0.5, 0.0, 1.8)])
+    result = search.parse(good, [core_], 2, 1.8, "log")["c1"]
+    assert (result.low_mv, result.high_mv) == (-0.5, 0.0)
+    wrong = good.replace("STEP 1 0 -0.5", "STEP 1 0 0.5")
+    with pytest.raises(search.SearchError, match="expected -0.5 mV"):
+        search.parse(wrong, [core_], 2, 1.8, "log")
+
+
+def test_deck_starts_with_its_title(tmp_path):
+    text = search.deck([search.Core("c1", c1_netlist(tmp_path))], "tt", 1.8, 12, 1)
+    assert text.startswith("* threshold search  cmp_c1 at tt")
+    assert "set num_threads=1" in text and ".options klu" in text
+    assert os.fspath(search.MODELS) in text
