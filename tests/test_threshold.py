@@ -32,8 +32,9 @@ def test_just_outside_range_is_refused(value):
 
 @pytest.mark.parametrize("value", [LOW + 0.01, HIGH - 0.01, -(LOW + 0.01), -(HIGH - 0.01)])
 def test_just_inside_range_is_sized(value):
-    side, wu, lu = threshold.size_unbalance(value, *PAIR)
+    side, wu, lu, dummy = threshold.size_unbalance(value, *PAIR)
     assert side == ("p" if value < 0 else "n")
+    assert dummy == threshold.dummy_length(lu)
 
 
 def test_zero_needs_no_mu():
@@ -64,7 +65,7 @@ def test_table_threshold_predicted_within_snapping(name, value):
     if value == 0:
         assert sized is None
         return
-    side, wu, lu = sized
+    side, wu, lu, _ = sized
     assert side == ("p" if value < 0 else "n")
 
     # Lu is snapped to the grid, so the design value lies between the
@@ -84,6 +85,11 @@ def test_predict_refuses_sizes_off_the_fit():
         threshold.predict(threshold_fit.WIDTH_NM, shortest, "p", PAIR[0] * 2, PAIR[1])
 
 
+@pytest.mark.parametrize("lu, dummy", [(300, 150), (1200, 150), (1205, 150), (1960, 245), (2800, 350)])
+def test_dummy_is_an_eighth_of_mu_not_below_minimum(lu, dummy):
+    assert threshold.dummy_length(lu) == dummy
+
+
 def test_magnitude_falls_with_length():
     shortest, longest = threshold_fit.LENGTH_NM
     values = [-threshold.predict(threshold_fit.WIDTH_NM, lu, "p", *PAIR) for lu in range(shortest, 1500, 50)]
@@ -100,10 +106,19 @@ def test_committed_fit_matches_its_data():
     assert text == fit.render(constants, CASES)
 
 
-def test_range_is_the_measured_magnitude_range():
+def test_range_lies_inside_what_was_measured():
     points = fit.read_points(ROOT / CASES)
     used = [abs(point["threshold_mv"]) for point in points if point["wu_nm"] == fit.FIT_WIDTH_NM]
-    assert fit.fit(points)["range"] == (min(used), max(used))
+    low, high = fit.fit(points)["range"]
+    assert min(used) <= low < high <= max(used)
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_range_ends_invert_to_fitted_lengths(end):
+    value = threshold.sizable_range()[end]
+    lu = threshold.size_unbalance(value, *PAIR)[2]
+    shortest, longest = threshold_fit.LENGTH_NM
+    assert shortest <= lu <= longest
 
 
 def test_fit_does_not_depend_on_row_order(tmp_path):

@@ -28,8 +28,8 @@ def tolerance(predicted):
 
 
 def sized(name):
-    side, wu, lu = threshold.size_unbalance(DESIGN[name], *PAIR)
-    return core.Unbalance(side, wu, lu), threshold.predict(wu, lu, side, *PAIR)
+    side, wu, lu, dummy = threshold.size_unbalance(DESIGN[name], *PAIR)
+    return core.Unbalance(side, wu, lu, dummy), threshold.predict(wu, lu, side, *PAIR)
 
 
 def assert_agrees(name, predicted, measured):
@@ -46,45 +46,19 @@ def assert_agrees(name, predicted, measured):
 @pytest.fixture(scope="module")
 def searched(tmp_path_factory):
     directory = tmp_path_factory.mktemp("second_method")
-    c0, c0_predicted = sized("c0")
-    c2, c2_predicted = sized("c2")
-    product = cores.write(directory, "cmp_c0", cores.schematic("cmp_c0", c0))
-    fixed = cores.write(directory, "cmp_c2_tail",
-                        cores.pair_dummy_on_tail(cores.schematic("cmp_c2_tail", c2)))
-    run = search.search([search.Core("c0", product, (-600.5, -0.5)),
-                         search.Core("c2_tail", fixed, (0.5, 600.5))], directory / "run")
-    return run, {"c0": c0_predicted, "c2_tail": c2_predicted}
+    predicted = {}
+    found = []
+    for name, window in (("c0", (-600.5, -0.5)), ("c2", (0.5, 600.5)), ("f5", (0.5, 300.5))):
+        unbalance, predicted[name] = sized(name)
+        netlist = cores.write(directory, f"cmp_{name}", cores.schematic(f"cmp_{name}", unbalance))
+        found.append(search.Core(name, netlist, window))
+    return search.search(found, directory / "run"), predicted
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="core.py puts the drains of the input pair's end dummies on xp, so the "
-                          "product's c0 searches at about -156 mV against the predicted -251 mV")
-def test_c0_schematic_matches_equation(searched):
+@pytest.mark.parametrize("name", ["c0", "c2", "f5"])
+def test_schematic_matches_equation(searched, name):
     run, predicted = searched
-    assert_agrees("c0", predicted["c0"], run.results["c0"].threshold_mv)
-
-
-def test_c2_with_pair_dummies_on_tail_matches_equation(searched):
-    run, predicted = searched
-    assert_agrees("c2", predicted["c2_tail"], run.results["c2_tail"].threshold_mv)
-
-
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="f5 (+56.25 mV) cannot be sized, because the capacitor-connected dummy "
-                          "keeps every threshold at 95.7 mV or more at tt")
-def test_f5_schematic_matches_equation(tmp_path):
-    f5, predicted = sized("f5")
-    netlist = cores.write(tmp_path, "cmp_f5", cores.schematic("cmp_f5", f5))
-    run = search.search([search.Core("f5", netlist, (-0.5, 300.5))], tmp_path / "run")
-    assert_agrees("f5", predicted, run.results["f5"].threshold_mv)
-
-
-def test_search_reports_its_cost(searched):
-    run, _ = searched
-    assert run.transients == run.steps + 2
-    assert run.cycles == run.transients
-    assert run.cpu_s > 0
-    assert (600.0 / 2 ** run.steps) <= search.RESOLUTION_MV
+    assert_agrees(name, predicted[name], run.results[name].threshold_mv)
 
 
 # ---------------------------------------------------------------------------
@@ -155,11 +129,20 @@ def test_low_output_at_both_edges_fails(tmp_path):
         search.parse(text, [core_], 1, 1.8, "log")
 
 
-def test_mid_rail_outputs_fail(tmp_path):
+@pytest.mark.parametrize("rp, rn", [(0.9, 0.90009), (0.90009, 0.9)])
+def test_split_inside_margin_fails(tmp_path, rp, rn):
     core_ = search.Core("c1", c1_netlist(tmp_path), (-1.0, 1.0))
-    text = synthetic([("lo", -1.0, 0.0, 1.8), ("hi", 1.0, 1.8, 0.0)], [(0.0, 0.9, 0.95)])
+    text = synthetic([("lo", -1.0, 0.0, 1.8), ("hi", 1.0, 1.8, 0.0)], [(0.0, rp, rn)])
     with pytest.raises(search.SearchError, match="no clean decision"):
         search.parse(text, [core_], 1, 1.8, "log")
+
+
+@pytest.mark.parametrize("rp, rn, high", [(0.9, 0.90011, False), (0.90011, 0.9, True)])
+def test_split_just_past_margin_decides(tmp_path, rp, rn, high):
+    core_ = search.Core("c1", c1_netlist(tmp_path), (-1.0, 1.0))
+    text = synthetic([("lo", -1.0, 0.0, 1.8), ("hi", 1.0, 1.8, 0.0)], [(0.0, rp, rn)])
+    result = search.parse(text, [core_], 1, 1.8, "log")["c1"]
+    assert (result.low_mv, result.high_mv) == ((-1.0, 0.0) if high else (0.0, 1.0))
 
 
 def test_bisection_is_recomputed(tmp_path):

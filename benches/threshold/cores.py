@@ -10,10 +10,6 @@ from oriel.compiler import core
 from oriel.netlist import spice
 
 GENERATOR = "benches.threshold.cores"
-PAIR_DUMMY_BUILT = "XMDI xp VSS tail"
-PAIR_DUMMY_ON_TAIL = "XMDI tail VSS tail"
-
-
 class NetlistEditError(ValueError):
     pass
 
@@ -21,19 +17,6 @@ class NetlistEditError(ValueError):
 def schematic(name, unbalance):
     """Schematic netlist text of one core, as oriel.compiler.build writes it."""
     return spice.subcircuit(core.core(name, cmpbank.SIZES, unbalance).circuit(), GENERATOR)
-
-
-def pair_dummy_on_tail(text):
-    """Move the input pair's end dummies off xp.
-
-    core.py hangs both dummy fingers of the input pair on xp, which loads xp
-    alone and offsets every threshold (+25.7 mV on the 0 mV core at tt). The
-    threshold fit is measured with their drains on the tail until core.py is
-    fixed.
-    """
-    if text.count(PAIR_DUMMY_BUILT) != 1:
-        raise NetlistEditError(f"netlist holds no single {PAIR_DUMMY_BUILT!r} line to edit")
-    return text.replace(PAIR_DUMMY_BUILT, PAIR_DUMMY_ON_TAIL)
 
 
 def mu_gate_on_common_mode(text, fingers=1):

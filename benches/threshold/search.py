@@ -38,7 +38,10 @@ CORNERS = {
 VCM = 0.90          # V
 PERIOD_NS = 4.0     # 250 MHz
 DELAY_NS = 0.5      # reset before the first rising edge
-READ_NS = 1.5       # decision read after the rising edge, 0.5 ns into reset
+# The decision is read on the regeneration nodes (rp high means OUTP high) just
+# before the clock falls, so that a slow output latch that starts from its
+# metastable operating point cannot hide or invent a decision.
+READ_NS = 0.9       # after the rising edge, 50 ps before the falling edge
 LOAD_FF = 5.0
 # The print step also caps the time step. At 10 ps a -348 mV threshold came
 # out 2.7 mV short, while 2 ps agreed with 1 ps to the search resolution.
@@ -155,8 +158,8 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF):
         lines.append(f"tran {TSTEP_PS}p {read_ns + 0.05:.4f}n")
         for i in range(len(cores)):
             lines += [
-                f"meas tran p{i} find v(outp{i}) at={read_ns:.4f}n",
-                f"meas tran n{i} find v(outn{i}) at={read_ns:.4f}n",
+                f"meas tran p{i} find v(xcore{i}.rp) at={read_ns:.4f}n",
+                f"meas tran n{i} find v(xcore{i}.rn) at={read_ns:.4f}n",
             ]
         return lines
 
@@ -180,7 +183,7 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF):
         body += [
             f"let mv{i} = mid{i} * 1000",
             f"echo STEP $&step {i} $&mv{i} $&p{i} $&n{i}",
-            f"if p{i} > {vdd / 2}",
+            f"if p{i} > n{i}",
             f"  let hi{i} = mid{i}",
             "else",
             f"  let lo{i} = mid{i}",
@@ -306,14 +309,19 @@ def parse(text, cores, steps, vdd, log_path):
 
 
 def decide(outp, outn, vdd, core, v):
-    """True when OUTP is high; both outputs must sit near opposite rails."""
-    margin = 0.2 * vdd
-    if outp > vdd - margin and outn < margin:
+    """True when rp lies above rn, False when below.
+
+    Near the threshold the regeneration may still be running when the clock
+    falls. The transient has no noise, so the sign of the split already names
+    the side it regenerates to; only a split under 0.1 mV counts as undecided.
+    """
+    margin = 1e-4
+    if outp - outn > margin:
         return True
-    if outn > vdd - margin and outp < margin:
+    if outn - outp > margin:
         return False
     raise SearchError(f"{core.label}: no clean decision at {v:.4f} mV "
-                      f"(OUTP {outp:.3f} V, OUTN {outn:.3f} V)")
+                      f"(rp {outp:.3f} V, rn {outn:.3f} V)")
 
 
 # ---------------------------------------------------------------------------

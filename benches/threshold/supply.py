@@ -17,37 +17,29 @@ SUPPLIES = (1.80, 1.782, 1.71)
 RESOLUTION_MV = 0.05
 
 PAIR_W, PAIR_L, PAIR_FINGERS = cmpbank.SIZES["input"]
-C2_MU = threshold.size_unbalance(dict((name, value) for name, _, value in cmpbank.THRESHOLDS)["c2"],
-                                 PAIR_W * PAIR_FINGERS, PAIR_L)
-
-# f6 lies below the sizable range, so its row takes the size with the
-# smallest threshold at tt
-F6_FLOOR_MU = ("n", 420, 2200)
+DESIGN = {name: value for name, _, value in cmpbank.THRESHOLDS}
+C2_MU = threshold.size_unbalance(DESIGN["c2"], PAIR_W * PAIR_FINGERS, PAIR_L)
+F6_MU = threshold.size_unbalance(DESIGN["f6"], PAIR_W * PAIR_FINGERS, PAIR_L)
 
 # ---------------------------------------------------------------------------
-# Probe cores: label, Mu (side, Wu, Lu) or None, Mu fingers, gate on
-# common mode, pair dummies as built, window (mV)
+# Probe cores: label, Mu (side, Wu, Lu, dummy Lu) or None, Mu fingers,
+# gate on common mode, window (mV)
 # ---------------------------------------------------------------------------
 
 PROBES = [
-    ("c2",          C2_MU,            1, False, False, (100.0, 500.0)),
-    ("f6_floor",    F6_FLOOR_MU,      1, False, False, (0.0, 250.0)),
-    ("c1",          None,             1, False, False, (-60.5, 59.5)),
-    ("c2_cm_gate",  C2_MU,            1, True,  False, (-40.0, 100.0)),
-    ("c2_cm_wide",  ("n", 4000, 300), 2, True,  False, (100.0, 500.0)),
-    ("c2_built",    C2_MU,            1, False, True,  (100.0, 600.0)),
-    ("f6_built",    F6_FLOOR_MU,      1, False, True,  (0.0, 300.0)),
-    ("c1_built",    None,             1, False, True,  (-60.5, 59.5)),
+    ("c2",          C2_MU,                 1, False, (100.0, 500.0)),
+    ("f6",          F6_MU,                 1, False, (0.0, 250.0)),
+    ("c1",          None,                  1, False, (-60.5, 59.5)),
+    ("c2_cm_gate",  C2_MU,                 1, True,  (-40.0, 100.0)),
+    ("c2_cm_wide",  ("n", 4000, 300, 300), 2, True,  (100.0, 500.0)),
 ]
 
 
 def probe_cores(directory):
     cores = []
-    for label, mu, fingers, common_mode, as_built, window in PROBES:
+    for label, mu, fingers, common_mode, window in PROBES:
         name = f"probe_{label}"
         text = netlists.schematic(name, core.Unbalance(*mu) if mu else None)
-        if not as_built:
-            text = netlists.pair_dummy_on_tail(text)
         if common_mode:
             text = netlists.mu_gate_on_common_mode(text, fingers)
         cores.append(search.Core(label, netlists.write(directory, name, text), window))
@@ -61,7 +53,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     cores = probe_cores(args.run / "netlist")
-    groups = [cores[:4], cores[4:]]
+    groups = [cores[:3], cores[3:]]
     tasks = [(vdd, index) for vdd in SUPPLIES for index in range(len(groups))]
 
     def one(task):
@@ -82,7 +74,7 @@ def main(argv=None):
             found[(label, vdd)] = result.threshold_mv
 
     nominal = SUPPLIES[0]
-    print(f"c2 Mu {C2_MU[1]}/{C2_MU[2]} nm, f6 row Mu {F6_FLOOR_MU[1]}/{F6_FLOOR_MU[2]} nm")
+    print(f"c2 Mu {C2_MU[1]}/{C2_MU[2]} nm, f6 Mu {F6_MU[1]}/{F6_MU[2]} nm")
     print(f"{'core':<12}" + "".join(f"{f'{vdd:.3f} V':>11}" for vdd in SUPPLIES)
           + "".join(f"{f'dV/dVDD {vdd:.3f}':>17}" for vdd in SUPPLIES[1:]))
     for core_ in cores:

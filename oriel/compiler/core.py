@@ -14,14 +14,20 @@ NFET, PFET = "nfet_01v8", "pfet_01v8"
 
 @dataclass(frozen=True)
 class Unbalance:
-    """Mu and its dummy.  side "p" puts Mu beside the INP device (negative threshold)."""
+    """Mu and its dummy.  side "p" puts Mu beside the INP device (negative threshold).
+
+    The dummy has Mu's width and the length dummy_l, Mu's length unless given.
+    """
     side: str
     w: int
     l: int
+    dummy_l: int = None
 
     def __post_init__(self):
         if self.side not in ("p", "n"):
             raise ValueError(f"unbalance side must be 'p' or 'n', not {self.side!r}")
+        if self.dummy_l is None:
+            object.__setattr__(self, "dummy_l", self.l)
 
 
 @dataclass(frozen=True)
@@ -82,11 +88,13 @@ def core(name, sizes, unbalance):
         sites = [("MUDP", "xp", "xp"), ("MUDN", "xn", "xn")]
         w_u, l_u = sizes["unbalance_dummy"][:2]
     else:
-        w_u, l_u = unbalance.w, unbalance.l
         node, other = ("xp", "xn") if unbalance.side == "p" else ("xn", "xp")
-        sites = [("MU", node, "tail"), ("MUD", other, other)]
-    for device, d, s in sites:
-        p.device(device, NFET, w_u, l_u, d, "VDD", s, "VSS")
+        sites = [("MU", node, "tail", unbalance.l), ("MUD", other, other, unbalance.dummy_l)]
+        w_u = unbalance.w
+    if unbalance is None:
+        sites = [(device, d, s, l_u) for device, d, s in sites]
+    for device, d, s, length in sites:
+        p.device(device, NFET, w_u, length, d, "VDD", s, "VSS")
 
     # regeneration
     dev("MLN1", NFET, "latch_n", "rn", "rp", "xp")
@@ -135,8 +143,9 @@ def core(name, sizes, unbalance):
     pair_fingers = [(device, gate) for device, gate, _ in pair]
 
     unbalance_islands = []
-    for device, d, s in sites:
-        unbalance_islands.append(Island(NFET, w_u, l_u, [s, d], [Finger(device, "VDD")], ["tail"] if s == "tail" else []))
+    for device, d, s, length in sites:
+        unbalance_islands.append(Island(NFET, w_u, length, [s, d], [Finger(device, "VDD")],
+                                        ["tail"] if s == "tail" else []))
 
     # stacks of one NMOS and one PMOS island, in signal order
     tail_half = island(NFET, "tail", ["VSS", "tail"], [("MT", "clki")])

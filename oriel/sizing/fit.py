@@ -79,15 +79,23 @@ def fit(points):
     (offset, slope, curve), *_ = np.linalg.lstsq(basis, magnitude, rcond=None)
     residual = basis @ (offset, slope, curve) - magnitude
     lengths = [point["lu_nm"] for point in used]
+
+    # Size only what was both measured and lies on the fitted lengths, so that
+    # a threshold at either end of the range inverts to a measured Mu.
+    pair_w, pair_l = next(iter(pairs))
+    ends = [FIT_WIDTH_NM / length / (pair_w / pair_l) for length in (max(lengths), min(lengths))]
+    reach = [offset + slope * r + curve * r * r for r in ends]
+    low = math.ceil(max(magnitude.min(), reach[0]) * 1000) / 1000
+    high = math.floor(min(magnitude.max(), reach[1]) * 1000) / 1000
     return {
         "offset": float(offset),
         "slope": float(slope),
         "curve": float(curve),
-        "range": (float(magnitude.min()), float(magnitude.max())),
+        "range": (float(low), float(high)),
         "lengths": (int(min(lengths)), int(max(lengths))),
         "points": len(used),
         "residual": float(np.abs(residual).max()),
-        "pair": pairs.pop(),
+        "pair": (pair_w, pair_l),
     }
 
 

@@ -12,6 +12,15 @@ L_MIN = 150
 L_MAX = 4000
 W_MAX = 4000
 
+# The capacitor-connected dummy has Mu's width and an eighth of its length.
+# A dummy of Mu's full size loads its node with more channel charge than Mu
+# shares with the tail, which held every threshold above 95 mV at tt.
+DUMMY_RATIO = 0.125
+
+
+def dummy_length(lu):
+    return max(L_MIN, sky130.snap(lu * DUMMY_RATIO))
+
 
 def ratio(wu, lu, pair_w, pair_l):
     return (wu / lu) / (pair_w / pair_l)
@@ -45,7 +54,7 @@ def sizable_range():
 
 
 def size_unbalance(threshold_mv, pair_w, pair_l):
-    """Side, Wu and Lu (nm) of Mu for a design threshold; None for 0 mV."""
+    """Side, Wu, Lu and the dummy's length (nm) for a design threshold; None for 0 mV."""
     if threshold_mv == 0:
         return None
     low, high = sizable_range()
@@ -65,4 +74,4 @@ def size_unbalance(threshold_mv, pair_w, pair_l):
         raise ValueError(f"threshold {threshold_mv} mV needs Mu of {wu}/{lu} nm, beyond the sizing limits")
     check_fitted(wu, lu, pair_w, pair_l)
     side = "p" if threshold_mv < 0 else "n"
-    return side, wu, lu
+    return side, wu, lu, dummy_length(lu)

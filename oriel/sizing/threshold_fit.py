@@ -3,12 +3,12 @@
 # threshold_fit.py  fitted threshold constants at tt
 # ---------------------------------------------------------------------------
 
-# 14 searches at Wu 420 nm, largest residual 4.9 mV
+# 14 searches at Wu 420 nm, largest residual 5.8 mV
 
-OFFSET_MV  = 78.46
-SLOPE_MV   = 814.0
-CURVE_MV   = 24904
-RANGE_MV   = (95.703, 434.766)
+OFFSET_MV  = -16.39
+SLOPE_MV   = 2483.9
+CURVE_MV   = 16666
+RANGE_MV   = (13.662, 428.163)
 WIDTH_NM   = 420
 LENGTH_NM  = (300, 2800)
 PAIR_NM    = (4000, 300)
