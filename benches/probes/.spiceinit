@@ -1,0 +1,2 @@
+* one thread for every probe run
+set num_threads=1
