@@ -1,2 +1,5 @@
-* one thread for every probe run
+* ---------------------------------------------------------------------------
+* .spiceinit  one thread for every probe run
+* ---------------------------------------------------------------------------
+
 set num_threads=1
