@@ -352,9 +352,10 @@ runs over 15 cycles, and the start-up is the 5-cycle time less five cycles.
 5.2 Figures
 -----------
 
-Table 8 lists four repeats of ``bank_time.py``, with CPU times of the whole
-process except for the analysis column, which comes from ``rusage``. The
-162-cycle column uses the process figures of the same row. The machine was
+Table 8 lists four repeats of ``bank_time.py``, started at the UTC times of
+its first column. Its times are CPU seconds of the whole process, except for
+the analysis column, which comes from ``rusage``, and the 162-cycle column,
+which gives minutes from the process figures of the same row. The machine was
 shared with other sessions during the runs (load averages from 1.5 to 6.2),
 so the spread of CPU time between repeats is wide and the largest figures are
 used below.
@@ -362,9 +363,8 @@ used below.
 .. table:: Table 8. Ten schematic cores at tt, one thread
 
    ========  ========  =========  =========  ==========  ========  ==========  ===========
-   Start     5 cycles  20 cycles  Per cycle  Per cycle   Start-up  162 cycles  20 cycles,
-   (UTC)     (s)       (s)        (s)        analysis    (s)       (min)       no max step
-                                             (s)                               (s)
+   Start     5 cycles  20 cycles  Per cycle  Analysis a  Start-up  162 cycles  20 cycles,
+                                             cycle                             no max step
    ========  ========  =========  =========  ==========  ========  ==========  ===========
    22:15:15  14.17     18.61      0.296      0.397       12.7      1.01        53.8
    22:17:15  18.33     27.27      0.596      0.573       15.3      1.87        72.6
