@@ -1,0 +1,5 @@
+* ---------------------------------------------------------------------------
+* .spiceinit  one thread for every probe run
+* ---------------------------------------------------------------------------
+
+set num_threads=1
