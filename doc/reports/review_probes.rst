@@ -44,7 +44,12 @@ ngspice ran on one thread in every sample of the bank runs.
 
 The core netlists were built on 2026-12-19 at 22:11 UTC with
 ``PYTHONPATH=. python3 -m oriel.compiler.build --out build/probes`` on branch
-``probes``. Every deck loads the combined sky130A library at tt, runs at
+``probes``, from the first commit of the repository. Those cores differ from
+the present ones. Their output latch was a NAND latch driven straight from the
+regeneration nodes, both end dummies of the input pair had their drains on xp,
+and Mu came from a provisional threshold constant. The figures of cases B and C
+that depend on the core (gm, node capacitance, CPU time) were not run again on
+the present cores. Every deck loads the combined sky130A library at tt, runs at
 27 C and 1.8 V unless stated, uses KLU and one thread (``set num_threads=1``
 in the control block and in ``.spiceinit``) and ends after a fixed count of
 runs or cycles. The decks and drivers are in ``benches/probes``. Each figure
