@@ -7,6 +7,7 @@ import pytest
 from oriel.layout import primitives as prim
 from oriel.layout.primitives import Finger, Island, RowFrame, draw_island, draw_ring
 from oriel.layout.shapes import Box
+from oriel.tech import sky130
 
 KINDS = ["nfet_01v8", "pfet_01v8"]
 
@@ -115,3 +116,21 @@ def test_only_the_n_ring_sits_in_nwell():
     outer = Box(0, 0, 10000, 5000)
     assert draw_ring(outer, "p").on("nwell") == []
     assert draw_ring(outer, "n").on("nwell") == [outer.grown(prim.rule("difftap.8"))]
+
+
+# ---------------------------------------------------------------------------
+# Gate heads at the closest finger pitch
+# ---------------------------------------------------------------------------
+
+def test_separate_heads_at_closest_length_keep_poly_spacing():
+    import klayout.db as kdb
+
+    island = Island("pfet_01v8", 1260, 200, ["VDD", "mid", "out"], [Finger("MA", "a"), Finger("MB", "b")])
+    frame = RowFrame([island], "VDD")
+    shapes, _ = draw_island(island, frame, 0)
+    poly = kdb.Region()
+    for box in shapes.on("poly"):
+        poly.insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
+    poly.merge()
+    assert poly.count() == 2
+    assert poly.space_check(sky130.rule("poly.2")).is_empty()

@@ -134,6 +134,7 @@ def core(name, sizes, unbalance):
     n_tail = size("tail")[2]
     n_in = size("input")[2]
     n_ck2 = size("clock2_n")[2]
+    p_ck2 = size("clock2_p")[2]
 
     # input pair AABBBBAA, a dummy finger at each end on the tail
     half = n_in // 2
@@ -171,7 +172,7 @@ def core(name, sizes, unbalance):
     ]
     pmos = [
         island(PFET, "clock1_p", ["clkb", "VDD"], [("MCK1P", "CLK")]),
-        island(PFET, "clock2_p", _alternate_sd("clki", "VDD", n_ck2), repeat("MCK2P", "clkb", n_ck2)),
+        island(PFET, "clock2_p", _alternate_sd("clki", "VDD", p_ck2), repeat("MCK2P", "clkb", p_ck2)),
         None,
         None,
         island(PFET, "reset", ["xp", "VDD", "xn"], [("MRX1", "clki"), ("MRX2", "clki")]),

@@ -144,8 +144,10 @@ class Placement:
         for k in range(len(self.rows[0].islands)):
             members = [(_members(row.islands[k]), row.ring_net) for row in self.rows]
             nets = {net for group, ring in members for island in group for net in self._column_nets(island, ring)}
+            # islands side by side in one row do not share a column
+            repeats = sum(len(group) - 1 for group, _ in members if len(group) > 1) * 2
             kinds = {self.group_of.get(net, -1 - i) for i, net in enumerate(sorted(nets))}
-            need = len(nets) + len(kinds) - 1
+            need = len(nets) + len(kinds) - 1 + repeats
             width = max([sum(island.width + 2 * SLOT_MARGIN for island in group) for group, _ in members]
                         + [int(need * spread) * prim.COLUMN_PITCH + edge])
             width = -(-width // prim.COLUMN_PITCH) * prim.COLUMN_PITCH

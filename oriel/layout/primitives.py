@@ -22,7 +22,7 @@ HEAD_W = LICON + 2 * rule("licon.8")
 HEAD_H = LICON + 2 * rule("licon.8a")
 VIA1_PAD_W = rule("via.1a") + 2 * rule("via.4a")
 COLUMN_W = 280                                       # met2 column, holds a via2 pad
-COLUMN_PITCH = 460
+COLUMN_PITCH = 440
 TRUNK_H = 340
 TRUNK_PITCH = 700
 TAP_W = 410
@@ -242,8 +242,8 @@ def draw_island(island, frame, x0):
         reach = {}
         for finger, cx in zip(island.fingers, centres):
             gx = cx - l // 10 * 5
-            shapes.add("poly", Box(min(gx, cx - HEAD_W // 2 - 5), head_y - HEAD_H // 2,
-                                   max(gx + l, cx + HEAD_W // 2 + 5), head_y + HEAD_H // 2))
+            shapes.add("poly", Box(min(gx, cx - HEAD_W // 2), head_y - HEAD_H // 2,
+                                   max(gx + l, cx + HEAD_W // 2), head_y + HEAD_H // 2))
             bar_y = gate_level[finger.gate]
             shapes.add("li1", Box(cx - LICON // 2, head_y - LICON // 2 - rule("li.5"),
                                   cx + LICON // 2, bar_y + LICON // 2))

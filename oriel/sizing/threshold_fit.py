@@ -5,10 +5,10 @@
 
 # 14 searches at Wu 420 nm, largest residual 5.8 mV
 
-OFFSET_MV  = -16.39
-SLOPE_MV   = 2483.9
-CURVE_MV   = 16666
-RANGE_MV   = (13.662, 428.163)
+OFFSET_MV  = -16.74
+SLOPE_MV   = 2489.0
+CURVE_MV   = 16671
+RANGE_MV   = (13.376, 428.407)
 WIDTH_NM   = 420
 LENGTH_NM  = (300, 2800)
 PAIR_NM    = (4000, 300)
