@@ -63,10 +63,13 @@ below.
        all ten cores at six corners. Trim headroom row.
      - Partly done. Mu and its dummy (gate at VDD, source and drain on the
        other integration node) are drawn in every core, and the 0 mV cores
-       hold the dummy at both sites. The equation has a first form fitted to
-       transient threshold searches at tt only. Planned: threshold study over
-       the six corners, which also chooses the dummy's final form, and trim
-       bench.
+       hold the dummy at both sites. A dummy of Mu's full size held every
+       threshold above 95 mV at tt (D3 in section 4), so the dummy now has
+       Mu's width and an eighth of its length. The equation has a first form
+       fitted to transient threshold searches of the schematic at tt, and the
+       unit test of the second method holds c0, c2 and f5 to it. Planned:
+       threshold study over the six corners on extracted cores, which also
+       chooses the dummy's final form, and trim bench.
    * - R2
      - A one-sided 0.24 fF unit gave a 4.1 mV first step but only 88 mV of
        range at tt and 64 mV at ss_cold, with DNL of 0.44 to 0.47 step as the
@@ -151,10 +154,13 @@ below.
        budget at ss_cold absorbs the 1.5 times weaker drive.
      - Leakage rows at tt, ss_room and ff_room, and four Monte Carlo
        samples.
-     - Partly done. In the cores the clock buffer, SR latch and output
-       inverters are drawn at L = 0.25 um. The tail switch is drawn at
-       L = 0.15 um, and its idle leakage has not been measured yet. Planned:
-       register, sequencer and idle bench.
+     - Partly done. In the cores every device that is off in idle with the
+       supply across it is drawn at L = 0.25 um, or stacked (the NOR pull-up
+       at 0.2 um). The tail switch is drawn at L = 0.15 um, because in idle
+       it holds only the tail node (1.5 V on a core with Mu). An operating
+       point of the schematic cmp_c0 and cmp_c1 with both clocks low gave
+       0.06 nA per core at ff, 27 C and 1.98 V. Planned: register, sequencer
+       and idle bench on the extracted bank.
    * - R8
      - The off-state load of 31 units through their switches (about 7.5 fF a
        node plus shield and routing) was left out of the budget. A core with
@@ -183,9 +189,14 @@ below.
        offset is 50 mV or less, and the trim range is sized at ss_cold. Mu's
        gate moves to a common-mode node if the spread exceeds its budget.
      - Threshold study and the trim headroom rows at every corner.
-     - Planned: threshold study over the six corners, trim arrays and trim
-       bench. The input pair is drawn at 1.2 um2 a device, and its offset has
-       not been simulated yet.
+     - Open. The input pair is drawn at 1.2 um2 a device (four fingers of
+       1/0.3 um), and its offset has not been simulated yet. A transient
+       search of the ten schematic cores at the six trim corners gave a spread
+       of 149 mV for c0 and c2 (136.9 mV at ss_hot against 247.1 mV at tt),
+       and 31 to 56 mV for the fine cores (D5 in section 4). That spread is
+       larger than the trim range can take with four sigma of offset, so the
+       threshold study must move Mu's gate as the fix provides. Planned:
+       threshold study, trim arrays and trim bench.
    * - R10
      - Doubling the Mu of f6 moves its threshold by about 84 mV, which stays
        inside a 137 mV range at tt. The headroom row passes and the planted
@@ -239,11 +250,173 @@ below.
 3 Cases from the second review of the plan
 ==========================================
 
-The cases from the second review of the plan are listed in the table below,
-with the same columns as in section 2.
+A second review of the plan raised five cases by reading alone. Each was
+probed with the shortest simulation that shows it, and the results are listed
+in the table below. The probes of S2, S4 and S5 ran on the cores of the first
+commit (NAND output latch, pair dummies on xp), and S1 ran on the present
+cores. Their figures come from the reports *Threshold shift with supply at tt*
+and *Probes of three plan review cases*.
 
-+----+--------------+----------+-----+------------+--------+
-| Id | Failing case | Severity | Fix | Covered by | Status |
-+====+==============+==========+=====+============+========+
-| The cases are entered as their probes complete.          |
-+----------------------------------------------------------+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - A trim at one supply is lost when the supply moves, because Mu's gate
+       sits at VDD. The schematic c2 moves 0.41 mV per mV of VDD at tt
+       (247.0 mV at 1.800 V, 239.7 mV at 1.782 V), so a 1% droop costs
+       7.3 mV against the 1.0 mV budget for trim and conversion conditions.
+       f6 moves 0.13 mV per mV. Every corner trims and measures at one
+       supply, so no row sees it.
+     - serious
+     - Drive the gates of Mu and its dummy from the input common mode. A
+       probe with an ideal common-mode source and Mu at two 4/0.3 um fingers
+       gave 284.5 mV and 0.027 mV per mV. The bank bench shifts VDD after
+       DONE with the codes held and searches c0 and c2 again.
+     - Supply-shift probe (``benches.threshold.supply``). Later the bank
+       bench's threshold error row with the shifted supply.
+     - Still open. The move of Mu's gate is the same change that D5 needs and
+       belongs to the threshold study. The bank bench is not built.
+   * - S2
+     - Weight-scaled switches leave almost no trim range. A 0.42/0.15 um
+       switch adds 0.41 fF in series when off, so a 0.10 fF unit still loads
+       its node with 0.080 fF and steps by 0.020 fF. Within the energy limit
+       the scaled arrays reach about plus and minus 15 to 28 mV at tt.
+     - serious
+     - A near-minimum switch on every bit, with each unit sized so that its
+       on-minus-off step is binary. This reaches plus and minus 84 mV at the
+       170 fJ budget and about 120 mV at the whole 200 fJ limit, at tt only.
+       The probe also found that a unit switched off during reset floats its
+       plate to VSS, so the first evaluation after a bit change sees about
+       15 times the small-signal load.
+     - Trim bench rows, energy rows, and a trim-array probe of the first
+       evaluation after a bit change.
+     - Not built yet (trim arrays). The rule is recorded in the pending row
+       of the trim rows.
+   * - S3
+     - DONE may come up high at power-up. The gated CLKF then never clocks
+       the TRIM synchroniser, DONE stays high, the codes stay random and the
+       trim reads as complete.
+     - serious
+     - The raw TRIM level clears DONE and opens the clock gate
+       asynchronously, and only its release is synchronised. The bank bench
+       starts with DONE high.
+     - Trim duration row from a start with DONE high.
+     - Not built yet (sequencer). The rule is recorded in the pending row of
+       the sequencer.
+   * - S4
+     - The noise bench takes gm at the start of integration, where the latch
+       NMOS and PMOS and the reset switches have gm below 0.02 uS, although
+       the latch NMOS reach 139 uS while the integration nodes still fall.
+       The tail sits in triode, where its noise follows gds. The reviewer's
+       0.86 mV kT/C is a voltage on the nodes and is 0.07 mV at the input.
+     - serious
+     - Set each device's noise from its bias throughout the cycle, with the
+       channel conductance in triode, and keep the sources active during
+       reset.
+     - Noise rows, and a unit test of the source setting against a device
+       in triode.
+     - Not built yet (noise bench). The rule is recorded in the pending row
+       of the noise rows.
+   * - S5
+     - The bank bench may take twice its time budget. The ten schematic
+       cores cost 0.30 to 0.69 s of CPU per cycle, inside the budget, but the
+       plan's 4.4 s per cycle for a 1,500-transistor stand-in gives
+       12.2 min a point against 5.5 min.
+     - serious
+     - Search and time coarse and fine comparators in parallel on their
+       separate inputs, run each trim fault at one corner, and set the budget
+       again from an extracted stand-in before bank assembly.
+     - CPU time per point of the bank bench in each landing report.
+     - Not built yet (bank bench). Undecided until an extracted stand-in of
+       the bank is timed.
+
+4 Findings during design of the cores
+=====================================
+
+The design of the cores turned up the faults in the table below. D1 changed
+the plan's output latch, and that change was reviewed as section 5 records.
+The figures of D4 and D6 come from extracted netlists of the signoff command,
+the others from schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - A NAND SR latch driven straight from rn and rp loads them with a gate
+       capacitance that depends on the held state. The schematic c1 at tt
+       kept its last decision for inputs of up to 6 mV the other way.
+     - serious
+     - Each regeneration node drives its own inverter, skewed to a low
+       switching point, and the two inverters set and reset a NOR latch.
+     - Unit test of memory on the schematic c1 (a decision after a 20 mV
+       input either way).
+     - Fixed. The reviewed change is in section 5.
+   * - D2
+     - Both end dummies of the input pair had their drains on xp, which
+       loaded xp alone and put the 0 mV core at +25.7 mV.
+     - serious
+     - The pair is drawn as AABBBBAA with a dummy finger at each end whose
+       source and drain are both on the tail, so xp and xn each own two drain
+       regions.
+     - Threshold searches of c1 and f3 (0.09 mV on the schematic).
+     - Fixed.
+   * - D3
+     - A capacitor-connected dummy of Mu's full size loads its node with more
+       channel charge than Mu shares with the tail, which held every
+       threshold above 95.7 mV at tt, so f0 to f2 and f4 to f6 could not be
+       sized.
+     - serious
+     - The dummy has Mu's width and an eighth of its length, not below
+       0.15 um. The fine cores f2 and f4 then need Lu of 1.95 um, above the
+       1.5 um preference.
+     - Threshold fit data and the second-method unit test.
+     - Fixed for tt. The threshold study chooses the final form.
+   * - D4
+     - The router joins every pin through a met2 column and a met3 trunk, so
+       each switching node carries 7 to 12 fF of wiring. The extracted c1 at
+       tt takes 1.75 ns from clock to output at 20 mV (0.71 ns on the
+       schematic) and 391 fJ a decision (169 fJ). At ff_hot it takes 496 fJ,
+       and at ss_cold it makes no decision at 20 or 100 mV within the
+       evaluation phase.
+     - serious
+     - A compact core layout with local routing of xp, xn, rn, rp and clki,
+       then a resizing of the clock buffer and the output path for speed
+       within the energy budget.
+     - Core characterisation bench on extracted cores, the delay and energy
+       rows.
+     - Open. Listed as a miss in the unit tests and in the pending rows of
+       delay and energy.
+   * - D5
+     - With Mu's gate at VDD the threshold does not track the input pair over
+       temperature. The schematic c0 and c2 span 149 mV over the six trim
+       corners (136.9 mV at ss_hot, 285.6 mV at fs), and f0 and f6 span
+       56 mV.
+     - serious
+     - Move Mu's gate to the input common mode, as the fix of R9 and S1
+       provides, and size Mu again.
+     - Threshold study over the six trim corners
+       (``benches.threshold.corners``), trim headroom rows.
+     - Open. Belongs to the threshold study.
+   * - D6
+     - Extraction moves the thresholds. The extracted c1 sits at -4.8 mV,
+       the cores with Mu beside the INP device sit 27 to 43 mV more negative
+       than on the schematic, and c2 sits at 201.0 mV against 247.0 mV.
+     - serious
+     - Fit the threshold equation to searches of extracted cores, and draw
+       the two Mu sites with matched wiring.
+     - Threshold study on extracted cores, trim headroom rows.
+     - Open. Belongs to the threshold study.
