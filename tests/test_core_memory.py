@@ -63,12 +63,47 @@ def decisions(netlist, cell, inputs, run):
     return [float(found[str(index)]) > 0.9 for index in range(len(inputs))]
 
 
+def follows_input(netlist, cell, run):
+    """Decisions about the core's own threshold, found by a search from a fresh start."""
+    found = search.search([search.Core("core", netlist, (-60.5, 59.5))], run / "search")
+    centre = found.results["core"].threshold_mv
+    decided = decisions(netlist, cell, [centre + value for value in SEQUENCE_MV], run / "memory")
+    return decided, [value > 0 for value in SEQUENCE_MV], centre
+
+
 def test_schematic_c1_follows_its_input(tmp_path):
     netlist = cores.write(tmp_path, "cmp_c1", cores.schematic("cmp_c1", None))
-    decided = decisions(netlist, "cmp_c1", SEQUENCE_MV, tmp_path / "run")
-    assert decided == [value > 0 for value in SEQUENCE_MV]
+    decided, expected, centre = follows_input(netlist, "cmp_c1", tmp_path)
+    assert decided == expected, f"threshold {centre:.2f} mV"
 
 
 def test_each_small_input_opposes_the_large_one_before_it():
     pairs = list(zip(SEQUENCE_MV[0::2], SEQUENCE_MV[1::2]))
     assert all((large > 0) != (small > 0) and abs(small) < abs(large) for large, small in pairs)
+
+
+# ---------------------------------------------------------------------------
+# Extracted core
+# ---------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def extracted(cell):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff not found on PATH, no extracted netlist can be made")
+    if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
+        pytest.fail(f"build/gds/{cell}.gds is missing, run make build first")
+    result = subprocess.run(["signoff", "extract", "signoff/cmpbank.toml", cell], cwd=ROOT,
+                            capture_output=True, text=True)
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if result.returncode != 0 or not netlist.is_file():
+        pytest.fail(f"signoff extract {cell} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return netlist
+
+
+@pytest.mark.xfail(strict=True, reason="the extracted cmp_c1 at tt keeps its last decision for inputs 0.5 "
+                                       "and 1 mV from its own threshold")
+def test_extracted_c1_follows_its_input(tmp_path):
+    decided, expected, centre = follows_input(extracted("cmp_c1"), "cmp_c1", tmp_path)
+    assert decided == expected, f"threshold {centre:.2f} mV"
