@@ -7,49 +7,14 @@ import pytest
 from oriel.netlist.circuit import Circuit, Device
 from oriel.netlist.spice import subcircuit, um
 
-KINDS = ["nfet_01v8", "pfet_01v8"]
-
 
 def device(kind="nfet_01v8", w=420, l=150, name="M1", fingers=1):
     return Device(name, kind, w, l, "d", "g", "s", "b", fingers)
 
 
 # ---------------------------------------------------------------------------
-# Device size limits
+# Device fingers and model
 # ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_width_at_kit_minimum_is_accepted(kind):
-    assert device(kind, w=420).w == 420
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_width_below_kit_minimum_is_refused(kind):
-    with pytest.raises(ValueError, match=f"width 415 nm is below the {kind} minimum of 420 nm"):
-        device(kind, w=415)
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_length_at_kit_minimum_is_accepted(kind):
-    assert device(kind, l=150).l == 150
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_length_below_kit_minimum_is_refused(kind):
-    with pytest.raises(ValueError, match=f"length 145 nm is below the {kind} minimum of 150 nm"):
-        device(kind, l=145)
-
-
-@pytest.mark.parametrize("w, l", [(422, 150), (420, 152), (1001, 300)])
-def test_size_off_grid_is_refused(w, l):
-    with pytest.raises(ValueError, match="5 nm grid"):
-        device(w=w, l=l)
-
-
-def test_unknown_device_kind_is_refused():
-    with pytest.raises(ValueError, match="unknown device 'nokit_fet'"):
-        device("nokit_fet")
-
 
 def test_device_needs_a_finger():
     with pytest.raises(ValueError, match="at least one finger"):

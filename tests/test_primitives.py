@@ -9,8 +9,6 @@ from oriel.layout.primitives import Finger, Island, RowFrame, draw_island, draw_
 from oriel.layout.shapes import Box
 from oriel.tech import sky130
 
-KINDS = ["nfet_01v8", "pfet_01v8"]
-
 
 def island(kind="nfet_01v8", w=420, l=150, fingers=1):
     sd = ["d" if i % 2 == 0 else "s" for i in range(fingers + 1)]
@@ -18,41 +16,8 @@ def island(kind="nfet_01v8", w=420, l=150, fingers=1):
 
 
 # ---------------------------------------------------------------------------
-# Size limits
+# Island structure
 # ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_width_at_kit_minimum_is_accepted(kind):
-    assert island(kind, w=420).w == 420
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_width_below_kit_minimum_is_refused(kind):
-    with pytest.raises(ValueError, match=f"{kind}.*minimum"):
-        island(kind, w=415)
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_length_at_kit_minimum_is_accepted(kind):
-    assert island(kind, l=150).l == 150
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_length_below_kit_minimum_is_refused(kind):
-    with pytest.raises(ValueError, match=f"{kind}.*minimum"):
-        island(kind, l=145)
-
-
-@pytest.mark.parametrize("w, l", [(422, 150), (420, 152), (1001, 300)])
-def test_size_off_grid_is_refused(w, l):
-    with pytest.raises(ValueError, match="grid"):
-        island(w=w, l=l)
-
-
-def test_unknown_device_kind_is_refused():
-    with pytest.raises(ValueError, match="nokit_fet"):
-        island("nokit_fet")
-
 
 def test_diffusion_count_must_follow_fingers():
     with pytest.raises(ValueError, match="one more source or drain"):

@@ -72,13 +72,9 @@ class Island:
     internal: set = field(default_factory=set)
 
     def __post_init__(self):
-        spec = sky130.device(self.kind)
         if len(self.sd_nets) != len(self.fingers) + 1:
             raise ValueError("an island needs one more source or drain than fingers")
-        if self.w < spec.min_w or self.l < spec.min_l:
-            raise ValueError(f"island of {self.kind} is below the kit minimum size")
-        if self.w % sky130.GRID or self.l % sky130.GRID:
-            raise ValueError(f"island of {self.kind}: width and length must lie on the {sky130.GRID} nm grid")
+        sky130.check_size(self.kind, self.w, self.l, f"island of {self.kind}")
         if len(self.gate_nets()) > 1 and self.pitch - max(self.l, HEAD_W) < rule("poly.2"):
             raise ValueError(f"fingers of L = {self.l} nm are too close for separate gate heads")
 

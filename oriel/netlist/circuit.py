@@ -20,13 +20,7 @@ class Device:
     fingers: int = 1
 
     def __post_init__(self):
-        spec = sky130.device(self.kind)
-        if self.w < spec.min_w:
-            raise ValueError(f"{self.name}: width {self.w} nm is below the {spec.name} minimum of {spec.min_w} nm")
-        if self.l < spec.min_l:
-            raise ValueError(f"{self.name}: length {self.l} nm is below the {spec.name} minimum of {spec.min_l} nm")
-        if self.w % sky130.GRID or self.l % sky130.GRID:
-            raise ValueError(f"{self.name}: width and length must lie on the {sky130.GRID} nm grid")
+        sky130.check_size(self.kind, self.w, self.l, self.name)
         if self.fingers < 1:
             raise ValueError(f"{self.name}: a device needs at least one finger")
 

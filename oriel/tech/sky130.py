@@ -144,6 +144,18 @@ def device(name):
         raise ValueError(f"unknown device {name!r}: sky130 offers {', '.join(DEVICES)}") from None
 
 
+def check_size(kind, w, l, owner):
+    """Refuse a width or length (nm) below the kit minimum or off the grid."""
+    spec = device(kind)
+    if w < spec.min_w:
+        raise ValueError(f"{owner}: width {w} nm is below the {spec.name} minimum of {spec.min_w} nm")
+    if l < spec.min_l:
+        raise ValueError(f"{owner}: length {l} nm is below the {spec.name} minimum of {spec.min_l} nm")
+    if w % GRID or l % GRID:
+        raise ValueError(f"{owner}: width and length must lie on the {GRID} nm grid")
+    return spec
+
+
 def snap(value_nm):
     return int(round(value_nm / GRID)) * GRID
 
