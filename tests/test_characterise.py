@@ -1,0 +1,229 @@
+# ---------------------------------------------------------------------------
+# test_characterise.py  delay and energy bench of comparator cores
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from benches.core import characterise
+from benches.core.characterise import CORNERS, MODELS
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ("cmp_c1", "cmp_c2")
+CYCLES = 8
+
+# A factor of two either way must fail. The driver's short-circuit current
+# and the spread of capacitance over the swing must not.
+ENERGY_RATIO = (0.7, 1.4)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    subprocess.run([sys.executable, "-m", "oriel.compiler.build", "--out", str(out), *CELLS],
+                   cwd=ROOT, env=environment, check=True, capture_output=True)
+    return out / "netlist"
+
+
+# ---------------------------------------------------------------------------
+# One ngspice run: c1 and c2 alternating, c1 with its inputs held
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def measured(built, tmp_path_factory):
+    cores = [
+        characterise.Core("c1", built / "cmp_c1.spice", 0.0),
+        characterise.Core("c2", built / "cmp_c2.spice", 250.0),
+        characterise.Core("c1_held", built / "cmp_c1.spice", 0.0, held=True),
+    ]
+    return characterise.characterise(cores, tmp_path_factory.mktemp("run"), "tt", CYCLES)
+
+
+@pytest.mark.parametrize("label", ["c1", "c2"])
+def test_both_edges_found(measured, label):
+    result = measured.results[label]
+    assert len(result.rising) == (CYCLES - 1) // 2
+    assert len(result.falling) == CYCLES // 2
+    for delay in result.rising + result.falling:
+        assert 0.1 < delay < 1.5, f"{label}: delay {delay:.3f} ns"
+    assert 20 < result.energy_fj < 400, f"{label}: {result.energy_fj:.1f} fJ"
+
+
+def clock_node_capacitance(netlist, directory, corner="tt"):
+    """Small-signal capacitance (F) of the driven clock node with CLK low and with CLK high."""
+    section, vdd, temperature = CORNERS[corner]
+    cell = characterise.Core("probe", netlist, 0.0).cell
+    (wn, ln), (wp, lp) = characterise.DRIVER_N, characterise.DRIVER_P
+    ac = "ac lin 1 100meg 100meg\nlet cnode = imag(1 / v(clk)) / (2 * pi * 100e6)"
+    text = "\n".join([
+        "* clock node capacitance",
+        f".lib {MODELS} {section}",
+        f".temp {temperature}",
+        f".include {Path(netlist).resolve()}",
+        f"VDD vdd 0 {vdd}",
+        f"VCK vck 0 {vdd}",
+        "VSS vss 0 0",
+        f"VPHI phi 0 DC {vdd}",
+        f"XCKN clk phi vss vss {characterise.NFET} W={wn} L={ln} nf=1 m=1",
+        f"XCKP clk phi vck vck {characterise.PFET} W={wp} L={lp} nf=1 m=1",
+        "VINP inp 0 0.91",
+        "VINN inn 0 0.89",
+        f"XCORE vdd vss clk inp inn outp outn {cell}",
+        "CLP outp 0 5f",
+        "CLN outn 0 5f",
+        "IAC 0 clk DC 0 AC 1",
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        ac, "echo CNODE low $&cnode",
+        "alter vphi dc = 0",
+        ac, "echo CNODE high $&cnode",
+        "echo DONE",
+        ".endc",
+        ".end",
+    ])
+    deck = Path(directory) / "clock_node.sp"
+    deck.write_text(text + "\n")
+    (Path(directory) / ".spiceinit").write_text("set num_threads=1\n")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found on PATH, the second method cannot run")
+    log = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True,
+                         env=dict(os.environ, OMP_NUM_THREADS="1")).stdout
+    found = dict(re.findall(r"^CNODE (low|high) (\S+)$", log, flags=re.M))
+    assert "DONE" in log and set(found) == {"low", "high"}, log[-2000:]
+    return float(found["low"]), float(found["high"])
+
+
+def test_clock_energy_matches_switched_capacitance(measured, built, tmp_path):
+    # The driver's supply charges the whole clock node, which is the core's
+    # clock pin and the driver's own drains.
+    low, high = clock_node_capacitance(built / "cmp_c1.spice", tmp_path)
+    vdd = CORNERS["tt"][1]
+    hand_fj = (low + high) / 2 * vdd ** 2 * 1e15
+    bench_fj = measured.results["c1_held"].clock_fj
+    ratio = bench_fj / hand_fj
+    assert ENERGY_RATIO[0] < ratio < ENERGY_RATIO[1], (
+        f"clock driver {bench_fj:.2f} fJ per cycle, C x V^2 {hand_fj:.2f} fJ "
+        f"({low * 1e15:.2f} fF low, {high * 1e15:.2f} fF high)")
+
+
+def test_held_core_has_no_delay(measured):
+    result = measured.results["c1_held"]
+    assert result.worst_ns is None and result.energy_fj > 0
+
+
+# ---------------------------------------------------------------------------
+# Worst delay
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rising, falling, worst", [
+    ([0.4, 0.6], [0.5], 0.6),
+    ([0.6, 0.4], [0.5], 0.6),
+    ([0.5], [0.4, 0.7], 0.7),
+    ([0.5], [0.7, 0.4], 0.7),
+], ids=["rising_worst_last", "rising_worst_first", "falling_worst_last", "falling_worst_first"])
+def test_worst_delay_is_the_larger(rising, falling, worst):
+    result = characterise.Result("c1", "cmp_c1", rising, falling)
+    assert result.worst_ns == worst
+    assert result.rising_ns == max(rising) and result.falling_ns == max(falling)
+
+
+# ---------------------------------------------------------------------------
+# Failures of the bench
+# ---------------------------------------------------------------------------
+
+def fake_ngspice(directory, body):
+    path = directory / "fake-ngspice"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return str(path)
+
+
+def printing(directory, text):
+    return fake_ngspice(directory, f"cat <<'EOF'\n{text}\nEOF")
+
+
+GOOD = """EDGE 0 1 fall 5.03E-09 5.73E-09
+EDGE 0 2 rise 9.03E-09 9.63E-09
+CHARGE 0 -2.70E-13 -1.80E-14
+DONE"""
+
+
+def run_fake(built, tmp_path, executable):
+    core = characterise.Core("c1", built / "cmp_c1.spice", 0.0)
+    return characterise.characterise([core], tmp_path / "run", "tt", 3, ngspice=executable)
+
+
+def test_fake_output_parses(built, tmp_path):
+    result = run_fake(built, tmp_path, printing(tmp_path, GOOD)).results["c1"]
+    assert result.falling == [pytest.approx(0.70)] and result.rising == [pytest.approx(0.60)]
+    assert result.core_fj == pytest.approx(270e-15 * 1.8 / 2 * 1e15)
+    assert result.worst_ns == pytest.approx(0.70)
+
+
+def test_missing_ngspice_fails(built, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    arguments = [f"{built / 'cmp_c1.spice'}:0", "--run", str(tmp_path / "run")]
+    assert characterise.main(arguments) == 1
+    assert "ngspice not found on PATH" in capsys.readouterr().err
+
+
+def test_crashing_ngspice_fails(built, tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="killed by signal"):
+        run_fake(built, tmp_path, fake_ngspice(tmp_path, "kill -SEGV $$"))
+
+
+def test_failing_ngspice_fails(built, tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="status 1"):
+        run_fake(built, tmp_path, fake_ngspice(tmp_path, "echo 'Error: no such model'; exit 1"))
+
+
+MISSING_EDGE = """EDGE 0 1 fall 5.03E-09 5.73E-09
+Error: measure  toutp_0_2  when(WHEN) : out of interval
+Error: &toutp_0_2: no such variable.
+ meas tran toutp_0_2 when v(outp0)=0.9 rise=1 from=8n to=12n failed!
+EDGE 0 2 rise 9.03E-09
+CHARGE 0 -2.70E-13 -1.80E-14
+DONE"""
+
+
+@pytest.mark.parametrize("output, message", [
+    (GOOD.replace("5.73E-09", "x"), "cannot parse"),
+    (GOOD.replace(" 5.73E-09", ""), "cannot parse"),
+    (GOOD.replace("EDGE 0 2 rise 9.03E-09 9.63E-09\n", ""), "cycle 2 missing"),
+    (GOOD.replace("CHARGE 0 -2.70E-13 -1.80E-14\n", ""), "supply charge missing"),
+    (MISSING_EDGE, "OUTP did not rise in cycle 2"),
+    (GOOD.replace("DONE", ""), "did not finish"),
+    (GOOD.replace("DONE", "Error: singular matrix\nDONE"), "ngspice reported: Error: singular matrix"),
+    (GOOD.replace("9.63E-09", "8.63E-09"), "does not follow the CLK edge"),
+    (GOOD.replace("-2.70E-13", "2.70E-13"), "core energy is -243 fJ, not positive"),
+    (GOOD.replace("-1.80E-14", "0"), "clock driver energy is -?0 fJ, not positive"),
+], ids=["garbled", "short", "missing_delay", "missing_charge", "missing_edge", "missing_done", "error_line",
+        "edge_before_clock", "negative_energy", "zero_energy"])
+def test_bad_output_fails(built, tmp_path, output, message):
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        run_fake(built, tmp_path, printing(tmp_path, output))
+
+
+def test_too_few_cycles_fail(built, tmp_path):
+    core = characterise.Core("c1", built / "cmp_c1.spice", 0.0)
+    with pytest.raises(characterise.CharacteriseError, match="too few"):
+        characterise.characterise([core], tmp_path, "tt", 2)
+
+
+def test_deck_starts_with_its_title(built):
+    cores = [characterise.Core("c2", built / "cmp_c2.spice", 250.0)]
+    text = characterise.deck(cores, "ss_cold", 1.62, CYCLES)
+    assert text.startswith("* core characterisation  cmp_c2 at ss_cold, VDD 1.62 V")
+    assert "set num_threads=1" in text and ".options klu" in text
+    assert f".lib {MODELS} ss" in text and ".temp -40" in text
+    assert text.count("meas tran toutp_0_") == CYCLES - 1
+    assert re.search(r"^VINP0\s+inp0 0 PULSE\(1\.035000 1\.015000 ", text, flags=re.M)
