@@ -110,6 +110,8 @@ def test_clock_energy_matches_switched_capacitance(measured, built, tmp_path):
     hand_fj = (low + high) / 2 * vdd ** 2 * 1e15
     bench_fj = measured.results["c1_held"].clock_fj
     ratio = bench_fj / hand_fj
+    print(f"clock node {low * 1e15:.3f} fF low, {high * 1e15:.3f} fF high, C x V^2 {hand_fj:.2f} fJ, "
+          f"clock driver {bench_fj:.2f} fJ per cycle, ratio {ratio:.3f}")
     assert ENERGY_RATIO[0] < ratio < ENERGY_RATIO[1], (
         f"clock driver {bench_fj:.2f} fJ per cycle, C x V^2 {hand_fj:.2f} fJ "
         f"({low * 1e15:.2f} fF low, {high * 1e15:.2f} fF high)")

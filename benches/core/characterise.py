@@ -359,7 +359,7 @@ def parse(text, cores, cycles, vdd, log_path):
 # Command line
 # ---------------------------------------------------------------------------
 
-def core_spec(text, overdrive_mv):
+def core_spec(text, overdrive_mv, held=False):
     """NETLIST:THRESHOLD[:OVERDRIVE], both in mV."""
     parts = text.rsplit(":", 2)
     if len(parts) < 2:
@@ -375,14 +375,14 @@ def core_spec(text, overdrive_mv):
         raise CharacteriseError(f"core {text!r}: threshold and overdrive must be numbers of mV") from None
     netlist = Path(parts[0])
     overdrive = values[1] if len(values) == 2 else overdrive_mv
-    return Core(netlist.stem, netlist, values[0], overdrive)
+    return Core(netlist.stem, netlist, values[0], overdrive, held)
 
 
-def design_cores(directory, overdrive_mv):
+def design_cores(directory, overdrive_mv, held=False):
     cores = []
     for name, _, threshold_mv in cmpbank.THRESHOLDS:
         netlist = Path(directory) / "netlist" / f"cmp_{name}.spice"
-        cores.append(Core(netlist.stem, netlist, threshold_mv, overdrive_mv))
+        cores.append(Core(netlist.stem, netlist, threshold_mv, overdrive_mv, held))
     return cores
 
 
@@ -405,14 +405,16 @@ def main(argv=None):
                         help="every core of the design threshold table, netlists from BUILD/netlist")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--overdrive", type=float, default=OVERDRIVE_MV, help="mV, where a core gives none")
+    parser.add_argument("--held", action="store_true",
+                        help="hold every input at threshold plus overdrive, measuring energy alone")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="clock cycles, the first one discarded")
     parser.add_argument("--run", type=Path, default=Path("build/core/characterise"))
     args = parser.parse_args(argv)
 
     try:
-        cores = [core_spec(text, args.overdrive) for text in args.cores]
+        cores = [core_spec(text, args.overdrive, args.held) for text in args.cores]
         if args.all:
-            cores += design_cores(args.all, args.overdrive)
+            cores += design_cores(args.all, args.overdrive, args.held)
         run = characterise(cores, args.run, args.corner, args.cycles)
     except CharacteriseError as error:
         print(f"core characterisation failed: {error}", file=sys.stderr)
