@@ -388,18 +388,20 @@ the others from schematic netlists.
    * - D4
      - The router joins every pin through a met2 column and a met3 trunk, so
        each switching node carries 7 to 12 fF of wiring. The extracted c1 at
-       tt takes 1.75 ns from clock to output at 20 mV (0.71 ns on the
-       schematic) and 391 fJ a decision (169 fJ). At ff_hot it takes 496 fJ,
-       and at ss_cold it makes no decision at 20 or 100 mV within the
-       evaluation phase.
+       tt takes 1.74 ns from clock to output at 20 mV (0.71 ns on the
+       schematic) and 391 fJ a decision (169 fJ). At ff_hot it takes 495 fJ,
+       and at ss_cold it makes no decision at 20 mV within its cycle. The
+       schematic cores alone draw 224 to 234 fJ at ff_hot, over the 200 fJ
+       limit before any trim load.
      - serious
      - A compact core layout with local routing of xp, xn, rn, rp and clki,
        then a resizing of the clock buffer and the output path for speed
        within the energy budget.
-     - Core characterisation bench on extracted cores, the delay and energy
-       rows.
-     - Open. Listed as a miss in the unit tests and in the pending rows of
-       delay and energy.
+     - Core characterisation bench (``benches.core.characterise``) on the
+       extracted c1, the delay and energy rows.
+     - Open. Listed as four misses in the unit tests (delay and energy at tt,
+       decision at ss_cold, memory) and in the pending rows of delay and
+       energy.
    * - D5
      - With Mu's gate at VDD the threshold does not track the input pair over
        temperature. The schematic c0 and c2 span 149 mV over the six trim

@@ -86,24 +86,8 @@ def test_each_small_input_opposes_the_large_one_before_it():
 # Extracted core
 # ---------------------------------------------------------------------------
 
-ROOT = Path(__file__).resolve().parents[1]
-
-
-def extracted(cell):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff not found on PATH, no extracted netlist can be made")
-    if not (ROOT / "build" / "gds" / f"{cell}.gds").is_file():
-        pytest.fail(f"build/gds/{cell}.gds is missing, run make build first")
-    result = subprocess.run(["signoff", "extract", "signoff/cmpbank.toml", cell], cwd=ROOT,
-                            capture_output=True, text=True)
-    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
-    if result.returncode != 0 or not netlist.is_file():
-        pytest.fail(f"signoff extract {cell} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return netlist
-
-
 @pytest.mark.xfail(strict=True, reason="the extracted cmp_c1 at tt keeps its last decision for inputs 0.5 "
                                        "and 1 mV from its own threshold")
-def test_extracted_c1_follows_its_input(tmp_path):
+def test_extracted_c1_follows_its_input(tmp_path, extracted):
     decided, expected, centre = follows_input(extracted("cmp_c1"), "cmp_c1", tmp_path)
     assert decided == expected, f"threshold {centre:.2f} mV"
