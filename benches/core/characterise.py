@@ -3,16 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from benches import ngspice as ngspice_run
+from benches.ngspice import MODELS
 from benches.threshold import search
-from benches.threshold.search import CORNERS, MODELS
+from benches.threshold.search import CORNERS
 from blocks import cmpbank
 
 TEMPLATE = Path(__file__).with_name("characterise.sp")
@@ -230,32 +229,9 @@ def characterise(cores, run_dir, corner="tt", cycles=CYCLES, vcm=VCM, load_ff=LO
     check_cores(cores, corner, cycles)
     vdd = CORNERS[corner][1]
 
-    executable = shutil.which(ngspice)
-    if executable is None:
-        raise CharacteriseError(f"{ngspice} not found on PATH, the core characterisation cannot run")
-    if not MODELS.is_file():
-        raise CharacteriseError(f"model library {MODELS} is missing")
-
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck_path = run_dir / "characterise.sp"
-    log_path = run_dir / "characterise.log"
-    deck_path.write_text(deck(cores, corner, vdd, cycles, vcm, load_ff))
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
-
-    # wait4 gives the CPU time of this child alone
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        process = subprocess.Popen([executable, "-b", deck_path.name], cwd=run_dir, env=environment,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-
-    if process.returncode < 0:
-        raise CharacteriseError(f"ngspice was killed by signal {-process.returncode}, see {log_path}")
-    if process.returncode != 0:
-        raise CharacteriseError(f"ngspice stopped with status {process.returncode}, see {log_path}")
+    text = deck(cores, corner, vdd, cycles, vcm, load_ff)
+    cpu, deck_path, log_path = ngspice_run.run(text, run_dir, "characterise", CharacteriseError,
+                                               "core characterisation", ngspice)
     results = parse(log_path.read_text(errors="replace"), cores, cycles, vdd, log_path)
     return Run(results, corner, vdd, cycles, cpu, deck_path, log_path)
 

@@ -4,17 +4,15 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from benches import ngspice as ngspice_run
+from benches.ngspice import MODELS
+
 TEMPLATE = Path(__file__).with_name("search.sp")
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # ---------------------------------------------------------------------------
 # Corners: model section, VDD (V), temperature (C)
@@ -224,32 +222,8 @@ def search(cores, run_dir, corner="tt", vdd=None, vcm=VCM, resolution_mv=RESOLUT
     vdd = CORNERS[corner][1] if vdd is None else vdd
     steps = max(step_count(core.window_mv, resolution_mv) for core in cores)
 
-    executable = shutil.which(ngspice)
-    if executable is None:
-        raise SearchError(f"{ngspice} not found on PATH, the threshold search cannot run")
-    if not MODELS.is_file():
-        raise SearchError(f"model library {MODELS} is missing")
-
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck_path = run_dir / "search.sp"
-    log_path = run_dir / "search.log"
-    deck_path.write_text(deck(cores, corner, vdd, steps, cycles, vcm, load_ff))
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
-
-    # wait4 gives this child's own CPU time, also when searches run side by side
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log_path, "w") as log:
-        process = subprocess.Popen([executable, "-b", deck_path.name], cwd=run_dir, env=environment,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-
-    if process.returncode < 0:
-        raise SearchError(f"ngspice was killed by signal {-process.returncode}, see {log_path}")
-    if process.returncode != 0:
-        raise SearchError(f"ngspice stopped with status {process.returncode}, see {log_path}")
+    text = deck(cores, corner, vdd, steps, cycles, vcm, load_ff)
+    cpu, deck_path, log_path = ngspice_run.run(text, run_dir, "search", SearchError, "threshold search", ngspice)
     results = parse(log_path.read_text(errors="replace"), cores, steps, vdd, log_path)
     return Run(results, steps, cycles, steps + 2, cpu, deck_path, log_path)
 
