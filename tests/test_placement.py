@@ -124,3 +124,35 @@ def test_port_without_a_device_is_refused():
     placement = inverter()
     placement.ports.append("EN")
     refused(placement, "EN")
+
+
+# ---------------------------------------------------------------------------
+# Rows of one polarity next to each other
+# ---------------------------------------------------------------------------
+
+def layer_region(shapes, name):
+    import klayout.db as kdb
+
+    region = kdb.Region()
+    for box in shapes.on(name):
+        region.insert(kdb.Box(box.x0, box.y0, box.x1, box.y1))
+    return region.merged()
+
+
+@pytest.mark.parametrize("order", [["n", "n", "p", "p"], ["p", "p", "n", "n"], ["p", "n", "n", "p"]])
+def test_stacked_rows_keep_well_and_tap_spacing(order):
+    from oriel.tech import sky130
+
+    placement = Placement("stack", ["A", "Y", "VDD", "VSS"])
+    rows = []
+    for index, polarity in enumerate(order):
+        kind, ring, source = (NFET, "VSS", "VSS") if polarity == "n" else (PFET, "VDD", "VDD")
+        name = f"M{index}"
+        placement.device(name, kind, 420, 150, "Y", "A", source, source)
+        rows.append((polarity, ring, [Island(kind, 420, 150, ["Y", source], [Finger(name, "A")])]))
+    for polarity, ring, islands in rows:
+        placement.row(polarity, ring, islands)
+    shapes = placement.layout().shapes
+
+    assert layer_region(shapes, "nwell").space_check(sky130.rule("nwell.2a")).is_empty()
+    assert layer_region(shapes, "tap").space_check(sky130.rule("difftap.3")).is_empty()

@@ -39,9 +39,7 @@ def test_unknown_rule_is_refused():
 
 
 def test_every_rule_in_nm_lies_on_the_grid():
-    area_rules = {"tap.area", "li.6", "m1.6", "m2.6"}
-    off = {name: value for name, value in sky130.RULES.items()
-           if name not in area_rules and value % sky130.GRID}
+    off = {name: value for name, value in sky130.RULES.items() if value % sky130.GRID}
     assert off == {}
 
 

@@ -11,7 +11,14 @@ from oriel.tech.sky130 import rule, snap
 
 SLOT_MARGIN = 200
 RING_CLEAR = 300
-ROW_GAP = {("n", "n"): 2000, ("n", "p"): 700, ("p", "n"): 700, ("p", "p"): 400}
+# Ring to ring (a PMOS row's ring grows by its n-well enclosure first). Two
+# PMOS rows overlap their wells, because separate wells need nwell.2a.
+ROW_GAP = {
+    ("n", "n"): rule("difftap.3") + 130,
+    ("n", "p"): rule("difftap.10") + rule("difftap.8") + 390,
+    ("p", "n"): rule("difftap.10") + 570,
+    ("p", "p"): 100,
+}
 
 
 @dataclass
@@ -198,7 +205,8 @@ class Placement:
             implant = "nsdm" if row.polarity == "n" else "psdm"
             grow = rule("nsd.5a")
             shapes.add(implant, Box(xs[0][0] - grow, base - grow, xs[-1][1] + grow, base + frame.wmax + grow))
-            shapes.add("npc", Box(xs[0][0], base + frame.head_y - 185, xs[-1][1], base + frame.head_y + 185))
+            npc = prim.LICON // 2 + rule("licon.15")
+            shapes.add("npc", Box(xs[0][0], base + frame.head_y - npc, xs[-1][1], base + frame.head_y + npc))
             groups.append((row.polarity, Box(xs[0][0], base, xs[-1][1], base + frame.wmax)))
             y = outer.y1 + (rule("difftap.8") if row.ring_polarity == "n" else 0)
 

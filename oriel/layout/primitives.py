@@ -13,19 +13,19 @@ from oriel.tech.sky130 import rule
 # ---------------------------------------------------------------------------
 
 LICON = rule("licon.1")
-END_REGION = rule("licon.11") + LICON + 65          # outer source or drain, >= poly.7
-INNER_REGION = 2 * rule("licon.11") + LICON          # shared source or drain
-LICON_PITCH = LICON + 170
-BAR = 320                                            # met1 bar, holds a via1 pad
+END_REGION = rule("licon.11") + LICON + rule("licon.5c") + 5     # 290, so also >= poly.7
+INNER_REGION = 2 * rule("licon.11") + LICON
+LICON_PITCH = LICON + rule("licon.2")
+BAR = rule("via.1a") + 2 * rule("via.5a")                        # met1 bar around a via1 pad
 BAR_PITCH = BAR + rule("m1.2")
 HEAD_W = LICON + 2 * rule("licon.8")
 HEAD_H = LICON + 2 * rule("licon.8a")
 VIA1_PAD_W = rule("via.1a") + 2 * rule("via.4a")
-COLUMN_W = 280                                       # met2 column, holds a via2 pad
-COLUMN_PITCH = 440
-TRUNK_H = 340
-TRUNK_PITCH = 700
-TAP_W = 410
+COLUMN_W = rule("via2.1a") + 2 * rule("via2.4")                 # met2 column around a via2
+COLUMN_PITCH = COLUMN_W + rule("m2.2") + 20
+TRUNK_H = rule("via2.1a") + 2 * rule("m3.4") + 10                # met3 trunk around a via2
+TRUNK_PITCH = TRUNK_H + rule("m3.2") + 60
+TAP_W = LICON + 2 * rule("licon.7")
 RING_LI_W = 250
 
 

@@ -43,18 +43,13 @@ LAYERS = {
 # ---------------------------------------------------------------------------
 
 RULES = {
-    "difftap.1":  150,    # diff or tap width
     "difftap.2":  420,    # transistor width
     "difftap.3":  270,    # diff and tap spacing
     "difftap.8":  180,    # nwell enclosure of n+ tap and p+ diff
-    "difftap.9":  340,    # n+ diff to nwell spacing
     "difftap.10": 130,    # p+ tap to nwell spacing
-    "nwell.1":    840,
     "nwell.2a":   1270,
     "poly.1a":    150,
     "poly.2":     210,
-    "poly.4":     75,     # field poly to diff
-    "poly.7":     250,    # diff extension past gate
     "poly.8":     130,    # poly endcap past diff
     "licon.1":    170,
     "licon.2":    170,
@@ -63,43 +58,22 @@ RULES = {
     "licon.7":    120,    # tap enclosure, one direction
     "licon.8":    50,     # poly enclosure of licon
     "licon.8a":   80,     # poly enclosure, two opposite sides
-    "licon.9":    235,    # poly licon to p+ diff
     "licon.11":   55,     # diff licon to gate
-    "licon.14":   190,    # poly licon to diff
     "licon.15":   100,    # npc enclosure of poly licon
-    "npc.1":      270,
-    "npc.2":      270,
-    "nsd.1":      380,    # implant width and spacing
     "nsd.5a":     125,    # implant enclosure of diff and tap
-    "tap.area":   70110,  # nsd.10b and psd.10b, nm2 / 1000
-    "li.1":       170,
-    "li.3":       170,
     "li.5":       80,     # li enclosure of licon, two adjacent sides
-    "li.6":       56100,  # nm2 / 1000
     "ct.1":       170,    # mcon size
-    "ct.2":       190,
-    "m1.1":       140,
     "m1.2":       140,
     "m1.4":       30,     # met1 enclosure of mcon
-    "m1.5":       60,     # met1 enclosure of mcon, two adjacent sides
-    "m1.6":       83000,  # nm2 / 1000
     "via.1a":     150,
-    "via.2":      170,
     "via.4a":     55,
     "via.5a":     85,
-    "m2.1":       140,
     "m2.2":       140,
-    "m2.4":       55,
-    "m2.5":       85,
-    "m2.6":       67600,
     "via2.1a":    200,
-    "via2.2":     200,
     "via2.4":     40,
     "via2.5":     85,
-    "m3.1":       300,
     "m3.2":       300,
     "m3.4":       65,
-    "lu.tap":     15000,  # distance from any diffusion to a tap
 }
 
 
