@@ -26,3 +26,8 @@ def test_failed_search_fails_the_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     assert corners.main(["c1", "--corners", "tt", "--run", str(tmp_path)]) == 1
     assert "ngspice not found" in capsys.readouterr().err
+
+
+def test_missing_given_netlist_fails(tmp_path, capsys):
+    assert corners.main(["c1", "--netlists", str(tmp_path / "none"), "--run", str(tmp_path)]) == 1
+    assert "cmp_c1.spice is missing" in capsys.readouterr().err

@@ -24,16 +24,22 @@ def spread(values):
     return max(values) - min(values)
 
 
-def table_cores(directory, names):
+def table_cores(directory, names, given=None):
+    """Cores of the threshold table, schematic ones written to directory or given netlists."""
     pair_w, pair_l, fingers = cmpbank.SIZES["input"]
     design = {name: value for name, _, value in cmpbank.THRESHOLDS}
     found = []
     for name in names:
         if name not in design:
             raise ValueError(f"no comparator {name} in the threshold table")
-        sized = threshold.size_unbalance(design[name], pair_w * fingers, pair_l)
-        unbalance = core.Unbalance(*sized) if sized else None
-        netlist = netlists.write(directory, f"cmp_{name}", netlists.schematic(f"cmp_{name}", unbalance))
+        if given:
+            netlist = Path(given) / f"cmp_{name}.spice"
+            if not netlist.is_file():
+                raise ValueError(f"netlist {netlist} is missing")
+        else:
+            sized = threshold.size_unbalance(design[name], pair_w * fingers, pair_l)
+            unbalance = core.Unbalance(*sized) if sized else None
+            netlist = netlists.write(directory, f"cmp_{name}", netlists.schematic(f"cmp_{name}", unbalance))
         # wide enough for the corner spread of the embedded threshold
         window = (design[name] - 200.5, design[name] + 199.5)
         found.append(search.Core(name, netlist, window))
@@ -44,12 +50,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("names", nargs="+", help="comparators of the threshold table, e.g. c0 f4")
     parser.add_argument("--corners", nargs="+", default=TRIM_CORNERS, choices=sorted(search.CORNERS))
+    parser.add_argument("--netlists", type=Path, help="folder of cmp_NAME.spice to search, such as "
+                                                       "build/extracted, in place of the schematic cores")
     parser.add_argument("--run", type=Path, default=Path("build/threshold/corners"))
     parser.add_argument("--jobs", type=int, default=6, help="ngspice runs side by side, one thread each")
     args = parser.parse_args(argv)
 
     try:
-        found = table_cores(args.run / "netlist", args.names)
+        found = table_cores(args.run / "netlist", args.names, args.netlists)
 
         def one(corner):
             return corner, search.search(found, args.run / corner, corner)

@@ -61,7 +61,7 @@ def write_csv(path, command, sizes, results):
     lines = [
         f"# made by {command} on {datetime.date.today().isoformat()}",
         f"# tt, VDD {search.CORNERS['tt'][1]} V, VCM {search.VCM} V, ideal 250 MHz clock, "
-        f"{search.LOAD_FF} fF loads, {search.TSTEP_PS} ps step",
+        f"{search.LOAD_FF} fF loads, {search.TSTEP_PS} ps step, {search.CYCLES} cycles a step with the last read",
         f"# capacitor-connected Mu dummy of Mu's width and {threshold.DUMMY_RATIO} of its length "
         f"(not below {threshold.L_MIN} nm), decision read on the regeneration nodes",
         ",".join(COLUMNS),

@@ -48,6 +48,10 @@ TSTEP_PS = 2
 # stays metastable and gives no decision.
 WINDOW_MV = (-400.5, 399.5)
 RESOLUTION_MV = 0.25
+# Each step runs one cycle before the one it reads. The first decision after
+# the clock has stopped sits up to 6 mV off the running threshold, because Mu
+# keeps charging the tail during a long reset.
+CYCLES = 2
 
 LINE = re.compile(r"^(EDGE|STEP)\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -205,7 +209,7 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF):
 # ---------------------------------------------------------------------------
 
 def search(cores, run_dir, corner="tt", vdd=None, vcm=VCM, resolution_mv=RESOLUTION_MV,
-           cycles=1, load_ff=LOAD_FF, ngspice="ngspice"):
+           cycles=CYCLES, load_ff=LOAD_FF, ngspice="ngspice"):
     if not cores:
         raise SearchError("no core to search")
     if corner not in CORNERS:
@@ -312,7 +316,7 @@ def main(argv=None):
     parser.add_argument("--window", type=float, nargs=2, default=WINDOW_MV, metavar=("LOW", "HIGH"),
                         help="search window in mV")
     parser.add_argument("--resolution", type=float, default=RESOLUTION_MV, help="mV")
-    parser.add_argument("--cycles", type=int, default=1, help="clock cycles per search step")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="clock cycles per search step")
     parser.add_argument("--run", type=Path, default=Path("build/threshold/search"))
     args = parser.parse_args(argv)
 

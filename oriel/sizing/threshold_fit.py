@@ -3,12 +3,12 @@
 # threshold_fit.py  fitted threshold constants at tt
 # ---------------------------------------------------------------------------
 
-# 14 searches at Wu 420 nm, largest residual 5.8 mV
+# 14 searches at Wu 420 nm, largest residual 7.1 mV
 
-OFFSET_MV  = -16.74
-SLOPE_MV   = 2489.0
-CURVE_MV   = 16671
-RANGE_MV   = (13.376, 428.407)
+OFFSET_MV  = -18.30
+SLOPE_MV   = 2649.0
+CURVE_MV   = 20132
+RANGE_MV   = (14.049, 480.703)
 WIDTH_NM   = 420
 LENGTH_NM  = (300, 2800)
 PAIR_NM    = (4000, 300)
