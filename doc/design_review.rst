@@ -155,11 +155,10 @@ below.
      - Leakage rows at tt, ss_room and ff_room, and four Monte Carlo
        samples.
      - Partly done. In the cores every device that is off in idle with the
-       supply across it is drawn at L = 0.25 um, or stacked (the NOR pull-up
-       at 0.2 um). The tail switch is drawn at L = 0.15 um, because in idle
-       it holds only the tail node (1.5 V on a core with Mu). An operating
-       point of the schematic cmp_c0 and cmp_c1 with both clocks low gave
-       0.06 nA per core at ff, 27 C and 1.98 V. Planned: register, sequencer
+       supply across it is drawn at L = 0.25 um, the tail switch and the NOR
+       pull-ups included since L6 in section 5. Operating points of the
+       schematic cores with both clocks low gave 0.095 nA per core at
+       ff_room, before that change (section 5). Planned: register, sequencer
        and idle bench on the extracted bank.
    * - R8
      - The off-state load of 31 units through their switches (about 7.5 fF a
@@ -422,3 +421,82 @@ the others from schematic netlists.
        the two Mu sites with matched wiring.
      - Threshold study on extracted cores, trim headroom rows.
      - Open. Belongs to the threshold study.
+
+5 Review of the output latch change
+===================================
+
+The change of D1 (buffered NOR latch in place of the plan's NAND latch) and the
+eighth-length Mu dummy of D3 were reviewed by one reviewer who had no part in
+them, working the requirements and the plan with probes on the schematic
+cores. The review is recorded in *Output latch and Mu dummy change, design
+review*. It confirmed that the new latch has no memory of the last decision
+(0.011 mV or less on rn and rp at five corners, against 20 to 24 mV for a NAND
+latch fed from rn and rp). Its findings are listed in the table below. The
+review ran before the tail switch and the NOR pull-up were lengthened for L6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - At ff_hot cmp_c2 draws 195.7 fJ a decision with no trim load and
+       230.7 fJ with 5 fF on each integration node. The clock buffer draws
+       54.4 fJ against its 25 fJ budget and the output stage 47.7 fJ against
+       15 fJ.
+     - serious
+     - Size the clock buffer and the output stage together against the
+       energy budget once the trim load is known.
+     - Energy rows of the bank bench, and the core characterisation bench.
+     - Open, with D4.
+   * - L2
+     - At ss_hot cmp_c2 decides at 140.8 mV against 250 mV, which is beyond
+       the trim range before any offset. The dummy is not the cause.
+     - serious
+     - Move Mu's gate to a common-mode node derived without bias current.
+     - Threshold study over the six trim corners, trim headroom row.
+     - Open, with D5.
+   * - L3
+     - Mu keeps charging the tail during reset, so the first decision after
+       the clock stops sits up to 5.9 mV below the running threshold (cmp_c2
+       at tt). A one-cycle threshold search measured that first decision.
+     - serious
+     - Give the tail a fixed level at the start of evaluation (for example
+       Mu's gate driven from clki). Run threshold searches with two or more
+       cycles a step.
+     - A restart case in the bank bench, held to the 1.0 mV line for trim
+       and conversion conditions.
+     - Partly fixed. The threshold search now runs two cycles a step and the
+       fit was made again with it. The tail level is open and belongs to the
+       threshold study.
+   * - L4
+     - The eighth-length dummy no longer balances Mu's channel charge. On
+       cmp_f4 the ratio of the threshold to its tt value spans 0.17 to 1.31
+       over the trim corners, against 0.78 to 1.15 with a full-length dummy.
+     - minor
+     - Choose the dummy by corner spread and reach the fine thresholds by
+       lowering Mu's current rather than by shrinking the dummy.
+     - Threshold study of each dummy form over the six trim corners.
+     - Open. Belongs to the threshold study.
+   * - L5
+     - At ss_cold the output stage takes 0.39 ns from s or r to the pin
+       against its 0.25 ns budget, through the two series PMOS of the NOR.
+     - minor
+     - Speed the pull-up edge or move time from another line of the delay
+       budget, and confirm after extraction.
+     - Delay row of the bank bench at ss_cold.
+     - Open, with D4.
+   * - L6
+     - In idle the inner PMOS of each NOR stack (1.26/0.20 um) is off alone
+       with the supply across it, and the tail switch (1/0.15 um) is off with
+       1.49 V across it. They leak 1.1 pA and 3.1 pA at ff_room.
+     - minor
+     - Draw the inner NOR PMOS at L = 0.25 um and lengthen the tail switch.
+     - Idle bench at ff_room after extraction.
+     - Fixed. The NOR pull-up is drawn at 1.26/0.25 um and the tail switch at
+       2 x 1.5/0.25 um.
