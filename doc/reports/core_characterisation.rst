@@ -59,114 +59,142 @@ edge is missing or an energy is not positive.
 2 Results
 =========
 
-2.1 Design thresholds
----------------------
+2.1 Design thresholds at tt
+---------------------------
 
-Table 2 gives the delay and energy of the ten schematic cores at tt and
-ss_cold, driven 20 mV either side of their design thresholds. Delays are in
-ns and energies in fJ per decision.
+Table 2 gives the delay and energy of the ten schematic cores at tt, driven
+20 mV either side of their design thresholds. Delays are in ns and energies in
+fJ per decision.
 
-.. table:: Table 2. Schematic cores at their design thresholds
+.. table:: Table 2. Schematic cores at their design thresholds, tt
 
-   ======  ==============  =====  ======  =======  ======  =====  ======  =======  ======
-   Core    Threshold (mV)  tt                              ss_cold
-   ------  --------------  ------------------------------  ------------------------------
-   ..                      Worst  Rising  Falling  Energy  Worst  Rising  Falling  Energy
-   ======  ==============  =====  ======  =======  ======  =====  ======  =======  ======
-   c0      -250.000        0.636  0.572   0.636    168.9   0.920  0.920   0.875    128.4
-   c1      0.000           0.710  0.636   0.710    168.9   1.012  0.912   1.012    128.4
-   c2      250.000         0.647  0.561   0.647    168.7   1.019  0.776   1.019    128.5
-   f0      -84.375         0.661  0.579   0.661    170.9   0.964  0.823   0.964    130.3
-   f1      -56.250         0.663  0.591   0.663    172.4   0.939  0.839   0.939    131.4
-   f2      -28.125         0.678  0.606   0.678    176.2   0.962  0.857   0.962    134.1
-   f3      0.000           0.710  0.636   0.710    168.9   1.012  0.912   1.012    128.4
-   f4      28.125          0.680  0.604   0.680    176.1   0.956  0.863   0.956    134.0
-   f5      56.250          0.665  0.588   0.665    172.3   0.938  0.840   0.938    131.2
-   f6      84.375          0.654  0.587   0.654    170.7   0.922  0.865   0.922    130.0
-   ======  ==============  =====  ======  =======  ======  =====  ======  =======  ======
+   ======  ==============  =====  ======  =======  ======
+   Core    Threshold (mV)  Worst  Rising  Falling  Energy
+   ======  ==============  =====  ======  =======  ======
+   c0      -250.000        0.693  0.623   0.693    185.8
+   c1      0.000           0.779  0.670   0.779    184.5
+   c2      250.000         0.732  0.584   0.732    185.9
+   f0      -84.375         0.726  0.617   0.726    188.2
+   f1      -56.250         0.731  0.628   0.731    189.9
+   f2      -28.125         0.748  0.642   0.748    193.8
+   f3      0.000           0.779  0.670   0.779    184.5
+   f4      28.125          0.751  0.638   0.751    193.8
+   f5      56.250          0.737  0.622   0.737    189.8
+   f6      84.375          0.726  0.617   0.726    188.0
+   ======  ==============  =====  ======  =======  ======
 
-The worst delay is 0.710 ns at tt (the falling edge of the 0 mV cores) and
-1.019 ns at ss_cold (the falling edge of c2). The clock driver accounts for
-10.5 fJ of every energy at tt and 8.1 fJ at ss_cold. With the same command at
-ff_hot the cores draw 224.0 to 233.8 fJ per decision (17.7 fJ of it in the
-clock driver) with a worst delay of 0.567 ns, so the schematic cores alone
-exceed the 200 fJ limit of the specification at that corner.
+The worst delay is 0.779 ns, on the falling edge of the 0 mV cores. The clock
+driver accounts for 10.5 fJ of every energy. With the same command at ff_hot
+the cores draw 244.5 to 256.4 fJ per decision (17.7 fJ of it in the clock
+driver) with a worst delay of 0.628 ns, so the schematic cores alone exceed the
+200 fJ limit of the specification at that corner.
+
+At ss_cold the same command stops on c0, whose OUTP does not fall in the first
+counted cycle. Its threshold there is -224.6 mV, so the input of -230 mV meant
+to lie above it lies below it. Section 2.2 therefore drives every core about
+its searched threshold.
 
 Note that these netlists carry neither the trim arrays nor any wiring, and
-the inputs are ideal. Both figures will grow after extraction.
+the inputs are ideal.
 
 2.2 Searched thresholds
 -----------------------
 
-At ss_cold the thresholds of the schematic cores lie away from their design
-values (c2 at 231.2 mV), so the c2 inputs of Table 2 stand 38.8 mV above and
-only 1.2 mV below its threshold. Table 3 repeats the measurement 20 mV either
-side of the threshold found by the transient threshold search of each core at
-the same corner, which is the condition of the specification.
+Table 3 repeats the measurement 20 mV either side of the threshold found by
+the transient threshold search of each core at the same corner, which is the
+condition of the specification.
 
 .. table:: Table 3. Schematic cores at their searched thresholds
 
-   ======  ==============  =====  ======  =======  ==============  =====  ======  =======
-   Core    tt                                      ss_cold
-   ------  --------------------------------------  --------------------------------------
-   ..      Threshold (mV)  Worst  Rising  Falling  Threshold (mV)  Worst  Rising  Falling
-   ======  ==============  =====  ======  =======  ==============  =====  ======  =======
-   c0      -247.082        0.641  0.569   0.641    -231.066        0.927  0.820   0.927
-   c1      -0.012          0.710  0.636   0.710    -0.012          1.012  0.912   1.012
-   c2      247.059         0.644  0.566   0.644    231.238         0.919  0.827   0.919
-   f0      -88.684         0.654  0.583   0.654    -92.590         0.925  0.832   0.925
-   f1      -55.676         0.663  0.590   0.663    -58.215         0.934  0.842   0.934
-   f2      -27.355         0.679  0.605   0.679    -32.434         0.954  0.862   0.954
-   f3      -0.012          0.710  0.636   0.710    -0.012          1.012  0.912   1.012
-   f4      27.332          0.679  0.605   0.679    32.410          0.961  0.855   0.961
-   f5      55.652          0.664  0.589   0.664    58.191          0.941  0.835   0.941
-   f6      88.660          0.657  0.580   0.657    92.566          0.931  0.826   0.931
-   ======  ==============  =====  ======  =======  ==============  =====  ======  =======
+   ======  ==============  =====  ======  ==============  =====  ======
+   Core    tt                             ss_cold
+   ------  -----------------------------  -----------------------------
+   ..      Threshold (mV)  Worst  Energy  Threshold (mV)  Worst  Energy
+   ======  ==============  =====  ======  ==============  =====  ======
+   c0      -242.980        0.701  185.7   -224.620        0.999  140.7
+   c1      -0.010          0.779  184.5   -0.010          1.100  140.5
+   c2      242.960         0.721  185.6   224.790         1.027  140.6
+   f0      -89.070         0.720  188.2   -91.420         1.009  142.8
+   f1      -56.460         0.731  189.9   -57.240         1.022  144.1
+   f2      -26.960         0.749  193.9   -30.680         1.046  146.9
+   f3      -0.010          0.779  184.5   -0.010          1.100  140.5
+   f4      26.940          0.750  193.8   30.650          1.053  146.8
+   f5      56.430          0.737  189.8   57.210          1.037  144.0
+   f6      89.050          0.731  188.1   91.390          1.030  142.6
+   ======  ==============  =====  ======  ==============  =====  ======
 
-The worst delay becomes 1.012 ns at ss_cold, set by the 0 mV cores. Every
-energy stays within 0.4 fJ of Table 2.
+The worst delay is 1.100 ns at ss_cold, set by the falling edge of the 0 mV
+cores.
 
 2.3 Held inputs and second method
 ---------------------------------
 
 With every input held at its design threshold plus 20 mV, so that no output
-toggles, the cores draw 126.1 to 134.1 fJ per decision at tt (127.0 fJ for
+toggles, the cores draw 141.4 to 150.8 fJ per decision at tt (141.4 fJ for
 c1). A decision that changes every cycle, which is the pattern of the bench,
-therefore costs 41 to 43 fJ more in the output latch, inverters and loads.
+therefore costs about 43 fJ more in the output latch, inverters and loads.
 
 The clock driver energy was checked against the switched capacitance of its
-node. For c1 at tt with the inputs held, the driver draws 10.47 fJ per cycle.
+node. For c1 at tt with the inputs held, the driver draws 10.46 fJ per cycle.
 The small-signal capacitance of the driven clock node (the core's clock pin
 and the driver's drains) at 100 MHz is 2.952 fF with CLK low and 3.770 fF
 with CLK high, and their mean times VDD squared gives 10.89 fJ. The ratio of
 0.961 lies well inside the 0.7 to 1.4 that the unit test allows.
 
+2.4 Extracted core
+------------------
+
+The netlist of cmp_c1 extracted by the signoff command carries the wiring of
+the layout. Its threshold at tt is -0.40 mV (a search of the extracted
+netlists with ``--netlists build/extracted``). The results are listed in Table 4.
+
+.. table:: Table 4. Extracted cmp_c1
+
+   =======  ===========  =====================================  ======
+   Corner   Overdrive    Delay                                  Energy
+   =======  ===========  =====================================  ======
+   tt       20 mV        OUTP does not fall in counted cycle 3  none
+   tt       40 mV        1.839 ns                               410.2
+   tt       held inputs  none                                   324.3
+   ff_hot   20 mV        1.433 ns                               521.9
+   ss_cold  20 mV        OUTP does not fall in counted cycle 1  none
+   =======  ===========  =====================================  ======
+
+The extracted core misses the delay and energy limits of the specification at
+tt and makes no decision at ss_cold, while the schematic core meets the delay
+at both corners. Section 4 of the project's design review (finding D4) keeps
+this as an open fault.
+
 3 Commands
 ==========
 
-Every figure above was made on 2026-12-19 (UTC) with the commands of Table 4,
-run from the root of the repository with ``PYTHONPATH=.`` on branch
-``bench``. The netlists were first built at 23:12:07 with
-``python3 -m oriel.compiler.build --out build``.
+Every figure above was made on 2026-12-19 (UTC) at commit b1f4326 of branch
+``main``, with the commands of Table 5, run from the root of the repository
+with ``PYTHONPATH=.``. The netlists were built with
+``python3 -m oriel.compiler.build`` and the extracted netlists written with
+``signoff extract signoff/cmpbank.toml`` at 23:47.
 
-.. table:: Table 4. Commands behind the figures
+.. table:: Table 5. Commands behind the figures
 
-   =========  ===============================================================  ==========
-   Start      Command                                                          Figures
-   =========  ===============================================================  ==========
-   23:12:08   ``python3 -m benches.core.characterise --all build``             Table 2,
-              ``--corner tt`` and the same with ``--corner ss_cold``           2.1
-              and ``--corner ff_hot``
-   23:12:08   ``python3 -m benches.core.characterise --all build``             2.3
-              ``--corner tt --held``
-   23:12:08   ``python3 -m benches.threshold.search`` on the ten netlists      Table 3
-              with ``--corner tt`` and with ``--corner ss_cold``
-   23:13:30   ``python3 -m benches.core.characterise``                         Table 3
-              ``build/netlist/cmp_c0.spice:-247.082`` and so on for the ten
-              searched thresholds, with ``--corner tt`` and
-              ``--corner ss_cold``
-   23:14:09   ``python3 -m pytest -q -rP tests/test_characterise.py``          2.3
-   =========  ===============================================================  ==========
+   =====  ======================================================================  ==========
+   Start  Command                                                                 Figures
+   =====  ======================================================================  ==========
+   23:57  ``python3 -m benches.core.characterise --all build`` with               Table 2,
+          ``--corner tt``, ``--corner ff_hot`` and ``--corner ss_cold``           2.1
+   23:47  ``python3 -m benches.threshold.corners c0 c1 c2 f0 f1 f2 f3 f4 f5 f6``  Table 3
+          with ``--corners tt``, with the six trim corners, and with              thresholds,
+          ``--netlists build/extracted --corners tt``                             2.4
+   00:06  ``python3 -m benches.core.characterise`` on the ten netlists at their   Table 3
+          searched thresholds (``build/netlist/cmp_c0.spice:-242.980`` and so
+          on), with ``--corner tt`` and ``--corner ss_cold``
+   00:06  ``python3 -m benches.core.characterise --all build --corner tt``        2.3
+          ``--held``
+   00:06  ``python3 -m pytest -q -rP tests/test_characterise.py``                 2.3
+   23:57  ``python3 -m benches.core.characterise``                                Table 4
+          ``build/extracted/cmp_c1.spice:-0.40`` with ``--corner tt``,
+          ``ff_hot`` and ``ss_cold``, with ``:40`` for 40 mV and with
+          ``--held``
+   =====  ======================================================================  ==========
 
-Each characterisation run took 34.5 to 44.5 s of CPU time for ten cores and
-eight cycles.
+Each characterisation run took 47 to 53 s of CPU time for ten cores and eight
+cycles, and about 13 s for one core.
