@@ -191,8 +191,8 @@ below.
      - Open. The input pair is drawn at 1.2 um2 a device (four fingers of
        1/0.3 um), and its offset has not been simulated yet. A transient
        search of the ten schematic cores at the six trim corners gave a spread
-       of 149 mV for c0 and c2 (136.9 mV at ss_hot against 247.1 mV at tt),
-       and 31 to 56 mV for the fine cores (D5 in section 4). That spread is
+       of 145.5 mV for c0 and c2 (130.5 mV at ss_hot against 243.0 mV at tt),
+       and 27 to 55 mV for the fine cores (D5 in section 4). That spread is
        larger than the trim range can take with four sigma of offset, so the
        threshold study must move Mu's gate as the fix provides. Planned:
        threshold study, trim arrays and trim bench.
@@ -269,14 +269,14 @@ and *Probes of three plan review cases*.
    * - S1
      - A trim at one supply is lost when the supply moves, because Mu's gate
        sits at VDD. The schematic c2 moves 0.41 mV per mV of VDD at tt
-       (247.0 mV at 1.800 V, 239.7 mV at 1.782 V), so a 1% droop costs
+       (243.0 mV at 1.800 V, 235.7 mV at 1.782 V), so a 1% droop costs
        7.3 mV against the 1.0 mV budget for trim and conversion conditions.
        f6 moves 0.13 mV per mV. Every corner trims and measures at one
        supply, so no row sees it.
      - serious
      - Drive the gates of Mu and its dummy from the input common mode. A
        probe with an ideal common-mode source and Mu at two 4/0.3 um fingers
-       gave 284.5 mV and 0.027 mV per mV. The bank bench shifts VDD after
+       gave 279.4 mV and 0.033 mV per mV. The bank bench shifts VDD after
        DONE with the codes held and searches c0 and c2 again.
      - Supply-shift probe (``benches.threshold.supply``). Later the bank
        bench's threshold error row with the shifted supply.
@@ -380,18 +380,21 @@ the others from schematic netlists.
        sized.
      - serious
      - The dummy has Mu's width and an eighth of its length, not below
-       0.15 um. The fine cores f2 and f4 then need Lu of 1.95 um, above the
+       0.15 um. The fine cores f2 and f4 then need Lu of 2.01 um, above the
        1.5 um preference.
      - Threshold fit data and the second-method unit test.
      - Fixed for tt. The threshold study chooses the final form.
    * - D4
      - The router joins every pin through a met2 column and a met3 trunk, so
        each switching node carries 7 to 12 fF of wiring. The extracted c1 at
-       tt takes 1.74 ns from clock to output at 20 mV (0.71 ns on the
-       schematic) and 391 fJ a decision (169 fJ). At ff_hot it takes 495 fJ,
-       and at ss_cold it makes no decision at 20 mV within its cycle. The
-       schematic cores alone draw 224 to 234 fJ at ff_hot, over the 200 fJ
-       limit before any trim load.
+       tt misses a decision at 20 mV within its cycle and takes 1.84 ns from
+       clock to output at 40 mV (0.78 ns at 20 mV on the schematic). It draws
+       410 fJ a decision at 40 mV (184.5 fJ on the schematic), 522 fJ at
+       ff_hot, and at ss_cold it makes no decision at 20 mV. The schematic
+       cores alone draw 244 to 256 fJ at ff_hot, over the 200 fJ limit before
+       any trim load. Removing the coupling capacitors between signal nets
+       from the extracted c1 gave 1.23 ns and 288 fJ at tt before the L6
+       change, and removing all wiring capacitance 0.85 ns and 203 fJ.
      - serious
      - A compact core layout with local routing of xp, xn, rn, rp and clki,
        then a resizing of the clock buffer and the output path for speed
@@ -403,9 +406,9 @@ the others from schematic netlists.
        energy.
    * - D5
      - With Mu's gate at VDD the threshold does not track the input pair over
-       temperature. The schematic c0 and c2 span 149 mV over the six trim
-       corners (136.9 mV at ss_hot, 285.6 mV at fs), and f0 and f6 span
-       56 mV.
+       temperature. The schematic c0 and c2 span 145.5 mV over the six trim
+       corners (130.5 mV at ss_hot, 276.0 mV at fs), and f0 and f6 span
+       54.7 mV.
      - serious
      - Move Mu's gate to the input common mode, as the fix of R9 and S1
        provides, and size Mu again.
@@ -413,9 +416,10 @@ the others from schematic netlists.
        (``benches.threshold.corners``), trim headroom rows.
      - Open. Belongs to the threshold study.
    * - D6
-     - Extraction moves the thresholds. The extracted c1 sits at -4.8 mV,
-       the cores with Mu beside the INP device sit 27 to 43 mV more negative
-       than on the schematic, and c2 sits at 201.0 mV against 247.0 mV.
+     - Extraction moves the thresholds. The extracted c1 sits at -0.40 mV,
+       f0, f1 and f2 sit 29 to 31 mV more negative than on the schematic and
+       c0 3.5 mV, c2 sits at 203.1 mV against 243.0 mV, and f4 to f6 sit 3.5
+       to 10.2 mV higher.
      - serious
      - Fit the threshold equation to searches of extracted cores, and draw
        the two Mu sites with matched wiring.
