@@ -392,9 +392,10 @@ the others from schematic netlists.
        410 fJ a decision at 40 mV (184.5 fJ on the schematic), 522 fJ at
        ff_hot, and at ss_cold it makes no decision at 20 mV. The schematic
        cores alone draw 244 to 256 fJ at ff_hot, over the 200 fJ limit before
-       any trim load. Removing the coupling capacitors between signal nets
-       from the extracted c1 gave 1.23 ns and 288 fJ at tt before the L6
-       change, and removing all wiring capacitance 0.85 ns and 203 fJ.
+       any trim load. Before the L6 change, the characterisation bench on a
+       copy of the extracted c1 with the coupling capacitors between signal
+       nets deleted gave 1.23 ns and 288 fJ at tt (1.74 ns and 391 fJ in
+       full), and with every wiring capacitor deleted 0.85 ns and 203 fJ.
      - serious
      - A compact core layout with local routing of xp, xn, rn, rp and clki,
        then a resizing of the clock buffer and the output path for speed
