@@ -65,8 +65,7 @@ def core(name, sizes, unbalance):
     p = Placement(name, PORTS)
 
     def size(role):
-        w, l, fingers = sizes[role]
-        return w, l, fingers
+        return sizes[role]
 
     def dev(device, kind, role, d, g, s):
         w, l, _ = size(role)
@@ -85,14 +84,12 @@ def core(name, sizes, unbalance):
     dev("MIN", NFET, "input", "xn", "INN", "tail")
     dev("MDI", NFET, "input", "tail", "VSS", "tail")
     if unbalance is None:
-        sites = [("MUDP", "xp", "xp"), ("MUDN", "xn", "xn")]
-        w_u, l_u = sizes["unbalance_dummy"][:2]
+        w_u, l_u, _ = sizes["unbalance_dummy"]
+        sites = [("MUDP", "xp", "xp", l_u), ("MUDN", "xn", "xn", l_u)]
     else:
         node, other = ("xp", "xn") if unbalance.side == "p" else ("xn", "xp")
         sites = [("MU", node, "tail", unbalance.l), ("MUD", other, other, unbalance.dummy_l)]
         w_u = unbalance.w
-    if unbalance is None:
-        sites = [(device, d, s, l_u) for device, d, s in sites]
     for device, d, s, length in sites:
         p.device(device, NFET, w_u, length, d, "VDD", s, "VSS")
 
@@ -191,8 +188,8 @@ def core(name, sizes, unbalance):
     ]
     p.row("n", "VSS", nmos)
     p.row("p", "VDD", pmos)
-    # Sensitive nodes, buffered decisions and held state stay apart because
-    # coupling from a node that holds the last decision gives the core memory.
+    # Wires of different groups keep a free track between them, to cut the
+    # coupling between integration, regeneration, decision and clock nets.
     p.separate(["xp", "xn", "tail", "INP", "INN"], ["rn"], ["rp"], ["s"], ["r"], ["q", "qb", "OUTP", "OUTN"],
                ["clkb", "CLK", "clki"])
     p.reserve("trim_p", sizes["trim_room"][0])
