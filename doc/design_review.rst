@@ -190,7 +190,8 @@ below.
      - Threshold study and the trim headroom rows at every corner.
      - Open. The input pair is drawn at 1.2 um2 a device (four fingers of
        1/0.3 um), and its offset has not been simulated yet. A transient
-       search of the ten schematic cores at the six trim corners gave a spread
+       search of the ten schematic cores at the six trim corners
+       (``benches.threshold.corners``) gave a spread
        of 145.5 mV for c0 and c2 (130.5 mV at ss_hot against 243.0 mV at tt),
        and 27 to 55 mV for the fine cores (D5 in section 4). That spread is
        larger than the trim range can take with four sigma of offset, so the
@@ -356,28 +357,33 @@ the others from schematic netlists.
      - Status
    * - D1
      - A NAND SR latch driven straight from rn and rp loads them with a gate
-       capacitance that depends on the held state. The schematic c1 at tt
-       kept its last decision for inputs of up to 6 mV the other way.
+       capacitance that depends on the held state. The review of section 5
+       measured the threshold after a high and after a low decision at tt
+       and found them 24.0 mV apart on c2 and 20.3 mV on f6.
      - serious
      - Each regeneration node drives its own inverter, skewed to a low
        switching point, and the two inverters set and reset a NOR latch.
-     - Unit test of memory on the schematic c1 (a decision after a 20 mV
-       input either way).
+     - Unit test of memory on the schematic c1 (``tests/test_core_memory.py``,
+       a decision 0.5 to 1 mV from the threshold after a 20 mV input the
+       other way).
      - Fixed. The reviewed change is in section 5.
    * - D2
      - Both end dummies of the input pair had their drains on xp, which
-       loaded xp alone and put the 0 mV core at +25.7 mV.
+       loaded xp alone and put the 0 mV core at +25.7 mV (threshold search
+       reported in *Probes of three plan review cases*).
      - serious
      - The pair is drawn as AABBBBAA with a dummy finger at each end whose
        source and drain are both on the tail, so xp and xn each own two drain
        regions.
-     - Threshold searches of c1 and f3 (0.09 mV on the schematic).
+     - Threshold searches of c1 and f3 (-0.01 mV on the schematic with
+       ``benches.threshold.corners --corners tt``).
      - Fixed.
    * - D3
      - A capacitor-connected dummy of Mu's full size loads its node with more
-       channel charge than Mu shares with the tail, which held every
-       threshold above 95.7 mV at tt, so f0 to f2 and f4 to f6 could not be
-       sized.
+       channel charge than Mu shares with the tail. Threshold searches of
+       ``benches.threshold.fitdata`` with that dummy, run on 2026-12-19 before
+       the change, found no threshold below 95.7 mV at tt, so f0 to f2 and f4
+       to f6 could not be sized.
      - serious
      - The dummy has Mu's width and an eighth of its length, not below
        0.15 um. The fine cores f2 and f4 then need Lu of 2.01 um, above the
@@ -386,7 +392,9 @@ the others from schematic netlists.
      - Fixed for tt. The threshold study chooses the final form.
    * - D4
      - The router joins every pin through a met2 column and a met3 trunk, so
-       each switching node carries 7 to 12 fF of wiring. The extracted c1 at
+       each switching node carries 7 to 12 fF of wiring (the capacitors of the
+       netlist from ``signoff extract``, summed per net). From Table 4 of
+       *Comparator core characterisation*, the extracted c1 at
        tt misses a decision at 20 mV within its cycle and takes 1.84 ns from
        clock to output at 40 mV (0.78 ns at 20 mV on the schematic). It draws
        410 fJ a decision at 40 mV (184.5 fJ on the schematic), 522 fJ at
@@ -407,7 +415,8 @@ the others from schematic netlists.
        energy.
    * - D5
      - With Mu's gate at VDD the threshold does not track the input pair over
-       temperature. The schematic c0 and c2 span 145.5 mV over the six trim
+       temperature (``benches.threshold.corners``). The schematic c0 and c2
+       span 145.5 mV over the six trim
        corners (130.5 mV at ss_hot, 276.0 mV at fs), and f0 and f6 span
        54.7 mV.
      - serious
@@ -417,7 +426,8 @@ the others from schematic netlists.
        (``benches.threshold.corners``), trim headroom rows.
      - Open. Belongs to the threshold study.
    * - D6
-     - Extraction moves the thresholds. The extracted c1 sits at -0.40 mV,
+     - Extraction moves the thresholds (``benches.threshold.corners`` with
+       ``--netlists build/extracted``). The extracted c1 sits at -0.40 mV,
        f0, f1 and f2 sit 29 to 31 mV more negative than on the schematic and
        c0 3.5 mV, c2 sits at 203.1 mV against 243.0 mV, and f4 to f6 sit 3.5
        to 10.2 mV higher.

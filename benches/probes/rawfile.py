@@ -18,9 +18,12 @@ def read(path):
         elif line.startswith("No. Points:"):
             points = int(line.split(":")[1])
         elif line.startswith("Variables:"):
-            for offset in range(count):
-                names.append(lines[index + 1 + offset].split()[1])
-            index += count
+            for offset in range(count or 0):
+                fields = lines[index + 1 + offset].split() if index + 1 + offset < len(lines) else []
+                if len(fields) < 3 or not fields[0].isdigit():
+                    raise ValueError(f"{path}: variable {offset} not understood")
+                names.append(fields[1])
+            index += count or 0
         elif line.startswith("Values:"):
             index += 1
             break
