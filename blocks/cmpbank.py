@@ -7,6 +7,9 @@ LSB_MV = 31.25
 VDD = 1.80
 VCM = 0.90
 
+# Mu gated three fingers in four by its own input (oriel.compiler.core.FORMS)
+FORM = "lean"
+
 # ---------------------------------------------------------------------------
 # Threshold table (differential, at the bank's input pins)
 # ---------------------------------------------------------------------------
@@ -41,6 +44,6 @@ SIZES = {
     "nor_p":        (1260,  250,  1),
     "out_n":        ( 420,  250,  1),
     "out_p":        ( 840,  250,  1),
-    "unbalance_dummy": (420, 1000, 1),
+    "unbalance_dummy": (1000, 300, 4),
     "trim_room":    (12000,   0,  0),
 }

@@ -2,6 +2,7 @@
 # test_threshold.py  threshold equation, Mu sizing and fit generator
 # ---------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import pytest
@@ -13,11 +14,17 @@ from oriel.sizing import threshold_fit
 from oriel.tech import sky130
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = "tests/cases/threshold_tt.csv"
+CASES = "tests/cases/threshold_lean.csv"
 PAIR_W, PAIR_L, PAIR_FINGERS = cmpbank.SIZES["input"]
 PAIR = (PAIR_W * PAIR_FINGERS, PAIR_L)
-LOW, HIGH = threshold.sizable_range()
-BELOW_RANGE = f"below the sizable range ({LOW:.1f} mV and up at tt), which the capacitor-connected dummy sets"
+RANGES = threshold.sizable_ranges()
+LOW = min(low for low, _ in RANGES.values())
+HIGH = max(high for _, high in RANGES.values())
+
+
+def gaps():
+    ordered = sorted(RANGES.values())
+    return [(a[1], b[0]) for a, b in zip(ordered, ordered[1:]) if b[0] > a[1]]
 
 
 # ---------------------------------------------------------------------------
@@ -26,15 +33,23 @@ BELOW_RANGE = f"below the sizable range ({LOW:.1f} mV and up at tt), which the c
 
 @pytest.mark.parametrize("value", [LOW - 0.01, HIGH + 0.01, -(LOW - 0.01), -(HIGH + 0.01)])
 def test_just_outside_range_is_refused(value):
-    with pytest.raises(ValueError, match="outside the range that can be sized"):
+    with pytest.raises(ValueError, match="outside the ranges that can be sized"):
         threshold.size_unbalance(value, *PAIR)
 
 
 @pytest.mark.parametrize("value", [LOW + 0.01, HIGH - 0.01, -(LOW + 0.01), -(HIGH - 0.01)])
 def test_just_inside_range_is_sized(value):
-    side, wu, lu, dummy = threshold.size_unbalance(value, *PAIR)
+    side, wu, lu, dummy, fingers = threshold.size_unbalance(value, *PAIR)
     assert side == ("p" if value < 0 else "n")
-    assert dummy == threshold.dummy_length(lu)
+    assert dummy == lu
+    assert fingers in threshold_fit.FINGERS
+
+
+@pytest.mark.parametrize("gap", gaps())
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_threshold_between_finger_counts_is_refused(gap, sign):
+    with pytest.raises(ValueError, match="outside the ranges that can be sized"):
+        threshold.size_unbalance(sign * (gap[0] + gap[1]) / 2, *PAIR)
 
 
 def test_zero_needs_no_mu():
@@ -43,57 +58,60 @@ def test_zero_needs_no_mu():
 
 @pytest.mark.parametrize("value, side", [(-200.0, "p"), (200.0, "n")])
 def test_sign_gives_side(value, side):
-    assert threshold.size_unbalance(value, *PAIR)[0] == side
     sized = threshold.size_unbalance(value, *PAIR)
-    assert (threshold.predict(sized[1], sized[2], sized[0], *PAIR) > 0) == (value > 0)
+    assert sized[0] == side
+    assert (threshold.predict(*sized[:3], sized[4], *PAIR) > 0) == (value > 0)
 
 
-def table_cases():
-    cases = []
-    for name, _, value in cmpbank.THRESHOLDS:
-        marks = []
-        if value and not LOW <= abs(value) <= HIGH:
-            reason = f"size_unbalance refuses {name}: {value:+g} mV lies {BELOW_RANGE}"
-            marks = [pytest.mark.xfail(strict=True, raises=ValueError, reason=reason)]
-        cases.append(pytest.param(name, value, id=name, marks=marks))
-    return cases
-
-
-@pytest.mark.parametrize("name, value", table_cases())
+@pytest.mark.parametrize("name, value", [(n, v) for n, _, v in cmpbank.THRESHOLDS])
 def test_table_threshold_predicted_within_snapping(name, value):
     sized = threshold.size_unbalance(value, *PAIR)
     if value == 0:
         assert sized is None
         return
-    side, wu, lu, _ = sized
-    assert side == ("p" if value < 0 else "n")
+    side, wu, lu, _, fingers = sized
+    assert wu >= threshold.WIDE_NM or lu == PAIR_L, f"{name}: a narrow finger of {wu} nm is not lengthened"
 
-    # Lu is snapped to the grid, so the design value lies between the
-    # predictions half a grid step either side of it.
-    half = sky130.GRID / 2
-    near = [threshold.predict(wu, lu + offset, side, *PAIR) for offset in (-half, 0.0, half)]
-    assert min(near) <= value <= max(near), f"{name}: {near} mV does not bracket {value} mV"
+    # One grid step on the free dimension moves the prediction by no more than
+    # this, so the snapped size lies within it of the design value.
+    predicted = threshold.predict(side, wu, lu, fingers, *PAIR)
+    a, b, c = threshold_fit.CURVES[("tt", fingers)]
+    x = wu / lu
+    step = (b + 2 * c * x) * x * sky130.GRID / min(wu, lu)
+    assert abs(predicted - value) <= abs(step), f"{name}: predicted {predicted:.2f} mV for {value} mV"
 
 
-def test_predict_refuses_sizes_off_the_fit():
-    shortest, longest = threshold_fit.LENGTH_NM
+@pytest.mark.parametrize("name, value", [(n, v) for n, _, v in cmpbank.THRESHOLDS if v])
+def test_table_threshold_predicted_at_every_trim_corner(name, value):
+    side, wu, lu, _, fingers = threshold.size_unbalance(value, *PAIR)
+    for corner in fit.CORNERS:
+        predicted = threshold.predict(side, wu, lu, fingers, *PAIR, corner=corner)
+        assert math.isfinite(predicted) and (predicted > 0) == (value > 0), f"{name} at {corner}: {predicted}"
+
+
+def test_predict_refuses_what_was_not_fitted():
+    count = threshold_fit.FINGERS[0]
+    low, high = threshold_fit.SPAN[count]
     with pytest.raises(ValueError, match="outside the fitted sizes"):
-        threshold.predict(threshold_fit.WIDTH_NM * 2, longest, "p", *PAIR)
+        threshold.predict("p", round(high * 300) + sky130.GRID, 300, count, *PAIR)
     with pytest.raises(ValueError, match="outside the fitted sizes"):
-        threshold.predict(threshold_fit.WIDTH_NM, longest + sky130.GRID, "p", *PAIR)
+        threshold.predict("p", 1000, round(1000 / low) + sky130.GRID, count, *PAIR)
     with pytest.raises(ValueError, match="not the fitted pair"):
-        threshold.predict(threshold_fit.WIDTH_NM, shortest, "p", PAIR[0] * 2, PAIR[1])
+        threshold.predict("p", 1000, 300, count, PAIR[0] * 2, PAIR[1])
+    with pytest.raises(ValueError, match="no fit for"):
+        threshold.predict("p", 1000, 300, count + 1, *PAIR)
+    with pytest.raises(ValueError, match="no fit for"):
+        threshold.predict("p", 1000, 300, count, *PAIR, corner="nokit_corner")
+    with pytest.raises(ValueError, match="side"):
+        threshold.predict("q", 1000, 300, count, *PAIR)
 
 
-@pytest.mark.parametrize("lu, dummy", [(300, 150), (1200, 150), (1205, 150), (1960, 245), (2800, 350)])
-def test_dummy_is_an_eighth_of_mu_not_below_minimum(lu, dummy):
-    assert threshold.dummy_length(lu) == dummy
-
-
-def test_magnitude_falls_with_length():
-    shortest, longest = threshold_fit.LENGTH_NM
-    values = [-threshold.predict(threshold_fit.WIDTH_NM, lu, "p", *PAIR) for lu in range(shortest, 1500, 50)]
-    assert values == sorted(values, reverse=True)
+@pytest.mark.parametrize("fingers", threshold_fit.FINGERS)
+def test_magnitude_rises_with_finger_strength_at_tt(fingers):
+    low, high = threshold_fit.SPAN[fingers]
+    xs = [low + (high - low) * k / 20 for k in range(21)]
+    values = [threshold.predict("n", x * 1000, 1000, fingers, *PAIR) for x in xs]
+    assert values == sorted(values)
 
 
 # ---------------------------------------------------------------------------
@@ -108,17 +126,10 @@ def test_committed_fit_matches_its_data():
 
 def test_range_lies_inside_what_was_measured():
     points = fit.read_points(ROOT / CASES)
-    used = [abs(point["threshold_mv"]) for point in points if point["wu_nm"] == fit.FIT_WIDTH_NM]
-    low, high = fit.fit(points)["range"]
-    assert min(used) <= low < high <= max(used)
-
-
-@pytest.mark.parametrize("end", [0, 1])
-def test_range_ends_invert_to_fitted_lengths(end):
-    value = threshold.sizable_range()[end]
-    lu = threshold.size_unbalance(value, *PAIR)[2]
-    shortest, longest = threshold_fit.LENGTH_NM
-    assert shortest <= lu <= longest
+    constants = fit.fit(points)
+    for count, (low, high) in constants["ranges"].items():
+        used = [abs(p["threshold_mv"]) for p in points if p["corner"] == "tt" and p["fingers"] == count]
+        assert min(used) - constants["residual"] <= low < high <= max(used) + constants["residual"]
 
 
 def test_fit_does_not_depend_on_row_order(tmp_path):
@@ -129,27 +140,34 @@ def test_fit_does_not_depend_on_row_order(tmp_path):
     reordered.write_text("\n".join(comments + [header] + rows[::-1]) + "\n")
     forward = fit.fit(fit.read_points(ROOT / CASES))
     backward = fit.fit(fit.read_points(reordered))
-    assert forward["range"] == backward["range"]
-    assert forward["lengths"] == backward["lengths"]
-    for key in ("offset", "slope", "curve"):
-        assert forward[key] == pytest.approx(backward[key], rel=1e-9)
+    assert forward["ranges"] == backward["ranges"]
+    assert forward["spans"] == backward["spans"]
+    for key, value in forward["curves"].items():
+        assert value == pytest.approx(backward["curves"][key], rel=1e-9)
 
 
 def garbled(text):
     lines = text.splitlines()
-    first = next(i for i, line in enumerate(lines) if line.startswith("p,"))
+    first = next(i for i, line in enumerate(lines) if line.startswith("tt,p,"))
     fields = lines[first].split(",")
-    cases = {
+
+    def swap(row):
+        return "\n".join(lines[:first] + [",".join(row)] + lines[first + 1:])
+
+    rows = [line for line in lines if line and not line.startswith("#")]
+    return {
         "empty": "",
         "header": text.replace("threshold_mv", "vth_mv"),
-        "number": "\n".join(lines[:first] + [",".join(fields[:5] + ["-12x.5"] + fields[6:])] + lines[first + 1:]),
-        "short row": "\n".join(lines[:first] + [",".join(fields[:-1])] + lines[first + 1:]),
-        "side": "\n".join(lines[:first] + [",".join(["q"] + fields[1:])] + lines[first + 1:]),
-        "sign": "\n".join(lines[:first] + [",".join(fields[:5] + [fields[5].lstrip("-")] + fields[6:])] + lines[first + 1:]),
-        "interval": "\n".join(lines[:first] + [",".join(fields[:6] + [fields[7], fields[6]])] + lines[first + 1:]),
-        "few points": "\n".join(lines[:first + 3]),
+        "number": swap(fields[:7] + ["-12x.5"] + fields[8:]),
+        "short row": swap(fields[:-1]),
+        "side": swap(fields[:1] + ["q"] + fields[2:]),
+        "corner": swap(["nokit_corner"] + fields[1:]),
+        "odd fingers": swap(fields[:2] + ["3"] + fields[3:]),
+        "sign": swap(fields[:7] + [fields[7].lstrip("-")] + fields[8:]),
+        "interval": swap(fields[:8] + [fields[9], fields[8]]),
+        "missing corner": "\n".join(rows[:1] + [r for r in rows[1:] if not r.startswith("sf,")]),
+        "few points": "\n".join(rows[:3]),
     }
-    return cases
 
 
 @pytest.mark.parametrize("case", list(garbled((ROOT / CASES).read_text())))

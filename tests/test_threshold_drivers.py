@@ -1,10 +1,9 @@
 # ---------------------------------------------------------------------------
-# test_threshold_drivers.py  fit data and supply probe drivers
+# test_threshold_drivers.py  fit data driver
 # ---------------------------------------------------------------------------
 
 from benches.threshold import fitdata
 from benches.threshold import search
-from benches.threshold import supply
 
 
 def test_fit_data_fails_without_ngspice(tmp_path, monkeypatch, capsys):
@@ -15,21 +14,17 @@ def test_fit_data_fails_without_ngspice(tmp_path, monkeypatch, capsys):
     assert "ngspice not found" in capsys.readouterr().err
 
 
-def test_supply_probe_fails_without_ngspice(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    assert supply.main(["--run", str(tmp_path / "run")]) == 1
-    assert "ngspice not found" in capsys.readouterr().err
-
-
-def test_fit_data_rows_carry_each_searched_size(tmp_path):
-    sizes = [("p", 420, 300), ("n", 420, 1300)]
-    results = {
-        "mu_p_420_300": search.Result("mu_p_420_300", "cell", -429.1, -428.9),
-        "mu_n_420_1300": search.Result("mu_n_420_1300", "cell", 52.5, 52.7),
-    }
+def test_fit_data_rows_carry_each_searched_size_and_corner(tmp_path):
+    sizes = [("p", 2, 1000, 300), ("n", 8, 1000, 300)]
+    results = {}
+    for corner, shift in (("tt", 0.0), ("ss_cold", 10.0)):
+        results[(corner, "mu_p_2x1000_300")] = search.Result("a", "cell", -45.1 + shift, -44.9 + shift)
+        results[(corner, "mu_n_8x1000_300")] = search.Result("b", "cell", 249.5 - shift, 249.7 - shift)
     path = tmp_path / "points.csv"
-    fitdata.write_csv(path, "command", sizes, results)
+    fitdata.write_csv(path, "command", sizes, ["tt", "ss_cold"], results)
     rows = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     assert rows[0] == ",".join(fitdata.COLUMNS)
-    assert rows[1:] == ["p,420,300,4000,300,-429.000,-429.100,-428.900",
-                        "n,420,1300,4000,300,52.600,52.500,52.700"]
+    assert rows[1:] == ["tt,p,2,1000,300,4000,300,-45.000,-45.100,-44.900",
+                        "tt,n,8,1000,300,4000,300,249.600,249.500,249.700",
+                        "ss_cold,p,2,1000,300,4000,300,-35.000,-35.100,-34.900",
+                        "ss_cold,n,8,1000,300,4000,300,239.600,239.500,239.700"]

@@ -17,10 +17,10 @@ PAIR_W, PAIR_L, PAIR_FINGERS = cmpbank.SIZES["input"]
 PAIR = (PAIR_W * PAIR_FINGERS, PAIR_L)
 DESIGN = {name: value for name, _, value in cmpbank.THRESHOLDS}
 
-# A factor of two or a wrong sign must fail, while the fit residual
-# (5 mV) and the search resolution must not.
-RELATIVE = 0.25
-ABSOLUTE_MV = 10.0
+# Within 5 mV or 10%, whichever is larger, so that a factor of two or a
+# wrong sign fails.
+RELATIVE = 0.10
+ABSOLUTE_MV = 5.0
 
 
 def tolerance(predicted):
@@ -28,8 +28,8 @@ def tolerance(predicted):
 
 
 def sized(name):
-    side, wu, lu, dummy = threshold.size_unbalance(DESIGN[name], *PAIR)
-    return core.Unbalance(side, wu, lu, dummy), threshold.predict(wu, lu, side, *PAIR)
+    side, wu, lu, dummy, fingers = threshold.size_unbalance(DESIGN[name], *PAIR)
+    return core.Unbalance(side, wu, lu, dummy, fingers), threshold.predict(side, wu, lu, fingers, *PAIR)
 
 
 def assert_agrees(name, predicted, measured):

@@ -23,7 +23,7 @@ def core_cells():
         unbalance = threshold.size_unbalance(comparator.threshold_mv, pair_w * pair_fingers, pair_l)
         if unbalance is not None:
             unbalance = core.Unbalance(*unbalance)
-        cells[f"cmp_{comparator.name}"] = core.core(f"cmp_{comparator.name}", cmpbank.SIZES, unbalance)
+        cells[f"cmp_{comparator.name}"] = core.core(f"cmp_{comparator.name}", cmpbank.SIZES, unbalance, cmpbank.FORM)
     return cells
 
 

@@ -16,18 +16,45 @@ NFET, PFET = "nfet_01v8", "pfet_01v8"
 class Unbalance:
     """Mu and its dummy.  side "p" puts Mu beside the INP device (negative threshold).
 
-    The dummy has Mu's width and the length dummy_l, Mu's length unless given.
+    w is the width of one finger.  The dummy has Mu's width and fingers and the
+    length dummy_l, Mu's length unless given.
     """
     side: str
     w: int
     l: int
     dummy_l: int = None
+    fingers: int = 1
 
     def __post_init__(self):
         if self.side not in ("p", "n"):
             raise ValueError(f"unbalance side must be 'p' or 'n', not {self.side!r}")
         if self.dummy_l is None:
             object.__setattr__(self, "dummy_l", self.l)
+        if self.fingers < 1:
+            raise ValueError(f"Mu needs at least one finger, not {self.fingers}")
+
+
+# ---------------------------------------------------------------------------
+# Threshold forms: where Mu's gate goes
+# ---------------------------------------------------------------------------
+# vdd    gate at VDD, capacitor-connected dummy gated at VDD on the other node
+# split  half the fingers gated by INP and half by INN, so Mu sees the input
+#        common mode; off dummy (gate at VSS) mirrored on the other node
+# own    gated by the input of its own side, which makes the pair unequal;
+#        off dummy mirrored on the other node
+# lean   three fingers in four gated by the input of its own side and one by
+#        the other input; off dummy mirrored on the other node
+
+FORMS = ("vdd", "split", "own", "lean")
+
+
+def check_form(form, unbalance=None):
+    if form not in FORMS:
+        raise ValueError(f"unknown threshold form {form!r}, known: {', '.join(FORMS)}")
+    if form == "split" and unbalance is not None and unbalance.fingers % 2:
+        raise ValueError(f"a split Mu needs an even number of fingers, not {unbalance.fingers}")
+    if form == "lean" and unbalance is not None and unbalance.fingers % 4:
+        raise ValueError(f"a lean Mu needs a multiple of four fingers, not {unbalance.fingers}")
 
 
 @dataclass(frozen=True)
@@ -60,8 +87,9 @@ def check_table(rows):
     return table
 
 
-def core(name, sizes, unbalance):
+def core(name, sizes, unbalance, form="vdd"):
     """Circuit and placement of one core.  unbalance None gives the 0 mV core."""
+    check_form(form, unbalance)
     p = Placement(name, PORTS)
 
     def size(role):
@@ -83,15 +111,7 @@ def core(name, sizes, unbalance):
     dev("MIP", NFET, "input", "xp", "INP", "tail")
     dev("MIN", NFET, "input", "xn", "INN", "tail")
     dev("MDI", NFET, "input", "tail", "VSS", "tail")
-    if unbalance is None:
-        w_u, l_u, _ = sizes["unbalance_dummy"]
-        sites = [("MUDP", "xp", "xp", l_u), ("MUDN", "xn", "xn", l_u)]
-    else:
-        node, other = ("xp", "xn") if unbalance.side == "p" else ("xn", "xp")
-        sites = [("MU", node, "tail", unbalance.l), ("MUD", other, other, unbalance.dummy_l)]
-        w_u = unbalance.w
-    for device, d, s, length in sites:
-        p.device(device, NFET, w_u, length, d, "VDD", s, "VSS")
+    unbalance_islands = [_site(p, site) for site in _sites(sizes, unbalance, form)]
 
     # regeneration
     dev("MLN1", NFET, "latch_n", "rn", "rp", "xp")
@@ -139,11 +159,6 @@ def core(name, sizes, unbalance):
             + [("MIP", "INP", "xp")] * half + [("MDI", "VSS", "tail")])
     pair_sd = _shared_source("tail", [drain for _, _, drain in pair])
     pair_fingers = [(device, gate) for device, gate, _ in pair]
-
-    unbalance_islands = []
-    for device, d, s, length in sites:
-        unbalance_islands.append(Island(NFET, w_u, length, [s, d], [Finger(device, "VDD")],
-                                        ["tail"] if s == "tail" else []))
 
     # stacks of one NMOS and one PMOS island, in signal order
     tail_half = island(NFET, "tail", ["VSS", "tail"], [("MT", "clki")])
@@ -195,6 +210,62 @@ def core(name, sizes, unbalance):
     p.reserve("trim_p", sizes["trim_room"][0])
     p.reserve("trim_n", sizes["trim_room"][0])
     return p
+
+
+# ---------------------------------------------------------------------------
+# Unbalance sites
+# ---------------------------------------------------------------------------
+
+@dataclass
+class _Site:
+    node: str
+    w: int
+    l: int
+    fingers: list     # (device, gate) of each finger
+    source: str       # the net between fingers
+
+
+def _sites(sizes, unbalance, form):
+    """Mu's site, then the dummy's; for the 0 mV core a dummy on xp, then on xn."""
+    if unbalance is None:
+        w, l, fingers = sizes["unbalance_dummy"]
+        return [_dummy("MUDP", "xp", w, l, fingers, form), _dummy("MUDN", "xn", w, l, fingers, form)]
+    node, other = ("xp", "xn") if unbalance.side == "p" else ("xn", "xp")
+    count = unbalance.fingers
+    if form == "vdd":
+        gates = [("MU", "VDD")] * count
+    elif form == "split":
+        # ABBA, so each input sees the same share of the fingers and the same ends
+        gates = [("MUA", "INP") if i % 4 in (0, 3) else ("MUB", "INN") for i in range(count)]
+    elif form == "lean":
+        own, cross = (("MUA", "INP"), ("MUB", "INN")) if node == "xp" else (("MUB", "INN"), ("MUA", "INP"))
+        # groups of four mirrored in pairs, AABA ABAA
+        gates = [cross if i % 4 == (2 if i // 4 % 2 == 0 else 1) else own for i in range(count)]
+    else:
+        gates = [("MU", "INP" if node == "xp" else "INN")] * count
+    mu = _Site(node, unbalance.w, unbalance.l, gates, "tail")
+    return [mu, _dummy("MUD", other, unbalance.w, unbalance.dummy_l, count, form)]
+
+
+def _dummy(device, node, w, l, fingers, form):
+    # The vdd form's dummy is capacitor-connected with its gate at VDD, because
+    # Mu's channel reaches its node early in the discharge. In the other forms
+    # Mu stays in saturation until its node falls below the common mode, so an
+    # off device of Mu's size balances its drain and overlap load.
+    if form == "vdd":
+        return _Site(node, w, l, [(device, "VDD")] * fingers, node)
+    return _Site(node, w, l, [(device, "VSS")] * fingers, "tail")
+
+
+def _site(p, site):
+    """Devices of one site and its island, drains on the node and the rest on site.source."""
+    for device, gate in dict.fromkeys(site.fingers):
+        p.device(device, NFET, site.w, site.l, site.node, gate, site.source, "VSS")
+    sd = [site.source if i % 2 == 0 else site.node for i in range(len(site.fingers) + 1)]
+    if site.source == site.node:
+        sd = [site.node] * (len(site.fingers) + 1)
+    return Island(NFET, site.w, site.l, sd, [Finger(device, gate) for device, gate in site.fingers],
+                  ["tail"] if site.source == "tail" else [])
 
 
 def _alternate_sd(first, second, fingers):

@@ -11,9 +11,11 @@ from pathlib import Path
 import numpy as np
 
 GENERATOR = "oriel.sizing.fit"
-COLUMNS = ["side", "wu_nm", "lu_nm", "pair_w_nm", "pair_l_nm", "threshold_mv", "low_mv", "high_mv"]
-FIT_WIDTH_NM = 420
-MIN_POINTS = 5
+COLUMNS = ["corner", "side", "fingers", "wu_nm", "lu_nm", "pair_w_nm", "pair_l_nm",
+           "threshold_mv", "low_mv", "high_mv"]
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "fs", "sf")
+MIN_POINTS = 3
+FINGER_STEP = 4
 
 
 class FitError(ValueError):
@@ -38,18 +40,24 @@ def read_points(path):
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(COLUMNS):
             raise FitError(f"{path}: data row {number} has {len(row)} fields, not {len(COLUMNS)}")
-        side = row[0].strip()
+        corner, side = row[0].strip(), row[1].strip()
+        if corner not in CORNERS:
+            raise FitError(f"{path}: data row {number} has corner {corner!r}, not one of {', '.join(CORNERS)}")
         if side not in ("p", "n"):
             raise FitError(f"{path}: data row {number} has side {side!r}, not p or n")
         try:
-            values = [float(field) for field in row[1:]]
+            values = [float(field) for field in row[2:]]
         except ValueError:
             raise FitError(f"{path}: data row {number} holds a field that is not a number: {row}") from None
         if not all(math.isfinite(value) for value in values):
             raise FitError(f"{path}: data row {number} holds a value that is not finite")
-        point = dict(zip(COLUMNS[1:], values), side=side)
-        if min(point["wu_nm"], point["lu_nm"], point["pair_w_nm"], point["pair_l_nm"]) <= 0:
+        point = dict(zip(COLUMNS[2:], values), corner=corner, side=side)
+        if min(point["fingers"], point["wu_nm"], point["lu_nm"], point["pair_w_nm"], point["pair_l_nm"]) <= 0:
             raise FitError(f"{path}: data row {number} has a size that is not positive")
+        if point["fingers"] != int(point["fingers"]) or int(point["fingers"]) % FINGER_STEP:
+            raise FitError(f"{path}: data row {number} has {point['fingers']:g} fingers, "
+                           f"not a multiple of {FINGER_STEP}")
+        point["fingers"] = int(point["fingers"])
         if not point["low_mv"] <= point["threshold_mv"] <= point["high_mv"]:
             raise FitError(f"{path}: data row {number} has its threshold outside its own interval")
         if (point["threshold_mv"] < 0) != (side == "p") or point["threshold_mv"] == 0:
@@ -59,84 +67,97 @@ def read_points(path):
     return points
 
 
-def ratio(point):
-    return (point["wu_nm"] / point["lu_nm"]) / (point["pair_w_nm"] / point["pair_l_nm"])
+def strength(point):
+    """W/L of one finger of Mu."""
+    return point["wu_nm"] / point["lu_nm"]
 
 
 def fit(points):
-    """Offset, slope and curve (mV) of |Vth| = offset + slope r + curve r^2 at the fit width."""
-    used = [point for point in points if point["wu_nm"] == FIT_WIDTH_NM]
-    if len(used) < MIN_POINTS:
-        raise FitError(f"{len(used)} points at Wu {FIT_WIDTH_NM} nm, the fit needs {MIN_POINTS}")
-    pairs = {(point["pair_w_nm"], point["pair_l_nm"]) for point in used}
+    """Per corner and finger count, |Vth| = a + b x + c x^2 (mV) with x the W/L of one finger.
+
+    The threshold steps with the finger count more than with the size of a
+    finger, so each count has its own curve.
+    """
+    pairs = {(point["pair_w_nm"], point["pair_l_nm"]) for point in points}
     if len(pairs) != 1:
         raise FitError(f"points come from more than one input pair: {sorted(pairs)}")
-    r = np.array([ratio(point) for point in used])
-    magnitude = np.array([abs(point["threshold_mv"]) for point in used])
-    if len(set(r)) < 3:
-        raise FitError("the fit needs at least three different Mu sizes")
-    basis = np.column_stack([np.ones_like(r), r, r * r])
-    (offset, slope, curve), *_ = np.linalg.lstsq(basis, magnitude, rcond=None)
-    residual = basis @ (offset, slope, curve) - magnitude
-    lengths = [point["lu_nm"] for point in used]
+    missing = [corner for corner in CORNERS if not any(point["corner"] == corner for point in points)]
+    if missing:
+        raise FitError(f"no points at {', '.join(missing)}")
+    counts = sorted({point["fingers"] for point in points})
 
-    # Size only what was both measured and lies on the fitted lengths, so that
-    # a threshold at either end of the range inverts to a measured Mu.
-    pair_w, pair_l = next(iter(pairs))
-    ends = [FIT_WIDTH_NM / length / (pair_w / pair_l) for length in (max(lengths), min(lengths))]
-    reach = [offset + slope * r + curve * r * r for r in ends]
-    low = math.ceil(max(magnitude.min(), reach[0]) * 1000) / 1000
-    high = math.floor(min(magnitude.max(), reach[1]) * 1000) / 1000
+    curves = {}
+    residual = 0.0
+    spans = {}
+    for corner in CORNERS:
+        for count in counts:
+            used = [point for point in points if point["corner"] == corner and point["fingers"] == count]
+            x = np.array([strength(point) for point in used])
+            if len(set(x)) < MIN_POINTS:
+                raise FitError(f"{corner}, {count} fingers: the fit needs {MIN_POINTS} different "
+                               f"finger sizes, found {len(set(x))}")
+            magnitude = np.array([abs(point["threshold_mv"]) for point in used])
+            basis = np.column_stack([np.ones_like(x), x, x * x])
+            constants, *_ = np.linalg.lstsq(basis, magnitude, rcond=None)
+            residual = max(residual, float(np.abs(basis @ constants - magnitude).max()))
+            curves[(corner, count)] = tuple(float(value) for value in constants)
+            span = (float(x.min()), float(x.max()))
+            if spans.setdefault(count, span) != span:
+                raise FitError(f"{count} fingers: the sizes measured differ between corners")
+
+    # Size only what was measured and rises with x at tt, so that the range
+    # inverts to a measured Mu.
+    ranges = {}
+    for count in counts:
+        a, b, c = curves[("tt", count)]
+        low_x, high_x = spans[count]
+        if b + 2 * c * low_x <= 0 or b + 2 * c * high_x <= 0:
+            raise FitError(f"{count} fingers: the fitted threshold does not rise with finger size at tt")
+        ends = [a + b * x + c * x * x for x in (low_x, high_x)]
+        ranges[count] = (math.ceil(ends[0] * 1000) / 1000, math.floor(ends[1] * 1000) / 1000)
     return {
-        "offset": float(offset),
-        "slope": float(slope),
-        "curve": float(curve),
-        "range": (float(low), float(high)),
-        "lengths": (int(min(lengths)), int(max(lengths))),
-        "points": len(used),
-        "residual": float(np.abs(residual).max()),
-        "pair": (pair_w, pair_l),
+        "curves": curves,
+        "ranges": ranges,
+        "spans": spans,
+        "counts": counts,
+        "points": len(points),
+        "residual": residual,
+        "pair": next(iter(pairs)),
     }
 
 
-def off_path(points, constants):
-    """Error (mV) of the fit at sizes away from the fit width."""
-    errors = []
-    for point in points:
-        if point["wu_nm"] == FIT_WIDTH_NM:
-            continue
-        r = ratio(point)
-        predicted = constants["offset"] + constants["slope"] * r + constants["curve"] * r * r
-        errors.append((point, predicted - abs(point["threshold_mv"])))
-    return errors
-
-
 def render(constants, source):
-    low, high = constants["range"]
-    shortest, longest = constants["lengths"]
-    return "\n".join([
+    lines = [
         f"# Generated by {GENERATOR} from {source}, do not edit.",
         "# ---------------------------------------------------------------------------",
-        "# threshold_fit.py  fitted threshold constants at tt",
+        "# threshold_fit.py  fitted threshold constants of the lean Mu",
         "# ---------------------------------------------------------------------------",
         "",
-        f"# {constants['points']} searches at Wu {FIT_WIDTH_NM} nm, largest residual "
-        f"{constants['residual']:.1f} mV",
+        f"# {constants['points']} searches, largest residual {constants['residual']:.1f} mV",
         "",
-        f"OFFSET_MV  = {constants['offset']:.2f}",
-        f"SLOPE_MV   = {constants['slope']:.1f}",
-        f"CURVE_MV   = {constants['curve']:.0f}",
-        f"RANGE_MV   = ({low:.3f}, {high:.3f})",
-        f"WIDTH_NM   = {FIT_WIDTH_NM}",
-        f"LENGTH_NM  = ({shortest}, {longest})",
         f"PAIR_NM    = ({constants['pair'][0]:.0f}, {constants['pair'][1]:.0f})",
+        f"FINGERS    = ({', '.join(str(count) for count in constants['counts'])},)",
         "",
-    ])
+        "# finger count: W/L of one finger measured, least to most",
+        "SPAN = {",
+    ]
+    for count in constants["counts"]:
+        low, high = constants["spans"][count]
+        lines.append(f"    {count}: ({low:.4f}, {high:.4f}),")
+    lines += ["}", "", "# finger count: |threshold| at tt over that span (mV)", "RANGE_MV = {"]
+    for count in constants["counts"]:
+        low, high = constants["ranges"][count]
+        lines.append(f"    {count}: ({low:.3f}, {high:.3f}),")
+    lines += ["}", "", "# (corner, finger count): a, b, c of |Vth| = a + b x + c x^2 (mV)", "CURVES = {"]
+    for (corner, count), (a, b, c) in constants["curves"].items():
+        lines.append(f"    {repr((corner, count)) + ':':<18} ({a:9.3f}, {b:9.3f}, {c:8.3f}),")
+    lines += ["}", ""]
+    return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("csv", type=Path, nargs="?", default=Path("tests/cases/threshold_tt.csv"))
+    parser.add_argument("csv", type=Path, nargs="?", default=Path("tests/cases/threshold_lean.csv"))
     parser.add_argument("--out", type=Path, default=Path("oriel/sizing/threshold_fit.py"))
     args = parser.parse_args(argv)
 
@@ -148,11 +169,10 @@ def main(argv=None):
         return 1
     args.out.write_text(render(constants, args.csv.as_posix()))
 
-    print(f"|Vth| = {constants['offset']:.2f} + {constants['slope']:.1f} r + {constants['curve']:.0f} r^2 mV, "
-          f"{constants['points']} points, largest residual {constants['residual']:.1f} mV")
-    for point, error in off_path(points, constants):
-        print(f"  off the fit width: {point['side']} {point['wu_nm']:.0f}/{point['lu_nm']:.0f} nm "
-              f"measured {point['threshold_mv']:.1f} mV, fit off by {error:+.1f} mV")
+    print(f"{constants['points']} points, largest residual {constants['residual']:.1f} mV")
+    for count in constants["counts"]:
+        low, high = constants["ranges"][count]
+        print(f"  {count} fingers: {low:.1f} to {high:.1f} mV at tt")
     print(f"wrote {args.out}")
     return 0
 

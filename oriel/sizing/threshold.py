@@ -12,66 +12,80 @@ L_MIN = 150
 L_MAX = 4000
 W_MAX = 4000
 
-# The capacitor-connected dummy has Mu's width and an eighth of its length.
-# A dummy of Mu's full size loads its node with more channel charge than Mu
-# shares with the tail, which held every threshold above 95 mV at tt.
-DUMMY_RATIO = 0.125
+# Mu's fingers are kept at least as wide as the input pair's, and a weaker
+# Mu is made longer instead. Narrow fingers track the pair poorly over
+# corners (two split fingers of 0.42/0.3 um spread by 78% of their tt threshold).
+WIDE_NM = 1000
 
 
-def dummy_length(lu):
-    return max(L_MIN, sky130.snap(lu * DUMMY_RATIO))
-
-
-def ratio(wu, lu, pair_w, pair_l):
-    return (wu / lu) / (pair_w / pair_l)
-
-
-def magnitude(r):
-    """Threshold magnitude (mV) of a core whose Mu has the W/L ratio r to the input pair."""
-    return fit.OFFSET_MV + fit.SLOPE_MV * r + fit.CURVE_MV * r * r
-
-
-def check_fitted(wu, lu, pair_w, pair_l):
-    # The fit holds only at the width it was measured at, because the dummy's
-    # channel charge and narrow-width effects do not scale with W/L.
-    shortest, longest = fit.LENGTH_NM
-    if wu != fit.WIDTH_NM or not shortest <= lu <= longest:
-        raise ValueError(f"Mu of {wu}/{lu} nm lies outside the fitted sizes, "
-                         f"Wu {fit.WIDTH_NM} nm and Lu {shortest} to {longest} nm")
+def check_pair(pair_w, pair_l):
     if (pair_w, pair_l) != tuple(fit.PAIR_NM):
         raise ValueError(f"input pair {pair_w}/{pair_l} nm is not the fitted pair "
                          f"{fit.PAIR_NM[0]}/{fit.PAIR_NM[1]} nm")
 
 
-def predict(wu, lu, side, pair_w, pair_l):
-    check_fitted(wu, lu, pair_w, pair_l)
-    value = magnitude(ratio(wu, lu, pair_w, pair_l))
+def curve(corner, fingers):
+    if (corner, fingers) not in fit.CURVES:
+        known = sorted({c for c, _ in fit.CURVES})
+        raise ValueError(f"no fit for {fingers} fingers at {corner!r}; fitted corners {', '.join(known)}, "
+                         f"finger counts {', '.join(str(n) for n in fit.FINGERS)}")
+    return fit.CURVES[(corner, fingers)]
+
+
+def predict(side, wu, lu, fingers, pair_w, pair_l, corner="tt"):
+    """Threshold (mV) of a core whose lean Mu has `fingers` fingers of wu/lu nm."""
+    check_pair(pair_w, pair_l)
+    if side not in ("p", "n"):
+        raise ValueError(f"unbalance side must be 'p' or 'n', not {side!r}")
+    a, b, c = curve(corner, fingers)
+    x = wu / lu
+    low, high = fit.SPAN[fingers]
+    if not low <= x <= high:
+        raise ValueError(f"Mu of {fingers} x {wu}/{lu} nm lies outside the fitted sizes, "
+                         f"W/L of a finger {low:.3f} to {high:.3f}")
+    value = a + b * x + c * x * x
     return -value if side == "p" else value
 
 
-def sizable_range():
-    return fit.RANGE_MV
+def sizable_ranges():
+    """|threshold| (mV) at tt that each finger count can be sized for."""
+    return dict(fit.RANGE_MV)
+
+
+def _finger(x, pair_l):
+    """Snapped W and L of one finger near the W/L x, wide fingers first."""
+    if x * pair_l >= WIDE_NM:
+        lengths = [pair_l]
+        widths = [sky130.snap(x * pair_l) + step for step in (-sky130.GRID, 0, sky130.GRID)]
+    else:
+        widths = [WIDE_NM]
+        lengths = [sky130.snap(WIDE_NM / x) + step for step in (-sky130.GRID, 0, sky130.GRID)]
+    return [(w, l) for w in widths for l in lengths]
 
 
 def size_unbalance(threshold_mv, pair_w, pair_l):
-    """Side, Wu, Lu and the dummy's length (nm) for a design threshold; None for 0 mV."""
+    """Side, Wu, Lu, the dummy's length and the finger count (nm) for a design threshold; None for 0 mV."""
+    check_pair(pair_w, pair_l)
     if threshold_mv == 0:
         return None
-    low, high = sizable_range()
     target = abs(threshold_mv)
-    if not low <= target <= high:
-        raise ValueError(f"threshold {threshold_mv} mV lies outside the range that can be sized, "
-                         f"{low} to {high} mV in magnitude")
+    for fingers in fit.FINGERS:
+        low, high = fit.RANGE_MV[fingers]
+        if low <= target <= high:
+            break
+    else:
+        ranges = ", ".join(f"{low:g} to {high:g} mV with {n} fingers" for n, (low, high) in fit.RANGE_MV.items())
+        raise ValueError(f"threshold {threshold_mv} mV lies outside the ranges that can be sized ({ranges})")
 
-    a, b, c = fit.CURVE_MV, fit.SLOPE_MV, fit.OFFSET_MV - target
-    r = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a) if a else -c / b
-    wu = fit.WIDTH_NM
-    lu = sky130.snap(wu / (r * pair_w / pair_l))
-    if lu < L_MIN:
-        lu = L_MIN
-        wu = sky130.snap(r * pair_w / pair_l * lu)
-    if lu > L_MAX or wu > W_MAX:
-        raise ValueError(f"threshold {threshold_mv} mV needs Mu of {wu}/{lu} nm, beyond the sizing limits")
-    check_fitted(wu, lu, pair_w, pair_l)
+    a, b, c = curve("tt", fingers)
+    x = (-b + math.sqrt(b * b - 4 * c * (a - target))) / (2 * c) if c else (target - a) / b
     side = "p" if threshold_mv < 0 else "n"
-    return side, wu, lu, dummy_length(lu)
+    span = fit.SPAN[fingers]
+    inside = [(w, l) for w, l in _finger(x, pair_l) if span[0] <= w / l <= span[1]]
+    if not inside:
+        raise ValueError(f"threshold {threshold_mv} mV needs a finger W/L of {x:.3f}, "
+                         f"which does not snap inside the fitted {span[0]:.3f} to {span[1]:.3f}")
+    wu, lu = min(inside, key=lambda size: abs(abs(predict(side, *size, fingers, pair_w, pair_l)) - target))
+    if not (W_MIN <= wu <= W_MAX and L_MIN <= lu <= L_MAX):
+        raise ValueError(f"threshold {threshold_mv} mV needs Mu of {wu}/{lu} nm, beyond the sizing limits")
+    return side, wu, lu, lu, fingers

@@ -1,0 +1,221 @@
+# ---------------------------------------------------------------------------
+# form.py  threshold form study over corners and supply
+# ---------------------------------------------------------------------------
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from benches.core import characterise
+from benches.threshold import cores as netlists
+from benches.threshold import search
+from blocks import cmpbank
+from oriel.compiler import core
+from oriel.sizing import threshold
+
+GENERATOR = "benches.threshold.form"
+TRIM_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "fs", "sf"]
+SUPPLIES = (1.71, 1.89)         # V, at tt
+STUDY_CORES = ["c0", "c2", "f0", "f4"]
+ENERGY_CORNER = "ff_hot"
+DELAY_CORNER = "ss_cold"
+HALF_WINDOW_MV = 300.0
+
+# ---------------------------------------------------------------------------
+# Mu of the forms that are not the bank's: side, Wu per finger, Lu, dummy Lu,
+# fingers (nm)
+# ---------------------------------------------------------------------------
+# The vdd sizes are those of the landed cores (fit at tt, commit ff419af).
+# A split Mu of twice the pair's W/L carries as much current from the far
+# input as the pair's own device, so the core can never flip there (8 fingers
+# of 1.02/0.3 um did not flip inside 900 mV). Its c0 and c2 carry 6 fingers,
+# the largest clear of that pole, and own c0 and c2 carry 16 fingers of
+# 1/0.3 um. Both are reported at the threshold they reach.
+
+FIXED = {
+    "vdd": {
+        "c0": core.Unbalance("p", 420, 470, 150),
+        "c2": core.Unbalance("n", 420, 470, 150),
+        "f0": core.Unbalance("p", 420, 1005, 150),
+        "f4": core.Unbalance("n", 420, 2010, 250),
+    },
+    "split": {
+        "c0": core.Unbalance("p", 1000, 300, fingers=6),
+        "c2": core.Unbalance("n", 1000, 300, fingers=6),
+        "f0": core.Unbalance("p", 850, 300, fingers=4),
+        "f4": core.Unbalance("n", 1000, 700, fingers=2),
+    },
+    "own": {
+        "c0": core.Unbalance("p", 1000, 300, fingers=16),
+        "c2": core.Unbalance("n", 1000, 300, fingers=16),
+        "f0": core.Unbalance("p", 800, 300, fingers=6),
+        "f4": core.Unbalance("n", 600, 300, fingers=2),
+    },
+}
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass
+class Figures:
+    form: str
+    name: str
+    design_mv: float
+    corners: dict = field(default_factory=dict)     # corner: threshold (mV)
+    supplies: dict = field(default_factory=dict)    # VDD (V): threshold at tt (mV)
+    energy_fj: float = None
+    delay_ns: float = None
+
+    @property
+    def spread_mv(self):
+        return spread(self.corners.values())
+
+    @property
+    def sensitivity(self):
+        return sensitivity(self.supplies)
+
+
+def spread(values):
+    """Largest minus smallest threshold (mV)."""
+    values = list(values)
+    if not values:
+        raise StudyError("no threshold to take a spread of")
+    return max(values) - min(values)
+
+
+def sensitivity(supplies):
+    """Least-squares slope of threshold against supply, in mV per mV."""
+    if len(supplies) < 2:
+        raise StudyError(f"a supply sensitivity needs two supplies or more, not {len(supplies)}")
+    points = sorted(supplies.items())
+    mean_v = sum(v for v, _ in points) / len(points)
+    mean_t = sum(t for _, t in points) / len(points)
+    spread_v = sum((v - mean_v) ** 2 for v, _ in points)
+    slope = sum((v - mean_v) * (t - mean_t) for v, t in points) / spread_v
+    return slope / 1000
+
+
+def check_corners(corners):
+    """The corners to run, refusing an unknown one and any missing trim corner."""
+    unknown = [corner for corner in corners if corner not in search.CORNERS]
+    if unknown:
+        raise StudyError(f"unknown corner {unknown[0]!r}, known: {', '.join(search.CORNERS)}")
+    missing = [corner for corner in TRIM_CORNERS if corner not in corners]
+    if missing:
+        raise StudyError(f"the study needs every trim corner, {', '.join(missing)} is missing")
+    if len(set(corners)) != len(corners):
+        raise StudyError(f"corners repeat: {corners}")
+    return list(corners)
+
+
+def unbalance(form, name):
+    design = dict((n, v) for n, _, v in cmpbank.THRESHOLDS)[name]
+    if form == cmpbank.FORM:
+        pair_w, pair_l, fingers = cmpbank.SIZES["input"]
+        sized = threshold.size_unbalance(design, pair_w * fingers, pair_l)
+        return core.Unbalance(*sized) if sized else None
+    if form not in FIXED or name not in FIXED[form]:
+        raise StudyError(f"no Mu size for {name} in the {form} form")
+    return FIXED[form][name]
+
+
+def study_cores(directory, form, names):
+    design = dict((n, v) for n, _, v in cmpbank.THRESHOLDS)
+    found = []
+    for name in names:
+        if name not in design:
+            raise StudyError(f"no comparator {name} in the threshold table")
+        cell = f"{form}_{name}"
+        text = netlists.schematic(cell, unbalance(form, name), form)
+        window = (design[name] - HALF_WINDOW_MV - 0.5, design[name] + HALF_WINDOW_MV - 0.5)
+        found.append(search.Core(name, netlists.write(directory, cell, text), window))
+    return found
+
+
+def run_study(run_dir, forms, names, corners, jobs):
+    corners = check_corners(corners)
+    run_dir = Path(run_dir)
+    found = {form: study_cores(run_dir / "netlist", form, names) for form in forms}
+    tasks = [(form, corner, None) for form in forms for corner in corners]
+    tasks += [(form, "tt", vdd) for form in forms for vdd in SUPPLIES]
+
+    def one(task):
+        form, corner, vdd = task
+        folder = run_dir / form / (corner if vdd is None else f"vdd{vdd:.2f}")
+        return task, search.search(found[form], folder, corner, vdd)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        searched = list(pool.map(one, tasks))
+
+    design = dict((n, v) for n, _, v in cmpbank.THRESHOLDS)
+    figures = {(form, name): Figures(form, name, design[name]) for form in forms for name in names}
+    for (form, corner, vdd), run in searched:
+        for name in names:
+            value = run.results[name].threshold_mv
+            if vdd is None:
+                figures[(form, name)].corners[corner] = value
+            else:
+                figures[(form, name)].supplies[vdd] = value
+    for item in figures.values():
+        item.supplies.setdefault(search.CORNERS["tt"][1], item.corners["tt"])
+
+    # delay and energy at the threshold each core has at that corner
+    def timed(task):
+        form, corner = task
+        cores = [characterise.Core(c.label, c.netlist, figures[(form, c.label)].corners[corner])
+                 for c in found[form]]
+        return task, characterise.characterise(cores, run_dir / form / f"timing_{corner}", corner)
+
+    timing_tasks = [(form, corner) for form in forms for corner in (ENERGY_CORNER, DELAY_CORNER)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        timing = list(pool.map(timed, timing_tasks))
+    for (form, corner), run in timing:
+        for name in names:
+            result = run.results[name]
+            if corner == ENERGY_CORNER:
+                figures[(form, name)].energy_fj = result.energy_fj
+            if corner == DELAY_CORNER:
+                figures[(form, name)].delay_ns = result.worst_ns
+    cpu = sum(run.cpu_s for _, run in searched) + sum(run.cpu_s for _, run in timing)
+    return figures, cpu, len(searched) + len(timing)
+
+
+def table(figures, corners):
+    rows = [f"{'form':<6} {'core':<4} {'design':>8}" + "".join(f"{c:>9}" for c in corners)
+            + f"{'spread':>8} {'mV/mV':>7} {'fJ':>7} {'ns':>6}"]
+    for item in figures.values():
+        rows.append(f"{item.form:<6} {item.name:<4} {item.design_mv:8.2f}"
+                    + "".join(f"{item.corners[c]:9.2f}" for c in corners)
+                    + f"{item.spread_mv:8.1f} {item.sensitivity:7.3f} {item.energy_fj:7.1f} {item.delay_ns:6.3f}")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--forms", nargs="+", default=list(core.FORMS), choices=core.FORMS)
+    parser.add_argument("--cores", nargs="+", default=STUDY_CORES)
+    parser.add_argument("--corners", nargs="+", default=TRIM_CORNERS)
+    parser.add_argument("--run", type=Path, default=Path("build/threshold/form"))
+    parser.add_argument("--jobs", type=int, default=6, help="ngspice runs side by side, one thread each")
+    args = parser.parse_args(argv)
+
+    try:
+        figures, cpu, runs = run_study(args.run, args.forms, args.cores, args.corners, args.jobs)
+    except (StudyError, search.SearchError, characterise.CharacteriseError, ValueError) as error:
+        print(f"form study failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"thresholds in mV at {', '.join(args.corners)}; supply sensitivity at tt from "
+          f"{', '.join(f'{v:g}' for v in SUPPLIES)} and {search.CORNERS['tt'][1]:g} V; "
+          f"energy at {ENERGY_CORNER}, delay at 20 mV at {DELAY_CORNER}")
+    print("\n".join(table(figures, args.corners)))
+    print(f"{runs} ngspice runs, cpu {cpu:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
