@@ -25,7 +25,9 @@ the order in which they appear there.
 The status column gives the state of the repository at the commit that last
 changed this document. At that commit the ten comparator cores (``cmp_c0`` to
 ``cmp_c2`` and ``cmp_f0`` to ``cmp_f6``) are laid out and netlisted from one
-placement and pass DRC, LVS and extraction in the ``signoff`` command. The trim
+placement and pass DRC, LVS and extraction in the ``signoff`` command. Their
+thresholds are set by the lean form of Mu chosen by the threshold form study
+(*Threshold Form Study*), whose review is recorded in section 6. The trim
 arrays, the code register, the sequencer and the bank assembly are not built
 yet. Neither are the bank, idle, noise and trim benches, the planted faults or
 the guard-ring check. A row marked planned names the part whose arrival will
@@ -61,15 +63,14 @@ below.
        with that dummy in place. Lu of 1.5 um or less is preferred.
      - Threshold study, predicted against transient-searched thresholds of
        all ten cores at six corners. Trim headroom row.
-     - Partly done. Mu and its dummy (gate at VDD, source and drain on the
-       other integration node) are drawn in every core, and the 0 mV cores
-       hold the dummy at both sites. A dummy of Mu's full size held every
-       threshold above 95 mV at tt (D3 in section 4), so the dummy now has
-       Mu's width and an eighth of its length. The equation has a first form
-       fitted to transient threshold searches of the schematic at tt, and the
-       unit test of the second method holds c0, c2 and f5 to it. Planned:
-       threshold study over the six corners on extracted cores, which also
-       chooses the dummy's final form, and trim bench.
+     - Partly done. The threshold form study moved Mu's gates to the inputs
+       (lean form), where Mu stays in saturation until its node falls below
+       the common mode, so the dummy is now an off device of Mu's size on the
+       other node. The equation is fitted per finger count at all six trim
+       corners (72 searches, largest residual 6.1 mV), predicts the searched
+       thresholds of c2, f0 and f4 at every corner within 5.7 mV, and the
+       unit test of the second method holds c0, c2 and f5 to it at tt within
+       5 mV or 10%. Planned: fit on extracted cores (D6) and trim bench.
    * - R2
      - A one-sided 0.24 fF unit gave a 4.1 mV first step but only 88 mV of
        range at tt and 64 mV at ss_cold, with DNL of 0.44 to 0.47 step as the
@@ -188,15 +189,13 @@ below.
        offset is 50 mV or less, and the trim range is sized at ss_cold. Mu's
        gate moves to a common-mode node if the spread exceeds its budget.
      - Threshold study and the trim headroom rows at every corner.
-     - Open. The input pair is drawn at 1.2 um2 a device (four fingers of
-       1/0.3 um), and its offset has not been simulated yet. A transient
-       search of the ten schematic cores at the six trim corners
-       (``benches.threshold.corners``) gave a spread
-       of 145.5 mV for c0 and c2 (130.5 mV at ss_hot against 243.0 mV at tt),
-       and 27 to 55 mV for the fine cores (D5 in section 4). That spread is
-       larger than the trim range can take with four sigma of offset, so the
-       threshold study must move Mu's gate as the fix provides. Planned:
-       threshold study, trim arrays and trim bench.
+     - Partly fixed. Mu's gates now follow the input common mode (lean
+       form). The threshold form study (``benches.threshold.form``, commit
+       bd29db3) gives a spread of 82.9 mV for c0 and c2 (208.7 mV at
+       ss_cold against 291.6 mV at ff_hot), 38.7 mV for f0 and 13.6 mV for
+       f4, against 145.3, 54.6 and 27.2 mV with the gate at VDD. The input
+       pair's offset has not been simulated yet. Planned: offset Monte Carlo
+       in the core sizing work, trim arrays and trim bench.
    * - R10
      - Doubling the Mu of f6 moves its threshold by about 84 mV, which stays
        inside a 137 mV range at tt. The headroom row passes and the planted
@@ -281,8 +280,10 @@ and *Probes of three plan review cases*.
        DONE with the codes held and searches c0 and c2 again.
      - Supply-shift probe (``benches.threshold.supply``). Later the bank
        bench's threshold error row with the shifted supply.
-     - Still open. The move of Mu's gate is the same change that D5 needs and
-       belongs to the threshold study. The bank bench is not built.
+     - Partly fixed. With the lean form c2 moves 0.048 mV per mV of VDD at
+       tt and f4 0.017 mV per mV (``benches.threshold.form``, commit
+       bd29db3), so a 1% droop costs c2 0.9 mV against the 1.0 mV budget. The
+       supply-shifted search of the bank bench is still planned.
    * - S2
      - Weight-scaled switches leave almost no trim range. A 0.42/0.15 um
        switch adds 0.41 fF in series when off, so a 0.10 fF unit still loads
@@ -389,7 +390,8 @@ the others from schematic netlists.
        0.15 um. The fine cores f2 and f4 then need Lu of 2.01 um, above the
        1.5 um preference.
      - Threshold fit data and the second-method unit test.
-     - Fixed for tt. The threshold study chooses the final form.
+     - Superseded. The lean form uses an off dummy of Mu's size, and the
+       eighth-length dummy belongs to the vdd form alone.
    * - D4
      - The router joins every pin through a met2 column and a met3 trunk, so
        each switching node carries 7 to 12 fF of wiring (the capacitors of the
@@ -422,9 +424,17 @@ the others from schematic netlists.
      - serious
      - Move Mu's gate to the input common mode, as the fix of R9 and S1
        provides, and size Mu again.
-     - Threshold study over the six trim corners
-       (``benches.threshold.corners``), trim headroom rows.
-     - Open. Belongs to the threshold study.
+     - Threshold form study (``benches.threshold.form``), trim headroom
+       rows.
+     - Partly fixed, target missed. Of the four forms studied (gate at VDD,
+       split between INP and INN, own input, lean) the lean form was chosen
+       (*Threshold Form Study*, run at commit bd29db3). c0 and c2 now span
+       82.9 mV against the study's 80 mV target, f0 38.7 mV and f4 13.6 mV.
+       Three attempts at other finger lengths of c2 (0.2, 0.25 and 0.35 um)
+       did not close it (249.5 mV, 142.8 mV, no flip at fs and ss_cold), so
+       82.9 mV stays a listed miss. The lean c0 and c2 draw 308.8 fJ at
+       ff_hot against 247.6 fJ with the gate at VDD, over the study's 10 fJ
+       allowance and listed as a miss with D4.
    * - D6
      - Extraction moves the thresholds (``benches.threshold.corners`` with
        ``--netlists build/extracted``). The extracted c1 sits at -0.40 mV,
@@ -434,8 +444,11 @@ the others from schematic netlists.
      - serious
      - Fit the threshold equation to searches of extracted cores, and draw
        the two Mu sites with matched wiring.
-     - Threshold study on extracted cores, trim headroom rows.
-     - Open. Belongs to the threshold study.
+     - Threshold fit on extracted cores, trim headroom rows.
+     - Open. The lean fit is made on schematic cores. The extracted c1 of
+       the lean form sits at -4.37 mV at tt (search of
+       ``build/extracted/cmp_c1.spice`` at commit bd29db3). Belongs to the
+       compact tile work, whose extraction the fit must follow.
 
 5 Review of the output latch change
 ===================================
@@ -474,8 +487,10 @@ review ran before the tail switch and the NOR pull-up were lengthened for L6.
        the trim range before any offset. The dummy is not the cause.
      - serious
      - Move Mu's gate to a common-mode node derived without bias current.
-     - Threshold study over the six trim corners, trim headroom row.
-     - Open, with D5.
+     - Threshold form study, trim headroom row.
+     - Fixed. The lean c2 decides at 261.0 mV at ss_hot
+       (``benches.threshold.form``, commit bd29db3). The remaining spread is
+       D5.
    * - L3
      - Mu keeps charging the tail during reset, so the first decision after
        the clock stops sits up to 5.9 mV below the running threshold (cmp_c2
@@ -486,9 +501,10 @@ review ran before the tail switch and the NOR pull-up were lengthened for L6.
        cycles a step.
      - A restart case in the bank bench, held to the 1.0 mV line for trim
        and conversion conditions.
-     - Partly fixed. The threshold search now runs two cycles a step and the
-       fit was made again with it. The tail level is open and belongs to the
-       threshold study.
+     - Partly fixed. The threshold search runs two cycles a step. In the
+       lean form Mu's gates sit on the inputs, so Mu charges the tail during
+       reset as the input pair does. The first decision after a stop is
+       measured in the review of section 6 (T-rows).
    * - L4
      - The eighth-length dummy no longer balances Mu's channel charge. On
        cmp_f4 the ratio of the threshold to its tt value spans 0.17 to 1.31
@@ -497,7 +513,10 @@ review ran before the tail switch and the NOR pull-up were lengthened for L6.
      - Choose the dummy by corner spread and reach the fine thresholds by
        lowering Mu's current rather than by shrinking the dummy.
      - Threshold study of each dummy form over the six trim corners.
-     - Open. Belongs to the threshold study.
+     - Fixed. The lean form has an off dummy of Mu's size and reaches the
+       fine thresholds by Mu's finger length. The ratio of the lean f4
+       threshold to its tt value spans 0.75 to 1.24 over the trim corners
+       (``benches.threshold.form``, commit bd29db3).
    * - L5
      - At ss_cold the output stage takes 0.39 ns from s or r to the pin
        against its 0.25 ns budget, through the two series PMOS of the NOR.

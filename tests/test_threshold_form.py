@@ -77,3 +77,17 @@ def test_garbled_ngspice_result_fails(tmp_path, monkeypatch, capsys, output, mes
     monkeypatch.setenv("PATH", str(folder))
     assert form.main(["--forms", "split", "--cores", "f4", "--run", str(tmp_path / "run"), "--jobs", "1"]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_views_list_every_study_core(tmp_path):
+    config = form.write_views(tmp_path, ["lean", "split"], ["f0", "c1"])
+    text = config.read_text()
+    for cell in ("lean_f0", "lean_c1", "split_f0", "split_c1"):
+        assert f'"{cell}"' in text
+        assert (tmp_path / "gds" / f"{cell}.gds").is_file()
+        assert (tmp_path / "netlist" / f"{cell}.spice").read_text().startswith(f"* {cell} ")
+
+
+def test_views_of_an_attempt_without_that_core_fail(tmp_path, capsys):
+    assert form.main(["--views", "--forms", "lean_l250", "--cores", "f0", "--run", str(tmp_path)]) == 1
+    assert "no Mu size for f0 in lean_l250" in capsys.readouterr().err

@@ -13,6 +13,8 @@ from benches.threshold import cores as netlists
 from benches.threshold import search
 from blocks import cmpbank
 from oriel.compiler import core
+from oriel.layout import gds
+from oriel.netlist import spice
 from oriel.sizing import threshold
 
 GENERATOR = "benches.threshold.form"
@@ -54,6 +56,15 @@ FIXED = {
         "f4": core.Unbalance("n", 600, 300, fingers=2),
     },
 }
+
+# Attempts on c2 at other finger lengths with the W/L of one finger kept,
+# trading corner spread against the gate area that costs energy.
+ATTEMPTS = {
+    "lean_l200": ("lean", {"c2": core.Unbalance("n", 815, 200, fingers=12)}),
+    "lean_l250": ("lean", {"c2": core.Unbalance("n", 1015, 250, fingers=12)}),
+    "lean_l350": ("lean", {"c2": core.Unbalance("n", 1425, 350, fingers=12)}),
+}
+VARIANTS = list(core.FORMS) + list(ATTEMPTS)
 
 
 class StudyError(RuntimeError):
@@ -112,28 +123,72 @@ def check_corners(corners):
     return list(corners)
 
 
-def unbalance(form, name):
+def form_of(variant):
+    if variant in ATTEMPTS:
+        return ATTEMPTS[variant][0]
+    if variant in core.FORMS:
+        return variant
+    raise StudyError(f"unknown form or attempt {variant!r}, known: {', '.join(VARIANTS)}")
+
+
+def unbalance(variant, name):
     design = dict((n, v) for n, _, v in cmpbank.THRESHOLDS)[name]
-    if form == cmpbank.FORM:
+    if design == 0:
+        return None
+    if variant == cmpbank.FORM:
         pair_w, pair_l, fingers = cmpbank.SIZES["input"]
         sized = threshold.size_unbalance(design, pair_w * fingers, pair_l)
         return core.Unbalance(*sized) if sized else None
-    if form not in FIXED or name not in FIXED[form]:
-        raise StudyError(f"no Mu size for {name} in the {form} form")
-    return FIXED[form][name]
+    sizes = ATTEMPTS[variant][1] if variant in ATTEMPTS else FIXED.get(variant, {})
+    if name not in sizes:
+        raise StudyError(f"no Mu size for {name} in {variant}")
+    return sizes[name]
 
 
-def study_cores(directory, form, names):
+def study_cores(directory, variant, names):
     design = dict((n, v) for n, _, v in cmpbank.THRESHOLDS)
     found = []
     for name in names:
         if name not in design:
             raise StudyError(f"no comparator {name} in the threshold table")
-        cell = f"{form}_{name}"
-        text = netlists.schematic(cell, unbalance(form, name), form)
+        cell = f"{variant}_{name}"
+        text = netlists.schematic(cell, unbalance(variant, name), form_of(variant))
         window = (design[name] - HALF_WINDOW_MV - 0.5, design[name] + HALF_WINDOW_MV - 0.5)
         found.append(search.Core(name, netlists.write(directory, cell, text), window))
     return found
+
+
+def write_views(directory, variants, names):
+    """GDS, netlist and a signoff configuration of every study core, for DRC and LVS."""
+    directory = Path(directory)
+    (directory / "gds").mkdir(parents=True, exist_ok=True)
+    (directory / "netlist").mkdir(parents=True, exist_ok=True)
+    cells = []
+    for variant in variants:
+        for name in names:
+            cell = f"{variant}_{name}"
+            placement = core.core(cell, cmpbank.SIZES, unbalance(variant, name), form_of(variant))
+            gds.write(placement.layout().shapes, cell, directory / "gds" / f"{cell}.gds")
+            (directory / "netlist" / f"{cell}.spice").write_text(spice.subcircuit(placement.circuit(), GENERATOR))
+            cells.append(cell)
+    config = directory / "form.toml"
+    config.write_text("\n".join([
+        'kind = "analog"',
+        'kit  = "sky130"',
+        "",
+        "[[corner]]",
+        'name = "tt"',
+        'process = "tt"',
+        f"vdd = {search.CORNERS['tt'][1]}",
+        f"temp = {search.CORNERS['tt'][2]}",
+        "",
+        "[library]",
+        f"cells     = [{', '.join(repr(cell).replace(chr(39), chr(34)) for cell in cells)}]",
+        f'layout    = "{directory.as_posix()}/gds/{{cell}}.gds"',
+        f'schematic = "{directory.as_posix()}/netlist/{{cell}}.spice"',
+        "",
+    ]))
+    return config
 
 
 def run_study(run_dir, forms, names, corners, jobs):
@@ -196,12 +251,25 @@ def table(figures, corners):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--forms", nargs="+", default=list(core.FORMS), choices=core.FORMS)
+    parser.add_argument("--forms", nargs="+", default=list(core.FORMS), choices=VARIANTS,
+                        help="forms, or attempts on c2 at other lengths")
     parser.add_argument("--cores", nargs="+", default=STUDY_CORES)
     parser.add_argument("--corners", nargs="+", default=TRIM_CORNERS)
     parser.add_argument("--run", type=Path, default=Path("build/threshold/form"))
     parser.add_argument("--jobs", type=int, default=6, help="ngspice runs side by side, one thread each")
+    parser.add_argument("--views", action="store_true",
+                        help="write the layouts and netlists of the study cores and a signoff configuration, "
+                             "and run nothing")
     args = parser.parse_args(argv)
+
+    if args.views:
+        try:
+            config = write_views(args.run / "views", args.forms, args.cores)
+        except (StudyError, ValueError) as error:
+            print(f"form study views not written: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {config}; check with: signoff run {config} --only drc,lvs")
+        return 0
 
     try:
         figures, cpu, runs = run_study(args.run, args.forms, args.cores, args.corners, args.jobs)

@@ -57,3 +57,7 @@ mode at c2's present size leaves only 13.1 mV of threshold, so Mu must grow to
 about twice the input pair's W/L (two 4 um fingers at 0.3 um) to reach
 +250 mV. The extra area on both integration nodes of that option has not been
 simulated for energy or delay.
+
+The probe command was removed when the cores moved to the lean threshold form.
+The sensitivity of every form, the lean one included, is measured by the
+threshold form study (*Threshold Form Study*, section 4).

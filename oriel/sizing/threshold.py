@@ -13,8 +13,8 @@ L_MAX = 4000
 W_MAX = 4000
 
 # Mu's fingers are kept at least as wide as the input pair's, and a weaker
-# Mu is made longer instead. Narrow fingers track the pair poorly over
-# corners (two split fingers of 0.42/0.3 um spread by 78% of their tt threshold).
+# Mu is made longer instead, because narrow fingers track the pair poorly
+# over corners.
 WIDE_NM = 1000
 
 
