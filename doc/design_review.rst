@@ -534,3 +534,94 @@ review ran before the tail switch and the NOR pull-up were lengthened for L6.
      - Idle bench at ff_room after extraction.
      - Fixed. The NOR pull-up is drawn at 1.26/0.25 um and the tail switch at
        2 x 1.5/0.25 um.
+
+6 Review of the threshold form change
+=====================================
+
+The move of the ten cores from Mu's gate at VDD to the lean form (commit
+bd29db3) was reviewed by one reviewer who had no part in it, working the
+requirements, the plan and the change with probes on the schematic cores. The
+review is recorded in *Lean threshold form, design review*. It confirmed that
+every nominal core flips at the six trim corners (c2 spreads 83.0 mV against
+145.5 mV before), and that the first decision after a long reset now moves
+0.59 mV on c2 against 6.45 mV before. Its findings are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - The cross fingers of the c2 Mu have a W/L of 12.2 against 13.3 for the
+       INP device they work against, 8.5% below the pole where the core can
+       no longer flip. A 5 mV offset on the INP device moves c2 from 249.8 to
+       272.9 mV at tt. A fixed-seed mismatch sample (tt_mm, seed 1) gave c2 a
+       standard deviation of 60 mV over six copies, against 13.7 mV for four
+       copies of c1 and 20.5 mV for four of f6.
+     - serious
+     - Keep the cross fingers well below the pair's W/L and reach the coarse
+       thresholds another way, then size the trim range from a mismatch run
+       of the final cores.
+     - Unit test of the far device offset on c2
+       (``tests/test_threshold_pole.py``), trim headroom rows over the
+       Monte Carlo.
+     - Open, a listed miss. The test gives 249.9 to 272.8 mV. With the
+       cross fingers held at half the pair's W/L, a scratch probe of c2 at
+       tt reached only 191.6 mV with 22 own fingers of 1/0.3 um, so no
+       input-gated form reaches 250 mV with this input pair away from its
+       pole. Belongs to the core sizing work, whose offset Monte Carlo of c2
+       must include the pole.
+   * - T2
+     - Near the pole the decision is not monotonic in the input. At fs a c2
+       copy with its cross fingers 6% wider decides high at +400 mV and low
+       at +500 mV, inside full scale, and mismatch copy 4 of seed 1 decides
+       low, then high, then low again as the input rises. No trim can mend
+       that, and the threshold search cannot see it.
+     - serious
+     - The fix of T1, and a check of each core's decision across the upper
+       input range.
+     - Unit test of the widened copy at fs
+       (``tests/test_threshold_pole.py``), with the nominal c2 as its
+       passing partner.
+     - Open, a listed miss. The nominal c2 decides high at +400 and +500 mV
+       at fs, and the widened copy fails as the review found.
+   * - T3
+     - On the 40 fF and 1 kOhm sampling network at tt, with c0, c1 and c2
+       on the floating coarse inputs, c2 trips at 368.5 mV against 250.0 mV
+       from an ideal source (261.4 mV alone on the network). The lean form
+       carries 8.0 um2 of gate on each coarse pin against 3.6 um2 before.
+       The vdd form is worse (365.7 mV alone, above 520.4 mV with c0 and
+       c1), so the fault predates the change.
+     - serious
+     - Size the sampling network and the coarse input load together, and
+       cut the gate area of the lean Mu.
+     - Bank bench at tt with the sampling network, and a core-level case of
+       the three coarse cores on the network.
+     - Open. Recorded in the pending row of the threshold error. Belongs to
+       the core sizing work and the bank bench.
+   * - T4
+     - At ff_hot cmp_c2 draws 308.8 fJ a decision against 247.8 fJ in the
+       vdd form and the 200 fJ limit, with no trim load. The step is about
+       7.8 fF on each integration node from the drains of Mu and its dummy.
+     - serious
+     - Size Mu and its dummy for node capacitance as well as threshold.
+     - Core characterisation at ff_hot, energy rows.
+     - Open, a listed miss of the threshold form study (D5). Belongs to the
+       core sizing work.
+   * - T5
+     - A supply step after trim moves c2 by 0.98 mV for +1% and 4.10 mV for
+       +5% at tt, and f6 by 0.39 and 1.37 mV. The lean form is eight times
+       better than the vdd form, but a 1% step takes the whole 1.0 mV line
+       for trim and conversion conditions.
+     - minor
+     - State the supply band held after trim in the datasheet, or trim again
+       when VDD moves by more than about 1%.
+     - Threshold search of c2 and f6 after a supply step, and the bank
+       bench's supply-shifted search (S1).
+     - Open, with S1.

@@ -35,6 +35,16 @@ close either. Both stay listed as misses. The coarse Mu is large (12 fingers of
 1.22/0.3 um), and its gate area and drain overlap load the tail and both
 integration nodes.
 
+The lean form was chosen because it is the only one that reaches the coarse
+thresholds with Mu's gates on the inputs. The vdd form fails the spread and
+supply targets by far, the split form cannot reach the coarse thresholds
+(section 2), and the own form reaches 131.6 mV at most and loads one input
+alone. The review of the change (*Comparator bank design review*, section 6)
+found that the coarse lean Mu sits 8.5% in W/L from the pole of section 2,
+where it multiplies mismatch and, in some mismatch copies, gives decisions
+that are not monotonic in the input. Those findings are open and are held as
+listed misses in the unit tests.
+
 2 Forms
 =======
 
