@@ -575,7 +575,10 @@ below.
        cross fingers held at half the pair's W/L, a scratch probe of c2 at
        tt reached only 191.6 mV with 22 own fingers of 1/0.3 um, so no
        input-gated form reaches 250 mV with this input pair away from its
-       pole. Belongs to the core sizing work, whose offset Monte Carlo of c2
+       pole. Extra off dummy load on the other node adds threshold without a
+       pole (12 own fingers with 36 dummy fingers gave 186.3 mV and moved
+       4.0 mV for the 5 mV offset in the same probe), at a large cost in
+       node capacitance. Belongs to the core sizing work, whose offset Monte Carlo of c2
        must include the pole.
    * - T2
      - Near the pole the decision is not monotonic in the input. At fs a c2

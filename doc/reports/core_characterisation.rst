@@ -59,6 +59,10 @@ edge is missing or an energy is not positive.
 2 Results
 =========
 
+The figures of this section belong to the cores with Mu's gate at VDD, before
+the change to the lean threshold form. The lean cores are characterised at
+ff_hot and ss_cold in *Threshold Form Study*, section 4.
+
 2.1 Design thresholds at tt
 ---------------------------
 
