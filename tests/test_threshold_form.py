@@ -11,14 +11,16 @@ from benches.threshold import form
 SUPPLIES = {1.71: 197.22, 1.80: 201.48, 1.89: 205.15}
 
 
-@pytest.mark.parametrize("values", [[160.12, 244.89, 201.48], [244.89, 201.48, 160.12]])
-def test_spread_is_largest_minus_smallest_in_any_order(values):
-    assert form.spread(values) == pytest.approx(84.77)
+@pytest.mark.parametrize("order", [["tt", "ss_cold", "ff_hot"], ["ff_hot", "tt", "ss_cold"]])
+def test_spread_of_a_core_is_largest_minus_smallest_in_any_order(order):
+    values = {"tt": 201.48, "ss_cold": 160.12, "ff_hot": 244.89}
+    item = form.Figures("split", "c2", 250.0, {corner: values[corner] for corner in order})
+    assert item.spread_mv == pytest.approx(84.77)
 
 
-def test_spread_of_nothing_fails():
-    with pytest.raises(form.StudyError, match="no threshold"):
-        form.spread([])
+def test_spread_of_a_core_with_no_corner_fails():
+    with pytest.raises(ValueError, match="no threshold"):
+        form.Figures("split", "c2", 250.0).spread_mv
 
 
 @pytest.mark.parametrize("items", [list(SUPPLIES.items()), list(SUPPLIES.items())[::-1]])

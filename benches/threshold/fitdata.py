@@ -10,12 +10,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches.threshold import cores as netlists
+from benches.threshold import corners as corner_probe
 from benches.threshold import search
 from blocks import cmpbank
 from oriel.compiler import core
 
 GENERATOR = "benches.threshold.fitdata"
-TRIM_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "fs", "sf"]
+TRIM_CORNERS = corner_probe.TRIM_CORNERS
 
 # ---------------------------------------------------------------------------
 # Mu sizes measured: side, fingers, Wu per finger, Lu (nm)

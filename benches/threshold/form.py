@@ -10,6 +10,7 @@ from pathlib import Path
 
 from benches.core import characterise
 from benches.threshold import cores as netlists
+from benches.threshold import corners as corner_probe
 from benches.threshold import search
 from blocks import cmpbank
 from oriel.compiler import core
@@ -18,7 +19,7 @@ from oriel.netlist import spice
 from oriel.sizing import threshold
 
 GENERATOR = "benches.threshold.form"
-TRIM_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "fs", "sf"]
+TRIM_CORNERS = corner_probe.TRIM_CORNERS
 SUPPLIES = (1.71, 1.89)         # V, at tt
 STUDY_CORES = ["c0", "c2", "f0", "f4"]
 ENERGY_CORNER = "ff_hot"
@@ -83,19 +84,11 @@ class Figures:
 
     @property
     def spread_mv(self):
-        return spread(self.corners.values())
+        return corner_probe.spread(list(self.corners.values()))
 
     @property
     def sensitivity(self):
         return sensitivity(self.supplies)
-
-
-def spread(values):
-    """Largest minus smallest threshold (mV)."""
-    values = list(values)
-    if not values:
-        raise StudyError("no threshold to take a spread of")
-    return max(values) - min(values)
 
 
 def sensitivity(supplies):
