@@ -189,7 +189,7 @@ def measures(cores, vdd, cycles):
     return lines
 
 
-def deck(cores, corner, vdd, cycles=CYCLES, vcm=VCM, load_ff=LOAD_FF):
+def deck(cores, corner, vdd, cycles=CYCLES, vcm=VCM, load_ff=LOAD_FF, extra=()):
     section, _, temperature = CORNERS[corner]
     includes = sorted({str(core.netlist.resolve()) for core in cores})
     names = ", ".join(core.cell for core in cores)
@@ -200,7 +200,7 @@ def deck(cores, corner, vdd, cycles=CYCLES, vcm=VCM, load_ff=LOAD_FF):
         vdd=vdd, edge=EDGE_NS, slope=SLOPE_PS, width=WIDTH_NS, period=PERIOD_NS,
         cores="\n\n".join(core_block(i, core, vdd, vcm, load_ff) for i, core in enumerate(cores)),
         step=STEP_PS, stop=f"{cycles * PERIOD_NS:g}",
-        measures="\n".join(measures(cores, vdd, cycles)),
+        measures="\n".join(measures(cores, vdd, cycles) + list(extra)),
     )
 
 
@@ -225,11 +225,13 @@ def check_cores(cores, corner, cycles):
         raise CharacteriseError(f"{cycles} cycles are too few, at least 3 are needed")
 
 
-def characterise(cores, run_dir, corner="tt", cycles=CYCLES, vcm=VCM, load_ff=LOAD_FF, ngspice="ngspice"):
+def characterise(cores, run_dir, corner="tt", cycles=CYCLES, vcm=VCM, load_ff=LOAD_FF, ngspice="ngspice",
+                 extra=()):
+    """One run of every core; extra holds further measurement lines for the control block."""
     check_cores(cores, corner, cycles)
     vdd = CORNERS[corner][1]
 
-    text = deck(cores, corner, vdd, cycles, vcm, load_ff)
+    text = deck(cores, corner, vdd, cycles, vcm, load_ff, extra)
     cpu, deck_path, log_path = ngspice_run.run(text, run_dir, "characterise", CharacteriseError,
                                                "core characterisation", ngspice)
     results = parse(log_path.read_text(errors="replace"), cores, cycles, vdd, log_path)

@@ -1,0 +1,310 @@
+# ---------------------------------------------------------------------------
+# test_core_budget.py  load allowances, budget bench and sizing sweep
+# ---------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+import pytest
+
+from benches.core import budget, characterise, loads, sweep
+from benches.threshold.search import CORNERS
+
+ROOT = Path(__file__).resolve().parents[1]
+VIEW = ROOT / "views" / "netlist" / "cmp_c1.spice"
+
+CORE = """\
+* test core
+.subckt tcore VDD VSS CLK INP INN OUTP OUTN
+XMRX1 xp clki VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 m=1
+XMIP xp INP tail VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 nf=1 m=4
+XMIN xn INN tail VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 nf=1 m=4
+.ends tcore
+"""
+
+
+def write(tmp_path, text, name="tcore.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Allowances
+# ---------------------------------------------------------------------------
+
+def test_allowances_add_trim_to_integration_nodes():
+    found = loads.allowances(4.0)
+    assert found["xp"] == loads.WIRING_FF["xp"] + 4.0
+    assert found["xn"] == loads.WIRING_FF["xn"] + 4.0
+    assert found["rp"] == loads.WIRING_FF["rp"]
+
+
+@pytest.mark.parametrize("trim, wiring", [(-0.1, None), (0.0, {"xp": -0.1}), (0.0, {"xp": float("nan")})],
+                         ids=["negative_trim", "negative_wiring", "nan_wiring"])
+def test_allowances_refuse_bad_values(trim, wiring):
+    with pytest.raises(loads.LoadError):
+        loads.allowances(trim, wiring)
+
+
+def test_loaded_copy_renames_and_loads(tmp_path):
+    path, cell = loads.loaded(write(tmp_path, CORE), tmp_path / "out", 2.0, {"xp": 1.5, "tail": 1.0, "xn": 0.0})
+    text = path.read_text()
+    assert cell == "tcore_loaded" and ".subckt tcore_loaded VDD" in text
+    assert "CALLOW_xp xp VSS 3.5f" in text and "CALLOW_tail tail VSS 1f" in text
+    assert text.index("CALLOW_xp") < text.index(".ends")
+
+
+def test_loaded_refuses_a_net_that_is_not_in_the_core(tmp_path):
+    with pytest.raises(loads.LoadError, match="rp"):
+        loads.loaded(write(tmp_path, CORE), tmp_path / "out", 0.0, {"xp": 1.0, "rp": 1.0})
+
+
+@pytest.mark.parametrize("text", ["", CORE + CORE.replace("tcore", "tcore2"), CORE.replace(".ends tcore\n", "")],
+                         ids=["empty", "two_cells", "no_ends"])
+def test_loaded_refuses_a_garbled_netlist(tmp_path, text):
+    with pytest.raises(loads.LoadError):
+        loads.loaded(write(tmp_path, text), tmp_path / "out", 0.0, {"xp": 1.0})
+
+
+def test_loaded_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(loads.LoadError, match="cannot read"):
+        loads.loaded(tmp_path / "absent.spice", tmp_path / "out")
+
+
+# ---------------------------------------------------------------------------
+# Instrumented netlist
+# ---------------------------------------------------------------------------
+
+def test_every_pull_up_of_the_view_gets_an_ammeter(tmp_path):
+    path, cell, devices = budget.instrument(VIEW, tmp_path)
+    text = path.read_text()
+    expected = sorted(device for group in budget.GROUPS.values() for device in group)
+    assert devices == expected
+    for device in expected:
+        assert f"VAM_{device} VDD vdd_{device.lower()} 0" in text
+    for line in text.splitlines():
+        if line.startswith("X"):
+            assert "VDD" not in line.split()[1:4:2], line
+
+
+def test_a_pull_up_in_no_group_fails(tmp_path):
+    text = VIEW.read_text().replace(".ends", "XMEXTRA s rn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.2 nf=1 m=1\n.ends")
+    with pytest.raises(budget.BudgetError, match="XMEXTRA"):
+        budget.instrument(write(tmp_path, text, "extra.spice"), tmp_path / "out")
+
+
+def test_a_missing_pull_up_fails(tmp_path):
+    text = "\n".join(line for line in VIEW.read_text().splitlines() if not line.startswith("XMOP1 "))
+    with pytest.raises(budget.BudgetError, match="MOP1"):
+        budget.instrument(write(tmp_path, text + "\n", "short.spice"), tmp_path / "out")
+
+
+# ---------------------------------------------------------------------------
+# Stages, groups and budgets
+# ---------------------------------------------------------------------------
+
+def test_stages_sum_to_the_delay():
+    stages = budget.stage_times(1.0, 1.1, 1.45, 1.4, 1.8, 2.1)
+    assert stages["integration"] == pytest.approx(0.3)
+    assert sum(stages.values()) == pytest.approx(1.1)
+
+
+def test_stage_crossings_out_of_order_fail():
+    with pytest.raises(budget.BudgetError, match="out of order"):
+        budget.stage_times(1.0, 1.1, 1.4, 1.4, 1.8, 1.7)
+
+
+def result(energy_fj, clock_fj=10.0, rising=(0.8,), falling=(0.9,)):
+    found = characterise.Result("c1", "cmp_c1", list(rising), list(falling))
+    found.core_fj, found.clock_fj = energy_fj - clock_fj, clock_fj
+    return found
+
+
+CROSSINGS = {1: (5.0, 5.9, 5.1, 5.35, 5.3, 5.7, 6.0), 2: (9.0, 9.8, 9.1, 9.3, 9.35, 9.6, 10.0)}
+
+
+def groups(total):
+    return {"integration": total * 0.5, "regeneration": total * 0.2, "output": total * 0.3, "clock": 0.0}
+
+
+@pytest.mark.parametrize("share, passes", [(0.899, False), (0.901, True), (1.099, True), (1.101, False)],
+                         ids=["groups_low_past", "groups_low_inside", "groups_high_inside", "groups_high_past"])
+def test_groups_must_agree_with_the_supplies(share, passes):
+    # the clock driver's own 10 fJ joins the clock group
+    parts = groups(200.0 * share - 10.0)
+    if passes:
+        found = budget.assemble(result(200.0), "ff_hot", parts, CROSSINGS, "log")
+        assert found.rest_fj == pytest.approx(200.0 * (1 - share))
+    else:
+        with pytest.raises(budget.BudgetError, match="apart"):
+            budget.assemble(result(200.0), "ff_hot", parts, CROSSINGS, "log")
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)], ids=["worst_second", "worst_first"])
+def test_worst_cycle_and_least_margin_are_taken(order):
+    crossings = {cycle: CROSSINGS[cycle] for cycle in order}
+    found = budget.assemble(result(100.0, 0.0), "ss_cold", groups(100.0), crossings, "log")
+    assert found.delay_ns == pytest.approx(0.9)
+    assert found.stages["output latch"] == pytest.approx(0.2)
+    assert found.decision_margin_ns == pytest.approx(0.3)
+
+
+def budget_of(energy, stages, delay):
+    found = budget.Budget("c1", "ff_hot", energy, dict(groups(energy)), 0.0, dict(stages), delay, 0.1)
+    return found
+
+
+@pytest.mark.parametrize("row", list(budget.ENERGY_BUDGET_FJ))
+def test_energy_row_just_past_its_budget_is_over(row):
+    found = budget_of(100.0, dict.fromkeys(budget.STAGES, 0.1), 0.4)
+    found.groups = {name: 0.0 for name in budget.GROUPS}
+    found.groups[row] = budget.ENERGY_BUDGET_FJ[row] + 0.01
+    assert budget.over(budget.energy_rows(found)) == [row]
+    found.groups[row] = budget.ENERGY_BUDGET_FJ[row] - 0.01
+    assert budget.over(budget.energy_rows(found)) == []
+
+
+@pytest.mark.parametrize("row", ["clock buffer", "core", "output latch", "total"])
+def test_delay_row_just_past_its_budget_is_over(row):
+    stages = {"clock buffer": 0.1, "integration": 0.1, "regeneration": 0.1, "output latch": 0.1}
+    limit = budget.DELAY_TARGET_NS if row == "total" else budget.DELAY_BUDGET_NS[row]
+    if row == "core":
+        stages["integration"] = limit / 2
+        stages["regeneration"] = limit / 2 + 0.001
+    elif row != "total":
+        stages[row] = limit + 0.001
+    delay = limit + 0.001 if row == "total" else 0.5
+    assert budget.over(budget.delay_rows(budget_of(100.0, stages, delay))) == [row]
+
+
+def test_garbled_bench_lines_fail():
+    core = characterise.Core("c1", VIEW, 0.0)
+    for text in ["AMM 0 MRX1 nonsense\n", "STAGE 0 1 1e-9 2e-9\n", "STAGE 0 1 1e-9 x 1 1 1\n"]:
+        with pytest.raises(budget.BudgetError, match="cannot parse"):
+            budget.parse(text, [core], [["MRX1"]], 3, 1.8, "log")
+
+
+def test_missing_charge_fails():
+    core = characterise.Core("c1", VIEW, 0.0)
+    with pytest.raises(budget.BudgetError, match="charge of MRX2"):
+        budget.parse("AMM 0 MRX1 1e-13\n", [core], [["MRX1", "MRX2"]], 3, 1.8, "log")
+
+
+def test_missing_stage_fails():
+    core = characterise.Core("c1", VIEW, 0.0)
+    text = "AMM 0 MRX1 1e-13\nEDGE 0 1 fall 5e-9 6e-9\n"
+    with pytest.raises(budget.BudgetError, match="cycle 1"):
+        budget.parse(text, [core], [["MRX1"]], 3, 1.8, "log")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(budget.BudgetError, match="not found"):
+        budget.budget(VIEW, 0.0, tmp_path / "run", "tt")
+
+
+# ---------------------------------------------------------------------------
+# One run and its second method
+# ---------------------------------------------------------------------------
+
+EXTRA_FF = 5.0
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory):
+    run = tmp_path_factory.mktemp("budget")
+    plain = budget.budget(VIEW, 0.0, run / "plain", "tt", trim_ff=0.0, cycles=4)
+    heavy = budget.budget(VIEW, 0.0, run / "heavy", "tt", trim_ff=EXTRA_FF, cycles=4)
+    return plain, heavy
+
+
+def test_budget_run_agrees_with_the_supplies(pair):
+    for found in pair:
+        assert abs(found.rest_fj) <= budget.AGREEMENT * found.energy_fj
+        assert sum(found.stages.values()) == pytest.approx(found.delay_ns, abs=1e-6)
+        assert found.decision_margin_ns > 0
+
+
+def test_integration_energy_follows_the_added_capacitance(pair):
+    # Both integration nodes swing the full supply every decision, so extra
+    # capacitance on each must cost 2 C VDD^2. Part of that charge reaches xp
+    # and xn from the rn and rp reset switches through the latch NMOS, which
+    # conduct until the integration nodes are within a threshold of VDD.
+    plain, heavy = pair
+    vdd = CORNERS["tt"][1]
+    hand_fj = 2 * EXTRA_FF * vdd ** 2
+    added = {group: heavy.groups[group] - plain.groups[group] for group in budget.GROUPS}
+    core = added["integration"] + added["regeneration"]
+    print(f"+{EXTRA_FF} fF a node: integration +{added['integration']:.2f} fJ, regeneration "
+          f"+{added['regeneration']:.2f} fJ, 2 C V^2 = {hand_fj:.2f} fJ")
+    assert abs(core / hand_fj - 1) < 0.10
+    assert added["integration"] > 0.8 * hand_fj
+    assert abs(added["output"]) < 0.05 * hand_fj and abs(added["clock"]) < 0.05 * hand_fj
+
+
+# ---------------------------------------------------------------------------
+# Sweep
+# ---------------------------------------------------------------------------
+
+def point(name, energy, delay, margin=0.1, failure=""):
+    found = sweep.Point(name, {})
+    if failure:
+        found.failure = failure
+        return found
+    found.energy = budget.Budget(name, "ff_hot", energy)
+    found.delays = {"ss_cold": budget.Budget(name, "ss_cold", energy, delay_ns=delay, decision_margin_ns=margin),
+                    "ss_hot": budget.Budget(name, "ss_hot", energy, delay_ns=delay - 0.1, decision_margin_ns=margin)}
+    return found
+
+
+@pytest.mark.parametrize("energy, delay, margin, passes", [
+    (175.0, 1.2, 0.0, True),
+    (175.01, 1.2, 0.1, False),
+    (170.0, 1.201, 0.1, False),
+    (170.0, 1.1, -0.001, False),
+], ids=["at_targets", "energy_past", "delay_past", "decision_late"])
+def test_targets_just_past(energy, delay, margin, passes):
+    assert sweep.meets(point("a", energy, delay, margin)) is passes
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["cheaper_first", "cheaper_second"])
+def test_best_takes_the_least_energy_that_passes(order):
+    points = [point("cheap", 150.0, 1.1), point("dear", 160.0, 1.0)]
+    chosen, passing = sweep.best([points[i] for i in order])
+    assert chosen.name == "cheap" and passing
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["nearer_first", "nearer_second"])
+def test_best_takes_the_least_excess_when_none_passes(order):
+    points = [point("near", 180.0, 1.1), point("far", 170.0, 1.5)]
+    chosen, passing = sweep.best([points[i] for i in order])
+    assert chosen.name == "near" and not passing
+
+
+def test_worst_delay_corner_is_taken():
+    found = point("a", 150.0, 1.0)
+    found.delays["ss_hot"].delay_ns = 1.3
+    assert found.delay_ns == 1.3 and not sweep.meets(found)
+
+
+def test_failed_points_are_listed_and_never_chosen():
+    points = [point("broken", 0, 0, failure="OUTP did not fall"), point("slow", 200.0, 1.4)]
+    chosen, passing = sweep.best(points)
+    assert chosen.name == "slow" and not passing
+    assert any("failed: OUTP did not fall" in row for row in sweep.table(points))
+    with pytest.raises(sweep.SweepError, match="every run failed"):
+        sweep.best(points[:1])
+
+
+@pytest.mark.parametrize("overrides", [{"nokit": (420, 150, 1)}, {"tail": (420, 150)}, {"tail": (420.5, 150, 2)}],
+                         ids=["unknown_role", "two_numbers", "fraction"])
+def test_bad_overrides_fail(overrides):
+    with pytest.raises(sweep.SweepError):
+        sweep.sizes_of(overrides)
+
+
+def test_failed_run_is_kept_as_failure(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    found = sweep.measure("broken", {}, tmp_path, corners=("tt",))
+    assert "not found" in found.failure and not sweep.meets(found)
