@@ -26,24 +26,27 @@ THRESHOLDS = [
 # ---------------------------------------------------------------------------
 # Core devices: width per finger, length, fingers (nm)
 # ---------------------------------------------------------------------------
+# Sized by benches.core.sweep against the energy and delay budget with the
+# load allowances of benches.core.loads. Idle-off NMOS are drawn at 0.15 um
+# and idle-off PMOS at 0.20 um, where both leak a few pA per um at ff_room.
 
 SIZES = {
     #  role           w      l    fingers
-    "input":        (1000,  300,  4),
-    "tail":         (1500,  250,  2),
-    "latch_n":      (1000,  150,  1),
-    "latch_p":      (1000,  150,  1),
+    "input":        (1500,  300,  4),
+    "tail":         (2000,  150,  2),
+    "latch_n":      ( 840,  150,  1),
+    "latch_p":      ( 630,  150,  1),
     "reset":        ( 420,  150,  1),
-    "clock1_n":     ( 420,  250,  1),
-    "clock1_p":     ( 840,  150,  1),
-    "clock2_n":     ( 840,  150,  1),
-    "clock2_p":     (1260,  250,  2),
-    "buffer_n":     ( 840,  150,  1),
-    "buffer_p":     ( 420,  250,  1),
-    "nor_n":        ( 420,  250,  1),
-    "nor_p":        (1260,  250,  1),
-    "out_n":        ( 420,  250,  1),
-    "out_p":        ( 840,  250,  1),
-    "unbalance_dummy": (1000, 300, 4),
+    "clock1_n":     ( 420,  150,  1),
+    "clock1_p":     ( 420,  150,  1),
+    "clock2_n":     ( 420,  150,  1),
+    "clock2_p":     (1260,  200,  1),
+    "buffer_n":     ( 420,  150,  1),
+    "buffer_p":     ( 630,  200,  1),
+    "nor_n":        ( 420,  200,  1),
+    "nor_p":        (1000,  200,  1),
+    "out_n":        ( 630,  150,  1),
+    "out_p":        ( 630,  200,  1),
+    "unbalance_dummy": (420, 300, 4),
     "trim_room":    (12000,   0,  0),
 }

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.core import budget, characterise, loads, sweep
+from benches.core import budget, characterise, loads, sweep, targets
 from benches.threshold.search import CORNERS
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -308,3 +308,80 @@ def test_failed_run_is_kept_as_failure(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     found = sweep.measure("broken", {}, tmp_path, corners=("tt",))
     assert "not found" in found.failure and not sweep.meets(found)
+
+
+# ---------------------------------------------------------------------------
+# Needed trim range and trim loads
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, error", [("c0", 0.0), ("c1", 0.0), ("f0", 9.4), ("f6", 9.4), ("f1", 6.2667),
+                                         ("f4", 3.1333), ("f3", 0.0)])
+def test_fold_error_grows_toward_the_outer_fine_cores(name, error):
+    assert loads.fold_error_mv(name) == pytest.approx(error, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["f7", "nokit", "c", ""])
+def test_unknown_core_has_no_fold_error(name):
+    with pytest.raises(loads.LoadError):
+        loads.fold_error_mv(name)
+
+
+def test_needed_range_adds_every_part():
+    assert loads.needed_range_mv("f0", 20.0, 10.0) == pytest.approx(20.0 + 9.4 + 40.0 + 8.0)
+    assert loads.needed_range_mv("c1", 0.0, 10.0) == pytest.approx(48.0)
+
+
+@pytest.mark.parametrize("departure, sigma", [(-0.01, 10.0), (10.0, -0.01), (float("nan"), 1.0)])
+def test_needed_range_refuses_a_signed_or_missing_figure(departure, sigma):
+    with pytest.raises(loads.LoadError):
+        loads.needed_range_mv("f0", departure, sigma)
+
+
+def test_every_core_has_a_trim_load():
+    for name in loads.TRIM_FF:
+        assert loads.trim_ff(name) > 0
+
+
+def test_trim_load_of_an_unknown_core_fails():
+    with pytest.raises(loads.LoadError):
+        loads.trim_ff("nokit")
+
+
+# ---------------------------------------------------------------------------
+# Targets of every core
+# ---------------------------------------------------------------------------
+
+def target_core(energy, delays, margins):
+    found = targets.Core("f0", -84.375)
+    found.budgets[budget.ENERGY_CORNER] = budget.Budget("f0", budget.ENERGY_CORNER, energy)
+    for corner, delay, margin in zip(budget.DELAY_CORNERS, delays, margins):
+        found.budgets[corner] = budget.Budget("f0", corner, energy, delay_ns=delay, decision_margin_ns=margin)
+    return found
+
+
+@pytest.mark.parametrize("energy, delays, margins, missed", [
+    (175.0, (1.2, 1.0), (0.0, 0.1), []),
+    (175.01, (1.2, 1.0), (0.1, 0.1), ["energy"]),
+    (170.0, (1.0, 1.201), (0.1, 0.1), ["delay"]),
+    (170.0, (1.201, 1.0), (0.1, 0.1), ["delay"]),
+    (170.0, (1.0, 1.0), (0.1, -0.001), ["decision"]),
+    (170.0, (1.0, 1.0), (-0.001, 0.1), ["decision"]),
+], ids=["at_targets", "energy_past", "delay_past_second", "delay_past_first", "late_second", "late_first"])
+def test_target_misses(energy, delays, margins, missed):
+    assert targets.misses(target_core(energy, delays, margins)) == missed
+
+
+def test_core_not_measured_misses_everything():
+    found = targets.Core("f0", -84.375, failure="ss_cold: no flip")
+    assert targets.misses(found) == ["energy", "delay", "decision"]
+    assert "failed: ss_cold: no flip" in targets.table([found])[1]
+    partly = target_core(170.0, (1.0, 1.0), (0.1, 0.1))
+    del partly.budgets[budget.DELAY_CORNERS[1]]
+    assert targets.misses(partly) == ["energy", "delay", "decision"]
+
+
+def test_targets_refuse_unknown_core_and_missing_netlist(tmp_path):
+    with pytest.raises(targets.TargetError, match="nokit"):
+        targets.measure(tmp_path, tmp_path / "run", ["nokit"])
+    with pytest.raises(targets.TargetError, match="missing"):
+        targets.measure(tmp_path, tmp_path / "run", ["c1"])

@@ -77,7 +77,7 @@ class Budget:
 # Instrumented netlist
 # ---------------------------------------------------------------------------
 
-def instrument(netlist, directory, trim_ff=loads.TRIM_FF, wiring=None):
+def instrument(netlist, directory, trim_ff=loads.SWEEP_TRIM_FF, wiring=None):
     """Loaded bench copy with a zero-volt ammeter in the VDD lead of every pull-up."""
     path, cell = loads.loaded(netlist, directory, trim_ff, wiring, suffix="_budget")
     lines = path.read_text().splitlines()
@@ -203,7 +203,7 @@ def parse(text, cores, devices, cycles, vdd, log_path):
     return found
 
 
-def budget(netlist, threshold_mv, run_dir, corner, trim_ff=loads.TRIM_FF, wiring=None,
+def budget(netlist, threshold_mv, run_dir, corner, trim_ff=loads.SWEEP_TRIM_FF, wiring=None,
            overdrive_mv=characterise.OVERDRIVE_MV, cycles=characterise.CYCLES, label=None,
            ngspice="ngspice"):
     """Energy by group and delay by stage of one core with its load allowances."""
@@ -285,7 +285,7 @@ def main(argv=None):
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--threshold", type=float, default=0.0, help="mV, about which the input alternates")
     parser.add_argument("--corner", default=ENERGY_CORNER, choices=sorted(search.CORNERS))
-    parser.add_argument("--trim", type=float, default=loads.TRIM_FF, help="fF of trim load on each integration node")
+    parser.add_argument("--trim", type=float, default=loads.SWEEP_TRIM_FF, help="fF of trim load on each integration node")
     parser.add_argument("--run", type=Path, default=Path("build/core/budget"))
     args = parser.parse_args(argv)
     try:

@@ -8,9 +8,7 @@ from pathlib import Path
 # ---------------------------------------------------------------------------
 # Allowance table (fF to ground on each internal net of one core)
 # ---------------------------------------------------------------------------
-# The compact tile must extract to these figures or less. The trim load is
-# the constant load that both trim arrays put on each integration node at
-# mid-scale; it comes from the trim-sensitivity probe (benches.core.trim).
+# The compact tile must extract to these figures or less.
 
 WIRING_FF = {
     #  net      fF
@@ -29,8 +27,68 @@ WIRING_FF = {
     "sp2":     1.0,
 }
 
-TRIM_FF = 9.0
 TRIM_NETS = ("xp", "xn")
+
+# ---------------------------------------------------------------------------
+# Trim load (fF on each integration node)
+# ---------------------------------------------------------------------------
+# The constant load that both trim arrays put on each integration node, from
+# the trim-sensitivity probe (benches.core.trim) at the range each core needs.
+# The sizing sweep runs every variant at one load.
+
+SWEEP_TRIM_FF = 9.0
+
+TRIM_FF = {
+    #  core   fF
+    "c0":    None,
+    "c1":    None,
+    "c2":    None,
+    "f0":    None,
+    "f1":    None,
+    "f2":    None,
+    "f3":    None,
+    "f4":    None,
+    "f5":    None,
+    "f6":    None,
+}
+
+
+def trim_ff(name):
+    if name not in TRIM_FF:
+        raise LoadError(f"no comparator {name!r} in the trim load table")
+    value = TRIM_FF[name]
+    if value is None:
+        raise LoadError(f"{name}: no trim load is set")
+    return value
+
+# ---------------------------------------------------------------------------
+# Trim range each core needs at ss_cold (mV either side of its threshold)
+# ---------------------------------------------------------------------------
+# The range covers the core's largest departure from its design threshold
+# over the trim corners, the folding-gain error (9.4 mV on f0 and f6, in
+# proportion on the inner fine cores), four offset sigmas and the
+# specification's 8 mV trim headroom.
+
+FOLD_ERROR_MV = 9.4
+HEADROOM_MV = 8.0
+SIGMAS = 4
+
+
+def fold_error_mv(name):
+    """Folding-gain error of a core: none for coarse cores, 9.4 mV on f0 and f6."""
+    if name.startswith("c") and name[1:].isdigit():
+        return 0.0
+    if name.startswith("f") and name[1:].isdigit() and 0 <= int(name[1:]) <= 6:
+        return FOLD_ERROR_MV * abs(int(name[1:]) - 3) / 3
+    raise LoadError(f"no comparator {name!r} in the bank")
+
+
+def needed_range_mv(name, departure_mv, sigma_mv):
+    """Trim range either side that a core needs, from its corner departure and offset sigma."""
+    for label, value in (("corner departure", departure_mv), ("offset sigma", sigma_mv)):
+        if not value >= 0:
+            raise LoadError(f"{name}: {label} {value} mV must be a magnitude")
+    return departure_mv + fold_error_mv(name) + SIGMAS * sigma_mv + HEADROOM_MV
 
 INTEGRATION = ("xp", "xn")
 REGENERATION = ("rp", "rn")
@@ -40,7 +98,7 @@ class LoadError(RuntimeError):
     pass
 
 
-def allowances(trim_ff=TRIM_FF, wiring=None):
+def allowances(trim_ff=SWEEP_TRIM_FF, wiring=None):
     """Capacitance (fF) on each internal net: wiring plus, on xp and xn, the trim load."""
     wiring = WIRING_FF if wiring is None else wiring
     if trim_ff < 0:
@@ -55,7 +113,7 @@ def allowances(trim_ff=TRIM_FF, wiring=None):
     return loads
 
 
-def loaded(netlist, directory, trim_ff=TRIM_FF, wiring=None, suffix="_loaded"):
+def loaded(netlist, directory, trim_ff=SWEEP_TRIM_FF, wiring=None, suffix="_loaded"):
     """Bench copy of a core netlist with the allowances inside its subcircuit.
 
     The copy's subcircuit is renamed with suffix, so that the view and its

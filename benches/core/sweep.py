@@ -10,6 +10,7 @@ from pathlib import Path
 
 from benches.core import budget as bench
 from benches.core import loads
+from benches.threshold import search
 from blocks import cmpbank
 from oriel.compiler import core
 from oriel.netlist import spice
@@ -17,6 +18,7 @@ from oriel.netlist import spice
 GENERATOR = "benches.core.sweep"
 ENERGY_CORNER = bench.ENERGY_CORNER
 DELAY_CORNERS = bench.DELAY_CORNERS
+HALF_WINDOW_MV = 60.0
 
 # ---------------------------------------------------------------------------
 # Variants: size overrides on the bank's table (w, l, fingers in nm)
@@ -37,6 +39,16 @@ SHORT = {
 ROUND3 = dict(SHORT, input=(1500, 200, 4), buffer_n=(420, 150, 1), latch_n=(840, 150, 1), latch_p=(630, 150, 1))
 ROUND4 = dict(ROUND3, tail=(1500, 150, 2), buffer_p=(630, 200, 1))
 ROUND5 = dict(ROUND4, input=(1000, 300, 4), nor_p=(1260, 200, 1), out_n=(630, 150, 1))
+
+# pair of 1.8 um2 (offset sigma 9.8 mV in 50 tt_mm seeds), one-finger clock
+# stage 2 and a least 0 mV dummy
+ROUND6 = dict(ROUND4, input=(1500, 300, 4), clock2_p=(1260, 200, 1), clock2_n=(420, 150, 1), out_p=(630, 200, 1),
+              unbalance_dummy=(420, 300, 4))
+
+# least output stage and clock buffer that still drive their loads
+LEAST_OUTPUT = dict(buffer_n=(420, 150, 1), buffer_p=(420, 200, 1), nor_n=(420, 200, 1), nor_p=(840, 200, 1),
+                    out_n=(420, 150, 1), out_p=(630, 200, 1))
+LEAST_CLOCK = dict(clock1_p=(420, 150, 1), clock2_n=(420, 150, 1), clock2_p=(1000, 200, 1), tail=(1000, 150, 2))
 
 
 def _on(base, **changes):
@@ -99,6 +111,21 @@ SETS = {
         "r5_ck1":       _on(ROUND5, clock2_p=(1260, 200, 1), clock2_n=(420, 150, 1)),
         "r5_dummy":     _on(ROUND5, unbalance_dummy=(420, 300, 4)),
     },
+    "round6": {
+        "r6":           ROUND6,
+        "r6_outn":      _on(ROUND6, out_n=(630, 150, 1)),
+        "r6_tail2":     _on(ROUND6, tail=(2000, 150, 2)),
+        "r6_outn_tail2": _on(ROUND6, out_n=(630, 150, 1), tail=(2000, 150, 2)),
+        "r6_norp13":    _on(ROUND6, nor_p=(1260, 200, 1)),
+        "r6_latchp":    _on(ROUND6, latch_p=(840, 150, 1)),
+    },
+    "floor": {
+        "least_output": _on(ROUND4, **LEAST_OUTPUT),
+        "least_clock":  _on(ROUND4, **LEAST_CLOCK),
+        "least_both":   _on(ROUND4, **LEAST_OUTPUT, **LEAST_CLOCK),
+        "least_pair":   _on(ROUND4, **LEAST_OUTPUT, **LEAST_CLOCK, input=(1000, 300, 4),
+                            unbalance_dummy=(420, 300, 4)),
+    },
 }
 
 
@@ -112,6 +139,7 @@ class Point:
     overrides: dict
     energy: bench.Budget = None
     delays: dict = field(default_factory=dict)      # corner: Budget
+    thresholds: dict = field(default_factory=dict)  # corner: searched threshold (mV)
     failure: str = ""
 
     @property
@@ -156,25 +184,32 @@ def netlist(name, overrides, directory, unbalance=None, form=cmpbank.FORM):
     return path
 
 
-def measure(name, overrides, run_dir, trim_ff=loads.TRIM_FF, corners=(ENERGY_CORNER,) + DELAY_CORNERS,
+def measure(name, overrides, run_dir, trim_ff=loads.SWEEP_TRIM_FF, corners=(ENERGY_CORNER,) + DELAY_CORNERS,
             threshold_mv=0.0, unbalance=None):
-    """Budget runs of one variant, one ngspice run per corner; a failed run is kept as the point's failure."""
+    """Budget runs of one variant about its searched threshold at each corner.
+
+    A failed run is kept as the point's failure.
+    """
     run_dir = Path(run_dir) / name
     point = Point(name, overrides)
     try:
         path = netlist(name, overrides, run_dir, unbalance)
+        loaded, cell = loads.loaded(path, run_dir / "loaded", trim_ff)
+        window = (threshold_mv - HALF_WINDOW_MV - 0.5, threshold_mv + HALF_WINDOW_MV - 0.5)
         for corner in corners:
-            found = bench.budget(path, threshold_mv, run_dir / corner, corner, trim_ff)
+            searched = search.search([search.Core(name, loaded, window, cell)], run_dir / corner / "search", corner)
+            point.thresholds[corner] = searched.results[name].threshold_mv
+            found = bench.budget(path, point.thresholds[corner], run_dir / corner, corner, trim_ff)
             if corner == ENERGY_CORNER:
                 point.energy = found
             if corner in DELAY_CORNERS:
                 point.delays[corner] = found
-    except (bench.BudgetError, loads.LoadError, SweepError, ValueError) as error:
+    except (bench.BudgetError, loads.LoadError, search.SearchError, SweepError, ValueError) as error:
         point.failure = str(error)
     return point
 
 
-def run(variants, run_dir, jobs=2, trim_ff=loads.TRIM_FF, corners=(ENERGY_CORNER,) + DELAY_CORNERS):
+def run(variants, run_dir, jobs=2, trim_ff=loads.SWEEP_TRIM_FF, corners=(ENERGY_CORNER,) + DELAY_CORNERS):
     if not variants:
         raise SweepError("no variant to run")
     if jobs < 1:
@@ -215,7 +250,7 @@ def best(points, energy_fj=bench.ENERGY_TARGET_FJ, delay_ns=bench.DELAY_TARGET_N
 
 def table(points):
     rows = [f"{'variant':<16} {'energy fJ':>9} {'int':>6} {'reg':>6} {'out':>6} {'clock':>6} "
-            + " ".join(f"{corner + ' ns':>11}" for corner in DELAY_CORNERS) + f" {'margin ns':>9}"]
+            + " ".join(f"{corner + ' ns':>11}" for corner in DELAY_CORNERS) + f" {'margin ns':>9} {'offset mV':>9}"]
     for point in points:
         if point.failure:
             rows.append(f"{point.name:<16} failed: {point.failure}")
@@ -225,7 +260,9 @@ def table(points):
         delays = [f"{point.delays[c].delay_ns:11.3f}" if c in point.delays else f"{'':>11}" for c in DELAY_CORNERS]
         energy = f"{point.energy_fj:9.1f}" if point.energy else f"{'':>9}"
         margin = f"{point.margin_ns:9.3f}" if point.delays else f"{'':>9}"
-        rows.append(f"{point.name:<16} {energy} {' '.join(shown)} {' '.join(delays)} {margin}")
+        offsets = list(point.thresholds.values())
+        offset = f"{max(offsets, key=abs):9.2f}" if offsets else f"{'':>9}"
+        rows.append(f"{point.name:<16} {energy} {' '.join(shown)} {' '.join(delays)} {margin} {offset}")
     return rows
 
 
@@ -234,7 +271,7 @@ def main(argv=None):
                                      description="Sizing sweep of the 0 mV core with its load allowances.")
     parser.add_argument("sets", nargs="+", choices=sorted(SETS))
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--trim", type=float, default=loads.TRIM_FF, help="fF of trim load on each integration node")
+    parser.add_argument("--trim", type=float, default=loads.SWEEP_TRIM_FF, help="fF of trim load on each integration node")
     parser.add_argument("--run", type=Path, default=Path("build/core/sweep"))
     args = parser.parse_args(argv)
     variants = {}

@@ -132,8 +132,9 @@ def step_count(window_mv, resolution_mv):
 # Deck
 # ---------------------------------------------------------------------------
 
-def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF):
-    section, _, temperature = CORNERS[corner]
+def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=None, cards=()):
+    corner_section, _, temperature = CORNERS[corner]
+    section = section or corner_section
     read_ns = DELAY_NS + (cycles - 1) * PERIOD_NS + READ_NS
     includes = sorted({str(core.netlist.resolve()) for core in cores})
 
@@ -198,7 +199,7 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF):
     return TEMPLATE.read_text().format(
         title=f"{names} at {corner}, VDD {vdd} V",
         models=MODELS, section=section, temperature=temperature,
-        includes="\n".join(f".include {path}" for path in includes),
+        includes="\n".join([f".include {path}" for path in includes] + list(cards)),
         vdd=vdd, delay=DELAY_NS, period=PERIOD_NS,
         cores="\n".join(instances).rstrip(), control="\n".join(control),
     )
@@ -209,7 +210,13 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF):
 # ---------------------------------------------------------------------------
 
 def search(cores, run_dir, corner="tt", vdd=None, vcm=VCM, resolution_mv=RESOLUTION_MV,
-           cycles=CYCLES, load_ff=LOAD_FF, ngspice="ngspice"):
+           cycles=CYCLES, load_ff=LOAD_FF, ngspice="ngspice", section=None, cards=()):
+    """Bisection of every core in one run.
+
+    section replaces the corner's model section (tt_mm for tt with mismatch)
+    and keeps its supply and temperature. cards are further netlist lines,
+    such as .option seed=N.
+    """
     if not cores:
         raise SearchError("no core to search")
     if corner not in CORNERS:
@@ -226,7 +233,7 @@ def search(cores, run_dir, corner="tt", vdd=None, vcm=VCM, resolution_mv=RESOLUT
     vdd = CORNERS[corner][1] if vdd is None else vdd
     steps = max(step_count(core.window_mv, resolution_mv) for core in cores)
 
-    text = deck(cores, corner, vdd, steps, cycles, vcm, load_ff)
+    text = deck(cores, corner, vdd, steps, cycles, vcm, load_ff, section, cards)
     cpu, deck_path, log_path = ngspice_run.run(text, run_dir, "search", SearchError, "threshold search", ngspice)
     results = parse(log_path.read_text(errors="replace"), cores, steps, vdd, log_path)
     return Run(results, steps, cycles, steps + 2, cpu, deck_path, log_path)

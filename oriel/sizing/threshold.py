@@ -15,7 +15,7 @@ W_MAX = 4000
 # Mu's fingers are kept at least as wide as the input pair's, and a weaker
 # Mu is made longer instead, because narrow fingers track the pair poorly
 # over corners.
-WIDE_NM = 1000
+WIDE_NM = 1500
 
 
 def check_pair(pair_w, pair_l):
