@@ -337,9 +337,18 @@ def test_needed_range_refuses_a_signed_or_missing_figure(departure, sigma):
         loads.needed_range_mv("f0", departure, sigma)
 
 
-def test_every_core_has_a_trim_load():
-    for name in loads.TRIM_FF:
-        assert loads.trim_ff(name) > 0
+@pytest.mark.parametrize("name", ["c1", "f0", "f1", "f2", "f3", "f4", "f5", "f6"])
+def test_core_has_a_trim_load(name):
+    assert loads.trim_ff(name) > 0
+
+
+@pytest.mark.xfail(strict=True, raises=loads.LoadError,
+                   reason="no trim load gives c0 and c2 the 141.9 mV range they need at ss_cold; at 10 fF a "
+                          "node the c2 copy with 2 fF more on xp than on xn does not flip inside 100 to 400 mV "
+                          "(design review T1)")
+@pytest.mark.parametrize("name", ["c0", "c2"])
+def test_coarse_core_has_a_trim_load(name):
+    assert loads.trim_ff(name) > 0
 
 
 def test_trim_load_of_an_unknown_core_fails():
@@ -385,3 +394,16 @@ def test_targets_refuse_unknown_core_and_missing_netlist(tmp_path):
         targets.measure(tmp_path, tmp_path / "run", ["nokit"])
     with pytest.raises(targets.TargetError, match="missing"):
         targets.measure(tmp_path, tmp_path / "run", ["c1"])
+
+
+def test_chosen_point_is_the_bank_table():
+    from blocks import cmpbank
+    assert sweep.sizes_of(sweep.SETS["round6"]["chosen"]) == cmpbank.SIZES
+
+
+def test_stand_in_trim_load_only_for_a_core_without_one():
+    trim = targets.trim_loads(6.0)
+    assert trim("f6") == loads.trim_ff("f6")
+    assert trim("c2") == 6.0 if loads.TRIM_FF["c2"] is None else loads.trim_ff("c2")
+    with pytest.raises(loads.LoadError):
+        targets.trim_loads()("nokit")

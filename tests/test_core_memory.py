@@ -86,8 +86,6 @@ def test_each_small_input_opposes_the_large_one_before_it():
 # Extracted core
 # ---------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="the extracted cmp_c1 at tt keeps its last decision for all four "
-                                       "inputs 0.5 to 1 mV from its own threshold")
 def test_extracted_c1_follows_its_input(tmp_path, extracted):
     decided, expected, centre = follows_input(extracted("cmp_c1"), "cmp_c1", tmp_path)
     assert decided == expected, f"threshold {centre:.2f} mV"

@@ -18,18 +18,16 @@ def measured(netlist, corner, run, held=False):
     return characterise.characterise([core], run / "characterise", corner).results["cmp_c1"]
 
 
-@pytest.mark.xfail(strict=True, raises=(AssertionError, characterise.CharacteriseError),
-                   reason="the extracted cmp_c1 at tt takes 1.85 ns from clock to output at 20 mV")
 def test_extracted_c1_delay_at_tt(extracted, tmp_path):
     assert measured(extracted("cmp_c1"), "tt", tmp_path).worst_ns <= DELAY_NS
 
 
-@pytest.mark.xfail(strict=True, reason="the extracted cmp_c1 draws 318 fJ a decision at tt with its inputs held")
+@pytest.mark.xfail(strict=True, reason="the extracted cmp_c1 draws 301 fJ a decision at tt with its inputs held")
 def test_extracted_c1_energy_at_tt(extracted, tmp_path):
     assert measured(extracted("cmp_c1"), "tt", tmp_path, held=True).energy_fj <= ENERGY_FJ
 
 
 @pytest.mark.xfail(strict=True, raises=(AssertionError, characterise.CharacteriseError),
-                   reason="the extracted cmp_c1 at ss_cold makes no decision at 20 mV within its cycle")
+                   reason="the extracted cmp_c1 at ss_cold takes 2.15 ns from clock to output at 20 mV")
 def test_extracted_c1_decides_at_ss_cold(extracted, tmp_path):
     assert measured(extracted("cmp_c1"), "ss_cold", tmp_path).worst_ns <= DELAY_NS

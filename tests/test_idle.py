@@ -2,6 +2,7 @@
 # test_idle.py  idle leakage bench of comparator cores
 # ---------------------------------------------------------------------------
 
+import re
 import stat
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import pytest
 
 from benches.core import idle
 from benches.core.idle import CORNERS, MODELS
+from blocks import cmpbank
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "views" / "netlist" / "cmp_c1.spice"
@@ -110,7 +112,7 @@ def test_off_devices_follow_the_state(core):
     assert {"xmsn2a", "xmsn2b", "xmsp1b", "xmon2", "xmop1"} <= listed["q low"] - listed["q high"]
     assert not {"xmt", "xmip", "xmudp", "xmdi"} & (listed["q high"] | listed["q low"])
     row = next(row for row in rows if row.device.name == "xmbp1")
-    assert row.device.length_um == 0.25
+    assert row.device.length_um == cmpbank.SIZES["buffer_p"][1] / 1000
     assert row.drain_pa == pytest.approx(0.8 + 6.1 + 0.012, abs=1e-6)
 
 
@@ -183,7 +185,7 @@ def test_unknown_corner_fails(core, tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("VDD VSS CLK INP INN OUTP OUTN", "VSS VDD CLK INP INN OUTP OUTN"), "ports"),
     (lambda text: text.replace(".ends", "R1 q qb 1meg\n.ends"), "kind the idle bench cannot read"),
-    (lambda text: text.replace("L=0.25 nf=1 m=2", "nf=1 m=2", 1), "no numeric L"),
+    (lambda text: re.sub(r" L=\S+ nf=1 m=2", " nf=1 m=2", text, count=1), "no numeric L"),
     (lambda text: text.replace(" qb ", " qx "), "no latch net qb"),
 ], ids=["ports", "resistor", "length", "latch"])
 def test_unreadable_netlist_fails(tmp_path, edit, message):

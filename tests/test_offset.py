@@ -215,7 +215,7 @@ def test_main_reports_offsets(tmp_path, monkeypatch, capsys):
     text = capsys.readouterr().out
     assert text.startswith((tmp_path / "run" / "summary.txt").read_text())
     assert sorted(path.name for path in (tmp_path / "run").iterdir()) == [
-        "reference", "seed_3", "seed_5", "seed_8", "summary.txt"]
+        "netlist", "reference", "seed_3", "seed_5", "seed_8", "summary.txt"]
 
     def row(name):
         return re.search(rf"^{name}\s+(\S+)\s+(\S+)$", text, flags=re.M).groups()

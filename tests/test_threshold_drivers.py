@@ -4,6 +4,7 @@
 
 from benches.threshold import fitdata
 from benches.threshold import search
+from blocks import cmpbank
 
 
 def test_fit_data_fails_without_ngspice(tmp_path, monkeypatch, capsys):
@@ -24,7 +25,9 @@ def test_fit_data_rows_carry_each_searched_size_and_corner(tmp_path):
     fitdata.write_csv(path, "command", sizes, ["tt", "ss_cold"], results)
     rows = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     assert rows[0] == ",".join(fitdata.COLUMNS)
-    assert rows[1:] == ["tt,p,2,1000,300,4000,300,-45.000,-45.100,-44.900",
-                        "tt,n,8,1000,300,4000,300,249.600,249.500,249.700",
-                        "ss_cold,p,2,1000,300,4000,300,-35.000,-35.100,-34.900",
-                        "ss_cold,n,8,1000,300,4000,300,239.600,239.500,239.700"]
+    pair_w, pair_l, pair_fingers = cmpbank.SIZES["input"]
+    pair = f"{pair_w * pair_fingers},{pair_l}"
+    assert rows[1:] == [f"tt,p,2,1000,300,{pair},-45.000,-45.100,-44.900",
+                        f"tt,n,8,1000,300,{pair},249.600,249.500,249.700",
+                        f"ss_cold,p,2,1000,300,{pair},-35.000,-35.100,-34.900",
+                        f"ss_cold,n,8,1000,300,{pair},239.600,239.500,239.700"]

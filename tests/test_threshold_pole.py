@@ -92,8 +92,9 @@ def test_offset_of_the_far_device_raises_the_threshold(offset_runs):
     assert moved(offset_runs, "c2") > 0, "a weaker INP device lowered the c2 threshold"
 
 
-@pytest.mark.xfail(strict=True, reason="c2 sits 8.5% in W/L below the pole of its lean Mu, and a 5 mV "
-                                       "offset of the INP device moves it by about 23 mV (design review T1)")
+@pytest.mark.xfail(strict=True, reason="c2 sits 10.2% in W/L below the pole of its lean Mu, and a 5 mV "
+                                       "offset of the INP device moves it from 229.2 to 245.1 mV on the "
+                                       "bare core (design review T1)")
 def test_c2_moves_no_more_than_twice_a_far_device_offset(offset_runs):
     assert moved(offset_runs, "c2") <= GAIN_LIMIT * OFFSET_MV
 
@@ -117,8 +118,6 @@ def test_nominal_c2_decides_high_across_the_upper_range_at_fs(upper_range):
     assert upper_range[("nominal", "lo")] and upper_range[("nominal", "hi")]
 
 
-@pytest.mark.xfail(strict=True, reason="with its cross fingers 6% wider c2 decides high at +400 mV and low "
-                                       "at +500 mV at fs, inside full scale (design review T2)")
 def test_wider_cross_fingers_keep_c2_high_across_the_upper_range_at_fs(upper_range):
     assert upper_range[("wider", "lo")] and upper_range[("wider", "hi")]
 

@@ -39,17 +39,17 @@ TRIM_NETS = ("xp", "xn")
 SWEEP_TRIM_FF = 9.0
 
 TRIM_FF = {
-    #  core   fF
-    "c0":    None,
-    "c1":    None,
-    "c2":    None,
-    "f0":    None,
-    "f1":    None,
-    "f2":    None,
-    "f3":    None,
-    "f4":    None,
-    "f5":    None,
-    "f6":    None,
+    #  core   fF      range mV
+    "c0":    None,  # 141.9, no load found
+    "c1":    3.37,  #  31.1
+    "c2":    None,  # 141.9, no load found
+    "f0":    6.39,  #  62.8
+    "f1":    5.12,  #  47.9
+    "f2":    4.49,  #  38.7
+    "f3":    3.37,  #  31.1
+    "f4":    4.49,  #  38.7
+    "f5":    5.12,  #  47.9
+    "f6":    6.39,  #  62.8
 }
 
 

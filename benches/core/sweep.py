@@ -118,6 +118,13 @@ SETS = {
         "r6_outn_tail2": _on(ROUND6, out_n=(630, 150, 1), tail=(2000, 150, 2)),
         "r6_norp13":    _on(ROUND6, nor_p=(1260, 200, 1)),
         "r6_latchp":    _on(ROUND6, latch_p=(840, 150, 1)),
+        "chosen":       _on(ROUND6, out_n=(630, 150, 1), tail=(2000, 150, 2), clock1_p=(420, 150, 1)),
+    },
+    "attempts": {
+        "chosen":       _on(ROUND6, out_n=(630, 150, 1), tail=(2000, 150, 2), clock1_p=(420, 150, 1)),
+        "a1_output":    _on(ROUND6, **dict(LEAST_OUTPUT, tail=(2000, 150, 2), clock1_p=(420, 150, 1))),
+        "a2_clock":     _on(ROUND6, **dict(LEAST_CLOCK, out_n=(630, 150, 1))),
+        "a3_both":      _on(ROUND6, **dict(LEAST_OUTPUT, **LEAST_CLOCK)),
     },
     "floor": {
         "least_output": _on(ROUND4, **LEAST_OUTPUT),

@@ -45,6 +45,18 @@ class Core:
         return min(found) if len(found) == len(bench.DELAY_CORNERS) else None
 
 
+def trim_loads(stand_in_ff=None):
+    """Trim load of each core from the allowance table; a core with none takes stand_in_ff if given."""
+    def trim(name):
+        try:
+            return loads.trim_ff(name)
+        except loads.LoadError:
+            if stand_in_ff is None:
+                raise
+            return stand_in_ff
+    return trim
+
+
 def misses(found, energy_fj=bench.ENERGY_TARGET_FJ, delay_ns=bench.DELAY_TARGET_NS):
     """Names of the targets a core misses; a core that was not measured misses every one."""
     if found.failure or found.energy_fj is None or found.delay_ns is None:
@@ -128,14 +140,19 @@ def main(argv=None):
     parser.add_argument("netlists", type=Path, help="folder of cmp_<name>.spice schematic netlists")
     parser.add_argument("--cores", nargs="+", help="core names, every core of the table by default")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--stand-in", type=float, metavar="FF",
+                        help="trim load of a core that has none in the table, named in the output")
     parser.add_argument("--run", type=Path, default=Path("build/core/targets"))
     args = parser.parse_args(argv)
     try:
-        cores = measure(args.netlists, args.run, args.cores, args.jobs)
+        cores = measure(args.netlists, args.run, args.cores, args.jobs, trim_loads(args.stand_in))
     except TargetError as error:
         print(f"targets not measured: {error}", file=sys.stderr)
         return 1
     print("\n".join(table(cores)))
+    for found in cores:
+        if loads.TRIM_FF.get(found.name) is None:
+            print(f"{found.name}: no trim load in the table, run with the stand-in of {args.stand_in} fF")
     missed = [found.name for found in cores if misses(found)]
     print(f"{len(cores) - len(missed)} of {len(cores)} cores meet every target")
     return 1 if any(found.failure for found in cores) else 0

@@ -9,6 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from benches.core import loads
 from benches.threshold import cores as netlists
 from benches.threshold import corners as corner_probe
 from benches.threshold import search
@@ -23,12 +24,17 @@ TRIM_CORNERS = corner_probe.TRIM_CORNERS
 # ---------------------------------------------------------------------------
 
 SIZES = [
-    ("p", 4, 1500, 1000), ("p", 4, 1500, 700), ("p", 4, 1500, 500),
+    ("p", 4, 1500, 1200), ("p", 4, 1500, 1000), ("p", 4, 1500, 700), ("p", 4, 1500, 500),
     ("p", 4, 1500, 300), ("p", 4, 2250, 300), ("p", 12, 1500, 300), ("p", 12, 1650, 300),
     ("p", 12, 1725, 300), ("p", 12, 1800, 300), ("p", 12, 1875, 300), ("p", 12, 1900, 300),
     ("n", 4, 1500, 500), ("n", 12, 1725, 300),
 ]
 WINDOW_MV = {"p": (-900.5, 39.5), "n": (-39.5, 900.5)}
+
+# The fit cores carry the bench's load allowances with one trim load, the
+# middle of the fine cores' loads, because the wiring and trim loads move a
+# fine threshold by up to 14 mV.
+TRIM_FF = 5.0
 COLUMNS = ["corner", "side", "fingers", "wu_nm", "lu_nm", "pair_w_nm", "pair_l_nm",
            "threshold_mv", "low_mv", "high_mv"]
 
@@ -42,7 +48,9 @@ def fit_cores(directory, sizes, form=cmpbank.FORM):
     for side, fingers, wu, lu in sizes:
         name = label(side, fingers, wu, lu)
         text = netlists.schematic(name, core.Unbalance(side, wu, lu, fingers=fingers), form)
-        cores.append(search.Core(name, netlists.write(directory, name, text), WINDOW_MV[side]))
+        path = netlists.write(Path(directory) / "schematic", name, text)
+        loaded, cell = loads.loaded(path, directory, TRIM_FF, suffix="")
+        cores.append(search.Core(name, loaded, WINDOW_MV[side], cell))
     return cores
 
 
@@ -71,6 +79,7 @@ def write_csv(path, command, sizes, corners, results):
         f"# {cmpbank.FORM} form, VCM {search.VCM} V, ideal 250 MHz clock, {search.LOAD_FF} fF loads, "
         f"{search.TSTEP_PS} ps step, {search.CYCLES} cycles a step with the last read",
         "# off dummy of Mu's size on the other node, decision read on the regeneration nodes",
+        f"# load allowances of benches.core.loads with {TRIM_FF:g} fF of trim load on each integration node",
         ",".join(COLUMNS),
     ]
     for corner in corners:
