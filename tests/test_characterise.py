@@ -14,6 +14,7 @@ import pytest
 
 from benches.core import characterise
 from benches.core.characterise import CORNERS, MODELS
+from benches.threshold import search
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("cmp_c1", "cmp_c2")
@@ -39,9 +40,13 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def measured(built, tmp_path_factory):
+    # The fit places c2 at 250 mV with its load allowances, so the bare
+    # netlist is driven about its own searched threshold.
+    found = search.search([search.Core("c2", built / "cmp_c2.spice", (150.5, 350.5))],
+                          tmp_path_factory.mktemp("search"), "tt", resolution_mv=1.0)
     cores = [
         characterise.Core("c1", built / "cmp_c1.spice", 0.0),
-        characterise.Core("c2", built / "cmp_c2.spice", 250.0),
+        characterise.Core("c2", built / "cmp_c2.spice", found.results["c2"].threshold_mv),
         characterise.Core("c1_held", built / "cmp_c1.spice", 0.0, held=True),
     ]
     return characterise.characterise(cores, tmp_path_factory.mktemp("run"), "tt", CYCLES)

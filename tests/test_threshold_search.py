@@ -7,7 +7,9 @@ import stat
 
 import pytest
 
+from benches.core import loads
 from benches.threshold import cores
+from benches.threshold import fitdata
 from benches.threshold import search
 from blocks import cmpbank
 from oriel.compiler import core
@@ -51,7 +53,9 @@ def searched(tmp_path_factory):
     for name, window in (("c0", (-600.5, -0.5)), ("c2", (0.5, 600.5)), ("f5", (0.5, 300.5))):
         unbalance, predicted[name] = sized(name)
         netlist = cores.write(directory, f"cmp_{name}", cores.schematic(f"cmp_{name}", unbalance))
-        found.append(search.Core(name, netlist, window))
+        # the fit's cores carry the load allowances, so the searched ones do too
+        loaded, cell = loads.loaded(netlist, directory / "loaded", fitdata.TRIM_FF)
+        found.append(search.Core(name, loaded, window, cell))
     return search.search(found, directory / "run"), predicted
 
 

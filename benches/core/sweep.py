@@ -21,8 +21,30 @@ DELAY_CORNERS = bench.DELAY_CORNERS
 HALF_WINDOW_MV = 60.0
 
 # ---------------------------------------------------------------------------
-# Variants: size overrides on the bank's table (w, l, fingers in nm)
+# Variants: size overrides on the landed table (w, l, fingers in nm)
 # ---------------------------------------------------------------------------
+# Every round is given against the table that the sizing started from, so
+# that a round gives the same cores after the bank's table has moved on.
+
+LANDED = {
+    "input":        (1000,  300,  4),
+    "tail":         (1500,  250,  2),
+    "latch_n":      (1000,  150,  1),
+    "latch_p":      (1000,  150,  1),
+    "reset":        ( 420,  150,  1),
+    "clock1_n":     ( 420,  250,  1),
+    "clock1_p":     ( 840,  150,  1),
+    "clock2_n":     ( 840,  150,  1),
+    "clock2_p":     (1260,  250,  2),
+    "buffer_n":     ( 840,  150,  1),
+    "buffer_p":     ( 420,  250,  1),
+    "nor_n":        ( 420,  250,  1),
+    "nor_p":        (1260,  250,  1),
+    "out_n":        ( 420,  250,  1),
+    "out_p":        ( 840,  250,  1),
+    "unbalance_dummy": (1000, 300, 4),
+    "trim_room":    (12000,   0,  0),
+}
 
 # Idle-off NMOS leak a few pA per um at L = 0.15 um at ff_room and PMOS a few
 # pA per um from L = 0.20 um, so the rounds after the first shorten them.
@@ -169,7 +191,7 @@ class Point:
 
 
 def sizes_of(overrides, base=None):
-    base = dict(cmpbank.SIZES if base is None else base)
+    base = dict(LANDED if base is None else base)
     for role, value in overrides.items():
         if role not in base:
             raise SweepError(f"unknown device role {role!r}")
