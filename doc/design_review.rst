@@ -27,7 +27,9 @@ changed this document. At that commit the ten comparator cores (``cmp_c0`` to
 ``cmp_c2`` and ``cmp_f0`` to ``cmp_f6``) are laid out and netlisted from one
 placement and pass DRC, LVS and extraction in the ``signoff`` command. Their
 thresholds are set by the lean form of Mu chosen by the threshold form study
-(*Threshold Form Study*), whose review is recorded in section 6. The trim
+(*Threshold Form Study*), whose review is recorded in section 6. Their
+devices are sized against the energy and delay budget with load allowances
+for wiring and trim (*Comparator Core Sizing*), reviewed in section 7. The trim
 arrays, the code register, the sequencer and the bank assembly are not built
 yet. Neither are the bank, idle, noise and trim benches, the planted faults or
 the guard-ring check. A row marked planned names the part whose arrival will
@@ -412,9 +414,13 @@ the others from schematic netlists.
        within the energy budget.
      - Core characterisation bench (``benches.core.characterise``) on the
        extracted c1, the delay and energy rows.
-     - Open. Listed as four misses in the unit tests (delay and energy at tt,
-       decision at ss_cold, memory) and in the pending rows of delay and
-       energy.
+     - Narrowed. With the sized devices in the landed layout the extracted
+       c1 takes 1.35 ns at 20 mV at tt and follows its input in the memory
+       case, so those two tests pass. It draws 301 fJ a decision at tt with
+       its inputs held and takes 2.15 ns at ss_cold, which stay listed as
+       misses in the unit tests and in the pending rows of delay and energy
+       (characterisation of ``build/extracted/cmp_c1.spice``, commit
+       9eda82f).
    * - D5
      - With Mu's gate at VDD the threshold does not track the input pair over
        temperature (``benches.threshold.corners``). The schematic c0 and c2
@@ -434,7 +440,10 @@ the others from schematic netlists.
        did not close it (249.5 mV, 142.8 mV, no flip at fs and ss_cold), so
        82.9 mV stays a listed miss. The lean c0 and c2 draw 308.8 fJ at
        ff_hot against 247.6 fJ with the gate at VDD, over the study's 10 fJ
-       allowance and listed as a miss with D4.
+       allowance and listed as a miss with D4. After the core sizing
+       (section 7) the loaded c0 and c2 span 75.6 mV, f0 and f6 36.3 mV and
+       f2 and f4 8.6 mV (corner probe of the loaded cores, *Comparator Core
+       Sizing*, section 7).
    * - D6
      - Extraction moves the thresholds (``benches.threshold.corners`` with
        ``--netlists build/extracted``). The extracted c1 sits at -0.40 mV,
@@ -445,8 +454,9 @@ the others from schematic netlists.
      - Fit the threshold equation to searches of extracted cores, and draw
        the two Mu sites with matched wiring.
      - Threshold fit on extracted cores, trim headroom rows.
-     - Open. The lean fit is made on schematic cores. The extracted c1 of
-       the lean form sits at -4.37 mV at tt (search of
+     - Open. The lean fit is made on schematic cores, which since the core
+       sizing carry the bench's load allowances (section 7, R7-3). The
+       extracted c1 of the lean form sits at -4.37 mV at tt (search of
        ``build/extracted/cmp_c1.spice`` at commit bd29db3). Belongs to the
        compact tile work, whose extraction the fit must follow.
 
@@ -578,8 +588,10 @@ below.
        pole. Extra off dummy load on the other node adds threshold without a
        pole (12 own fingers with 36 dummy fingers gave 186.3 mV and moved
        4.0 mV for the 5 mV offset in the same probe), at a large cost in
-       node capacitance. Belongs to the core sizing work, whose offset Monte Carlo of c2
-       must include the pole.
+       node capacitance. After the core sizing (section 7, R7-2, R7-8) c2
+       sits 10.2% below its pole, its offset sigma is 23.1 mV over 50 seeds
+       with a draw per finger, and the 5 mV offset moves the bare c2 from
+       229.2 to 245.1 mV. Needs a coarse form away from the pole.
    * - T2
      - Near the pole the decision is not monotonic in the input. At fs a c2
        copy with its cross fingers 6% wider decides high at +400 mV and low
@@ -592,8 +604,12 @@ below.
      - Unit test of the widened copy at fs
        (``tests/test_threshold_pole.py``), with the nominal c2 as its
        passing partner.
-     - Open, a listed miss. The nominal c2 decides high at +400 and +500 mV
-       at fs, and the widened copy fails as the review found.
+     - Narrowed. After the core sizing the widened copy decides high at
+       +400 and +500 mV at fs (threshold 249.5 mV), so the unit test passes.
+       A copy 6% wider on the bare c2 of commit 9eda82f, 5.5% from the pole,
+       decided low at +150 and +600 mV and high at +400 and +500 mV, so the
+       fault returns wherever the pole comes within reach of mismatch. Open
+       with T1.
    * - T3
      - On the 40 fF and 1 kOhm sampling network at tt, with c0, c1 and c2
        on the floating coarse inputs, c2 trips at 368.5 mV against 250.0 mV
@@ -615,8 +631,9 @@ below.
      - serious
      - Size Mu and its dummy for node capacitance as well as threshold.
      - Core characterisation at ff_hot, energy rows.
-     - Open, a listed miss of the threshold form study (D5). Belongs to the
-       core sizing work.
+     - Open, a listed miss. After the core sizing c2 with a stand-in trim
+       load of 6.39 fF draws 415.2 fJ at ff_hot, against 273.7 fJ for
+       c1 with its own (*Comparator Core Sizing*, section 8).
    * - T5
      - A supply step after trim moves c2 by 0.98 mV for +1% and 4.10 mV for
        +5% at tt, and f6 by 0.39 and 1.37 mV. The lean form is eight times
@@ -628,3 +645,112 @@ below.
      - Threshold search of c2 and f6 after a supply step, and the bank
        bench's supply-shifted search (S1).
      - Open, with S1.
+
+7 Review of the core sizing change
+==================================
+
+The resizing of the ten cores against the energy and delay budget (commit
+9eda82f, with its benches in 8dd7fb8) was reviewed by one reviewer who had no
+part in it, working the requirements, the plan and the change with probes on
+the schematic cores and the loads of the plan. The review is recorded in
+*Core sizing change, design review*. It confirmed that every output edge was
+present and every decision right at 20 mV, that the sized c1 decides before
+CLK falls at ss_cold down to 0.1 mV of overdrive (the landed c1 decided
+0.18 ns after CLK fell at 20 mV), and that no PMOS at 0.15 um has the supply
+across it when idle. Its findings, and those found during the work, are
+listed in the table below. The figures of the sized design are in
+*Comparator Core Sizing*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R7-1
+     - Energy at ff_hot is 323 fJ a decision for c1 and 449 fJ for c0 with
+       10 fF of trim load, against the 200 fJ row and the 175 fJ target of
+       the sizing. With no trim load c1 still draws 247 fJ.
+     - serious
+     - Trade the trim load, the Mu dummy and the pair drain area in one
+       budget of the integration nodes. Sizing alone cannot close the gap.
+     - Energy rows of the budget bench and the targets of every core
+       (``benches.core.budget``, ``benches.core.targets``).
+     - Open, a listed miss. With the trim load each core needs, c1 draws
+       273.7 fJ and the fine cores up to 336.2 fJ. The least core
+       of the sweep with no trim load draws 210.4 fJ, so the target is out
+       of reach for this circuit and its allowances.
+   * - R7-2
+     - Mu of c0 and c2 (12 x 1.89/0.3 um at 9eda82f) sat 5.5% below its pole.
+       One of eight tt_mm copies of c0 never decided low down to -700 mV,
+       and at ss_cold cross fingers 3% wider never flip.
+     - serious
+     - Keep a margin to the pole at ss_cold and recheck with per-finger
+       mismatch.
+     - Offset Monte Carlo of c2 (50 seeds), unit test of the far device
+       offset (``tests/test_threshold_pole.py``).
+     - Narrowed. The fit with the loads in place puts Mu at
+       12 x 1.795/0.3 um, 10.2% below the pole, and all 50 seeds of c2 flip
+       (sigma 23.1 mV). The mismatch gain stays (T1), so the coarse cores
+       remain unfit for release.
+   * - R7-3
+     - The fit ignored the node loads. With the plan's loads c0 sat at
+       -287 mV at tt and -325 mV at ff_hot against its -250 mV design, and
+       up to 75 mV of a 100 mV trim range went before offset.
+     - serious
+     - Fit Mu with the trim load at mid-code and the wiring allowance on
+       the nodes.
+     - Fit data (``benches.threshold.fitdata``) with the allowances and
+       5.0 fF of trim load, corner probe of the loaded cores.
+     - Fixed. The loaded c0 and c2 now lie at -250.8 and 250.8 mV at tt
+       and 215.8 to 291.4 mV over the six trim corners.
+   * - R7-4
+     - Nine idle-off device positions are drawn below the 0.25 um of the
+       plan (section 4.4). Ten cores leak 1.10 nA at ff_room, inside the
+       10 nA budget, and 81.4 nA at ff_hot against 13.5 nA before.
+     - minor
+     - Record the exception with its figures.
+     - Idle bench at ff_room (``benches.core.idle``).
+     - Recorded. The sizing trades length against the leakage figure as the
+       work allowed. The idle rows of the specification are held at 27 C.
+   * - R7-5
+     - An operating point with a node set on q and qb alone settled at the
+       metastable point of the NOR latch (q = qb = 0.856 V, 650 uA for ten
+       cores).
+     - minor
+     - Hold the latches and refuse a result whose q and qb are not at the
+       rails.
+     - Idle bench, which sets every reset net as well and fails when the
+       latch does not hold its state (``tests/test_idle.py``).
+     - Covered.
+   * - R7-6
+     - c0 at ss_cold with 10 fF of trim load shows 1.0 mV of memory (its
+       threshold after a high decision lies 1.0 mV above the one after a
+       low decision). c1 shows 0.4 mV or less.
+     - minor
+     - Add c0 and c2 with loads at ss_cold to the memory test and carry the
+       term in the threshold error budget.
+     - None yet.
+     - Open. No case was written in this work.
+   * - R7-7
+     - ngspice passes m=N to a device but not to the model's mult, so the
+       fingers of a device share one mismatch draw. The landed c1 showed a
+       sigma of 12.9 mV that way and 7.0 mV with a draw per finger.
+     - serious
+     - Give every Monte Carlo a netlist copy with mult=N beside m=N.
+     - Offset bench (``benches.core.offset``, ``tests/test_offset.py``).
+     - Fixed in the bench. The views are unchanged.
+   * - R7-8
+     - No trim load gives c0 and c2 the 141.9 mV range they need at ss_cold
+       (41.4 mV of corner departure, four sigmas of 23.1 mV and the 8 mV
+       headroom). At 10 fF a node a c2 copy with 2 fF more on xp than on xn
+       does not flip inside 100 to 400 mV.
+     - serious
+     - The fix of T1.
+     - Trim-sensitivity probe (``benches.core.trim``), strict expected
+       failure in ``tests/test_core_budget.py``.
+     - Open, a listed miss.

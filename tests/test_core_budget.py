@@ -275,9 +275,23 @@ def test_best_takes_the_least_energy_that_passes(order):
     assert chosen.name == "cheap" and passing
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["timely_first", "timely_second"])
+def test_best_holds_the_delay_before_it_saves_energy(order):
+    points = [point("timely", 290.0, 1.19), point("late", 270.0, 1.21)]
+    chosen, passing = sweep.best([points[i] for i in order])
+    assert chosen.name == "timely" and not passing
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["cheaper_first", "cheaper_second"])
+def test_best_takes_the_least_energy_of_the_timely_misses(order):
+    points = [point("cheap", 280.0, 1.19), point("dear", 297.0, 1.05)]
+    chosen, passing = sweep.best([points[i] for i in order])
+    assert chosen.name == "cheap" and not passing
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["nearer_first", "nearer_second"])
-def test_best_takes_the_least_excess_when_none_passes(order):
-    points = [point("near", 180.0, 1.1), point("far", 170.0, 1.5)]
+def test_best_takes_the_least_excess_when_none_is_timely(order):
+    points = [point("near", 180.0, 1.25), point("far", 170.0, 1.5)]
     chosen, passing = sweep.best([points[i] for i in order])
     assert chosen.name == "near" and not passing
 

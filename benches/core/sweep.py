@@ -267,13 +267,18 @@ def excess(point, energy_fj=bench.ENERGY_TARGET_FJ, delay_ns=bench.DELAY_TARGET_
 
 
 def best(points, energy_fj=bench.ENERGY_TARGET_FJ, delay_ns=bench.DELAY_TARGET_NS):
-    """Least energy of the points that meet every target, else the least excess over them."""
+    """The least energy of the points that hold the delay target and decide in time.
+
+    The second value tells whether that point also holds the energy target.
+    Where no point holds the delay, the least summed excess is taken.
+    """
     measured = [point for point in points if not point.failure and point.energy and point.delays]
     if not measured:
         raise SweepError("no variant was measured, every run failed")
-    passing = [point for point in measured if meets(point, energy_fj, delay_ns)]
-    if passing:
-        return min(passing, key=lambda point: (point.energy_fj, point.delay_ns)), True
+    timely = [point for point in measured if point.delay_ns <= delay_ns and point.margin_ns >= 0]
+    if timely:
+        chosen = min(timely, key=lambda point: (point.energy_fj, point.delay_ns))
+        return chosen, meets(chosen, energy_fj, delay_ns)
     return min(measured, key=lambda point: (excess(point, energy_fj, delay_ns), point.energy_fj)), False
 
 
@@ -313,7 +318,7 @@ def main(argv=None):
         print(f"sweep failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(table(points)))
-    verdict = "meets every target" if passing else "misses, least excess"
+    verdict = "meets every target" if passing else "misses a target"
     print(f"best: {chosen.name} ({verdict})")
     return 0
 

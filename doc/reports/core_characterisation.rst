@@ -60,7 +60,9 @@ edge is missing or an energy is not positive.
 =========
 
 The figures of this section belong to the cores with Mu's gate at VDD, before
-the change to the lean threshold form. The lean cores are characterised at
+the change to the lean threshold form and before the resizing of every core
+(*Comparator Core Sizing*), which gives the figures of the sized cores with
+their load allowances. The lean cores are characterised at
 ff_hot and ss_cold in *Threshold Form Study*, section 4.
 
 2.1 Design thresholds at tt

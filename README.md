@@ -63,10 +63,10 @@ The device table in `blocks/cmpbank.py` comes from the sizing sweep, which runs 
 
 ```
 PYTHONPATH=. python3 -m benches.core.sweep round6 attempts floor --jobs 4
-PYTHONPATH=. python3 -m benches.core.budget views/netlist/cmp_c1.spice --corner ff_hot --trim 3.47
-PYTHONPATH=. python3 -m benches.core.targets views/netlist --jobs 3
+PYTHONPATH=. python3 -m benches.core.budget views/netlist/cmp_c1.spice --corner ff_hot --trim 3.37
+PYTHONPATH=. python3 -m benches.core.targets views/netlist --jobs 3 --stand-in 6.39
 PYTHONPATH=. python3 -m benches.core.offset views/netlist/cmp_c1.spice:0 --seeds tests/cases/offset_seeds.txt --jobs 3
-PYTHONPATH=. python3 -m benches.core.trim views/netlist/cmp_f6.spice:84.375 --range 60.6
+PYTHONPATH=. python3 -m benches.core.trim views/netlist/cmp_f6.spice:84.375 --range 62.8
 PYTHONPATH=. python3 -m benches.core.idle views/netlist/cmp_*.spice --corner ff_room
 ```
 
