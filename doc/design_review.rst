@@ -29,7 +29,9 @@ placement and pass DRC, LVS and extraction in the ``signoff`` command. Their
 thresholds are set by the lean form of Mu chosen by the threshold form study
 (*Threshold Form Study*), whose review is recorded in section 6. Their
 devices are sized against the energy and delay budget with load allowances
-for wiring and trim (*Comparator Core Sizing*), reviewed in section 7. The trim
+for wiring and trim (*Comparator Core Sizing*). The review of the sizing at
+commit 9eda82f is recorded in section 7, and the fit with the load
+allowances in place came after it. The trim
 arrays, the code register, the sequencer and the bank assembly are not built
 yet. Neither are the bank, idle, noise and trim benches, the planted faults or
 the guard-ring check. A row marked planned names the part whose arrival will
@@ -658,8 +660,9 @@ present and every decision right at 20 mV, that the sized c1 decides before
 CLK falls at ss_cold down to 0.1 mV of overdrive (the landed c1 decided
 0.18 ns after CLK fell at 20 mV), and that no PMOS at 0.15 um has the supply
 across it when idle. Its findings, and those found during the work, are
-listed in the table below. The figures of the sized design are in
-*Comparator Core Sizing*.
+listed in the table below. The fit with the load allowances in place, the
+trim loads and the targets of every core came after the review and were not
+reviewed. The figures of the sized design are in *Comparator Core Sizing*.
 
 .. list-table::
    :header-rows: 1
@@ -716,7 +719,13 @@ listed in the table below. The figures of the sized design are in
      - Record the exception with its figures.
      - Idle bench at ff_room (``benches.core.idle``).
      - Recorded. The sizing trades length against the leakage figure as the
-       work allowed. The idle rows of the specification are held at 27 C.
+       work allowed. The idle bench, with gmin lowered to 1e-15 S, gives
+       299 pA for the ten sized cores at ff_room against 184 pA landed
+       (*Comparator Core Sizing*, section 4.4). An operating point of the
+       landed c1 at the default gmin of 1e-12 S, made while the bench was
+       written, gave 91.6 pA against 18.3 pA, which would account for most
+       of the review's figure. The idle rows of the
+       specification are held at 27 C.
    * - R7-5
      - An operating point with a node set on q and qb alone settled at the
        metastable point of the NOR latch (q = qb = 0.856 V, 650 uA for ten

@@ -32,8 +32,9 @@ TRIM_NETS = ("xp", "xn")
 # ---------------------------------------------------------------------------
 # Trim load (fF on each integration node)
 # ---------------------------------------------------------------------------
-# The constant load that both trim arrays put on each integration node, from
-# the trim-sensitivity probe (benches.core.trim) at the range each core needs.
+# Half the constant sum of both trim arrays, which each integration node
+# carries at mid-scale, from the trim-sensitivity probe (benches.core.trim) at
+# the range each core needs.
 # The sizing sweep runs every variant at one load.
 
 SWEEP_TRIM_FF = 9.0

@@ -2,9 +2,9 @@
 .. core_sizing.rst  energy and delay sizing of the comparator cores
 .. ---------------------------------------------------------------------------
 
-=====================
+======================
 Comparator Core Sizing
-=====================
+======================
 
 1 Result
 ========
@@ -47,7 +47,7 @@ The figures against the targets of the work are listed in Table 2.
    delay at 20 mV, 1.2 ns or less, ss_cold     1.039 ns (f2)      yes
    delay at 20 mV, 1.2 ns or less, ss_hot      0.963 ns (c0)      yes
    trim range that c0 and c2 need              141.9 mV, no load  no
-   idle leakage at ff_room, 1 nA a core        30.3 pA or less    yes
+   idle leakage at ff_room, 1 nA a core        30.2 pA or less    yes
    ==========================================  =================  ===
 
 The energy target is out of reach for this circuit. With no trim load at all
@@ -78,8 +78,9 @@ after extraction. They are listed in Table 3.
    clkb, tail, s, r, q, qb, sp1, sp2           1.0
    ==========================================  ========
 
-The trim load is the constant load that both complementary trim arrays put on
-each integration node. It follows from the range that each core needs
+The two complementary trim arrays keep a constant sum of load on the two
+integration nodes, and the trim load is half of that sum, which each node
+carries at mid-scale. It follows from the range that each core needs
 (section 7) and from the transient trim-sensitivity probe
 (``benches/core/trim.py``). The probe searches the threshold of the loaded
 core with plus and minus 4 fF of imbalance at ss_cold, sizes the minimum-switch
@@ -106,11 +107,12 @@ the last seven.
 The sum of the groups is compared in every run with the charge drawn from
 the supplies, and a difference above 10% stops the bench. The rest, which is
 the charge of gates and wells tied to VDD, was 0.1 fJ or less in every run of
-this report. As a second method, 5 fF added to each integration node of c1 at
-tt raised the integration and regeneration groups together by 31.3 fJ,
-against 32.4 fJ for 2 C VDD squared (``tests/test_core_budget.py``). Part of
-that charge reaches xp and xn from the rn and rp reset switches through the
-latch NMOS, so the integration group alone rose by 28.5 fJ.
+this report. As a second method, 5 fF added to each integration node of the
+sized c1 at tt raised the integration and regeneration groups together by
+31.8 fJ, against 32.4 fJ for 2 C VDD squared (``tests/test_core_budget.py``,
+run with ``-s`` at commit 51fde51). Part of that charge reaches xp and xn
+from the rn and rp reset switches through the latch NMOS, so the integration
+group alone rose by 28.6 fJ.
 
 Table 4 gives the energy of c1 and of the outermost fine core f6 at ff_hot
 beside the budget of the plan.
@@ -125,7 +127,7 @@ beside the budget of the plan.
    output latch, inverters, 5 fF       15      70.4   70.5
    clock buffer and clock driver       25      78.1   78.1
    gates and wells                             -0.1   -0.1
-   total                               175     273.7  325.1
+   total (target of the work)          175     273.7  325.1
    ==================================  ======  =====  =====
 
 The figures come from ``PYTHONPATH=. python3 -m benches.core.budget
@@ -156,7 +158,7 @@ and f6 at ss_cold beside the budget of the plan.
    regeneration, to s or r                     0.270  0.268
    core, integration and regeneration  0.70    0.431  0.458
    output latch, s or r to OUTP        0.25    0.405  0.405
-   total                               1.20    0.997  1.025
+   total (target of the work)          1.20    0.997  1.025
    ==================================  ======  =====  =====
 
 The core and the clock buffer are inside their budgets and the output latch
@@ -175,9 +177,9 @@ of the device table, searches its threshold at each corner with the
 allowances in place and runs the budget bench about it at ff_hot, ss_cold and
 ss_hot. Each run is one ngspice process on one thread, and the variants run
 side by side. A variant that fails a run is listed with its failure and never
-chosen. The best point is the least energy among the points that meet the
-energy and delay targets and decide before CLK falls, or, where none does,
-the point with the least summed excess over them. Every variant of this
+chosen. The best point is the least energy among the points that hold the
+delay target at both delay corners and decide before CLK falls, or, where
+none does, the point with the least summed excess over the targets. Every variant of this
 section ran with 9 fF of trim load on each integration node, the load first
 estimated for a 70 mV range, which is heavier than any fine core needs after
 section 7.
@@ -277,20 +279,25 @@ for the compact tile work.
 
 Idle-off devices are those that are off with the supply across them while
 CLK is low. The plan (section 4.4) draws them at L of 0.25 um or more. The
-sized table draws idle-off NMOS at 0.15 um and idle-off PMOS at 0.20 um, and
-holds the plan's leakage budget of 10 nA for the ten tiles by the operating
-point of ``benches/core/idle.py`` at ff_room (CLK low, inputs at 0.9 V, both
-states of the output latch). The figures are given in Table 8.
+sized table draws idle-off NMOS at 0.15 um (0.20 um in the NOR latch, whose
+two gate heads need the room) and idle-off PMOS at 0.20 um. It holds the
+plan's leakage budget of 10 nA for the ten tiles by the operating point of
+``benches/core/idle.py`` at ff_room (CLK low, inputs at 0.9 V, both states of
+the output latch). The figures are given in Table 8, for the sized cores from
+``PYTHONPATH=. python3 -m benches.core.idle views/netlist/cmp_*.spice --corner
+ff_room`` at commit 51fde51 and for the landed cores from the same command on
+the views of 8dd7fb8~1.
 
 .. table:: Table 8. Idle supply current at ff_room, 1.98 V, 27 C
 
-   ======  ================  ===============
-   Core    Landed (pA)       Sized (pA)
-   ======  ================  ===============
-   c1      18.3              29.8
-   c2      18.7              30.3
-   f0      18.3              29.8
-   ======  ================  ===============
+   ==============  ================  ===============
+   Cores           Landed (pA)       Sized (pA)
+   ==============  ================  ===============
+   c0, c2          18.7              30.2
+   c1, f3          18.3              29.8
+   other fine      18.3              29.8
+   ten cores       184               299
+   ==============  ================  ===============
 
 The largest single leak is 7.0 pA in each 0.63/0.20 um PMOS that is off
 (buffers and the output inverter of the low output), most of it channel
