@@ -593,7 +593,8 @@ below.
        node capacitance. After the core sizing (section 7, R7-2, R7-8) c2
        sits 10.2% below its pole, its offset sigma is 23.1 mV over 50 seeds
        with a draw per finger, and the 5 mV offset moves the bare c2 from
-       229.2 to 245.1 mV. Needs a coarse form away from the pole.
+       229.2 to 245.1 mV (the unit test's case, run as a scratch script at
+       commit 4523828). Needs a coarse form away from the pole.
    * - T2
      - Near the pole the decision is not monotonic in the input. At fs a c2
        copy with its cross fingers 6% wider decides high at +400 mV and low
@@ -607,7 +608,8 @@ below.
        (``tests/test_threshold_pole.py``), with the nominal c2 as its
        passing partner.
      - Narrowed. After the core sizing the widened copy decides high at
-       +400 and +500 mV at fs (threshold 249.5 mV), so the unit test passes.
+       +400 and +500 mV at fs (threshold 249.5 mV in a scratch search of
+       the test's netlists, not kept), so the unit test passes.
        A copy 6% wider on the bare c2 of commit 9eda82f, 5.5% from the pole,
        decided low at +150 and +600 mV and high at +400 and +500 mV, so the
        fault returns wherever the pole comes within reach of mismatch. Open
