@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)
 all: build
 
 build:
-	$(PYTHON) -m oriel.compiler.build --out build
+	$(PYTHON) -m blocks.build --out build
 
 views: build
 	cp build/netlist/*.spice views/netlist/

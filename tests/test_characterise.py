@@ -29,7 +29,7 @@ ENERGY_RATIO = (0.7, 1.4)
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    subprocess.run([sys.executable, "-m", "oriel.compiler.build", "--out", str(out), *CELLS],
+    subprocess.run([sys.executable, "-m", "blocks.build", "--out", str(out), *CELLS],
                    cwd=ROOT, env=environment, check=True, capture_output=True)
     return out / "netlist"
 

@@ -12,7 +12,7 @@ GENERATOR = "benches.threshold.cores"
 
 
 def schematic(name, unbalance, form=cmpbank.FORM):
-    """Schematic netlist text of one core, as oriel.compiler.build writes it."""
+    """Schematic netlist text of one core, as blocks.build writes it."""
     return spice.subcircuit(core.core(name, cmpbank.SIZES, unbalance, form).circuit(), GENERATOR)
 
 

@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-from oriel.layout.placement import Placement
+from oriel.layout.compact import Compact
 from oriel.layout.primitives import Finger, Island
 
 PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN"]
@@ -46,6 +46,7 @@ class Unbalance:
 #        the other input; off dummy mirrored on the other node
 
 FORMS = ("vdd", "split", "own", "lean")
+PFLIP = True
 
 
 def check_form(form, unbalance=None):
@@ -90,7 +91,7 @@ def check_table(rows):
 def core(name, sizes, unbalance, form="vdd"):
     """Circuit and placement of one core.  unbalance None gives the 0 mV core."""
     check_form(form, unbalance)
-    p = Placement(name, PORTS)
+    p = Compact(name, PORTS)
 
     def size(role):
         return sizes[role]
@@ -141,9 +142,9 @@ def core(name, sizes, unbalance, form="vdd"):
     dev("MON2", NFET, "out_n", "OUTN", "q", "VSS")
     dev("MOP2", PFET, "out_p", "OUTN", "q", "VDD")
 
-    def island(kind, role, sd, fingers, down=()):
+    def island(kind, role, sd, fingers, down=(), wide=False):
         w, l, _ = size(role)
-        return Island(kind, w, l, list(sd), [Finger(d, g) for d, g in fingers], list(down))
+        return Island(kind, w, l, list(sd), [Finger(d, g) for d, g in fingers], list(down), wide=wide)
 
     def repeat(device, gate, count):
         return [(device, gate)] * count
@@ -160,53 +161,40 @@ def core(name, sizes, unbalance, form="vdd"):
     pair_sd = _shared_source("tail", [drain for _, _, drain in pair])
     pair_fingers = [(device, gate) for device, gate, _ in pair]
 
-    # stacks of one NMOS and one PMOS island, in signal order
-    tail_half = island(NFET, "tail", ["VSS", "tail"], [("MT", "clki")])
-    tail_mirror = island(NFET, "tail", ["tail", "VSS"], [("MT", "clki")])
+    # integration band: Mu sites outside the tail switches and the pair
+    tail_left = island(NFET, "tail", ["VSS", "tail"], [("MT", "clki")], ["tail"])
+    tail_right = island(NFET, "tail", ["tail", "VSS"], [("MT", "clki")], ["tail"])
     if n_tail != 2:
         raise ValueError("the tail switch is drawn as one finger on each side of the pair")
-    nmos = [
+    p.row("n", "VSS", [unbalance_islands[0], tail_left, island(NFET, "input", pair_sd, pair_fingers, ["tail"]),
+                       tail_right, unbalance_islands[1]])
+
+    # NMOS of the clock buffer, latch, buffers, NOR latch and outputs
+    p.row("n", "VSS", [
         island(NFET, "clock1_n", ["clkb", "VSS"], [("MCK1N", "CLK")]),
         island(NFET, "clock2_n", _alternate_sd("clki", "VSS", n_ck2), repeat("MCK2N", "clkb", n_ck2)),
-        tail_half,
-        unbalance_islands[0],
-        island(NFET, "input", pair_sd, pair_fingers, ["tail"]),
-        unbalance_islands[1],
-        tail_mirror,
         island(NFET, "latch_n", ["xp", "rn"], [("MLN1", "rp")]),
         island(NFET, "latch_n", ["rp", "xn"], [("MLN2", "rn")]),
-        island(NFET, "buffer_n", ["s", "VSS"], [("MBN1", "rn")]),
-        island(NFET, "buffer_n", ["VSS", "r"], [("MBN2", "rp")]),
+        island(NFET, "buffer_n", ["s", "VSS", "r"], [("MBN1", "rn"), ("MBN2", "rp")], wide=True),
         island(NFET, "nor_n", ["q", "VSS", "q"], [("MSN1A", "r"), ("MSN1B", "qb")]),
         island(NFET, "nor_n", ["qb", "VSS", "qb"], [("MSN2B", "q"), ("MSN2A", "s")]),
-        island(NFET, "out_n", ["OUTP", "VSS"], [("MON1", "qb")]),
-        island(NFET, "out_n", ["VSS", "OUTN"], [("MON2", "q")]),
-    ]
-    pmos = [
+        island(NFET, "out_n", ["OUTP", "VSS", "OUTN"], [("MON1", "qb"), ("MON2", "q")], wide=True),
+    ], flip=True)
+
+    # PMOS, gates facing the NMOS
+    p.row("p", "VDD", [
         island(PFET, "clock1_p", ["clkb", "VDD"], [("MCK1P", "CLK")]),
         island(PFET, "clock2_p", _alternate_sd("clki", "VDD", p_ck2), repeat("MCK2P", "clkb", p_ck2)),
-        None,
-        None,
-        island(PFET, "reset", ["xp", "VDD", "xn"], [("MRX1", "clki"), ("MRX2", "clki")]),
-        None,
-        None,
-        [island(PFET, "reset", ["rn", "VDD"], [("MRL1", "clki")]),
-         island(PFET, "latch_p", ["VDD", "rn"], [("MLP1", "rp")])],
-        [island(PFET, "latch_p", ["rp", "VDD"], [("MLP2", "rn")]),
-         island(PFET, "reset", ["VDD", "rp"], [("MRL2", "clki")])],
-        island(PFET, "buffer_p", ["s", "VDD"], [("MBP1", "rn")]),
-        island(PFET, "buffer_p", ["VDD", "r"], [("MBP2", "rp")]),
-        island(PFET, "nor_p", ["VDD", "sp1", "q"], [("MSP1A", "r"), ("MSP1B", "qb")]),
-        island(PFET, "nor_p", ["qb", "sp2", "VDD"], [("MSP2B", "q"), ("MSP2A", "s")]),
-        island(PFET, "out_p", ["OUTP", "VDD"], [("MOP1", "qb")]),
-        island(PFET, "out_p", ["VDD", "OUTN"], [("MOP2", "q")]),
-    ]
-    p.row("n", "VSS", nmos)
-    p.row("p", "VDD", pmos)
-    # Wires of different groups keep a free track between them, to cut the
-    # coupling between integration, regeneration, decision and clock nets.
-    p.separate(["xp", "xn", "tail", "INP", "INN"], ["rn"], ["rp"], ["s"], ["r"], ["q", "qb", "OUTP", "OUTN"],
-               ["clkb", "CLK", "clki"])
+        island(PFET, "reset", ["xp", "VDD", "rn"], [("MRX1", "clki"), ("MRL1", "clki")]),
+        island(PFET, "latch_p", ["rn", "VDD"], [("MLP1", "rp")]),
+        island(PFET, "latch_p", ["VDD", "rp"], [("MLP2", "rn")]),
+        island(PFET, "reset", ["rp", "VDD", "xn"], [("MRL2", "clki"), ("MRX2", "clki")]),
+        island(PFET, "buffer_p", ["s", "VDD", "r"], [("MBP1", "rn"), ("MBP2", "rp")], wide=True),
+        island(PFET, "nor_p", ["qb", "sp2", "VDD", "sp1", "q"],
+               [("MSP2B", "q"), ("MSP2A", "s"), ("MSP1A", "r"), ("MSP1B", "qb")]),
+        island(PFET, "out_p", ["OUTP", "VDD", "OUTN"], [("MOP1", "qb"), ("MOP2", "q")], wide=True),
+    ], flip=PFLIP)
+
     p.reserve("trim_p", sizes["trim_room"][0])
     p.reserve("trim_n", sizes["trim_room"][0])
     return p

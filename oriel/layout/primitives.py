@@ -70,6 +70,7 @@ class Island:
     fingers: list
     down: list = field(default_factory=list)
     internal: set = field(default_factory=set)
+    wide: bool = False      # widen inner regions so that separate gate heads keep poly spacing
 
     def __post_init__(self):
         if len(self.sd_nets) != len(self.fingers) + 1:
@@ -79,13 +80,19 @@ class Island:
             raise ValueError(f"fingers of L = {self.l} nm are too close for separate gate heads")
 
     @property
+    def inner(self):
+        if self.wide:
+            return sky130.snap(max(INNER_REGION, HEAD_W + rule("poly.2") - self.l))
+        return INNER_REGION
+
+    @property
     def pitch(self):
-        return self.l + INNER_REGION
+        return self.l + self.inner
 
     @property
     def width(self):
         n = len(self.fingers)
-        return 2 * END_REGION + n * self.l + (n - 1) * INNER_REGION
+        return 2 * END_REGION + n * self.l + (n - 1) * self.inner
 
     def gate_x(self, index):
         return END_REGION + index * self.pitch
@@ -93,7 +100,7 @@ class Island:
     def region_centre(self, index):
         if index == 0:
             return END_REGION - rule("licon.11") - LICON // 2
-        return self.gate_x(index - 1) + self.l + rule("licon.11") + LICON // 2
+        return self.gate_x(index - 1) + self.l + self.inner // 2
 
     def gate_nets(self):
         nets = []

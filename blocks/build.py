@@ -12,7 +12,7 @@ from oriel.layout import gds
 from oriel.netlist import spice
 from oriel.sizing import threshold
 
-GENERATOR = "oriel.compiler.build"
+GENERATOR = "blocks.build"
 
 
 def core_cells():
