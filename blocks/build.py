@@ -27,13 +27,26 @@ def core_cells():
     return cells
 
 
+def core_frame(cells):
+    """Width and height of the largest core, which sets the tile pitch of the bank."""
+    width = height = 0
+    for placement in cells.values():
+        drawn = placement.layout()
+        core = drawn.shapes.bbox()
+        room = sum(box.width for box in drawn.reserved.values())
+        width, height = max(width, core.width - room), max(height, core.height)
+    return width, height
+
+
 def build(out, only=None):
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlist").mkdir(parents=True, exist_ok=True)
+    frame = core_frame(core_cells())
     for name, placement in core_cells().items():
         if only and name not in only:
             continue
+        placement.frame = frame
         drawn = placement.layout()
         gds.write(drawn.shapes, name, out / "gds" / f"{name}.gds")
         (out / "netlist" / f"{name}.spice").write_text(spice.subcircuit(placement.circuit(), GENERATOR))

@@ -161,13 +161,10 @@ def core(name, sizes, unbalance, form="vdd"):
     pair_sd = _shared_source("tail", [drain for _, _, drain in pair])
     pair_fingers = [(device, gate) for device, gate, _ in pair]
 
-    # integration band: Mu sites outside the tail switches and the pair
-    tail_left = island(NFET, "tail", ["VSS", "tail"], [("MT", "clki")], ["tail"])
-    tail_right = island(NFET, "tail", ["tail", "VSS"], [("MT", "clki")], ["tail"])
-    if n_tail != 2:
-        raise ValueError("the tail switch is drawn as one finger on each side of the pair")
-    p.row("n", "VSS", [unbalance_islands[0], tail_left, island(NFET, "input", pair_sd, pair_fingers, ["tail"]),
-                       tail_right, unbalance_islands[1]])
+    # integration band: tail switch on the clock side, Mu sites beside the pair
+    tail = island(NFET, "tail", _alternate_sd("VSS", "tail", n_tail), repeat("MT", "clki", n_tail), ["tail"])
+    p.row("n", "VSS", [tail, unbalance_islands[0], island(NFET, "input", pair_sd, pair_fingers, ["tail"]),
+                       unbalance_islands[1]])
 
     # NMOS of the clock buffer, latch, buffers, NOR latch and outputs
     p.row("n", "VSS", [
@@ -176,15 +173,15 @@ def core(name, sizes, unbalance, form="vdd"):
         island(NFET, "latch_n", ["xp", "rn"], [("MLN1", "rp")]),
         island(NFET, "latch_n", ["rp", "xn"], [("MLN2", "rn")]),
         island(NFET, "buffer_n", ["s", "VSS", "r"], [("MBN1", "rn"), ("MBN2", "rp")], wide=True),
-        island(NFET, "nor_n", ["q", "VSS", "q"], [("MSN1A", "r"), ("MSN1B", "qb")]),
-        island(NFET, "nor_n", ["qb", "VSS", "qb"], [("MSN2B", "q"), ("MSN2A", "s")]),
+        island(NFET, "nor_n", ["VSS", "q", "VSS", "qb", "VSS"],
+               [("MSN1A", "r"), ("MSN1B", "qb"), ("MSN2B", "q"), ("MSN2A", "s")]),
         island(NFET, "out_n", ["OUTP", "VSS", "OUTN"], [("MON1", "qb"), ("MON2", "q")], wide=True),
     ], flip=True)
 
     # PMOS, gates facing the NMOS
     p.row("p", "VDD", [
         island(PFET, "clock1_p", ["clkb", "VDD"], [("MCK1P", "CLK")]),
-        island(PFET, "clock2_p", _alternate_sd("clki", "VDD", p_ck2), repeat("MCK2P", "clkb", p_ck2)),
+        island(PFET, "clock2_p", _alternate_sd("VDD", "clki", p_ck2), repeat("MCK2P", "clkb", p_ck2)),
         island(PFET, "reset", ["xp", "VDD", "rn"], [("MRX1", "clki"), ("MRL1", "clki")]),
         island(PFET, "latch_p", ["rn", "VDD"], [("MLP1", "rp")]),
         island(PFET, "latch_p", ["VDD", "rp"], [("MLP2", "rn")]),

@@ -67,7 +67,7 @@ class Band:
     def gate_y(self, track):
         if track == 0:
             return self.head_y
-        return self.head_y - 480 - (track - 1) * TRACK_PITCH
+        return self.head_y - track * TRACK_PITCH
 
     def y_of(self, channel, track):
         return {"down": self.down_y, "up": self.up_y, "gate": self.gate_y}[channel](track)
@@ -124,6 +124,9 @@ class Compact(Placement):
     band of the same polarity, so the rings of one polarity form a ladder.
     """
 
+    # least width and height of the core part, so that every tile of a bank has one pitch
+    frame = None
+
     def row(self, polarity, ring_net, islands, flip=False, anchor=None):
         """Add a band.  flip puts the gates below the diffusion; anchor is (island, "centre" or "before"),
         the point that lines up with the anchors of the other bands."""
@@ -147,8 +150,8 @@ class Compact(Placement):
                     continue
                 channel = "down" if net in island.down else "up"
                 pins.append(Pin(net, x + island.region_centre(index), channel))
-            for index, finger in enumerate(island.fingers):
-                pins.append(Pin(finger.gate, x + _head_centre(island, index), "gate"))
+            for index in _tapped_heads(island):
+                pins.append(Pin(island.fingers[index].gate, x + _head_centre(island, index), "gate"))
             x += island.width + ISLAND_GAP
         return pins
 
@@ -336,12 +339,15 @@ class Compact(Placement):
             ports[net] = box
 
         box = shapes.bbox()
+        width, height = box.width, box.height
+        if self.frame:
+            width, height = max(width, self.frame[0]), max(height, self.frame[1])
         reserved = {}
-        x = box.x1
+        x = box.x0 + width
         for name, room in self.reserved:
-            reserved[name] = Box(x, box.y0, x + room, box.y1)
+            reserved[name] = Box(x, box.y0, x + room, box.y0 + height)
             x += room
-        shapes.add("boundary", Box(box.x0, box.y0, x, box.y1))
+        shapes.add("boundary", Box(box.x0, box.y0, x, box.y0 + height))
         return Layout(shapes, ports, rings, groups, reserved, wiring)
 
     @staticmethod
@@ -402,6 +408,13 @@ def _flipped(shapes):
     return mirrored
 
 
+def _tapped_heads(island):
+    """Heads that carry a contact up to a track.  A strapped island needs only its middle one."""
+    if island.strapped():
+        return [len(island.fingers) // 2]
+    return list(range(len(island.fingers)))
+
+
 def _head_centre(island, index):
     return island.gate_x(index) + island.l // 10 * 5
 
@@ -448,11 +461,14 @@ def _draw_island(island, x0, levels, head_y):
                                head_y + prim.HEAD_H // 2))
         shapes.add("li1", Box(centres[0] - half_licon - enclose, head_y - half_licon,
                               centres[-1] + half_licon + enclose, head_y + half_licon))
-    for finger, cx in zip(island.fingers, centres):
+    tapped = _tapped_heads(island)
+    for index, (finger, cx) in enumerate(zip(island.fingers, centres)):
         gx = cx - l // 10 * 5
         if not island.strapped():
             shapes.add("poly", Box(min(gx, cx - prim.HEAD_W // 2), head_y - prim.HEAD_H // 2,
                                    max(gx + l, cx + prim.HEAD_W // 2), head_y + prim.HEAD_H // 2))
+        if index not in tapped:
+            continue
         bar_y = levels[("gate", finger.gate)]
         shapes.add("li1", Box(cx - half_licon, min(bar_y, head_y) - half_licon - enclose,
                               cx + half_licon, head_y + half_licon + enclose))
