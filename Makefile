@@ -5,7 +5,7 @@
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all build test unit signoff views clean
+.PHONY: all build test unit rings signoff views clean
 
 all: build
 
@@ -18,12 +18,15 @@ views: build
 unit: build
 	$(PYTHON) -m pytest -q tests
 
+rings: build
+	$(PYTHON) -m oriel.checks.rings build/gds/*.gds
+
 # Signoff runs even when it fails, so that the pending list is always printed.
 signoff: build
 	status=0; signoff run signoff/cmpbank.toml || status=$$?; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-test: unit signoff
+test: unit rings signoff
 
 clean:
 	rm -rf build

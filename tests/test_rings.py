@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from blocks import cmpbank
 from oriel.checks import rings
 from oriel.checks.rings import RingCheckError, check_cell
 from oriel.layout import gds
@@ -19,7 +20,7 @@ from oriel.layout.shapes import Box, Shapes
 from oriel.tech.sky130 import rule
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILT = sorted((ROOT / "build" / "gds").glob("cmp_*.gds"))
+BUILT = [ROOT / "build" / "gds" / f"cmp_{name}.gds" for name, _, _ in cmpbank.THRESHOLDS]
 CLEAR = 300
 SIDE = {"bottom": 0, "top": 1, "left": 2, "right": 3}
 
@@ -343,8 +344,9 @@ def test_cli_cell_option(tmp_path, capsys):
 # Built cells
 # ---------------------------------------------------------------------------
 
-@pytest.mark.skipif(not (ROOT / "build" / "gds" / "cmp_c1.gds").exists(), reason="run make build first")
 def test_built_cells_pass():
+    missing = [path for path in BUILT if not path.is_file()]
+    assert not missing, f"run make build first, missing {missing}"
     run = subprocess.run([sys.executable, "-m", "oriel.checks.rings", *map(str, BUILT)],
                          cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
