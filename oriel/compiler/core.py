@@ -46,7 +46,6 @@ class Unbalance:
 #        the other input; off dummy mirrored on the other node
 
 FORMS = ("vdd", "split", "own", "lean")
-PFLIP = True
 
 
 def check_form(form, unbalance=None):
@@ -112,7 +111,9 @@ def core(name, sizes, unbalance, form="vdd"):
     dev("MIP", NFET, "input", "xp", "INP", "tail")
     dev("MIN", NFET, "input", "xn", "INN", "tail")
     dev("MDI", NFET, "input", "tail", "VSS", "tail")
-    unbalance_islands = [_site(p, site) for site in _sites(sizes, unbalance, form)]
+    # the site on xp sits left of the pair and the one on xn right of it, so c0 and c2 are mirror images
+    sites = sorted(_sites(sizes, unbalance, form), key=lambda site: site.node != "xp")
+    unbalance_islands = [_site(p, site) for site in sites]
 
     # regeneration
     dev("MLN1", NFET, "latch_n", "rn", "rp", "xp")
@@ -166,7 +167,7 @@ def core(name, sizes, unbalance, form="vdd"):
     p.row("n", "VSS", [tail, unbalance_islands[0], island(NFET, "input", pair_sd, pair_fingers, ["tail"]),
                        unbalance_islands[1]])
 
-    # NMOS of the clock buffer, latch, buffers, NOR latch and outputs
+    # NMOS of the clock buffer, latch, buffers, NOR latch and outputs, drains facing the pair
     p.row("n", "VSS", [
         island(NFET, "clock1_n", ["clkb", "VSS"], [("MCK1N", "CLK")]),
         island(NFET, "clock2_n", _alternate_sd("clki", "VSS", n_ck2), repeat("MCK2N", "clkb", n_ck2)),
@@ -178,7 +179,7 @@ def core(name, sizes, unbalance, form="vdd"):
         island(NFET, "out_n", ["OUTP", "VSS", "OUTN"], [("MON1", "qb"), ("MON2", "q")], wide=True),
     ], flip=True)
 
-    # PMOS, gates facing the NMOS
+    # every PMOS, drains facing the NMOS gates
     p.row("p", "VDD", [
         island(PFET, "clock1_p", ["clkb", "VDD"], [("MCK1P", "CLK")]),
         island(PFET, "clock2_p", _alternate_sd("VDD", "clki", p_ck2), repeat("MCK2P", "clkb", p_ck2)),
@@ -190,7 +191,8 @@ def core(name, sizes, unbalance, form="vdd"):
         island(PFET, "nor_p", ["qb", "sp2", "VDD", "sp1", "q"],
                [("MSP2B", "q"), ("MSP2A", "s"), ("MSP1A", "r"), ("MSP1B", "qb")]),
         island(PFET, "out_p", ["OUTP", "VDD", "OUTN"], [("MOP1", "qb"), ("MOP2", "q")], wide=True),
-    ], flip=PFLIP)
+    ], flip=True)
+
 
     p.reserve("trim_p", sizes["trim_room"][0])
     p.reserve("trim_n", sizes["trim_room"][0])

@@ -13,6 +13,7 @@ ISLAND_GAP = rule("difftap.3") + 70
 TRACK_W = rule("via.1a") + 2 * rule("via.4a")                  # met1 track around a via1, long side wider
 TRACK_END = rule("via.1a") // 2 + rule("via.5a")                # track beyond its last pin or via
 TRACK_PITCH = TRACK_W + rule("m1.2")
+STRIP_CLEAR = rule("m1.2") + 20                                  # band edge to the supply strip
 # Pins of different nets on one track keep this much between their centres.
 TRACK_ROOM = 2 * TRACK_END + rule("m1.2") + 20
 CHANNELS = ("gate", "down", "up")     # bottom to top of a band that is not flipped
@@ -32,7 +33,6 @@ class Band:
     ring_net: str
     islands: list
     flip: bool = False
-    anchor: tuple = None
     xs: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)   # (channel, net) -> track index
     counts: dict = field(default_factory=dict)   # channel -> tracks in use, rails aside
@@ -77,18 +77,6 @@ class Band:
         index = CHANNELS.index(channel)
         return 2 - index if self.flip else index
 
-    @property
-    def anchor_x(self):
-        if self.anchor is None:
-            return self.width // 2
-        index, where = self.anchor
-        x = sum(island.width + ISLAND_GAP for island in self.islands[:index])
-        if where == "centre":
-            return snap(x + self.islands[index].width / 2)
-        if where == "before":
-            return snap(x - ISLAND_GAP / 2)
-        raise ValueError(f"unknown anchor {where!r}")
-
     def rail_y(self, channel):
         # the strap to the ring encloses its contacts by 60 nm, so the rail sits 30 nm further out
         y = self.y_of(channel, self.counts[channel])
@@ -120,20 +108,20 @@ class _Vertical:
 class Compact(Placement):
     """Bands of islands with met1 tracks beside each band and met2 between them.
 
-    Rows are bands, bottom first. A band's ring shares its side with the next
-    band of the same polarity, so the rings of one polarity form a ladder.
+    Rows are bands, bottom first, each centred on the widest. Neighbouring bands
+    of one polarity sit in one guard ring, with a met1 supply strip between them.
+    A band has its gate heads and gate tracks below the diffusion and its source
+    and drain tracks above it; a flipped band is drawn upside down.
     """
 
     # least width and height of the core part, so that every tile of a bank has one pitch
     frame = None
 
-    def row(self, polarity, ring_net, islands, flip=False, anchor=None):
-        """Add a band.  flip puts the gates below the diffusion; anchor is (island, "centre" or "before"),
-        the point that lines up with the anchors of the other bands."""
+    def row(self, polarity, ring_net, islands, flip=False):
         for island in islands:
             if ring_net in island.down:
                 raise ValueError(f"{self.name}: {ring_net} is strapped to its ring above the diffusion")
-        self.rows.append(Band(polarity, ring_net, list(islands), flip, anchor))
+        self.rows.append(Band(polarity, ring_net, list(islands), flip))
 
     # -----------------------------------------------------------------------
     # Pins and channels
@@ -175,13 +163,12 @@ class Compact(Placement):
             for island in band.islands:
                 island.internal = {n for n in island.sd_nets if n in internal}
 
-        left = max(band.anchor_x for band in self.rows)
-        width = left + max(band.width - band.anchor_x for band in self.rows)
+        width = max(band.width for band in self.rows)
         pins = {}
         for index, band in enumerate(self.rows):
             found = self._pins(band)
             self._check_supplies(band, found)
-            shift = left - band.anchor_x
+            shift = snap((width - band.width) / 2)
             band.xs = [x + shift for x in band.xs]
             for pin in found:
                 pin.x += shift
@@ -208,6 +195,9 @@ class Compact(Placement):
         placed = []
         for net, low, high in wanted:
             ranges = [(min(xs), max(xs)) for xs in spans[net].values()]
+            # a track stretched to the column must stay inside the ring of its band
+            inside = [self._ring_span(key // 3) for key in spans[net]]
+            first, last = max(lo for lo, _ in inside), min(hi for _, hi in inside)
             centre = (min(r[0] for r in ranges) + max(r[1] for r in ranges)) / 2
 
             def cost(k):
@@ -216,7 +206,7 @@ class Compact(Placement):
                 beside = sum(1 for v in placed if not (v.high < low or high < v.low) and abs(v.x - x) < 2 * pitch)
                 return (sum(max(0, lo - x, x - hi) for lo, hi in ranges) + 400 * beside, abs(x - centre), k)
 
-            for k in sorted(range(0, width // pitch + 1), key=cost):
+            for k in sorted(range(-(-first // pitch), last // pitch + 1), key=cost):
                 x = k * pitch
                 if all(v.high < low or high < v.low or abs(v.x - x) >= pitch for v in placed):
                     placed.append(_Vertical(net, x, low, high))
@@ -224,6 +214,18 @@ class Compact(Placement):
             else:
                 raise ValueError(f"{self.name}: no free column for {net}")
         return {v.net: v for v in placed}
+
+    def _ring_span(self, index):
+        """Left and right ends of the islands inside the ring of a band."""
+        polarity = self.rows[index].polarity
+        first = last = index
+        while first > 0 and self.rows[first - 1].polarity == polarity:
+            first -= 1
+        while last + 1 < len(self.rows) and self.rows[last + 1].polarity == polarity:
+            last += 1
+        group = self.rows[first:last + 1]
+        return (min(band.xs[0] for band in group),
+                max(band.xs[-1] + band.islands[-1].width for band in group))
 
     def _assign_tracks(self, pins, verticals):
         for index, band in enumerate(self.rows):
@@ -262,39 +264,53 @@ class Compact(Placement):
         groups = []
         wiring = {}
         channel_y = {}
-        previous = None
-
-        # rings of one ladder share their left and right sides
-        spans = {}
-        start = 0
+        # bands of one polarity share one ring, with a supply strip between them
+        groups_of = []
         for index, band in enumerate(self.rows):
-            if index + 1 == len(self.rows) or self.rows[index + 1].polarity != band.polarity:
-                ladder = range(start, index + 1)
-                left = min(self.rows[k].xs[0] for k in ladder)
-                right = max(self.rows[k].xs[-1] + self.rows[k].islands[-1].width for k in ladder)
-                spans.update({k: (left, right) for k in ladder})
-                start = index + 1
-
-        for index, band in enumerate(self.rows):
-            # ring, sharing its lower side with a band of the same polarity below
-            if previous is None:
-                outer_y0 = 0
-            elif previous[0].polarity == band.polarity:
-                outer_y0 = previous[1].y1 - prim.TAP_W
+            if groups_of and self.rows[groups_of[-1][-1]].polarity == band.polarity:
+                groups_of[-1].append(index)
             else:
-                outer_y0 = previous[1].y1 + ROW_GAP[(previous[0].polarity, band.polarity)]
-            low, high = (-band.top, -band.bottom) if band.flip else (band.bottom, band.top)
-            base = outer_y0 + prim.TAP_W + RING_CLEAR - low
-            left, right = spans[index]
-            outer = Box(left - RING_CLEAR - prim.TAP_W, outer_y0, right + RING_CLEAR + prim.TAP_W,
-                        base + high + RING_CLEAR + prim.TAP_W)
-            shapes.extend(prim.draw_ring(outer, band.ring_polarity))
-            if band.polarity == "p":
-                shapes.add("nwell", outer.grown(rule("difftap.8")))
-            rings.append((outer, band.ring_polarity, band.ring_net))
-            previous = (band, outer)
+                groups_of.append([index])
 
-            drawn = self._draw_band(band)
+        bases = {}
+        targets = {}
+        outer = None
+        for group in groups_of:
+            polarity = self.rows[group[0]].polarity
+            if outer is None:
+                outer_y0 = 0
+            else:
+                outer_y0 = outer.y1 + ROW_GAP[(self.rows[group[0] - 1].polarity, polarity)]
+            y = outer_y0 + prim.TAP_W + RING_CLEAR
+            strips = []
+            for position, index in enumerate(group):
+                band = self.rows[index]
+                if position:
+                    strips.append(y + STRIP_CLEAR + TRACK_W // 2)
+                    y = strips[-1] + TRACK_W // 2 + STRIP_CLEAR
+                low, high = (-band.top, -band.bottom) if band.flip else (band.bottom, band.top)
+                bases[index] = y - low
+                y = bases[index] + high
+            left = min(self.rows[k].xs[0] for k in group)
+            right = max(self.rows[k].xs[-1] + self.rows[k].islands[-1].width for k in group)
+            outer = Box(left - RING_CLEAR - prim.TAP_W, outer_y0, right + RING_CLEAR + prim.TAP_W,
+                        y + RING_CLEAR + prim.TAP_W)
+            ring_net = self.rows[group[0]].ring_net
+            shapes.extend(prim.draw_ring(outer, self.rows[group[0]].ring_polarity))
+            if polarity == "p":
+                shapes.add("nwell", outer.grown(rule("difftap.8")))
+            rings.append((outer, self.rows[group[0]].ring_polarity, ring_net))
+            for strip in strips:
+                shapes.add("met1", Box(outer.x0 + prim.TAP_W // 2, strip - TRACK_W // 2,
+                                       outer.x1 - prim.TAP_W // 2, strip + TRACK_W // 2))
+            levels = [outer.y0 + prim.TAP_W // 2] + strips + [outer.y1 - prim.TAP_W // 2]
+            for position, index in enumerate(group):
+                targets[index] = (levels[position], levels[position + 1])
+
+        for index, band in enumerate(self.rows):
+            base = bases[index]
+            lower, upper = (target - base for target in targets[index])
+            drawn = self._draw_band(band, *((-upper, -lower) if band.flip else (lower, upper)))
             if band.flip:
                 drawn = _flipped(drawn)
             shapes.extend(drawn, 0, base)
@@ -351,8 +367,12 @@ class Compact(Placement):
         return Layout(shapes, ports, rings, groups, reserved, wiring)
 
     @staticmethod
-    def _draw_band(band):
-        """Islands, implant, rails and tracks of a band, diffusion bottom at y = 0."""
+    def _draw_band(band, below, above):
+        """Islands, implant, rails and tracks of a band, diffusion bottom at y = 0.
+
+        below and above are the levels of the supply wires that the straps of
+        the band reach, in the same frame.
+        """
         shapes = Shapes()
         levels = {}
         for (channel, net), track in band.tracks.items():
@@ -371,8 +391,6 @@ class Compact(Placement):
 
         # a strap from each supply pin to the ring side
         half = prim.LICON // 2 + rule("m1.4")
-        below = band.bottom - RING_CLEAR - prim.TAP_W // 2
-        above = band.top + RING_CLEAR + prim.TAP_W // 2
         for x in band.rails["up"]:
             bottom = band.rail_y("up") - prim.BAR // 2
             shapes.add("met1", Box(x - half, bottom, x + half, above))
