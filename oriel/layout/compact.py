@@ -120,7 +120,7 @@ class Compact(Placement):
     def row(self, polarity, ring_net, islands, flip=False):
         for island in islands:
             if ring_net in island.down:
-                raise ValueError(f"{self.name}: {ring_net} is strapped to its ring above the diffusion")
+                raise ValueError(f"{self.name}: {ring_net} must reach its ring from above the diffusion, not below")
         self.rows.append(Band(polarity, ring_net, list(islands), flip))
 
     # -----------------------------------------------------------------------
@@ -175,6 +175,7 @@ class Compact(Placement):
             pins[index] = found
 
         verticals = self._verticals(pins, width)
+        self.columns = verticals
         self._assign_tracks(pins, verticals)
         return self._draw(pins, verticals, width)
 
@@ -360,8 +361,10 @@ class Compact(Placement):
             width, height = max(width, self.frame[0]), max(height, self.frame[1])
         reserved = {}
         x = box.x0 + width
+        # trim sites beside the ring that holds the integration nodes
+        site = rings[0][0]
         for name, room in self.reserved:
-            reserved[name] = Box(x, box.y0, x + room, box.y0 + height)
+            reserved[name] = Box(x, site.y0, x + room, site.y1)
             x += room
         shapes.add("boundary", Box(box.x0, box.y0, x, box.y0 + height))
         return Layout(shapes, ports, rings, groups, reserved, wiring)
