@@ -162,16 +162,22 @@ def core(name, sizes, unbalance, form="vdd"):
     pair_sd = _shared_source("tail", [drain for _, _, drain in pair])
     pair_fingers = [(device, gate) for device, gate, _ in pair]
 
-    # integration band: tail switch on the clock side, Mu sites beside the pair
-    tail = island(NFET, "tail", _alternate_sd("VSS", "tail", n_tail), repeat("MT", "clki", n_tail), ["tail"])
-    p.row("n", "VSS", [tail, unbalance_islands[0], island(NFET, "input", pair_sd, pair_fingers, ["tail"]),
-                       unbalance_islands[1]])
+    if n_tail % 2:
+        raise ValueError("the tail switch is split evenly between the two sides of the pair")
 
-    # NMOS of the clock buffer, latch, buffers, NOR latch and outputs, drains facing the pair
+    def tail():
+        sd = _alternate_sd("VSS", "tail", n_tail // 2)
+        return island(NFET, "tail", sd, repeat("MT", "clki", n_tail // 2), ["tail"])
+
+    # integration band: tail switches outside the Mu sites, pair in the middle
+    p.row("n", "VSS", [tail(), unbalance_islands[0], island(NFET, "input", pair_sd, pair_fingers, ["tail"]),
+                       unbalance_islands[1], tail()])
+
+    # NMOS of the latch with the clock buffer between its halves, then buffers, NOR latch and outputs
     p.row("n", "VSS", [
-        island(NFET, "clock1_n", ["clkb", "VSS"], [("MCK1N", "CLK")]),
-        island(NFET, "clock2_n", _alternate_sd("clki", "VSS", n_ck2), repeat("MCK2N", "clkb", n_ck2)),
         island(NFET, "latch_n", ["xp", "rn"], [("MLN1", "rp")]),
+        island(NFET, "clock1_n", ["clkb", "VSS"], [("MCK1N", "CLK")]),
+        island(NFET, "clock2_n", _alternate_sd("VSS", "clki", n_ck2), repeat("MCK2N", "clkb", n_ck2)),
         island(NFET, "latch_n", ["rp", "xn"], [("MLN2", "rn")]),
         island(NFET, "buffer_n", ["s", "VSS", "r"], [("MBN1", "rn"), ("MBN2", "rp")], wide=True),
         island(NFET, "nor_n", ["VSS", "q", "VSS", "qb", "VSS"],
@@ -181,10 +187,10 @@ def core(name, sizes, unbalance, form="vdd"):
 
     # every PMOS, drains facing the NMOS gates
     p.row("p", "VDD", [
-        island(PFET, "clock1_p", ["clkb", "VDD"], [("MCK1P", "CLK")]),
-        island(PFET, "clock2_p", _alternate_sd("VDD", "clki", p_ck2), repeat("MCK2P", "clkb", p_ck2)),
         island(PFET, "reset", ["xp", "VDD", "rn"], [("MRX1", "clki"), ("MRL1", "clki")]),
         island(PFET, "latch_p", ["rn", "VDD"], [("MLP1", "rp")]),
+        island(PFET, "clock1_p", ["clkb", "VDD"], [("MCK1P", "CLK")]),
+        island(PFET, "clock2_p", _alternate_sd("VDD", "clki", p_ck2), repeat("MCK2P", "clkb", p_ck2)),
         island(PFET, "latch_p", ["VDD", "rp"], [("MLP2", "rn")]),
         island(PFET, "reset", ["rp", "VDD", "xn"], [("MRL2", "clki"), ("MRX2", "clki")]),
         island(PFET, "buffer_p", ["s", "VDD", "r"], [("MBP1", "rn"), ("MBP2", "rp")], wide=True),
@@ -192,7 +198,6 @@ def core(name, sizes, unbalance, form="vdd"):
                [("MSP2B", "q"), ("MSP2A", "s"), ("MSP1A", "r"), ("MSP1B", "qb")]),
         island(PFET, "out_p", ["OUTP", "VDD", "OUTN"], [("MOP1", "qb"), ("MOP2", "q")], wide=True),
     ], flip=True)
-
 
     p.reserve("trim_p", sizes["trim_room"][0])
     p.reserve("trim_n", sizes["trim_room"][0])
