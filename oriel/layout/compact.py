@@ -239,6 +239,7 @@ class Compact(Placement):
                     band.rails[pin.channel].append(pin.x)
                     continue
                 spans.setdefault((pin.channel, pin.net), []).append(pin.x)
+            counts = {key: len(xs) for key, xs in spans.items()}
             for (channel, net), xs in spans.items():
                 vertical = verticals.get(net)
                 if vertical and vertical.low <= 3 * index + band.order(channel) <= vertical.high:
@@ -257,6 +258,16 @@ class Compact(Placement):
                         ends.append(x1)
                     band.tracks[(channel, net)] = track
                 band.counts[channel] = len(ends)
+
+                # tracks with the most pins go nearest the diffusion, to keep the straps short
+                pins_on = [0] * len(ends)
+                for (c, net), xs in counts.items():
+                    if c == channel:
+                        pins_on[band.tracks[(c, net)]] += xs
+                order = sorted(range(len(ends)), key=lambda track: (-pins_on[track], track))
+                place = {old: new for new, old in enumerate(order)}
+                for key in [key for key in band.tracks if key[0] == channel]:
+                    band.tracks[key] = place[band.tracks[key]]
             band.spans = {key: (min(xs), max(xs)) for key, xs in spans.items()}
 
     def _draw(self, pins, verticals, width):
