@@ -411,8 +411,14 @@ def test_targets_refuse_unknown_core_and_missing_netlist(tmp_path):
 
 
 def test_chosen_point_is_the_bank_table():
+    # The compact tile splits the tail switch and clock2_p into more, narrower
+    # fingers, so a role matches when its length and total width do.
     from blocks import cmpbank
-    assert sweep.sizes_of(sweep.SETS["round6"]["chosen"]) == cmpbank.SIZES
+    chosen = sweep.sizes_of(sweep.SETS["round6"]["chosen"])
+    assert chosen.keys() == cmpbank.SIZES.keys()
+    for role, (w, l, fingers) in cmpbank.SIZES.items():
+        chosen_w, chosen_l, chosen_fingers = chosen[role]
+        assert (l, w * fingers) == (chosen_l, chosen_w * chosen_fingers), role
 
 
 def test_stand_in_trim_load_only_for_a_core_without_one():

@@ -22,12 +22,15 @@ def test_extracted_c1_delay_at_tt(extracted, tmp_path):
     assert measured(extracted("cmp_c1"), "tt", tmp_path).worst_ns <= DELAY_NS
 
 
-@pytest.mark.xfail(strict=True, reason="the extracted cmp_c1 draws 301 fJ a decision at tt with its inputs held")
+@pytest.mark.xfail(strict=True,
+                   reason="the extracted cmp_c1 of the compact tile (eb08f16) draws 255.8 fJ a decision "
+                          "at tt with its inputs held")
 def test_extracted_c1_energy_at_tt(extracted, tmp_path):
     assert measured(extracted("cmp_c1"), "tt", tmp_path, held=True).energy_fj <= ENERGY_FJ
 
 
 @pytest.mark.xfail(strict=True, raises=(AssertionError, characterise.CharacteriseError),
-                   reason="the extracted cmp_c1 at ss_cold takes 2.15 ns from clock to output at 20 mV")
+                   reason="the extracted cmp_c1 of the compact tile (eb08f16) takes 1.727 ns from clock "
+                          "to output at ss_cold at 20 mV (falling OUTP; 1.487 ns rising)")
 def test_extracted_c1_decides_at_ss_cold(extracted, tmp_path):
     assert measured(extracted("cmp_c1"), "ss_cold", tmp_path).worst_ns <= DELAY_NS
