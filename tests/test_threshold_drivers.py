@@ -2,6 +2,12 @@
 # test_threshold_drivers.py  fit data driver
 # ---------------------------------------------------------------------------
 
+import stat
+import subprocess
+import tomllib
+
+import pytest
+
 from benches.threshold import fitdata
 from benches.threshold import search
 from blocks import cmpbank
@@ -31,3 +37,93 @@ def test_fit_data_rows_carry_each_searched_size_and_corner(tmp_path):
                         f"tt,n,8,1000,300,{pair},249.600,249.500,249.700",
                         f"ss_cold,p,2,1000,300,{pair},-35.000,-35.100,-34.900",
                         f"ss_cold,n,8,1000,300,{pair},239.600,239.500,239.700"]
+
+
+# ---------------------------------------------------------------------------
+# Extracted mode
+# ---------------------------------------------------------------------------
+
+SMALL = [("p", 4, 1500, 500), ("n", 4, 1500, 500)]
+
+
+def fake_signoff(directory, body):
+    path = directory / "fake-signoff"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+    return str(path)
+
+
+def test_extracted_fit_data_fails_without_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    out = tmp_path / "points.csv"
+    assert fitdata.main(["--extracted", "--out", str(out), "--run", str(tmp_path / "run")]) == 1
+    assert not out.exists()
+    assert "signoff not found" in capsys.readouterr().err
+
+
+def test_config_names_every_cell_with_its_views(tmp_path):
+    config = fitdata.write_config(tmp_path, ["mu_p_4x1500_500", "mu_n_4x1500_500"])
+    text = tomllib.loads(config.read_text())
+    assert (text["kind"], text["kit"]) == ("analog", "sky130")
+    assert text["library"]["cells"] == ["mu_p_4x1500_500", "mu_n_4x1500_500"]
+    assert text["library"]["layout"] == f"{tmp_path.resolve().as_posix()}/gds/{{cell}}.gds"
+    assert text["library"]["schematic"] == f"{tmp_path.resolve().as_posix()}/netlist/{{cell}}.spice"
+    assert "include" not in text
+
+
+def test_config_is_valid_for_signoff(tmp_path):
+    config = fitdata.write_config(tmp_path, ["mu_p_4x1500_500"])
+    result = subprocess.run(["signoff", "validate", str(config)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_failing_extraction_fails(tmp_path):
+    executable = fake_signoff(tmp_path, "echo 'FAIL  mu_p_4x1500_500: the layout does not match'; exit 1")
+    with pytest.raises(fitdata.ExtractError, match="status 1: FAIL  mu_p_4x1500_500"):
+        fitdata.extracted_cores(tmp_path / "run", SMALL, signoff=executable)
+
+
+def test_extraction_that_writes_no_netlist_fails(tmp_path):
+    executable = fake_signoff(tmp_path, "exit 0")
+    with pytest.raises(fitdata.ExtractError, match="wrote no .*mu_p_4x1500_500.spice"):
+        fitdata.extracted_cores(tmp_path / "run", SMALL, signoff=executable)
+
+
+def test_stale_netlist_does_not_stand_in(tmp_path):
+    stale = tmp_path / "run" / "extracted"
+    stale.mkdir(parents=True)
+    for side, fingers, wu, lu in SMALL:
+        name = fitdata.label(side, fingers, wu, lu)
+        (stale / f"{name}.spice").write_text(f".subckt {name} VDD VSS\n.ends\n")
+    executable = fake_signoff(tmp_path, "exit 0")
+    with pytest.raises(fitdata.ExtractError, match="wrote no"):
+        fitdata.extracted_cores(tmp_path / "run", SMALL, signoff=executable)
+
+
+def test_extracted_netlist_of_another_cell_fails(tmp_path):
+    # the fake writes every netlist named by its cell but holding cmp_c1
+    body = ('to=""; prev=""; for a in "$@"; do [ "$prev" = "--to" ] && to="$a"; prev="$a"; done\n'
+            'mkdir -p "$to"\n'
+            'for cell in mu_p_4x1500_500 mu_n_4x1500_500; do\n'
+            '  printf ".subckt cmp_c1 VDD\\n.ends\\n" > "$to/$cell.spice"\n'
+            'done')
+    executable = fake_signoff(tmp_path, body)
+    with pytest.raises(fitdata.ExtractError, match="does not hold the subcircuit mu_p_4x1500_500"):
+        fitdata.extracted_cores(tmp_path / "run", SMALL, signoff=executable)
+
+
+def test_nothing_to_extract_fails(tmp_path):
+    with pytest.raises(fitdata.ExtractError, match="no core"):
+        fitdata.extract(tmp_path, {})
+
+
+def test_extracted_header_says_how_the_points_were_made(tmp_path):
+    results = {(corner, fitdata.label(*size)): search.Result("a", "cell", -45.1, -44.9)
+               for corner in ("tt",) for size in SMALL[:1]}
+    path = tmp_path / "points.csv"
+    fitdata.write_csv(path, "command", SMALL[:1], ["tt"], results, extracted=True, commit="abc1234")
+    comments = [line for line in path.read_text().splitlines() if line.startswith("#")]
+    assert comments[0].endswith("at commit abc1234")
+    assert any("extracted by signoff extract" in line for line in comments)
+    assert any("no wiring allowance" in line for line in comments)
+    assert not any("load allowances" in line for line in comments)

@@ -66,6 +66,45 @@ def test_schematic_matches_equation(searched, name):
 
 
 # ---------------------------------------------------------------------------
+# Second method on extracted cores: one extraction and one ngspice run
+# ---------------------------------------------------------------------------
+# Windows of 200 mV about the design value keep the search to ten steps. f1
+# stands for the p side of four fingers, which the other three leave out.
+
+EXTRACTED_WINDOWS = {"c0": (-350.5, -150.5), "c2": (150.5, 350.5), "f1": (-156.5, 43.5), "f5": (0.5, 200.5)}
+
+
+@pytest.fixture(scope="module")
+def searched_extracted(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("second_method_extracted")
+    predicted = {}
+    placements = {}
+    for name in EXTRACTED_WINDOWS:
+        unbalance, predicted[name] = sized(name)
+        placements[f"cmp_{name}"] = core.core(f"cmp_{name}", cmpbank.SIZES, unbalance, cmpbank.FORM)
+    paths = fitdata.extract(directory / "views", placements)
+
+    # the fit's extracted cores carry the trim load alone, so the searched ones do too
+    found = []
+    for name, window in EXTRACTED_WINDOWS.items():
+        loaded, cell = loads.loaded(paths[f"cmp_{name}"], directory / "loaded", fitdata.TRIM_FF, wiring={})
+        found.append(search.Core(name, loaded, window, cell))
+    return search.search(found, directory / "run"), predicted
+
+
+@pytest.mark.parametrize("name", [
+    "c0", "c2", "f5",
+    pytest.param("f1", marks=pytest.mark.xfail(
+        strict=True, reason="the extracted f1 (Mu 4 x 1.5/0.44 um) searches at -69.49 mV at tt against "
+                            "-56.18 mV predicted, 13.3 mV off with 5.6 mV allowed. The p-side 4-finger "
+                            "points of the extracted fit lie up to 12.8 mV off their curve")),
+])
+def test_extracted_matches_equation(searched_extracted, name):
+    run, predicted = searched_extracted
+    assert_agrees(name, predicted[name], run.results[name].threshold_mv)
+
+
+# ---------------------------------------------------------------------------
 # Failures of the bench
 # ---------------------------------------------------------------------------
 

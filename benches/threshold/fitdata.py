@@ -5,6 +5,8 @@
 import argparse
 import datetime
 import shlex
+import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +17,8 @@ from benches.threshold import corners as corner_probe
 from benches.threshold import search
 from blocks import cmpbank
 from oriel.compiler import core
+from oriel.layout import gds
+from oriel.netlist import spice
 
 GENERATOR = "benches.threshold.fitdata"
 TRIM_CORNERS = corner_probe.TRIM_CORNERS
@@ -29,11 +33,28 @@ SIZES = [
     ("p", 12, 1725, 300), ("p", 12, 1800, 300), ("p", 12, 1875, 300), ("p", 12, 1900, 300),
     ("n", 4, 1500, 500), ("n", 12, 1725, 300),
 ]
+
+# A drawn core is no mirror image of itself, so each side of the extracted
+# cores is measured over its own sizes. The p side of 12 fingers stops at
+# 1800 nm, because it nears its pole sooner (12 x 1875 nm did not flip inside
+# 900 mV at ss_cold on the layout of commit faf33c8). The n side reaches down
+# to 1500/1500 nm, so that f4 lies inside its range and not at the end.
+EXTRACTED_SIZES = [
+    ("p", 4, 1500, 1200), ("p", 4, 1500, 1000), ("p", 4, 1500, 700), ("p", 4, 1500, 500),
+    ("p", 4, 1500, 300), ("p", 4, 2250, 300),
+    ("n", 4, 1500, 1500), ("n", 4, 1500, 1200), ("n", 4, 1500, 1000), ("n", 4, 1500, 700),
+    ("n", 4, 1500, 500), ("n", 4, 1500, 300), ("n", 4, 2250, 300),
+    ("p", 12, 1500, 300), ("p", 12, 1575, 300), ("p", 12, 1650, 300), ("p", 12, 1725, 300),
+    ("p", 12, 1800, 300),
+    ("n", 12, 1500, 300), ("n", 12, 1650, 300), ("n", 12, 1725, 300), ("n", 12, 1800, 300),
+    ("n", 12, 1875, 300),
+]
 WINDOW_MV = {"p": (-900.5, 39.5), "n": (-39.5, 900.5)}
 
-# The fit cores carry the bench's load allowances with one trim load, the
-# middle of the fine cores' loads, because the wiring and trim loads move a
-# fine threshold by up to 14 mV.
+# The schematic fit cores carry the bench's load allowances with one trim
+# load, the middle of the fine cores' loads, because the wiring and trim loads
+# move a fine threshold by up to 14 mV. The extracted ones carry the trim load
+# alone, because the extraction holds their wiring.
 TRIM_FF = 5.0
 COLUMNS = ["corner", "side", "fingers", "wu_nm", "lu_nm", "pair_w_nm", "pair_l_nm",
            "threshold_mv", "low_mv", "high_mv"]
@@ -41,6 +62,10 @@ COLUMNS = ["corner", "side", "fingers", "wu_nm", "lu_nm", "pair_w_nm", "pair_l_n
 
 def label(side, fingers, wu, lu):
     return f"mu_{side}_{fingers}x{wu}_{lu}"
+
+
+class ExtractError(RuntimeError):
+    pass
 
 
 def fit_cores(directory, sizes, form=cmpbank.FORM):
@@ -54,8 +79,95 @@ def fit_cores(directory, sizes, form=cmpbank.FORM):
     return cores
 
 
-def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=5):
-    cores = fit_cores(Path(run_dir) / "netlist", sizes)
+# ---------------------------------------------------------------------------
+# Extracted cores
+# ---------------------------------------------------------------------------
+
+def write_config(directory, cells):
+    """Signoff configuration that names every cell with its GDS and netlist in directory."""
+    directory = Path(directory).resolve()
+    names = ", ".join(f'"{cell}"' for cell in cells)
+    path = directory / "extract.toml"
+    rule = "# " + "-" * 75
+    path.write_text("\n".join([
+        rule,
+        f"# {path.name}  fit cores for signoff extract, written by {GENERATOR}",
+        rule,
+        "",
+        'kind = "analog"',
+        'kit  = "sky130"',
+        "",
+        "[library]",
+        f"cells     = [{names}]",
+        f'layout    = "{directory.as_posix()}/gds/{{cell}}.gds"',
+        f'schematic = "{directory.as_posix()}/netlist/{{cell}}.spice"',
+        "",
+    ]))
+    return path
+
+
+def extract(directory, placements, jobs=3, signoff="signoff"):
+    """Extracted netlist of each placement by name, through signoff's Magic extraction."""
+    directory = Path(directory).resolve()
+    if not placements:
+        raise ExtractError("no core to extract")
+    executable = shutil.which(signoff)
+    if executable is None:
+        raise ExtractError(f"{signoff} not found on PATH, no core can be extracted")
+    (directory / "gds").mkdir(parents=True, exist_ok=True)
+    (directory / "netlist").mkdir(parents=True, exist_ok=True)
+    for name, placement in placements.items():
+        gds.write(placement.layout().shapes, name, directory / "gds" / f"{name}.gds")
+        (directory / "netlist" / f"{name}.spice").write_text(spice.subcircuit(placement.circuit(), GENERATOR))
+    config = write_config(directory, list(placements))
+
+    # Stale netlists of an earlier run must not stand in for a failed extraction.
+    target = directory / "extracted"
+    shutil.rmtree(target, ignore_errors=True)
+    command = [executable, "extract", str(config), *placements, "-j", str(jobs),
+               "--out", str(directory / "signoff"), "--to", str(target)]
+    with open(directory / "extract.log", "w") as log:
+        code = subprocess.run(command, cwd=directory, stdout=log, stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        lines = (directory / "extract.log").read_text(errors="replace").strip().splitlines()
+        raise ExtractError(f"signoff extract stopped with status {code}: {lines[-1] if lines else 'no output'} "
+                           f"(see {directory / 'extract.log'})")
+
+    paths = {}
+    for name in placements:
+        path = target / f"{name}.spice"
+        if not path.is_file():
+            raise ExtractError(f"signoff extract wrote no {path}")
+        if search.subcircuit_name(path) != name:
+            raise ExtractError(f"{path} does not hold the subcircuit {name}")
+        paths[name] = path
+    return paths
+
+
+def extracted_cores(directory, sizes, form=cmpbank.FORM, jobs=3, signoff="signoff"):
+    placements = {}
+    for side, fingers, wu, lu in sizes:
+        name = label(side, fingers, wu, lu)
+        placements[name] = core.core(name, cmpbank.SIZES, core.Unbalance(side, wu, lu, fingers=fingers), form)
+    paths = extract(directory, placements, jobs, signoff)
+
+    cores = []
+    for side, fingers, wu, lu in sizes:
+        name = label(side, fingers, wu, lu)
+        loaded, cell = loads.loaded(paths[name], Path(directory) / "loaded", TRIM_FF, wiring={}, suffix="")
+        cores.append(search.Core(name, loaded, WINDOW_MV[side], cell))
+    return cores
+
+
+# ---------------------------------------------------------------------------
+# Searches
+# ---------------------------------------------------------------------------
+
+def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=5, extracted=False):
+    if extracted:
+        cores = extracted_cores(Path(run_dir) / "extracted", sizes, jobs=jobs)
+    else:
+        cores = fit_cores(Path(run_dir) / "netlist", sizes)
     groups = [cores[i:i + group] for i in range(0, len(cores), group)]
     tasks = [(corner, index) for corner in corners for index in range(len(groups))]
 
@@ -72,14 +184,25 @@ def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=5):
     return results, [run for _, run in runs]
 
 
-def write_csv(path, command, sizes, corners, results):
+def write_csv(path, command, sizes, corners, results, extracted=False, commit=None):
     pair_w, pair_l, pair_fingers = cmpbank.SIZES["input"]
+    made = f"# made by {command} on {datetime.date.today().isoformat()}"
+    if commit:
+        made += f" at commit {commit}"
+    if extracted:
+        loading = [
+            "# cores drawn by oriel.compiler.core and extracted by signoff extract (Magic, c parasitics)",
+            f"# no wiring allowance, {TRIM_FF:g} fF of trim load on each integration node",
+        ]
+    else:
+        loading = [f"# load allowances of benches.core.loads with {TRIM_FF:g} fF of trim load "
+                   f"on each integration node"]
     lines = [
-        f"# made by {command} on {datetime.date.today().isoformat()}",
+        made,
         f"# {cmpbank.FORM} form, VCM {search.VCM} V, ideal 250 MHz clock, {search.LOAD_FF} fF loads, "
         f"{search.TSTEP_PS} ps step, {search.CYCLES} cycles a step with the last read",
         "# off dummy of Mu's size on the other node, decision read on the regeneration nodes",
-        f"# load allowances of benches.core.loads with {TRIM_FF:g} fF of trim load on each integration node",
+        *loading,
         ",".join(COLUMNS),
     ]
     for corner in corners:
@@ -90,25 +213,45 @@ def write_csv(path, command, sizes, corners, results):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def commit():
+    """Short hash of the checked-out commit, marked dirty when the tree differs from it."""
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                                cwd=Path(__file__).resolve().parent)
+    except OSError:
+        return None
+    return result.stdout.strip() if result.returncode == 0 else None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--out", type=Path, default=Path("tests/cases/threshold_lean.csv"))
-    parser.add_argument("--run", type=Path, default=Path("build/threshold/fitdata"))
+    parser.add_argument("--extracted", action="store_true",
+                        help="search the cores extracted from their layouts, with the trim load only")
+    parser.add_argument("--out", type=Path, help="CSV written (default tests/cases/threshold_lean.csv, "
+                                                 "or threshold_extracted.csv with --extracted)")
+    parser.add_argument("--run", type=Path, help="run folder (default build/threshold/fitdata, "
+                                                 "or fitdata_extracted with --extracted)")
     parser.add_argument("--corners", nargs="+", default=TRIM_CORNERS, choices=sorted(search.CORNERS))
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side, one thread each")
     args = parser.parse_args(argv)
+    kind = "extracted" if args.extracted else "lean"
+    out = args.out or Path(f"tests/cases/threshold_{kind}.csv")
+    run_dir = args.run or Path("build/threshold/fitdata" + ("_extracted" if args.extracted else ""))
+
+    sizes = EXTRACTED_SIZES if args.extracted else SIZES
 
     command = "PYTHONPATH=. python3 -m " + " ".join([GENERATOR] + [shlex.quote(a) for a in (argv or sys.argv[1:])])
+    source = commit()
     try:
-        results, runs = measure(args.run, SIZES, args.corners, args.jobs)
-    except search.SearchError as error:
+        results, runs = measure(run_dir, sizes, args.corners, args.jobs, extracted=args.extracted)
+    except (search.SearchError, ExtractError, loads.LoadError) as error:
         print(f"fit data not measured: {error}", file=sys.stderr)
         return 1
-    write_csv(args.out, command, SIZES, args.corners, results)
+    write_csv(out, command, sizes, args.corners, results, args.extracted, source)
 
     cpu = sum(run.cpu_s for run in runs)
     print(f"{len(results)} searches in {len(runs)} ngspice runs, cpu {cpu:.1f} s, "
-          f"{cpu / len(results):.1f} s per search, wrote {args.out}")
+          f"{cpu / len(results):.1f} s per search, wrote {out}")
     return 0
 
 

@@ -11,9 +11,11 @@ from pathlib import Path
 import numpy as np
 
 GENERATOR = "oriel.sizing.fit"
+POINTS = Path("tests/cases/threshold_extracted.csv")
 COLUMNS = ["corner", "side", "fingers", "wu_nm", "lu_nm", "pair_w_nm", "pair_l_nm",
            "threshold_mv", "low_mv", "high_mv"]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "fs", "sf")
+SIDES = ("p", "n")
 MIN_POINTS = 3
 FINGER_STEP = 4
 
@@ -43,7 +45,7 @@ def read_points(path):
         corner, side = row[0].strip(), row[1].strip()
         if corner not in CORNERS:
             raise FitError(f"{path}: data row {number} has corner {corner!r}, not one of {', '.join(CORNERS)}")
-        if side not in ("p", "n"):
+        if side not in SIDES:
             raise FitError(f"{path}: data row {number} has side {side!r}, not p or n")
         try:
             values = [float(field) for field in row[2:]]
@@ -73,10 +75,11 @@ def strength(point):
 
 
 def fit(points):
-    """Per corner and finger count, |Vth| = a + b x + c x^2 (mV) with x the W/L of one finger.
+    """Per corner, side and finger count, |Vth| = a + b x + c x^2 (mV) with x the W/L of one finger.
 
     The threshold steps with the finger count more than with the size of a
-    finger, so each count has its own curve.
+    finger, so each count has its own curve. Each side has its own too,
+    because a drawn core is not the mirror image of itself.
     """
     pairs = {(point["pair_w_nm"], point["pair_l_nm"]) for point in points}
     if len(pairs) != 1:
@@ -84,44 +87,50 @@ def fit(points):
     missing = [corner for corner in CORNERS if not any(point["corner"] == corner for point in points)]
     if missing:
         raise FitError(f"no points at {', '.join(missing)}")
-    counts = sorted({point["fingers"] for point in points})
+    groups = sorted({(point["side"], point["fingers"]) for point in points},
+                    key=lambda group: (SIDES.index(group[0]), group[1]))
 
     curves = {}
-    residual = 0.0
+    residuals = {}
     spans = {}
     for corner in CORNERS:
-        for count in counts:
-            used = [point for point in points if point["corner"] == corner and point["fingers"] == count]
+        for side, count in groups:
+            used = [point for point in points
+                    if point["corner"] == corner and point["side"] == side and point["fingers"] == count]
             x = np.array([strength(point) for point in used])
             if len(set(x)) < MIN_POINTS:
-                raise FitError(f"{corner}, {count} fingers: the fit needs {MIN_POINTS} different "
+                raise FitError(f"{corner}, {side} side, {count} fingers: the fit needs {MIN_POINTS} different "
                                f"finger sizes, found {len(set(x))}")
             magnitude = np.array([abs(point["threshold_mv"]) for point in used])
             basis = np.column_stack([np.ones_like(x), x, x * x])
             constants, *_ = np.linalg.lstsq(basis, magnitude, rcond=None)
-            residual = max(residual, float(np.abs(basis @ constants - magnitude).max()))
-            curves[(corner, count)] = tuple(float(value) for value in constants)
+            worst = float(np.abs(basis @ constants - magnitude).max())
+            residuals[(side, count)] = max(residuals.get((side, count), 0.0), worst)
+            curves[(corner, side, count)] = tuple(float(value) for value in constants)
             span = (float(x.min()), float(x.max()))
-            if spans.setdefault(count, span) != span:
-                raise FitError(f"{count} fingers: the sizes measured differ between corners")
+            if spans.setdefault((side, count), span) != span:
+                raise FitError(f"{side} side, {count} fingers: the sizes measured differ between corners")
 
     # Size only what was measured and rises with x at tt, so that the range
     # inverts to a measured Mu.
     ranges = {}
-    for count in counts:
-        a, b, c = curves[("tt", count)]
-        low_x, high_x = spans[count]
+    for side, count in groups:
+        a, b, c = curves[("tt", side, count)]
+        low_x, high_x = spans[(side, count)]
         if b + 2 * c * low_x <= 0 or b + 2 * c * high_x <= 0:
-            raise FitError(f"{count} fingers: the fitted threshold does not rise with finger size at tt")
+            raise FitError(f"{side} side, {count} fingers: the fitted threshold does not rise "
+                           f"with finger size at tt")
         ends = [a + b * x + c * x * x for x in (low_x, high_x)]
-        ranges[count] = (math.ceil(ends[0] * 1000) / 1000, math.floor(ends[1] * 1000) / 1000)
+        ranges[(side, count)] = (math.ceil(ends[0] * 1000) / 1000, math.floor(ends[1] * 1000) / 1000)
     return {
         "curves": curves,
         "ranges": ranges,
         "spans": spans,
-        "counts": counts,
+        "groups": groups,
+        "counts": sorted({count for _, count in groups}),
         "points": len(points),
-        "residual": residual,
+        "residuals": residuals,
+        "residual": max(residuals.values()),
         "pair": next(iter(pairs)),
     }
 
@@ -138,26 +147,30 @@ def render(constants, source):
         f"PAIR_NM    = ({constants['pair'][0]:.0f}, {constants['pair'][1]:.0f})",
         f"FINGERS    = ({', '.join(str(count) for count in constants['counts'])},)",
         "",
-        "# finger count: W/L of one finger measured, least to most",
+        "# (side, finger count): W/L of one finger measured, least to most",
         "SPAN = {",
     ]
-    for count in constants["counts"]:
-        low, high = constants["spans"][count]
-        lines.append(f"    {count}: ({low:.4f}, {high:.4f}),")
-    lines += ["}", "", "# finger count: |threshold| at tt over that span (mV)", "RANGE_MV = {"]
-    for count in constants["counts"]:
-        low, high = constants["ranges"][count]
-        lines.append(f"    {count}: ({low:.3f}, {high:.3f}),")
-    lines += ["}", "", "# (corner, finger count): a, b, c of |Vth| = a + b x + c x^2 (mV)", "CURVES = {"]
-    for (corner, count), (a, b, c) in constants["curves"].items():
-        lines.append(f"    {repr((corner, count)) + ':':<18} ({a:9.3f}, {b:9.3f}, {c:8.3f}),")
+    for group in constants["groups"]:
+        low, high = constants["spans"][group]
+        lines.append(f"    {repr(group) + ':':<11} ({low:.4f}, {high:.4f}),")
+    lines += ["}", "", "# (side, finger count): |threshold| at tt over that span (mV)", "RANGE_MV = {"]
+    for group in constants["groups"]:
+        low, high = constants["ranges"][group]
+        lines.append(f"    {repr(group) + ':':<11} ({low:.3f}, {high:.3f}),")
+    lines += ["}", "", "# (side, finger count): largest residual over the corners (mV)", "RESIDUAL_MV = {"]
+    for group in constants["groups"]:
+        lines.append(f"    {repr(group) + ':':<11} {constants['residuals'][group]:.1f},")
+    lines += ["}", "", "# (corner, side, finger count): a, b, c of |Vth| = a + b x + c x^2 (mV)", "CURVES = {"]
+    for key, (a, b, c) in constants["curves"].items():
+        lines.append(f"    {repr(key) + ':':<25} ({a:9.3f}, {b:9.3f}, {c:8.3f}),")
     lines += ["}", ""]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("csv", type=Path, nargs="?", default=Path("tests/cases/threshold_lean.csv"))
+    parser.add_argument("csv", type=Path, nargs="?", default=POINTS,
+                        help="searched thresholds (default: those of the extracted cores)")
     parser.add_argument("--out", type=Path, default=Path("oriel/sizing/threshold_fit.py"))
     args = parser.parse_args(argv)
 
@@ -170,9 +183,10 @@ def main(argv=None):
     args.out.write_text(render(constants, args.csv.as_posix()))
 
     print(f"{constants['points']} points, largest residual {constants['residual']:.1f} mV")
-    for count in constants["counts"]:
-        low, high = constants["ranges"][count]
-        print(f"  {count} fingers: {low:.1f} to {high:.1f} mV at tt")
+    for side, count in constants["groups"]:
+        low, high = constants["ranges"][(side, count)]
+        print(f"  {side} side, {count} fingers: {low:.1f} to {high:.1f} mV at tt, "
+              f"largest residual {constants['residuals'][(side, count)]:.1f} mV")
     print(f"wrote {args.out}")
     return 0
 

@@ -24,12 +24,13 @@ def check_pair(pair_w, pair_l):
                          f"{fit.PAIR_NM[0]}/{fit.PAIR_NM[1]} nm")
 
 
-def curve(corner, fingers):
-    if (corner, fingers) not in fit.CURVES:
-        known = sorted({c for c, _ in fit.CURVES})
-        raise ValueError(f"no fit for {fingers} fingers at {corner!r}; fitted corners {', '.join(known)}, "
-                         f"finger counts {', '.join(str(n) for n in fit.FINGERS)}")
-    return fit.CURVES[(corner, fingers)]
+def curve(corner, side, fingers):
+    if (corner, side, fingers) not in fit.CURVES:
+        known = sorted({c for c, _, _ in fit.CURVES})
+        groups = ", ".join(f"{s} side {n} fingers" for s, n in fit.SPAN)
+        raise ValueError(f"no fit for {side} side, {fingers} fingers at {corner!r}; fitted corners "
+                         f"{', '.join(known)}, fitted {groups}")
+    return fit.CURVES[(corner, side, fingers)]
 
 
 def predict(side, wu, lu, fingers, pair_w, pair_l, corner="tt"):
@@ -37,9 +38,9 @@ def predict(side, wu, lu, fingers, pair_w, pair_l, corner="tt"):
     check_pair(pair_w, pair_l)
     if side not in ("p", "n"):
         raise ValueError(f"unbalance side must be 'p' or 'n', not {side!r}")
-    a, b, c = curve(corner, fingers)
+    a, b, c = curve(corner, side, fingers)
     x = wu / lu
-    low, high = fit.SPAN[fingers]
+    low, high = fit.SPAN[(side, fingers)]
     if not low <= x <= high:
         raise ValueError(f"Mu of {fingers} x {wu}/{lu} nm lies outside the fitted sizes, "
                          f"W/L of a finger {low:.3f} to {high:.3f}")
@@ -47,9 +48,9 @@ def predict(side, wu, lu, fingers, pair_w, pair_l, corner="tt"):
     return -value if side == "p" else value
 
 
-def sizable_ranges():
-    """|threshold| (mV) at tt that each finger count can be sized for."""
-    return dict(fit.RANGE_MV)
+def sizable_ranges(side):
+    """|threshold| (mV) at tt that each finger count of one side can be sized for."""
+    return {count: limits for (s, count), limits in fit.RANGE_MV.items() if s == side}
 
 
 def _finger(x, pair_l):
@@ -69,18 +70,19 @@ def size_unbalance(threshold_mv, pair_w, pair_l):
     if threshold_mv == 0:
         return None
     target = abs(threshold_mv)
+    side = "p" if threshold_mv < 0 else "n"
+    ranges = sizable_ranges(side)
     for fingers in fit.FINGERS:
-        low, high = fit.RANGE_MV[fingers]
-        if low <= target <= high:
+        if fingers in ranges and ranges[fingers][0] <= target <= ranges[fingers][1]:
             break
     else:
-        ranges = ", ".join(f"{low:g} to {high:g} mV with {n} fingers" for n, (low, high) in fit.RANGE_MV.items())
-        raise ValueError(f"threshold {threshold_mv} mV lies outside the ranges that can be sized ({ranges})")
+        listed = ", ".join(f"{low:g} to {high:g} mV with {n} fingers" for n, (low, high) in ranges.items())
+        raise ValueError(f"threshold {threshold_mv} mV lies outside the ranges that can be sized "
+                         f"on the {side} side ({listed or 'none'})")
 
-    a, b, c = curve("tt", fingers)
+    a, b, c = curve("tt", side, fingers)
     x = (-b + math.sqrt(b * b - 4 * c * (a - target))) / (2 * c) if c else (target - a) / b
-    side = "p" if threshold_mv < 0 else "n"
-    span = fit.SPAN[fingers]
+    span = fit.SPAN[(side, fingers)]
     inside = [(w, l) for w, l in _finger(x, pair_l) if span[0] <= w / l <= span[1]]
     if not inside:
         raise ValueError(f"threshold {threshold_mv} mV needs a finger W/L of {x:.3f}, "
