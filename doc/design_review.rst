@@ -31,11 +31,14 @@ thresholds are set by the lean form of Mu chosen by the threshold form study
 devices are sized against the energy and delay budget with load allowances
 for wiring and trim (*Comparator Core Sizing*). The review of the sizing at
 commit 9eda82f is recorded in section 7, and the fit with the load
-allowances in place came after it. The trim
+allowances in place came after it. The cores are drawn as compact tiles of
+three bands, whose review is recorded in section 8, and Mu is sized from a fit
+to searches of extracted cores. The guard-ring check runs on every built cell
+in CI, and the planted fault guard_ring_deleted is caught by it. The trim
 arrays, the code register, the sequencer and the bank assembly are not built
-yet. Neither are the bank, idle, noise and trim benches, the planted faults or
-the guard-ring check. A row marked planned names the part whose arrival will
-bring its cover. No row is marked done, because none is covered in full yet.
+yet. Neither are the bank, idle, noise and trim benches or the other two
+planted faults. A row marked planned names the part whose arrival will bring
+its cover. No row is marked done, because none is covered in full yet.
 
 2 Findings
 ==========
@@ -234,7 +237,9 @@ below.
      - No bench runs on a cell before its layout exists.
      - Benches that read extracted netlists only, and the extracted
        capacitance check.
-     - Planned: capacitance check, trim bench and bank bench.
+     - Partly done. The capacitance report (``oriel.checks.capacitance``)
+       reads extracted netlists and agrees with the kit's tables on a plain
+       line. Planned: trim bench and bank bench.
    * - M4
      - The kickback is invisible behind an ideal input source.
      - minor
@@ -416,13 +421,20 @@ the others from schematic netlists.
        within the energy budget.
      - Core characterisation bench (``benches.core.characterise``) on the
        extracted c1, the delay and energy rows.
-     - Narrowed. With the sized devices in the landed layout the extracted
-       c1 takes 1.35 ns at 20 mV at tt and follows its input in the memory
-       case, so those two tests pass. It draws 301 fJ a decision at tt with
-       its inputs held and takes 2.15 ns at ss_cold, which stay listed as
-       misses in the unit tests and in the pending rows of delay and energy
-       (characterisation of ``build/extracted/cmp_c1.spice``, commit
-       9eda82f).
+     - Open, narrowed. The compact tile (section 8) brings the wiring of c1
+       from 107.2 to 55.8 fF (signoff's wiring_fF at eb08f16). The extracted
+       c1 follows its input in the memory case and meets 1.5 ns at tt. It
+       draws 255.8 fJ at tt with its inputs held and 426.6 fJ at ff_hot,
+       takes 1.793 ns at ss_cold and decides 0.098 ns after CLK falls there,
+       against 273.7 fJ, 1.031 ns and 0.367 ns before CLK falls with the
+       allowances (``benches.core.targets`` in both modes). Every core
+       misses the same way. A probe that deleted the wiring of one group of
+       nets at a time from the extracted c1 at ss_cold put most of the delay
+       in the output path (s, r, q, qb and the outputs, 0.49 ns of 0.87 ns),
+       and doubling the buffers, NOR latch, outputs and clock buffer on the
+       extraction gave 1.24 ns (*Comparator Core Characterisation*,
+       section 4). The held energy and the ss_cold delay stay strict
+       expected failures in the unit tests.
    * - D5
      - With Mu's gate at VDD the threshold does not track the input pair over
        temperature (``benches.threshold.corners``). The schematic c0 and c2
@@ -456,11 +468,16 @@ the others from schematic netlists.
      - Fit the threshold equation to searches of extracted cores, and draw
        the two Mu sites with matched wiring.
      - Threshold fit on extracted cores, trim headroom rows.
-     - Open. The lean fit is made on schematic cores, which since the core
-       sizing carry the bench's load allowances (section 7, R7-3). The
-       extracted c1 of the lean form sits at -4.37 mV at tt (search of
-       ``build/extracted/cmp_c1.spice`` at commit bd29db3). Belongs to the
-       compact tile work, whose extraction the fit must follow.
+     - Narrowed. The equation is fitted on extracted compact cores with
+       their trim load (138 searches at the six trim corners, one curve for
+       each side of Mu and finger count, largest residual 12.8 mV), and the
+       extracted second method holds c0, c2 and f5 to it at tt within 5 mV
+       or 10%. f1 misses by 13.3 mV and stays a strict expected failure
+       (``tests/test_threshold_search.py``). The four-finger cores carry a
+       built-in offset that steps with Mu's drawn size (-3.4 to +11.8 mV at
+       tt), and the extracted c1 sits at +8.29 mV, so the matched wiring of
+       the two Mu sites is still to be drawn (*Comparator Core
+       Characterisation*, section 5).
 
 5 Review of the output latch change
 ===================================
@@ -765,3 +782,130 @@ reviewed. The figures of the sized design are in *Comparator Core Sizing*.
      - Trim-sensitivity probe (``benches.core.trim``), strict expected
        failure in ``tests/test_core_budget.py``.
      - Open, a listed miss.
+
+8 Review of the compact tile
+============================
+
+The compact tile (commits 091c126 to faf33c8) was reviewed by one reviewer who
+had no part in it, working the issue, the plan and the change with probes on
+the built and extracted cores. The review is recorded in *Compact comparator
+tile, design review*. It confirmed that all ten cores pass DRC and LVS, that
+the guard-ring check passes them and that the planted fault is caught. Its
+findings, and what the later commits 92e7e0a to eb08f16 did about them, are
+listed in the table below. Those later commits were not reviewed. The figures
+of the tile are in *Comparator Core Characterisation*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R8-1
+     - signoff's wiring_fF is 52.45 to 64.03 fF a core against 40 fF, and
+       11 of the 13 internal nets of c1 are over their allowance. The
+       extracted c1 draws 407.0 fJ at ff_hot and takes 1.773 ns at ss_cold,
+       against 301.6 fJ and 1.139 ns with the allowances.
+     - serious
+     - Three layouts were drawn and extracted (c1: four bands 95.8 fF, three
+       bands with flipped bands and a strap per supply pin 62.3 fF, shared
+       diffusion with gate heads below the diffusion and narrower tracks
+       52.5 fF). The later commits traded 3.4 fF for R8-5.
+     - pex figures, ``benches.core.wiring``, ``benches.core.targets
+       --extracted``
+     - Open, a listed miss. At 31f909a wiring_fF is 55.84 to 68.24 fF and
+       the ``[[goal]]`` entries hold each core within 2 fF of it. See the
+       status of D4 for energy and delay.
+   * - R8-2
+     - Every CMOS net and both integration nodes cross a band, the tail
+       switch shares no diffusion with the pair and the resets of xp and xn
+       sit in the PMOS band.
+     - serious
+     - The NMOS and PMOS of one stage cannot share a band, because each
+       polarity has its own ring. Islands share diffusion where widths
+       agree (resets with their latch resets, the NOR PMOS, buffers and
+       outputs). The tail switch (1.0 um fingers) and the pair (1.5 um)
+       differ in width, and the resets need the n-well.
+     - Placement of ``oriel/compiler/core.py``
+     - Open. The placement asks of the issue are met only in part.
+   * - R8-3
+     - c0 and c2 take 464.0 um2 against 300 um2, and the frame pads every
+       core to that size.
+     - serious
+     - None in this work. A coarse form with a smaller Mu (T1) shrinks
+       band 1 of c0 and c2.
+     - Core sizes in *Comparator Core Characterisation*
+     - Open, a listed miss. c1, f3, f0 and f6 meet 300 um2.
+   * - R8-4
+     - The trim sites are two columns at the right of the tile, far from
+       xp and xn.
+     - serious
+     - The sites now span the NMOS ring only, beside band 1 (eb08f16).
+       Their entries are drawn with the arrays.
+     - Trim arrays (next work)
+     - Narrowed. The routes to the arrays are not drawn.
+   * - R8-5
+     - xp couples 0.783 fF to clki and xn 0.025 fF, which moves the c1
+       threshold by 8.4 to 14.7 mV over three corners.
+     - serious
+     - The clock buffer sits on the latch axis and a tail switch on each
+       side of the pair (e625116). A fully mirrored floorplan was drawn as
+       well and gave 67.4 fF on c1 against 56.4 fF, so it was not taken.
+     - Per-net table of ``oriel.checks.capacitance``
+     - Narrowed. In c1 at eb08f16 clki couples 0.19 fF to xp and 0.08 fF
+       to xn, and s still couples 0.70 fF to xn with no match on xp.
+   * - R8-6
+     - Mu always sat in the left site, so c0 and c2 were not mirror images.
+     - serious
+     - The site on xp is drawn left of the pair and the site on xn right of
+       it (92e7e0a).
+     - Extracted threshold fit of both sides
+     - Fixed.
+   * - R8-7
+     - The committed views were not renewed, so the rebuilt check failed.
+     - serious
+     - Views renewed with every layout commit.
+     - ``rebuilt``
+     - Fixed.
+   * - R8-8
+     - Rails and pins move from core to core and the ports sit on met1
+       inside the rings.
+     - minor
+     - None in this work. The frame gives every tile one width and height,
+       with VSS on the bottom edge.
+     - Bank assembly
+     - Open, with the bank.
+   * - R8-9
+     - The misses of R8-1 and R8-3 were not written down.
+     - minor
+     - They are listed here, in the report and in the reason of the
+       comparator core row of ``signoff/pending``. The wiring bench is a
+       report that exits 1 on every core today, so no target runs it.
+     - Pending list
+     - Fixed.
+   * - R8-10
+     - wiring_fF counts the n-well, 13.2 fF of VDD to VSS in every core.
+     - note
+     - The report gives that part apart.
+     - Per-net table
+     - Recorded.
+   * - R8-11
+     - The two NMOS rings shared a side, where the plan asks for one p+
+       ring.
+     - note
+     - The bands of one polarity now sit in one ring with a met1 supply
+       strip between them (92e7e0a).
+     - Guard-ring check
+     - Fixed.
+   * - R8-12
+     - The engine had no unit test of its own, and two comments did not
+       match the drawing.
+     - note
+     - ``tests/test_compact.py`` covers rings, tracks, columns, flips,
+       ports, the frame and two refusals. The comments were corrected.
+     - Unit tests
+     - Fixed. The two commits titled WIP stay in the history.
