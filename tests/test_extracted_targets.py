@@ -267,3 +267,11 @@ def test_a_failure_that_names_no_core_searches_each_alone(tmp_path, monkeypatch)
     found, calls = search_cores(tmp_path, monkeypatch, {"f0": "ngspice stopped with status 1"})
     assert calls == [["c0", "c1", "f0"], ["c0"], ["c1"], ["f0"]]
     assert found["c0"] == found["c1"] == 1.25 and "status 1" in found["f0"]
+
+
+@pytest.mark.parametrize("margin, missed", [(0.001, []), (0.0, ["tt"]), (-0.001, ["tt"])],
+                         ids=["just_before", "at_the_edge", "just_after"])
+def test_decision_at_the_clock_edge_is_a_miss(margin, missed):
+    found = core("c1", 300.0, 1.0, 0.9)
+    found.budgets["tt"] = budget.Budget("c1", "tt", 250.0, delay_ns=0.8, decision_margin_ns=margin)
+    assert targets.decision_misses(found, corners=("tt",)) == missed
