@@ -24,6 +24,37 @@ THRESHOLDS = [
 ]
 
 # ---------------------------------------------------------------------------
+# Cores drawn as shared-diffusion stacks (oriel.compiler.stacked)
+# ---------------------------------------------------------------------------
+# The 0 mV cores come first. The other cores keep the compact tile and its
+# table below until their Mu sites are fitted in the stacked floorplan.
+
+STACKED = ("c1", "f3")
+
+# Width and length (nm) of one finger. The tail switch has one finger on each
+# side, the dummy takes the input device's length, and idle-off PMOS are drawn
+# at 0.20 um. Each logic NMOS takes the length of the PMOS whose gate it
+# shares, so that the two stay in one column.
+STACKED_SIZES = {
+    #  role           w      l
+    "input":       (1500,  300),
+    "tail":        (1500,  150),
+    "dummy":       ( 420,     ),
+    "latch_n":     ( 420,  150),
+    "latch_p":     ( 420,  150),
+    "reset":       ( 420,  150),
+    "buffer_n":    ( 420,  200),
+    "buffer_p":    ( 420,  200),
+    "nor_n_in":    ( 420,  150),
+    "nor_n_cross": ( 420,  200),
+    "nor_p_in":    ( 420,  150),
+    "nor_p_cross": ( 420,  200),
+    "out_n":       ( 420,  200),
+    "out_p":       ( 420,  200),
+    "trim_room":   (12000,    ),
+}
+
+# ---------------------------------------------------------------------------
 # Core devices: width per finger, length, fingers (nm)
 # ---------------------------------------------------------------------------
 # Sized by benches.core.sweep against the energy and delay budget with the

@@ -117,19 +117,20 @@ def test_netlists_name_their_generator(built):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell", BUILT_CELLS)
-def test_every_port_has_one_met1_label(built, cell):
+def test_every_port_has_one_label_on_its_metal(built, cell):
     ports, _ = read_netlist(built / "netlist" / f"{cell}.spice")
     layout, top, region = read_gds(built / "gds" / f"{cell}.gds")
-    met1 = region("met1")
 
     labels = Counter()
-    label_layer = layout.layer(*sky130.layer("met1.label"))
-    for shape in top.shapes(label_layer).each():
-        assert shape.is_text()
-        point = kdb.Point(shape.text.x, shape.text.y)
-        around = kdb.Region(kdb.Box(point, point).enlarged(1))
-        assert (around - met1).is_empty(), f"{cell}: label {shape.text.string} at {point} is not inside met1"
-        labels[shape.text.string] += 1
+    for metal in ("met1", "met2", "met3"):
+        drawn = region(metal)
+        label_layer = layout.layer(*sky130.layer(f"{metal}.label"))
+        for shape in top.shapes(label_layer).each():
+            assert shape.is_text()
+            point = kdb.Point(shape.text.x, shape.text.y)
+            around = kdb.Region(kdb.Box(point, point).enlarged(1))
+            assert (around - drawn).is_empty(), f"{cell}: label {shape.text.string} at {point} is not inside {metal}"
+            labels[shape.text.string] += 1
 
     assert labels == Counter({port: 1 for port in ports})
 

@@ -23,16 +23,20 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILT = [ROOT / "build" / "gds" / f"cmp_{name}.gds" for name, _, _ in cmpbank.THRESHOLDS]
 CLEAR = 300
 SIDE = {"bottom": 0, "top": 1, "left": 2, "right": 3}
+CUT = 520      # ring li1 and met1 ending here clear the other sides' by their spacing
 
 
 # ---------------------------------------------------------------------------
 # Test tiles
 # ---------------------------------------------------------------------------
 
-def guarded(kind, dy=0, ring=None, well=True, label="auto", label_dy=0, open_side=None, bare_side=None):
+def guarded(kind, dy=0, ring=None, well=True, label="auto", label_dy=0, label_at="top", open_side=None,
+            bare_side=None, bare=("licon",), cut_side=None):
     """One island of the given kind in its own ring, placed dy above the origin.
 
-    Returns the shapes and the ring's outer box.
+    bare_side loses the ring's shapes on the layers in bare; cut_side keeps its li1
+    and met1 but parts them from the other sides'. Returns the shapes and the
+    ring's outer box.
     """
     pmos = kind == "pfet_01v8"
     supply = "VDD" if pmos else "VSS"
@@ -56,22 +60,58 @@ def guarded(kind, dy=0, ring=None, well=True, label="auto", label_dy=0, open_sid
         ring_shapes.boxes["tap"].remove(prim.ring_sides(outer)[SIDE[open_side]])
     if bare_side:
         strip = prim.ring_sides(outer)[SIDE[bare_side]]
-        ring_shapes.boxes["licon"] = [b for b in ring_shapes.on("licon") if not inside(b, strip)]
+        for layer in bare:
+            ring_shapes.boxes[layer] = [b for b in ring_shapes.on(layer) if not on_side(b, strip)]
+    if cut_side:
+        strip = prim.ring_sides(outer)[SIDE[cut_side]]
+        for layer in ("li1", "met1"):
+            ring_shapes.boxes[layer] = [cut(b, outer, cut_side) if on_side(b, strip) else b
+                                        for b in ring_shapes.on(layer)]
     shapes.extend(ring_shapes)
 
     text = supply if label == "auto" else label
     if text:
-        x, y = top_met1(outer)
+        x, y = met1_middle(outer, label_at)
         shapes.label("met1.label", text, x, y + label_dy)
     return shapes, outer
 
 
 def top_met1(outer):
-    return (outer.x0 + outer.x1) // 10 * 5, outer.y1 - prim.TAP_W // 2
+    return met1_middle(outer, "top")
+
+
+def met1_middle(outer, side):
+    """Middle of the ring's met1 bar on the given side."""
+    x, y = (outer.x0 + outer.x1) // 10 * 5, (outer.y0 + outer.y1) // 10 * 5
+    half = prim.TAP_W // 2
+    return {"bottom": (x, outer.y0 + half), "top": (x, outer.y1 - half),
+            "left": (outer.x0 + half, y), "right": (outer.x1 - half, y)}[side]
 
 
 def inside(box, frame):
     return box.x0 >= frame.x0 and box.x1 <= frame.x1 and box.y0 >= frame.y0 and box.y1 <= frame.y1
+
+
+def on_side(box, strip):
+    """A ring shape of the side: its centre lies on the side's tap strip."""
+    cx, cy = (box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2
+    return strip.x0 <= cx <= strip.x1 and strip.y0 <= cy <= strip.y1
+
+
+def cut(box, outer, side):
+    """The side's li1 or met1 bar shortened to end CUT inside the ring's corners, clear of the other sides'."""
+    if side in ("bottom", "top"):
+        return Box(max(box.x0, outer.x0 + CUT), box.y0, min(box.x1, outer.x1 - CUT), box.y1)
+    return Box(box.x0, max(box.y0, outer.y0 + CUT), box.x1, min(box.y1, outer.y1 - CUT))
+
+
+def where(outer):
+    return rings.um(kdb.Box(outer.x0, outer.y0, outer.x1, outer.y1), 0.001)
+
+
+def other_side(side):
+    """A side to carry the ring's label, away from the one under test."""
+    return "bottom" if side == "top" else "top"
 
 
 def clean_tile(**nmos):
@@ -146,6 +186,54 @@ def test_one_contact_on_a_side_is_enough(tmp_path):
     assert len(on_side) > 1
     shapes.boxes["licon"] = [b for b in shapes.on("licon") if b not in on_side[1:]]
     assert check_cell(write(tmp_path, shapes)).passed
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_side_without_li1_over_its_contacts_fails(tmp_path, side):
+    shapes = clean_tile(bare_side=side, bare=("li1",), label_at=other_side(side))
+    _, outer = guarded("nfet_01v8")
+    assert problems(tmp_path, shapes) == f"p+ ring {where(outer)} has no li1 over the licons on its {side} side"
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_side_without_met1_over_its_li1_fails(tmp_path, side):
+    shapes = clean_tile(bare_side=side, bare=("met1",), label_at=other_side(side))
+    _, outer = guarded("nfet_01v8")
+    assert problems(tmp_path, shapes) == f"p+ ring {where(outer)} has no met1 joined to the li1 on its {side} side"
+
+
+def test_side_without_mcon_between_its_li1_and_met1_fails(tmp_path):
+    shapes = clean_tile(bare_side="left", bare=("mcon",))
+    assert problems(tmp_path, shapes).endswith("has no met1 joined to the li1 on its left side")
+
+
+@pytest.mark.parametrize("short, passed", [(0, True), (5, False)])
+def test_li1_over_one_contact_is_enough_and_just_short_of_it_is_not(tmp_path, short, passed):
+    shapes, outer = guarded("nfet_01v8")
+    strip = prim.ring_sides(outer)[SIDE["left"]]
+    kept = [b for b in shapes.on("licon") if on_side(b, strip)][0]
+    for layer in ("licon", "mcon", "li1"):
+        shapes.boxes[layer] = [b for b in shapes.on(layer) if b == kept or not on_side(b, strip)]
+    shapes.add("li1", Box(kept.x0, kept.y0, kept.x1, kept.y1 - short))
+    assert shapes.on("mcon").count(kept) == 1
+    result = check_cell(write(tmp_path, shapes))
+    assert result.passed == passed
+    if not passed:
+        assert result.problems == [f"p+ ring {where(outer)} has no li1 over the licons on its left side"]
+
+
+@pytest.mark.parametrize("side", ["bottom", "top", "left", "right"])
+def test_side_strapped_apart_from_the_ring_net_fails(tmp_path, side):
+    shapes = clean_tile(cut_side=side, label_at=other_side(side))
+    _, outer = guarded("nfet_01v8")
+    assert problems(tmp_path, shapes) == f"p+ ring {where(outer)} has its {side} side tied to VSS only through the tap"
+
+
+def test_cut_side_carrying_the_label_leaves_the_others_apart(tmp_path):
+    shapes, outer = guarded("nfet_01v8", cut_side="top")
+    assert problems(tmp_path, shapes).splitlines() == [
+        f"p+ ring {where(outer)} has its {side} side tied to VSS only through the tap"
+        for side in ("bottom", "left", "right")]
 
 
 def test_n_ring_around_nmos_fails(tmp_path):

@@ -12,6 +12,7 @@ import klayout.db as kdb
 from oriel.tech import sky130
 
 CHAIN = ["tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3"]
+STRAP = CHAIN[CHAIN.index("li1"):]          # the chain without the tap: metal that straps a ring side
 CONDUCTORS = ["li1", "met1", "met2", "met3"]
 SIDES = ["bottom", "top", "left", "right"]
 
@@ -184,19 +185,19 @@ def find_islands(layers):
 # Connectivity
 # ---------------------------------------------------------------------------
 
-def trace_net(layers, tap):
-    """Every shape of the chain tap to met3 that is joined to the given tap."""
-    chain = [layers[name] for name in CHAIN]
-    net = [kdb.Region() for _ in CHAIN]
-    net[0] = kdb.Region(tap)
+def trace_net(layers, seed, start="tap", names=CHAIN):
+    """Every shape of the chain that is joined to the seed, a shape or region on its start layer."""
+    chain = [layers[name] for name in names]
+    net = [kdb.Region() for _ in names]
+    net[names.index(start)].insert(seed)
     size = -1
     while True:
-        for order in (range(1, len(CHAIN)), range(len(CHAIN) - 2, -1, -1)):
+        for order in (range(1, len(names)), range(len(names) - 2, -1, -1)):
             for index in order:
                 touching = kdb.Region()
                 if index > 0:
                     touching += net[index - 1]
-                if index < len(CHAIN) - 1:
+                if index < len(names) - 1:
                     touching += net[index + 1]
                 net[index] = net[index] + chain[index].overlapping(touching)
                 net[index].merge()
@@ -204,7 +205,7 @@ def trace_net(layers, tap):
         if count == size:
             break
         size = count
-    return dict(zip(CHAIN, net))
+    return dict(zip(names, net))
 
 
 def net_labels(layers, net):
@@ -217,6 +218,47 @@ def net_labels(layers, net):
             for text in layers.texts(layer_name).interacting(net[metal]).each():
                 names.add(text.string)
     return names
+
+
+def strapped_contacts(layers, net, side):
+    """The side's tap contacts that li1 of the ring's net covers."""
+    return layers["licon"].overlapping(side).inside(net["li1"])
+
+
+def side_joints(net, side, contacts):
+    """The mcon over the side that joins the li1 on its contacts to met1 of the ring's net."""
+    li1 = net["li1"].interacting(contacts)
+    return (net["mcon"] & side).overlapping(li1).overlapping(net["met1"])
+
+
+def strap_labels(layers, net, joints, straps):
+    """Labels that the side's met1 reaches through metal alone, not through the tap.
+
+    straps keeps the metal nets traced so far in the cell, with their labels.
+    """
+    met1 = net["met1"].overlapping(joints)
+    for strap, labels in straps:
+        if (met1 - strap["met1"]).is_empty():
+            return labels
+    strap = trace_net(layers, met1, "met1", STRAP)
+    straps.append((strap, net_labels(layers, strap)))
+    return straps[-1][1]
+
+
+def side_problem(layers, net, side, name, wanted, straps):
+    """What keeps the contacted side of the given name from being strapped to its supply, or None.
+
+    wanted is None when the ring is not tied to its supply at all.
+    """
+    contacts = strapped_contacts(layers, net, side)
+    if contacts.is_empty():
+        return f"has no li1 over the licons on its {name} side"
+    joints = side_joints(net, side, contacts)
+    if joints.is_empty():
+        return f"has no met1 joined to the li1 on its {name} side"
+    if wanted and wanted not in strap_labels(layers, net, joints, straps):
+        return f"has its {name} side tied to {wanted} only through the tap"
+    return None
 
 
 # ---------------------------------------------------------------------------
@@ -264,20 +306,24 @@ def check_cell(path, cell_name=None, ground="VSS", supply="VDD"):
             if ring.kind in ("p+", "n+") and not any(ring is g for g in guarding):
                 guarding.append(ring)
 
-    nets = {}
+    nets, straps = {}, []
     for ring in guarding:
         sides = ring_sides(ring)
         where = um(ring_box(ring, sides), dbu)
+        wanted, other = (ground, supply) if ring.kind == "p+" else (supply, ground)
+        if ring.tap not in nets:
+            net = trace_net(layers, ring.tap)
+            nets[ring.tap] = net, net_labels(layers, net)
+        net, labels = nets[ring.tap]
+        tied = wanted if wanted in labels else None
         for side in SIDES:
             if sides[side].is_empty():
                 problems.append(f"{ring.kind} ring {where} has no tap on its {side} side")
             elif (layers["licon"] & sides[side]).is_empty():
                 problems.append(f"{ring.kind} ring {where} has no licon on its {side} side")
+            elif problem := side_problem(layers, net, sides[side], side, tied, straps):
+                problems.append(f"{ring.kind} ring {where} {problem}")
 
-        wanted, other = (ground, supply) if ring.kind == "p+" else (supply, ground)
-        if ring.tap not in nets:
-            nets[ring.tap] = net_labels(layers, trace_net(layers, ring.tap))
-        labels = nets[ring.tap]
         if wanted not in labels:
             found = ", ".join(sorted(labels)) if labels else "no label"
             problems.append(f"{ring.kind} ring {where} is not tied to {wanted} (its net carries {found})")

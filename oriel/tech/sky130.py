@@ -50,6 +50,9 @@ RULES = {
     "nwell.2a":   1270,
     "poly.1a":    150,
     "poly.2":     210,
+    "poly.4":     75,     # poly on field to diff
+    "poly.6":     300,    # gate to tap
+    "poly.7":     250,    # source/drain length
     "poly.8":     130,    # poly endcap past diff
     "licon.1":    170,
     "licon.2":    170,
@@ -59,8 +62,11 @@ RULES = {
     "licon.8":    50,     # poly enclosure of licon
     "licon.8a":   80,     # poly enclosure, two opposite sides
     "licon.11":   55,     # diff licon to gate
+    "licon.14":   190,    # poly licon to diff
     "licon.15":   100,    # npc enclosure of poly licon
+    "npc.2":      270,
     "nsd.5a":     125,    # implant enclosure of diff and tap
+    "li.3":       170,    # li spacing
     "li.5":       80,     # li enclosure of licon, two adjacent sides
     "ct.1":       170,    # mcon size
     "m1.2":       140,
