@@ -32,10 +32,10 @@ def core_cells():
     return cells
 
 
-def stacked_core(name, sizes=None):
+def stacked_core(name, sizes=None, latch=None):
     """A 0 mV core in the shared-diffusion floorplan, with its trim sites reserved."""
     sizes = cmpbank.STACKED_SIZES if sizes is None else sizes
-    placement = stacked.StackedCore(name, sizes)
+    placement = stacked.StackedCore(name, sizes, latch or cmpbank.LATCH)
     room = sizes["trim_room"][0]
     placement.reserve("trim_p", room)
     placement.reserve("trim_n", room)

@@ -30,28 +30,29 @@ THRESHOLDS = [
 # table below until their Mu sites are fitted in the stacked floorplan.
 
 STACKED = ("c1", "f3")
+# Output stage: a NAND set-reset latch on the regeneration nodes, with one
+# inverter per output (oriel.compiler.stacked.LATCHES)
+LATCH = "nand"
 
-# Width and length (nm) of one finger. The tail switch has one finger on each
-# side, the dummy takes the input device's length, and idle-off PMOS are drawn
-# at 0.20 um. Each logic NMOS takes the length of the PMOS whose gate it
-# shares, so that the two stay in one column.
+# Width and length (nm) of one finger, from the sizing sweep on extracted
+# layouts (benches.core.extracted_sweep, point r8_w35l35). The tail switch has
+# one finger on each side, the dummy takes the input device's length, and
+# idle-off PMOS are drawn at 0.20 um.
 STACKED_SIZES = {
-    #  role           w      l
-    "input":       (1500,  300),
-    "tail":        (1500,  150),
-    "dummy":       ( 420,     ),
-    "latch_n":     ( 420,  150),
-    "latch_p":     ( 420,  150),
-    "reset":       ( 420,  150),
-    "buffer_n":    ( 420,  200),
-    "buffer_p":    ( 420,  200),
-    "nor_n_in":    ( 420,  150),
-    "nor_n_cross": ( 420,  200),
-    "nor_p_in":    ( 420,  150),
-    "nor_p_cross": ( 420,  200),
-    "out_n":       ( 420,  200),
-    "out_p":       ( 420,  200),
-    "trim_room":   (12000,    ),
+    #  role            w      l
+    "input":        (3500,  350),
+    "tail":         (1500,  150),
+    "dummy":        ( 420,     ),
+    "latch_n":      ( 630,  150),
+    "latch_p":      ( 630,  150),
+    "reset":        ( 420,  150),
+    "nand_n_in":    ( 630,  150),
+    "nand_n_cross": ( 630,  150),
+    "nand_p_in":    (1260,  200),
+    "nand_p_cross": ( 420,  200),
+    "out_n":        ( 420,  200),
+    "out_p":        ( 840,  200),
+    "trim_room":    (12000,    ),
 }
 
 # ---------------------------------------------------------------------------

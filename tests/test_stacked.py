@@ -12,10 +12,14 @@ from oriel.layout.shapes import Box
 from oriel.layout.strip import Gate, Strip
 
 
+# the roles of both output stages, so that either can be drawn
+BOTH = dict(buffer_n=(420, 200), buffer_p=(420, 200), nor_n_in=(420, 150), nor_n_cross=(420, 200),
+            nor_p_in=(420, 150), nor_p_cross=(420, 200), nand_p_in=(420, 200), nand_p_cross=(420, 200),
+            nand_n_in=(420, 150), nand_n_cross=(420, 150))
+
+
 def core(latch="nor", sizes=None):
-    return stacked.StackedCore("cmp_t", dict(cmpbank.STACKED_SIZES if sizes is None else sizes,
-                                             nand_p_in=(420, 200), nand_p_cross=(420, 200),
-                                             nand_n_in=(420, 150), nand_n_cross=(420, 150)), latch)
+    return stacked.StackedCore("cmp_t", dict(BOTH, **(cmpbank.STACKED_SIZES if sizes is None else sizes)), latch)
 
 
 @pytest.fixture(scope="module", params=stacked.LATCHES)
@@ -103,7 +107,8 @@ def test_trim_sites_flank_the_integration_row(drawn):
 
 @pytest.mark.parametrize("latch", stacked.LATCHES)
 def test_logic_nmos_shorter_than_their_pmos_keep_one_column(latch):
-    sizes = dict(cmpbank.STACKED_SIZES, buffer_n=(420, 150), nor_n_cross=(420, 150), out_n=(420, 150))
+    sizes = dict(BOTH, **cmpbank.STACKED_SIZES)
+    sizes.update(buffer_n=(420, 150), nor_n_cross=(420, 150), out_n=(420, 150), nand_n_cross=(420, 200))
     cell = core(latch, sizes)
     layout = cell.layout()
     assert {"OUTP", "OUTN"} <= set(layout.ports)

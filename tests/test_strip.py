@@ -199,3 +199,19 @@ def test_stack_draws_every_cut_between_its_layers():
     assert [len(wires.shapes.on(layer)) for layer in ("mcon", "via", "via2")] == [1, 1, 1]
     with pytest.raises(ValueError, match="must rise"):
         wires.stack("a", 0, 0, "met2", "li1")
+
+
+@pytest.mark.parametrize("tall", [False, True])
+def test_a_stepped_region_takes_its_contacts_in_its_tall_part_when_asked(tall):
+    gates = [Gate("M0", "g0", 3000, 300), Gate("M1", "g1", 630, 150)]
+    found = Strip(NFET, ["tail", "xp", "rn"], gates, tall_contacts=tall)
+    drawn = found.draw()
+    region = drawn.regions[1]
+    if tall:
+        assert region.x == region.x0 + rule("licon.11") + st.LICON // 2
+        assert region.high > 2500
+        # the column stays inside the tall part, enclosed by licon.5a
+        assert region.x + st.LICON // 2 + rule("licon.5a") <= region.x0 + st.TALL
+    else:
+        assert region.x == region.x0 + (region.x1 - region.x0) // 10 * 5
+        assert region.high < 630

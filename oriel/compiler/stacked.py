@@ -123,15 +123,17 @@ class StackedCore(Placement):
             dev("MON2", NFET, "out_n", "OUTN", "q", "VSS")
             dev("MOP2", PFET, "out_p", "OUTN", "q", "VDD")
         else:
-            # a = NAND(rn, b) and b = NAND(rp, a)
+            # a = NAND(rn, b) and b = NAND(rp, a). The NMOS gated by rn or rp sits
+            # at the VSS end of its stack, so that its gate load does not change
+            # with the state the latch holds.
             dev("MSPA1", PFET, "nand_p_in", "a", "rn", "VDD")
             dev("MSPA2", PFET, "nand_p_cross", "a", "b", "VDD")
-            dev("MSNA1", NFET, "nand_n_in", "a", "rn", "na")
-            dev("MSNA2", NFET, "nand_n_cross", "na", "b", "VSS")
+            dev("MSNA2", NFET, "nand_n_cross", "a", "b", "na")
+            dev("MSNA1", NFET, "nand_n_in", "na", "rn", "VSS")
             dev("MSPB1", PFET, "nand_p_in", "b", "rp", "VDD")
             dev("MSPB2", PFET, "nand_p_cross", "b", "a", "VDD")
-            dev("MSNB1", NFET, "nand_n_in", "b", "rp", "nb")
-            dev("MSNB2", NFET, "nand_n_cross", "nb", "a", "VSS")
+            dev("MSNB2", NFET, "nand_n_cross", "b", "a", "nb")
+            dev("MSNB1", NFET, "nand_n_in", "nb", "rp", "VSS")
             dev("MON1", NFET, "out_n", "OUTP", "b", "VSS")
             dev("MOP1", PFET, "out_p", "OUTP", "b", "VDD")
             dev("MON2", NFET, "out_n", "OUTN", "a", "VSS")
@@ -155,13 +157,15 @@ class StackedCore(Placement):
         right = Strip(NFET, ["VSS", "tail", "xn", "rp"], [g("MT"), g("MIN", bridge=bridge_n), g("MLN2", level=1)])
         # the halves stay mirror images although their latch heads sit on two levels
         least = dict(enumerate(max(a, b) for a, b in zip(left.lengths, right.lengths)))
-        left = Strip(NFET, left.nets, left.gates, least=least)
-        right = Strip(NFET, right.nets, right.gates, least=least)
+        left = Strip(NFET, left.nets, left.gates, least=least, tall_contacts=True)
+        right = Strip(NFET, right.nets, right.gates, least=least, tall_contacts=True)
         self.rows["integration"] = [left, right]
 
         # resets and latch PMOS, VDD shared between neighbours
+        # rn takes the far head level in the integration row and rp in this one,
+        # so that the two latch nodes carry the same wiring
         reset = Strip(PFET, ["xp", "VDD", "rn", "VDD", "rp", "VDD", "xn"],
-                      [g("MRX1"), g("MRL1"), g("MLP1", "top"), g("MLP2", "top", 1), g("MRL2"), g("MRX2")])
+                      [g("MRX1"), g("MRL1"), g("MLP1", "top", 1), g("MLP2", "top"), g("MRL2"), g("MRX2")])
         self.rows["reset"] = [reset]
 
         if self.latch == "nor":
@@ -205,12 +209,12 @@ class StackedCore(Placement):
         riser = {0: RISER}
         p_out = Strip(PFET, ["OUTN", "VDD"], [g("MOP2", "top")], least=riser)
         p_mid = Strip(PFET, ["VDD", "a", "VDD", "b", "VDD"],
-                      [g("MSPA1", "top"), g("MSPA2", "top"), g("MSPB2", "top"), g("MSPB1", "top")],
+                      [g("MSPA2", "top"), g("MSPA1", "top"), g("MSPB1", "top"), g("MSPB2", "top")],
                       least={1: RISER, 3: RISER})
         p_out_r = Strip(PFET, ["OUTP", "VDD"], [g("MOP1", "top")], least=riser)
         n_out = Strip(NFET, ["OUTN", "VSS"], [g("MON2")], least=riser)
         n_mid = Strip(NFET, ["a", "na", "VSS", "nb", "b"],
-                      [g("MSNA1"), g("MSNA2"), g("MSNB2"), g("MSNB1")],
+                      [g("MSNA2"), g("MSNA1"), g("MSNB1"), g("MSNB2")],
                       bare={"na", "nb"}, least={0: RISER, 4: RISER})
         n_out_r = Strip(NFET, ["OUTP", "VSS"], [g("MON1")], least=riser)
         return [(p_out, n_out), (p_mid, n_mid), (p_out_r, n_out_r)]
@@ -390,11 +394,13 @@ class _Plan:
         # tail halves joined over the row on met1
         tail_left, tail_right = left.region("tail"), right.region("tail")
         # the tail wire clears the via pads of the narrow drains and stays on the tail contacts
-        w_in = min(g.w for g in strip.gates if g.bridge is not None)
         narrow = max(_contact_y(r) for r in (left.region("xp"), left.region("rn")))
-        self.y_tail = max(w_in - 250, narrow + VIA1_HALF + rule("m1.2") + 70)
-        if self.y_tail + 85 > tail_left.high + rule("li.5"):
-            raise ValueError(f"{self.cell.name}: input devices of {w_in} nm leave no room for the tail wire")
+        lowest = narrow + VIA1_HALF + rule("m1.2") + 70
+        highest = tail_left.high + rule("li.5") - LICON // 2
+        self.y_tail = max(lowest, min(highest, tail_left.high - 250))
+        if self.y_tail > highest:
+            raise ValueError(f"{self.cell.name}: the tail contacts end at {tail_left.high} nm, too low for the "
+                             f"tail wire above the drains' via pads")
         for region in (tail_left, tail_right):
             w.mcon("tail", region.x, self.y_tail)
         w.hline("tail", "met1", self.y_tail, tail_left.x, tail_right.x)

@@ -12,9 +12,12 @@ LICON = rule("licon.1")
 LICON_PITCH = LICON + rule("licon.2")
 END_REGION = rule("licon.11") + LICON + rule("licon.5c") + 5
 INNER_REGION = 2 * rule("licon.11") + LICON
-# A region where the diffusion steps keeps the source/drain length of the wide
-# gate and the poly-to-diffusion space of the narrow one.
-STEP_REGION = rule("poly.7") + rule("poly.4")
+# Where the diffusion steps, the wide gate's side of the region (the tall part)
+# keeps its source/drain length and holds a contact column over the wide
+# gate's whole width, so that its current need not run along a narrow strip
+# of diffusion; the narrow gate keeps the poly-to-diffusion space from it.
+TALL = -(-max(rule("poly.7"), rule("licon.11") + LICON + rule("licon.5a")) // 10) * 10
+STEP_REGION = TALL + rule("poly.4")
 HEAD_W = LICON + 2 * rule("licon.8")
 HEAD_H = LICON + 2 * rule("licon.8a")
 NPC_GROW = rule("licon.15")
@@ -82,9 +85,12 @@ class Region:
     x1: int
     contacted: bool
     rows: list = field(default_factory=list)     # y of the bottom of each licon
+    column: int = None                           # x of the contact column, the middle unless given
 
     @property
     def x(self):
+        if self.column is not None:
+            return self.column
         return self.x0 + (self.x1 - self.x0) // 10 * 5
 
     @property
@@ -121,16 +127,20 @@ class Strip:
 
     nets lists the regions left to right, one more than gates. Regions named
     in bare carry no contact. The diffusion is bottom-aligned, so a width step
-    leaves the wide part above the narrow gate's top.
+    leaves the wide part above the narrow gate's top. With tall_contacts a
+    stepped region takes its contact column in its tall part, over the wide
+    gate's width; otherwise every column sits in the middle, over the narrow
+    gate's width.
     """
 
-    def __init__(self, kind, nets, gates, bare=(), least=None):
+    def __init__(self, kind, nets, gates, bare=(), least=None, tall_contacts=False):
         if len(nets) != len(gates) + 1:
             raise ValueError("a strip needs one more region than gates")
         self.kind = kind
         self.nets = list(nets)
         self.gates = list(gates)
         self.bare = set(bare)
+        self.tall_contacts = tall_contacts
         for gate in self.gates:
             sky130.check_size(kind, gate.w, gate.l, gate.device)
             if gate.bridge is not None:
@@ -157,7 +167,7 @@ class Strip:
             length = END_REGION
             gate = self.gates[0] if k == 0 else self.gates[-1]
             if gate.bridge is not None:
-                length = max(length, rule("poly.7") + rule("poly.4") + 55)
+                length = max(length, TALL + rule("poly.4") + 55)
             return -(-length // 10) * 10
         left, right = self.gates[k - 1], self.gates[k]
         length = INNER_REGION
@@ -224,13 +234,19 @@ class Strip:
                 shapes.add("diff", box)
             regions.append(Region(net, a, b, self.contacted(k)))
 
-        # contacts on the regions, within the lowest neighbour
+        # contacts on the regions: a column over the common width, or over the
+        # wide gate's width in the tall part of a step
         for k, region in enumerate(regions):
             if not region.contacted:
                 continue
-            near = [g.w for g in (self.gates[k - 1] if k > 0 else None,
-                                  self.gates[k] if k < len(self.gates) else None) if g is not None]
+            left = self.gates[k - 1] if k > 0 else None
+            right = self.gates[k] if k < len(self.gates) else None
+            near = [g.w for g in (left, right) if g is not None]
             height = min(near)
+            if self.tall_contacts and left is not None and right is not None and left.w != right.w:
+                height = max(near)
+                reach = rule("licon.11") + LICON // 2
+                region.column = region.x1 - reach if right.w > left.w else region.x0 + reach
             count = max(1, (height - 2 * rule("licon.5c") - LICON) // LICON_PITCH + 1)
             span = LICON + (count - 1) * LICON_PITCH
             start = sky130.snap((height - span) / 2)
@@ -354,14 +370,14 @@ def _region_boxes(a, b, left, right):
         parts = []
         if gate is None:
             return parts
-        near_x0, near_x1 = (b - rule("poly.7"), b) if toward_left else (a, a + rule("poly.7"))
+        near_x0, near_x1 = (b - TALL, b) if toward_left else (a, a + TALL)
         if gate.w > low:
             parts.append((near_x0, 0, near_x1, gate.w))
         if gate.bridge is not None:
             bottom = gate.w + BRIDGE_GAP
             parts.append((near_x0, bottom, near_x1, gate.height))
             # keep clear of the endcaps in the gap, reaching the channels above and below
-            gap0, gap1 = (b - rule("poly.7"), b - recess) if toward_left else (a + recess, a + rule("poly.7"))
+            gap0, gap1 = (b - TALL, b - recess) if toward_left else (a + recess, a + TALL)
             parts.append((gap0, gate.w, gap1, bottom))
         return parts
 
@@ -376,7 +392,8 @@ def _mirrored(drawn, width):
     for layer, boxes in drawn.shapes.boxes.items():
         for box in boxes:
             shapes.add(layer, Box(width - box.x1, box.y0, width - box.x0, box.y1))
-    regions = [Region(r.net, width - r.x1, width - r.x0, r.contacted, list(r.rows)) for r in reversed(drawn.regions)]
+    regions = [Region(r.net, width - r.x1, width - r.x0, r.contacted, list(r.rows),
+                      None if r.column is None else width - r.column) for r in reversed(drawn.regions)]
     heads = [Head(h.net, width - h.x, h.y, h.side, h.pad) for h in drawn.heads]
     return Drawn(shapes, regions, heads, drawn.diffusion)
 
@@ -384,7 +401,8 @@ def _mirrored(drawn, width):
 def _moved(drawn, dx, dy):
     shapes = Shapes()
     shapes.extend(drawn.shapes, dx, dy)
-    regions = [Region(r.net, r.x0 + dx, r.x1 + dx, r.contacted, [y + dy for y in r.rows]) for r in drawn.regions]
+    regions = [Region(r.net, r.x0 + dx, r.x1 + dx, r.contacted, [y + dy for y in r.rows],
+                      None if r.column is None else r.column + dx) for r in drawn.regions]
     heads = [Head(h.net, h.x + dx, h.y + dy, h.side, h.pad) for h in drawn.heads]
     box = drawn.diffusion.moved(dx, dy)
     return Drawn(shapes, regions, heads, box)
