@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.core import characterise
+from benches.core import characterise, clock
 from benches.core.characterise import CORNERS, MODELS
 from benches.threshold import search
 
@@ -20,8 +20,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("cmp_c1", "cmp_c2")
 CYCLES = 8
 
-# A factor of two either way must fail. The driver's short-circuit current
-# and the spread of capacitance over the swing must not.
+# A factor of two either way must fail. The chain's short-circuit current,
+# the Miller charge of its last stage and the spread of capacitance over the
+# swing must not.
 ENERGY_RATIO = (0.7, 1.4)
 
 
@@ -62,40 +63,42 @@ def test_both_edges_found(measured, label):
     assert 20 < result.energy_fj < 400, f"{label}: {result.energy_fj:.1f} fJ"
 
 
-def clock_node_capacitance(netlist, directory, corner="tt"):
-    """Small-signal capacitance (F) of the driven clock node with CLK low and with CLK high."""
+def chain_nodes():
+    """Nodes of the chain copy that its supply charges, its output last."""
+    return [f"ch0_{number}" for number in range(1, len(clock.CHAIN))] + ["clk0"]
+
+
+def clock_node_capacitance(netlist, directory, node, corner="tt"):
+    """Small-signal capacitance (F) of one node of the chain copy with CLK low and with CLK high."""
     section, vdd, temperature = CORNERS[corner]
     cell = characterise.Core("probe", netlist, 0.0).cell
-    (wn, ln), (wp, lp) = characterise.DRIVER_N, characterise.DRIVER_P
-    ac = "ac lin 1 100meg 100meg\nlet cnode = imag(1 / v(clk)) / (2 * pi * 100e6)"
+    ac = f"ac lin 1 100meg 100meg\nlet cnode = imag(1 / v({node})) / (2 * pi * 100e6)"
     text = "\n".join([
         "* clock node capacitance",
         f".lib {MODELS} {section}",
         f".temp {temperature}",
         f".include {Path(netlist).resolve()}",
         f"VDD vdd 0 {vdd}",
-        f"VCK vck 0 {vdd}",
         "VSS vss 0 0",
-        f"VPHI phi 0 DC {vdd}",
-        f"XCKN clk phi vss vss {characterise.NFET} W={wn} L={ln} nf=1 m=1",
-        f"XCKP clk phi vck vck {characterise.PFET} W={wp} L={lp} nf=1 m=1",
+        "VPHI phi 0 DC 0",
+        clock.copy(0, vdd, "phi", "clk0"),
         "VINP inp 0 0.91",
         "VINN inn 0 0.89",
-        f"XCORE vdd vss clk inp inn outp outn {cell}",
+        f"XCORE vdd vss clk0 inp inn outp outn {cell}",
         "CLP outp 0 5f",
         "CLN outn 0 5f",
-        "IAC 0 clk DC 0 AC 1",
+        f"IAC 0 {node} DC 0 AC 1",
         ".options klu",
         ".control",
         "set num_threads=1",
         ac, "echo CNODE low $&cnode",
-        "alter vphi dc = 0",
+        f"alter vphi dc = {vdd}",
         ac, "echo CNODE high $&cnode",
         "echo DONE",
         ".endc",
         ".end",
     ])
-    deck = Path(directory) / "clock_node.sp"
+    deck = Path(directory) / f"clock_{node}.sp"
     deck.write_text(text + "\n")
     (Path(directory) / ".spiceinit").write_text("set num_threads=1\n")
     if shutil.which("ngspice") is None:
@@ -108,18 +111,18 @@ def clock_node_capacitance(netlist, directory, corner="tt"):
 
 
 def test_clock_energy_matches_switched_capacitance(measured, built, tmp_path):
-    # The driver's supply charges the whole clock node, which is the core's
-    # clock pin and the driver's own drains.
-    low, high = clock_node_capacitance(built / "cmp_c1.spice", tmp_path)
+    # The copy's supply charges every node of the chain once a cycle, which
+    # ends in the core's clock pin and the line.
     vdd = CORNERS["tt"][1]
-    hand_fj = (low + high) / 2 * vdd ** 2 * 1e15
+    nodes = {node: clock_node_capacitance(built / "cmp_c1.spice", tmp_path, node) for node in chain_nodes()}
+    hand_fj = sum((low + high) / 2 for low, high in nodes.values()) * vdd ** 2 * 1e15
     bench_fj = measured.results["c1_held"].clock_fj
     ratio = bench_fj / hand_fj
-    print(f"clock node {low * 1e15:.3f} fF low, {high * 1e15:.3f} fF high, C x V^2 {hand_fj:.2f} fJ, "
-          f"clock driver {bench_fj:.2f} fJ per cycle, ratio {ratio:.3f}")
+    shown = ", ".join(f"{node} {low * 1e15:.2f} fF low, {high * 1e15:.2f} fF high"
+                      for node, (low, high) in nodes.items())
+    print(f"{shown}, C x V^2 {hand_fj:.2f} fJ, clock chain copy {bench_fj:.2f} fJ per cycle, ratio {ratio:.3f}")
     assert ENERGY_RATIO[0] < ratio < ENERGY_RATIO[1], (
-        f"clock driver {bench_fj:.2f} fJ per cycle, C x V^2 {hand_fj:.2f} fJ "
-        f"({low * 1e15:.2f} fF low, {high * 1e15:.2f} fF high)")
+        f"clock chain copy {bench_fj:.2f} fJ per cycle, C x V^2 {hand_fj:.2f} fJ ({shown})")
 
 
 def test_held_core_has_no_delay(measured):
@@ -143,6 +146,20 @@ def test_worst_delay_is_the_larger(rising, falling, worst):
     assert result.rising_ns == max(rising) and result.falling_ns == max(falling)
 
 
+@pytest.mark.parametrize("rising, falling, worst", [
+    ([0.7, 0.9], [0.8], 0.9),
+    ([0.9, 0.7], [0.8], 0.9),
+    ([0.8], [0.7, 1.0], 1.0),
+    ([0.8], [1.0, 0.7], 1.0),
+], ids=["rising_worst_last", "rising_worst_first", "falling_worst_last", "falling_worst_first"])
+def test_worst_chain_delay_is_the_larger(rising, falling, worst):
+    result = characterise.Result("c1", "cmp_c1", chain_rising=rising, chain_falling=falling,
+                                 clock_path=[0.25, 0.26, 0.24])
+    assert result.chain_worst_ns == worst and result.clock_path_ns == 0.26
+    assert result.chain_rising_ns == max(rising) and result.chain_falling_ns == max(falling)
+    assert result.worst_ns is None
+
+
 # ---------------------------------------------------------------------------
 # Failures of the bench
 # ---------------------------------------------------------------------------
@@ -158,8 +175,10 @@ def printing(directory, text):
     return fake_ngspice(directory, f"cat <<'EOF'\n{text}\nEOF")
 
 
-GOOD = """EDGE 0 1 fall 5.03E-09 5.73E-09
-EDGE 0 2 rise 9.03E-09 9.63E-09
+GOOD = """CHAIN 1 5.025E-09
+CHAIN 2 9.025E-09
+EDGE 0 1 fall 5.28E-09 5.98E-09
+EDGE 0 2 rise 9.28E-09 9.88E-09
 CHARGE 0 -2.70E-13 -1.80E-14
 DONE"""
 
@@ -174,6 +193,9 @@ def test_fake_output_parses(built, tmp_path):
     assert result.falling == [pytest.approx(0.70)] and result.rising == [pytest.approx(0.60)]
     assert result.core_fj == pytest.approx(270e-15 * 1.8 / 2 * 1e15)
     assert result.worst_ns == pytest.approx(0.70)
+    assert result.chain_falling == [pytest.approx(0.955)] and result.chain_rising == [pytest.approx(0.855)]
+    assert result.chain_worst_ns == pytest.approx(0.955)
+    assert result.clock_path == [pytest.approx(0.255), pytest.approx(0.255)]
 
 
 def test_missing_ngspice_fails(built, tmp_path, monkeypatch, capsys):
@@ -193,31 +215,59 @@ def test_failing_ngspice_fails(built, tmp_path):
         run_fake(built, tmp_path, fake_ngspice(tmp_path, "echo 'Error: no such model'; exit 1"))
 
 
-MISSING_EDGE = """EDGE 0 1 fall 5.03E-09 5.73E-09
+MISSING_EDGE = """CHAIN 1 5.025E-09
+CHAIN 2 9.025E-09
+EDGE 0 1 fall 5.28E-09 5.98E-09
 Error: measure  toutp_0_2  when(WHEN) : out of interval
 Error: &toutp_0_2: no such variable.
  meas tran toutp_0_2 when v(outp0)=0.9 rise=1 from=8n to=12n failed!
-EDGE 0 2 rise 9.03E-09
+EDGE 0 2 rise 9.28E-09
+CHARGE 0 -2.70E-13 -1.80E-14
+DONE"""
+
+MISSING_CHAIN = """Error: measure  tchain_2  when(WHEN) : out of interval
+Error: &tchain_2: no such variable.
+ meas tran tchain_2 when v(phi)=0.9 rise=1 from=8n to=12n failed!
+CHAIN 1 5.025E-09
+CHAIN 2
+EDGE 0 1 fall 5.28E-09 5.98E-09
+EDGE 0 2 rise 9.28E-09 9.88E-09
 CHARGE 0 -2.70E-13 -1.80E-14
 DONE"""
 
 
 @pytest.mark.parametrize("output, message", [
-    (GOOD.replace("5.73E-09", "x"), "cannot parse"),
-    (GOOD.replace(" 5.73E-09", ""), "cannot parse"),
-    (GOOD.replace("EDGE 0 2 rise 9.03E-09 9.63E-09\n", ""), "cycle 2 missing"),
+    (GOOD.replace("5.98E-09", "x"), "cannot parse"),
+    (GOOD.replace(" 5.98E-09", ""), "cannot parse"),
+    (GOOD.replace("EDGE 0 2 rise 9.28E-09 9.88E-09\n", ""), "cycle 2 missing"),
     (GOOD.replace("CHARGE 0 -2.70E-13 -1.80E-14\n", ""), "supply charge missing"),
     (MISSING_EDGE, "OUTP did not rise in cycle 2"),
     (GOOD.replace("DONE", ""), "did not finish"),
     (GOOD.replace("DONE", "Error: singular matrix\nDONE"), "ngspice reported: Error: singular matrix"),
-    (GOOD.replace("9.63E-09", "8.63E-09"), "does not follow the CLK edge"),
+    (GOOD.replace("9.88E-09", "8.88E-09"), "does not follow the CLK edge"),
     (GOOD.replace("-2.70E-13", "2.70E-13"), "core energy is -243 fJ, not positive"),
     (GOOD.replace("-1.80E-14", "0"), "clock driver energy is -?0 fJ, not positive"),
+    (GOOD.replace("CHAIN 2 9.025E-09", "CHAIN 2 9.O25E-09"), "cannot parse"),
+    (GOOD.replace("CHAIN 2 9.025E-09", "CHAIN 2"), "cannot parse"),
+    (GOOD.replace("CHAIN 2 9.025E-09", "CHAIN two 9.025E-09"), "cannot parse"),
+    (GOOD.replace("CHAIN 2 9.025E-09\n", ""), "chain input time of cycle 2 missing"),
+    (MISSING_CHAIN, "clock chain's input did not rise in cycle 2"),
+    (GOOD.replace("CHAIN 2 9.025E-09", "CHAIN 2 9.28E-09"), "not inside cycle 2 before CLK"),
+    (GOOD.replace("CHAIN 2 9.025E-09", "CHAIN 2 7.99E-09"), "not inside cycle 2 before CLK"),
 ], ids=["garbled", "short", "missing_delay", "missing_charge", "missing_edge", "missing_done", "error_line",
-        "edge_before_clock", "negative_energy", "zero_energy"])
+        "edge_before_clock", "negative_energy", "zero_energy", "chain_garbled", "chain_short", "chain_cycle_garbled",
+        "chain_missing", "chain_failed", "chain_at_clock", "chain_before_cycle"])
 def test_bad_output_fails(built, tmp_path, output, message):
     with pytest.raises(characterise.CharacteriseError, match=message):
         run_fake(built, tmp_path, printing(tmp_path, output))
+
+
+@pytest.mark.parametrize("chain, passes", [("8.0E-09", True), ("9.2799E-09", True)],
+                         ids=["at_cycle_start", "just_before_clock"])
+def test_chain_input_just_inside_its_window_passes(built, tmp_path, chain, passes):
+    output = GOOD.replace("CHAIN 2 9.025E-09", f"CHAIN 2 {chain}")
+    result = run_fake(built, tmp_path, printing(tmp_path, output)).results["c1"]
+    assert result.chain_rising == [pytest.approx(9.88 - float(chain) * 1e9)]
 
 
 def test_too_few_cycles_fail(built, tmp_path):
@@ -233,4 +283,21 @@ def test_deck_starts_with_its_title(built):
     assert "set num_threads=1" in text and ".options klu" in text
     assert f".lib {MODELS} ss" in text and ".temp -40" in text
     assert text.count("meas tran toutp_0_") == CYCLES - 1
+    assert text.count("meas tran tchain_") == CYCLES - 1
     assert re.search(r"^VINP0\s+inp0 0 PULSE\(1\.035000 1\.015000 ", text, flags=re.M)
+
+
+def test_deck_drives_the_core_through_the_chain_copy(built):
+    cores = [characterise.Core("c1", built / "cmp_c1.spice", 0.0), characterise.Core("c2", built / "cmp_c2.spice", 0.0)]
+    text = characterise.deck(cores, "tt", 1.8, CYCLES, pitch_um=50.0)
+    assert re.search(r"^VPHI\s+phi 0 PULSE\(0 1\.8 ", text, flags=re.M)
+    for i in range(2):
+        assert clock.copy(i, 1.8, "phi", f"clk{i}", 50.0) in text
+        assert re.search(rf"^XCORE{i} vdd{i} vss clk{i} ", text, flags=re.M)
+    assert "XCKN" not in text and "XCKP" not in text
+
+
+def test_a_bad_pitch_is_refused(built, tmp_path):
+    core = characterise.Core("c1", built / "cmp_c1.spice", 0.0)
+    with pytest.raises(characterise.CharacteriseError, match="pitch"):
+        characterise.characterise([core], tmp_path, "tt", 3, ngspice=printing(tmp_path, GOOD), pitch_um=0.0)

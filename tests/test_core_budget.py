@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -75,29 +76,124 @@ def test_loaded_refuses_a_missing_netlist(tmp_path):
 # ---------------------------------------------------------------------------
 # Instrumented netlist
 # ---------------------------------------------------------------------------
+# The view is the stacked core with the NAND latch and no clock buffer of its
+# own. The compact core (own clock buffer, NOR latch) and the stacked core
+# with the NOR latch come from the core_kinds fixture.
 
-def test_every_pull_up_of_the_view_gets_an_ammeter(tmp_path):
-    path, cell, devices = budget.instrument(VIEW, tmp_path)
+KINDS = ("compact", "stacked_nor", "stacked_nand")
+LATCH = {"compact": "nor", "stacked_nor": "nor", "stacked_nand": "nand"}
+
+
+def without(netlist, tmp_path, *devices):
+    """Copy of a netlist without the lines of the named devices."""
+    lines = [line for line in netlist.read_text().splitlines() if not line.startswith(tuple(f"X{d} " for d in devices))]
+    return write(tmp_path, "\n".join(lines) + "\n", "short.spice")
+
+
+def test_view_is_the_stacked_nand_core():
+    text = VIEW.read_text()
+    assert "XMSPA1 a rn VDD VDD" in text and " clki " not in text and " qb " not in text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_every_pull_up_gets_an_ammeter(tmp_path, core_kinds, kind):
+    path, cell, devices = budget.instrument(core_kinds[kind], tmp_path / "out")
     text = path.read_text()
-    expected = sorted(device for group in budget.GROUPS.values() for device in group)
+    expected = sorted(device for group in budget.node_groups(LATCH[kind]).values() for device in group
+                      if kind == "compact" or device not in budget.OWN_CLOCK)
     assert devices == expected
     for device in expected:
         assert f"VAM_{device} VDD vdd_{device.lower()} 0" in text
     for line in text.splitlines():
         if line.startswith("X"):
             assert "VDD" not in line.split()[1:4:2], line
+    assert budget.has_net(path, "clki") is (kind == "compact")
 
 
-def test_a_pull_up_in_no_group_fails(tmp_path):
-    text = VIEW.read_text().replace(".ends", "XMEXTRA s rn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.2 nf=1 m=1\n.ends")
-    with pytest.raises(budget.BudgetError, match="XMEXTRA"):
+def test_output_group_follows_the_latch():
+    assert budget.node_groups("nor") == budget.GROUPS
+    nand = budget.node_groups("nand")
+    assert nand["output"] == ("MSPA1", "MSPA2", "MSPB1", "MSPB2", "MOP1", "MOP2")
+    assert {group: nand[group] for group in ("integration", "regeneration", "clock")} == \
+        {group: budget.GROUPS[group] for group in ("integration", "regeneration", "clock")}
+    with pytest.raises(budget.BudgetError, match="'xor'"):
+        budget.node_groups("xor")
+
+
+@pytest.mark.parametrize("kind, device", [
+    ("compact", "XMEXTRA"), ("stacked_nor", "XMEXTRA"), ("stacked_nand", "XMEXTRA"),
+    ("stacked_nand", "XMBP1"), ("stacked_nor", "XMSPA1"),
+], ids=["compact", "stacked_nor", "stacked_nand", "nor_device_in_nand", "nand_device_in_nor"])
+def test_a_pull_up_in_no_group_fails(tmp_path, core_kinds, kind, device):
+    extra = f"{device} xp rn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.2 nf=1 m=1\n.ends"
+    text = core_kinds[kind].read_text().replace(".ends", extra)
+    with pytest.raises(budget.BudgetError, match=f"{device} draws from VDD but is in no node group"):
         budget.instrument(write(tmp_path, text, "extra.spice"), tmp_path / "out")
 
 
-def test_a_missing_pull_up_fails(tmp_path):
-    text = "\n".join(line for line in VIEW.read_text().splitlines() if not line.startswith("XMOP1 "))
-    with pytest.raises(budget.BudgetError, match="MOP1"):
-        budget.instrument(write(tmp_path, text + "\n", "short.spice"), tmp_path / "out")
+@pytest.mark.parametrize("kind, device", [
+    ("compact", "MOP1"), ("compact", "MRL2"), ("compact", "MSP1A"),
+    ("stacked_nor", "MOP1"), ("stacked_nor", "MRL2"), ("stacked_nor", "MBP2"),
+    ("stacked_nand", "MOP1"), ("stacked_nand", "MRL2"), ("stacked_nand", "MSPA2"), ("stacked_nand", "MSPB1"),
+])
+def test_a_missing_pull_up_fails(tmp_path, core_kinds, kind, device):
+    with pytest.raises(budget.BudgetError, match=device):
+        budget.instrument(without(core_kinds[kind], tmp_path, device), tmp_path / "out")
+
+
+@pytest.mark.parametrize("dropped, kept", [("MCK1P", "MCK2P"), ("MCK2P", "MCK1P")])
+def test_half_a_clock_buffer_fails(tmp_path, core_kinds, dropped, kept):
+    netlist = without(core_kinds["compact"], tmp_path, dropped)
+    with pytest.raises(budget.BudgetError, match=f"has {kept} but lacks {dropped}"):
+        budget.instrument(netlist, tmp_path / "out")
+
+
+def test_own_kind_allowances_are_the_default(tmp_path, core_kinds):
+    added = {}
+    for kind in KINDS:
+        path, _, _ = budget.instrument(core_kinds[kind], tmp_path / kind)
+        added[kind] = {line.split()[1] for line in path.read_text().splitlines() if line.startswith("CALLOW_")}
+    assert added["compact"] == set(loads.WIRING_FF)
+    assert added["stacked_nor"] == set(loads.WIRING_FF) - {"clki", "clkb"}
+    assert added["stacked_nand"] == {"xp", "xn", "rp", "rn", "tail"}
+
+
+@pytest.mark.parametrize("kind, net", [("compact", "sp1"), ("compact", "clkb"), ("stacked_nor", "sp2"),
+                                       ("stacked_nand", "tail")])
+def test_a_core_lacking_a_net_of_its_kind_is_refused(tmp_path, core_kinds, kind, net):
+    text = re.sub(rf"\b{net}\b", "n7", core_kinds[kind].read_text())
+    with pytest.raises(loads.LoadError, match=f"nets {net} of the allowance table"):
+        budget.instrument(write(tmp_path, text, "renamed.spice"), tmp_path / "out")
+
+
+def test_a_core_of_no_known_latch_is_refused(tmp_path):
+    text = re.sub(r"\bb\b", "n7", VIEW.read_text())
+    with pytest.raises(budget.BudgetError, match="neither of the latch pairs"):
+        budget.instrument(write(tmp_path, text, "nolatch.spice"), tmp_path / "out")
+
+
+def test_clock_stage_starts_at_clki_or_at_the_pin(core_kinds):
+    cores = [characterise.Core("compact", core_kinds["compact"], 0.0), characterise.Core("bare", VIEW, 0.0)]
+    lines = budget.extra_measures(cores, [[], []], 1.8, 3)
+    assert any(re.match(r"meas tran tclki_0_1 when v\(xcore0\.clki\)=0\.9 rise=1 ", line) for line in lines)
+    assert any(re.match(r"meas tran tclki_1_1 when v\(clk1\)=0\.9 rise=1 ", line) for line in lines)
+
+
+# Cycle 1 takes the input below the threshold (OUTP falls), cycle 2 above it
+@pytest.mark.parametrize("kind, falling, rising", [("compact", "r", "s"), ("stacked_nor", "r", "s"),
+                                                   ("stacked_nand", "b", "a")])
+def test_decision_node_follows_the_latch(core_kinds, kind, falling, rising):
+    core = characterise.Core("core", core_kinds[kind], 0.0)
+    lines = budget.extra_measures([core], [[]], 1.8, 3)
+    assert any(re.match(rf"meas tran tdec_0_1 when v\(xcore0\.{falling}\)=0\.9 rise=1 ", line) for line in lines)
+    assert any(re.match(rf"meas tran tdec_0_2 when v\(xcore0\.{rising}\)=0\.9 rise=1 ", line) for line in lines)
+
+
+def test_a_missing_netlist_fails_the_clock_stage(tmp_path):
+    with pytest.raises(budget.BudgetError, match="cannot read"):
+        budget.has_net(tmp_path / "absent.spice", "clki")
+    with pytest.raises(budget.BudgetError, match="cannot read"):
+        budget.extra_measures([characterise.Core("absent", tmp_path / "absent.spice", 0.0, cell="x")], [[]], 1.8, 3)
 
 
 # ---------------------------------------------------------------------------
@@ -191,6 +287,12 @@ def test_missing_charge_fails():
         budget.parse("AMM 0 MRX1 1e-13\n", [core], [["MRX1", "MRX2"]], 3, 1.8, "log")
 
 
+def test_charge_of_a_device_in_no_group_fails():
+    core = characterise.Core("c1", VIEW, 0.0)
+    with pytest.raises(budget.BudgetError, match="MEXTRA is in no node group"):
+        budget.parse("AMM 0 MEXTRA 1e-13\n", [core], [["MEXTRA"]], 3, 1.8, "log")
+
+
 def test_missing_stage_fails():
     core = characterise.Core("c1", VIEW, 0.0)
     text = "AMM 0 MRX1 1e-13\nEDGE 0 1 fall 5e-9 6e-9\n"
@@ -217,6 +319,24 @@ def pair(tmp_path_factory):
     plain = budget.budget(VIEW, 0.0, run / "plain", "tt", trim_ff=0.0, cycles=4)
     heavy = budget.budget(VIEW, 0.0, run / "heavy", "tt", trim_ff=EXTRA_FF, cycles=4)
     return plain, heavy
+
+
+def test_bare_core_has_only_the_chain_copy_as_its_clock(pair):
+    plain, _ = pair
+    print(f"bare core at tt: {plain.energy_fj:.1f} fJ, clock {plain.groups['clock']:.1f} fJ, "
+          f"chain input to CLK {plain.clock_path_ns:.3f} ns, CLK to OUTP {plain.delay_ns:.3f} ns")
+    assert plain.stages["clock buffer"] == 0.0
+    assert 0 < plain.clock_path_ns < plain.delay_ns
+
+
+def test_buffered_core_adds_its_own_clock_devices(pair, tmp_path, core_kinds):
+    plain, _ = pair
+    found = budget.budget(core_kinds["compact"], 0.0, tmp_path / "run", "tt", trim_ff=0.0, cycles=4)
+    print(f"compact core at tt: {found.energy_fj:.1f} fJ, clock {found.groups['clock']:.1f} fJ, "
+          f"clock buffer {found.stages['clock buffer']:.3f} ns, chain input to CLK {found.clock_path_ns:.3f} ns")
+    assert abs(found.rest_fj) <= budget.AGREEMENT * found.energy_fj
+    assert found.stages["clock buffer"] > 0 and found.clock_path_ns > 0
+    assert found.groups["clock"] > plain.groups["clock"]
 
 
 def test_budget_run_agrees_with_the_supplies(pair):

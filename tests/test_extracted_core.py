@@ -2,8 +2,6 @@
 # test_extracted_core.py  delay and energy of an extracted core
 # ---------------------------------------------------------------------------
 
-import pytest
-
 from benches.core import characterise
 from benches.threshold import search
 
@@ -22,15 +20,9 @@ def test_extracted_c1_delay_at_tt(extracted, tmp_path):
     assert measured(extracted("cmp_c1"), "tt", tmp_path).worst_ns <= DELAY_NS
 
 
-@pytest.mark.xfail(strict=True,
-                   reason="the extracted cmp_c1 of the compact tile (eb08f16) draws 255.8 fJ a decision "
-                          "at tt with its inputs held")
 def test_extracted_c1_energy_at_tt(extracted, tmp_path):
     assert measured(extracted("cmp_c1"), "tt", tmp_path, held=True).energy_fj <= ENERGY_FJ
 
 
-@pytest.mark.xfail(strict=True, raises=(AssertionError, characterise.CharacteriseError),
-                   reason="the extracted cmp_c1 of the compact tile (eb08f16) takes 1.727 ns from clock "
-                          "to output at ss_cold at 20 mV (falling OUTP; 1.487 ns rising)")
 def test_extracted_c1_decides_at_ss_cold(extracted, tmp_path):
     assert measured(extracted("cmp_c1"), "ss_cold", tmp_path).worst_ns <= DELAY_NS

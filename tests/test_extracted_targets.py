@@ -6,6 +6,7 @@
 #   python3 -m benches.core.targets build/extracted --extracted --jobs 3 --stand-in 6.39
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -110,10 +111,60 @@ def test_extracted_load_is_the_trim_load_alone(tmp_path):
     assert added == ["CALLOW_xp xp VSS 3.37f", "CALLOW_xn xn VSS 3.37f"]
 
 
-def test_extracted_load_holds_every_allowance_net_to_its_name(tmp_path):
-    netlist = write(tmp_path / "cmp_c1.spice", VIEW.read_text().replace("sp1", "n7"))
-    with pytest.raises(loads.LoadError, match="sp1"):
+# The extracted table holds only the nets that the compact core, the stacked
+# core with the NOR latch and the one with the NAND latch all have.
+SHARED = ("xp", "xn", "rn", "rp", "tail")
+
+
+def test_extracted_load_names_only_the_shared_nets():
+    assert set(targets.EXTRACTED_WIRING) == set(SHARED)
+    assert not any(targets.EXTRACTED_WIRING.values())
+
+
+@pytest.mark.parametrize("kind", ["compact", "stacked_nor", "stacked_nand"])
+def test_extracted_load_fits_every_core_kind(tmp_path, core_kinds, kind):
+    text = core_kinds[kind].read_text().replace(".ends", "Cw0 xp VSS 1e-16\n.ends")
+    path, _ = loads.loaded(write(tmp_path / "cmp_c1.spice", text), tmp_path / "out", 3.37, targets.EXTRACTED_WIRING)
+    assert [line for line in path.read_text().splitlines() if line.startswith("CALLOW_")] == \
+        ["CALLOW_xp xp VSS 3.37f", "CALLOW_xn xn VSS 3.37f"]
+
+
+@pytest.mark.parametrize("kind", ["compact", "stacked_nand"])
+@pytest.mark.parametrize("net", SHARED)
+def test_extracted_load_refuses_a_core_lacking_a_shared_net(tmp_path, core_kinds, kind, net):
+    netlist = write(tmp_path / "cmp_c1.spice", re.sub(rf"\b{net}\b", "n7", core_kinds[kind].read_text()))
+    with pytest.raises(loads.LoadError, match=f"nets {net} of the allowance table are not in"):
         loads.loaded(netlist, tmp_path / "out", 3.37, targets.EXTRACTED_WIRING)
+
+
+# ---------------------------------------------------------------------------
+# Schematic cores, allowances of their own kind
+# ---------------------------------------------------------------------------
+
+def test_schematic_cores_take_the_allowances_of_their_kind(tmp_path, core_kinds, monkeypatch):
+    searched = []
+
+    def fake_search(cores, run_dir, corner):
+        searched.extend(cores)
+        return search.Run({core.label: search.Result(core.label, core.cell, -0.5, 0.5) for core in cores},
+                          1, 1, 1, 0.0, None, None)
+
+    monkeypatch.setattr(search, "search", fake_search)
+    monkeypatch.setattr(budget, "budget", lambda netlist, *rest: Path(netlist).name)
+    netlists = {"c1": VIEW, "f0": core_kinds["compact"]}
+    cores = [targets.Core("c1", 0.0), targets.Core("f0", -84.375)]
+    corner, figures = targets.measure_corner(cores, netlists, "tt", tmp_path, lambda name: 3.37)
+    assert figures == {"c1": (0.0, "cmp_c1.spice"), "f0": (0.0, "cmp_compact.spice")}
+    added = {core.label: {line.split()[1] for line in core.netlist.read_text().splitlines()
+                          if line.startswith("CALLOW_")} for core in searched}
+    assert added["c1"] == set(SHARED)
+    assert added["f0"] == set(loads.WIRING_FF)
+
+
+def test_a_schematic_core_of_no_known_latch_fails_its_corner(tmp_path):
+    netlist = write(tmp_path / "cmp_c1.spice", re.sub(r"\ba\b", "n7", VIEW.read_text()))
+    found = targets.measure(tmp_path, tmp_path / "run", ["c1"], jobs=1)[0]
+    assert "neither of the latch pairs" in found.failure and str(netlist) in found.failure
 
 
 def test_stale_schematic_figures_are_refused(tmp_path):

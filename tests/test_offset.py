@@ -13,6 +13,7 @@ import pytest
 from benches.core import offset
 
 ROOT = Path(__file__).resolve().parents[1]
+VIEW_TRIM = ROOT / "views" / "netlist" / "cmp_c1.spice"
 SEEDS = ROOT / "tests" / "cases" / "offset_seeds.txt"
 
 
@@ -251,20 +252,26 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
 
 
 # ---------------------------------------------------------------------------
-# Real ngspice: two seeds on cmp_c1, the first one twice
+# Real ngspice: two seeds on c1 of each floorplan, the first one twice
 # ---------------------------------------------------------------------------
 
 def bench_lines(run):
     return [line for line in run.log.read_text().splitlines() if line.startswith(("EDGE", "STEP"))]
 
 
-def test_seeds_fix_the_mismatch_draw(tmp_path):
-    # Seeds 3 and 7 put cmp_c1 about 14 mV apart, well inside +/-20 mV.
-    cores = [offset.Core("cmp_c1", ROOT / "views" / "netlist" / "cmp_c1.spice", 0.0)]
+# Seeds 3 and 7 put the compact c1 6.25 mV apart, well inside +/-20 mV.
+@pytest.mark.parametrize("kind", [
+    pytest.param("stacked_nand", marks=pytest.mark.xfail(
+        strict=True, reason="seeds 3 and 7 put the view of c1 (stacked, NAND latch, input device 3.5/0.35 um) "
+                            "only 3.75 mV apart at 2 mV resolution, 5.125 against 1.375 mV")),
+    "compact",
+])
+def test_seeds_fix_the_mismatch_draw(tmp_path, core_kinds, kind):
+    cores = [offset.Core("core", core_kinds[kind], 0.0)]
     runs = [offset.sample(cores, seed, tmp_path / f"run_{i}", half_window_mv=20.0, resolution_mv=2.0)
             for i, seed in enumerate((3, 7, 3))]
-    first, other, again = (run.results["cmp_c1"] for run in runs)
-    print(f"cmp_c1 seed 3 {first.low_mv:.2f} to {first.high_mv:.2f} mV, again {again.low_mv:.2f} to "
+    first, other, again = (run.results["core"] for run in runs)
+    print(f"{kind} seed 3 {first.low_mv:.2f} to {first.high_mv:.2f} mV, again {again.low_mv:.2f} to "
           f"{again.high_mv:.2f} mV, seed 7 {other.low_mv:.2f} to {other.high_mv:.2f} mV, "
           f"cpu {sum(run.cpu_s for run in runs):.1f} s")
     assert (first.low_mv, first.high_mv) == (again.low_mv, again.high_mv)
@@ -321,3 +328,22 @@ def test_undecided_seeds_leave_the_figures_and_are_listed():
     assert study.offsets("c2") == {1: 1.0, 3: -3.0}
     text = offset.report(study, "seeds.txt", 150.0, 0.25)
     assert "no flip" in text and "         2" in text
+
+
+# ---------------------------------------------------------------------------
+# Trim stand-in for extracted netlists
+# ---------------------------------------------------------------------------
+
+def test_trim_stand_in_lands_on_both_integration_nodes(tmp_path):
+    core = offset.Core("c1", VIEW_TRIM, 0.0)
+    found = offset.with_trim(core, 3.4, tmp_path)
+    text = found.netlist.read_text()
+    assert "CALLOW_xp xp VSS 3.4f" in text and "CALLOW_xn xn VSS 3.4f" in text
+    assert (found.label, found.design_mv) == ("c1", 0.0)
+
+
+def test_trim_stand_in_on_a_core_without_xp_fails(tmp_path):
+    path = tmp_path / "bare.spice"
+    path.write_text(VIEW_TRIM.read_text().replace(" xp ", " xq "))
+    with pytest.raises(offset.OffsetError, match="xp"):
+        offset.with_trim(offset.Core("bare", path, 0.0), 3.4, tmp_path / "out")

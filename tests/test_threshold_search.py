@@ -112,6 +112,15 @@ def c1_netlist(directory):
     return cores.write(directory, "cmp_c1", cores.schematic("cmp_c1", None))
 
 
+def test_every_core_kind_flips_near_zero(tmp_path, core_kinds):
+    # the regeneration nodes rn and rp carry the decision in every kind
+    found = [search.Core(kind, path, (-10.5, 9.5)) for kind, path in core_kinds.items()]
+    run = search.search(found, tmp_path / "run", resolution_mv=1.25)
+    for kind, result in run.results.items():
+        print(f"{kind}: {result.low_mv:.2f} to {result.high_mv:.2f} mV")
+        assert abs(result.threshold_mv) < 2.0, kind
+
+
 def test_never_flipping_core_fails(tmp_path):
     netlist = c1_netlist(tmp_path)
     with pytest.raises(search.SearchError, match="does not flip inside 50.5 to 100.5 mV"):

@@ -5,6 +5,7 @@
 import math
 import re
 import stat
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -140,6 +141,25 @@ def test_copies_carry_the_imbalance(tmp_path):
         assert allowance(core.netlist, "xn") == pytest.approx(wiring + xn)
         assert allowance(core.netlist, "clki") == pytest.approx(loads.WIRING_FF["clki"])
         assert core.window_mv == (-150.5, 149.5)
+
+
+@pytest.mark.parametrize("kind, clock", [("compact", True), ("stacked_nor", False), ("stacked_nand", False)])
+def test_copies_take_the_allowances_of_their_kind(tmp_path, core_kinds, kind, clock):
+    made = trim.copies(core_kinds[kind], tmp_path / "run", 0.0, 7.0, 4.0, 150.0)
+    for core in made:
+        added = {line.split()[1] for line in core.netlist.read_text().splitlines() if line.startswith("CALLOW_")}
+        assert ("clki" in added) is clock
+        assert ("q" in added) is (kind != "stacked_nand")
+        assert {"xp", "xn", "rp", "rn", "tail"} <= added
+        sign = trim.SUFFIXES[core.label][1]
+        assert allowance(core.netlist, "xp") == pytest.approx(loads.WIRING_FF["xp"] + 7.0 + 2.0 * sign)
+
+
+def test_copies_of_a_core_of_no_known_latch_fail(tmp_path, core_kinds):
+    netlist = tmp_path / "cmp_c1.spice"
+    netlist.write_text(re.sub(r"\bqb\b", "n7", core_kinds["stacked_nor"].read_text()))
+    with pytest.raises(trim.TrimError, match="neither of the latch pairs"):
+        trim.copies(netlist, tmp_path / "run", 0.0, 7.0, 4.0, 150.0)
 
 
 @pytest.mark.parametrize("base, delta, message", [
@@ -316,3 +336,11 @@ def test_slope_of_c1_at_tt(tmp_path):
                              half_window_mv=40.0, resolution_mv=10.0)
     assert 6.0 <= found.slope_mv_per_ff <= 10.0
     assert abs(found.zero_mv) <= 5.0
+
+
+def test_extracted_copies_take_the_trim_loads_alone(tmp_path):
+    netlist = Path(__file__).resolve().parents[1] / "views" / "netlist" / "cmp_c1.spice"
+    cores = trim.copies(netlist, tmp_path, 0.0, 3.0, 0.5, 20.0, extracted=True)
+    text = cores[0].netlist.read_text()
+    assert "CALLOW_xp" in text and "CALLOW_xn" in text
+    assert "CALLOW_rn" not in text and "CALLOW_a " not in text

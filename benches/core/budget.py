@@ -8,15 +8,17 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches.core import characterise, loads
+from benches.core import characterise, clock, loads
+from benches.threshold import cores as kinds
 from benches.threshold import search
 
 # ---------------------------------------------------------------------------
 # Budgets
 # ---------------------------------------------------------------------------
 # Energy at ff_hot (fJ per decision) by the pull-up devices of each node group.
-# The output group carries the 5 fF loads and the clock group the bench's own
-# clock driver.
+# The output group carries the 5 fF loads. The clock group is the bench's copy
+# of the group clock chain plus the core's own clock buffer, which only the
+# older cores have (OWN_CLOCK, both devices or neither).
 
 GROUPS = {
     "integration":  ("MRX1", "MRX2"),
@@ -24,6 +26,14 @@ GROUPS = {
     "output":       ("MBP1", "MBP2", "MSP1A", "MSP2A", "MOP1", "MOP2"),
     "clock":        ("MCK1P", "MCK2P"),
 }
+
+# Output group of each latch kind, GROUPS holding the NOR latch's
+OUTPUT = {
+    "nor":   GROUPS["output"],
+    "nand":  ("MSPA1", "MSPA2", "MSPB1", "MSPB2", "MOP1", "MOP2"),
+}
+
+OWN_CLOCK = GROUPS["clock"]
 
 ENERGY_BUDGET_FJ = {
     "integration":  100.0,
@@ -35,7 +45,10 @@ ENERGY_TARGET_FJ = 175.0
 ENERGY_CORNER = "ff_hot"
 
 # Delay at ss_cold (ns) by stage, split at the 50% crossings of CLK, clki, the
-# first integration node to fall, the buffered decision (s or r) and OUTP.
+# first integration node to fall, the decision (s or r after the buffers of a
+# NOR latch, a or b of a NAND latch) and OUTP. A core without a clki net
+# drives its tail from CLK, so its clock buffer stage is zero and the chain
+# copy's delay stands apart as clock_path_ns.
 STAGES = ("clock buffer", "integration", "regeneration", "output latch")
 DELAY_BUDGET_NS = {
     "clock buffer":  0.30,
@@ -67,6 +80,7 @@ class Budget:
     stages: dict = field(default_factory=dict)      # stage: ns, of the slowest cycle
     delay_ns: float = None
     decision_margin_ns: float = None                # clock fall minus decision, least over cycles
+    clock_path_ns: float = None                     # chain copy's input to CLK, slowest cycle
 
     @property
     def group_sum_fj(self):
@@ -77,8 +91,38 @@ class Budget:
 # Instrumented netlist
 # ---------------------------------------------------------------------------
 
+def node_groups(kind):
+    """Pull-ups of each node group for a core with the given output latch."""
+    if kind not in OUTPUT:
+        raise BudgetError(f"no node groups for a {kind!r} output latch, known: {', '.join(OUTPUT)}")
+    return dict(GROUPS, output=OUTPUT[kind])
+
+
+def group_of(device):
+    for kind in OUTPUT:
+        for group, devices in node_groups(kind).items():
+            if device in devices:
+                return group
+    raise BudgetError(f"{device} is in no node group")
+
+
+def latch_of(netlist):
+    try:
+        return kinds.latch(netlist)
+    except kinds.KindError as error:
+        raise BudgetError(str(error)) from None
+
+
 def instrument(netlist, directory, trim_ff=loads.SWEEP_TRIM_FF, wiring=None):
-    """Loaded bench copy with a zero-volt ammeter in the VDD lead of every pull-up."""
+    """Loaded bench copy with a zero-volt ammeter in the VDD lead of every pull-up.
+
+    Without a wiring table the core takes the allowances of its own kind.
+    """
+    try:
+        latch = kinds.latch(netlist)
+        wiring = kinds.wiring(netlist) if wiring is None else wiring
+    except kinds.KindError as error:
+        raise BudgetError(str(error)) from None
     path, cell = loads.loaded(netlist, directory, trim_ff, wiring, suffix="_budget")
     lines = path.read_text().splitlines()
     head = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
@@ -87,7 +131,7 @@ def instrument(netlist, directory, trim_ff=loads.SWEEP_TRIM_FF, wiring=None):
     if supply is None:
         raise BudgetError(f"{netlist}: the subcircuit has no VDD port")
 
-    owner = {device: group for group, devices in GROUPS.items() for device in devices}
+    owner = {device: group for group, devices in node_groups(latch.kind).items() for device in devices}
     found = set()
     out = []
     for index, line in enumerate(lines):
@@ -104,7 +148,11 @@ def instrument(netlist, directory, trim_ff=loads.SWEEP_TRIM_FF, wiring=None):
                 found.add(device)
                 line = " ".join(words)
         out.append(line)
-    absent = sorted(set(owner) - found)
+    own = found & set(OWN_CLOCK)
+    if own and own != set(OWN_CLOCK):
+        raise BudgetError(f"{netlist}: the core's clock buffer has {', '.join(sorted(own))} but lacks "
+                          f"{', '.join(sorted(set(OWN_CLOCK) - own))}")
+    absent = sorted(set(owner) - found - set(OWN_CLOCK))
     if absent:
         raise BudgetError(f"{netlist}: pull-ups {', '.join(absent)} of the node groups are missing")
     path.write_text("\n".join(out) + "\n")
@@ -115,11 +163,26 @@ def instrument(netlist, directory, trim_ff=loads.SWEEP_TRIM_FF, wiring=None):
 # Measurements
 # ---------------------------------------------------------------------------
 
+def has_net(netlist, net):
+    """True when a device or capacitor line of the netlist connects to net."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BudgetError(f"cannot read netlist {netlist}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "XxMmCc" and net in (word.lower() for word in words[1:5]):
+            return True
+    return False
+
+
 def extra_measures(cores, devices, vdd, cycles):
     half = vdd / 2
     start, end = characterise.cycle_window(1)[0], characterise.cycle_window(cycles - 1)[1]
     lines = []
     for i, core in enumerate(cores):
+        clki = f"xcore{i}.clki" if has_net(core.netlist, "clki") else f"clk{i}"
+        latch = latch_of(core.netlist)
         for device in devices[i]:
             name = f"qam_{i}_{device.lower()}"
             lines += [f"meas tran {name} integ i(v.xcore{i}.vam_{device.lower()}) from={start:g}n to={end:g}n",
@@ -130,10 +193,10 @@ def extra_measures(cores, devices, vdd, cycles):
                 continue
             low, high = characterise.cycle_window(cycle)
             window = f"from={low:g}n to={high:g}n"
-            decision = "s" if edge == "rise" else "r"
+            decision = latch.rise if edge == "rise" else latch.fall
             tag = f"{i}_{cycle}"
             lines += [
-                f"meas tran tclki_{tag} when v(xcore{i}.clki)={half:g} rise=1 {window}",
+                f"meas tran tclki_{tag} when v({clki})={half:g} rise=1 {window}",
                 f"meas tran txp_{tag} when v(xcore{i}.xp)={half:g} fall=1 {window}",
                 f"meas tran txn_{tag} when v(xcore{i}.xn)={half:g} fall=1 {window}",
                 f"meas tran tdec_{tag} when v(xcore{i}.{decision})={half:g} rise=1 {window}",
@@ -190,8 +253,7 @@ def parse(text, cores, devices, cycles, vdd, log_path):
             if (i, device) not in charge:
                 raise BudgetError(f"{core.label}: charge of {device} missing from {log_path}")
             # the ammeter carries the pull-up current from its + terminal at VDD
-            group = next(g for g, members in GROUPS.items() if device in members)
-            groups[group] += charge[(i, device)] * vdd / counted * 1e15
+            groups[group_of(device)] += charge[(i, device)] * vdd / counted * 1e15
         cycles_found = {}
         for cycle in range(1, cycles):
             if characterise.expected_edge(core, cycle) is None:
@@ -205,7 +267,7 @@ def parse(text, cores, devices, cycles, vdd, log_path):
 
 def budget(netlist, threshold_mv, run_dir, corner, trim_ff=loads.SWEEP_TRIM_FF, wiring=None,
            overdrive_mv=characterise.OVERDRIVE_MV, cycles=characterise.CYCLES, label=None,
-           ngspice="ngspice"):
+           ngspice="ngspice", pitch_um=clock.PITCH_UM):
     """Energy by group and delay by stage of one core with its load allowances."""
     run_dir = Path(run_dir)
     path, cell, devices = instrument(netlist, run_dir, trim_ff, wiring)
@@ -216,7 +278,8 @@ def budget(netlist, threshold_mv, run_dir, corner, trim_ff=loads.SWEEP_TRIM_FF, 
         raise BudgetError(f"unknown corner {corner!r}")
     extra = extra_measures([core], [devices], vdd, cycles)
     try:
-        run = characterise.characterise([core], run_dir, corner, cycles, extra=extra, ngspice=ngspice)
+        run = characterise.characterise([core], run_dir, corner, cycles, extra=extra, ngspice=ngspice,
+                                        pitch_um=pitch_um)
     except characterise.CharacteriseError as error:
         raise BudgetError(str(error)) from None
     text = run.log.read_text(errors="replace")
@@ -247,6 +310,7 @@ def assemble(result, corner, groups, crossings, log_path):
     worst = max(delays, key=lambda cycle: delays[cycle][0])
     found.delay_ns, found.stages = delays[worst]
     found.decision_margin_ns = min(margins)
+    found.clock_path_ns = result.clock_path_ns
     return found
 
 
@@ -286,10 +350,11 @@ def main(argv=None):
     parser.add_argument("--threshold", type=float, default=0.0, help="mV, about which the input alternates")
     parser.add_argument("--corner", default=ENERGY_CORNER, choices=sorted(search.CORNERS))
     parser.add_argument("--trim", type=float, default=loads.SWEEP_TRIM_FF, help="fF of trim load on each integration node")
+    parser.add_argument("--pitch-um", type=float, default=clock.PITCH_UM, help="tile pitch of the clock line")
     parser.add_argument("--run", type=Path, default=Path("build/core/budget"))
     args = parser.parse_args(argv)
     try:
-        found = budget(args.netlist, args.threshold, args.run, args.corner, args.trim)
+        found = budget(args.netlist, args.threshold, args.run, args.corner, args.trim, pitch_um=args.pitch_um)
     except (BudgetError, loads.LoadError) as error:
         print(f"budget failed: {error}", file=sys.stderr)
         return 1
@@ -299,6 +364,8 @@ def main(argv=None):
     for name, limit, value in delay_rows(found):
         print(f"  {name:<16} {'' if limit is None else f'{limit:6.2f}':>6} {value:8.3f} ns")
     print(f"  decision {found.decision_margin_ns:.3f} ns before CLK falls")
+    if found.clock_path_ns is not None:
+        print(f"  chain copy input to CLK {found.clock_path_ns:.3f} ns, not in the rows above")
     return 0
 
 

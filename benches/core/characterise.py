@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from benches import ngspice as ngspice_run
+from benches.core import clock
 from benches.ngspice import MODELS
 from benches.threshold import search
 from benches.threshold.search import CORNERS
@@ -34,14 +35,14 @@ CYCLES = 8
 # to 50 ps moved delays by up to 32 ps.
 STEP_PS = 10
 
-DRIVER_N = (1.0, 0.15)  # um
-DRIVER_P = (2.0, 0.15)
-NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
+NFET = clock.NFET
+PFET = clock.PFET
 
 EDGE_LINE = re.compile(r"^EDGE\s+(\d+)\s+(\d+)\s+(rise|fall)\s+(\S+)\s+(\S+)\s*$")
+CHAIN_LINE = re.compile(r"^CHAIN\s+(\d+)\s+(\S+)\s*$")
 CHARGE_LINE = re.compile(r"^CHARGE\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
 MEASURE_NAME = re.compile(r"\b(tclk|toutp|qcore|qclock)_(\d+)(?:_(\d+))?\b", re.IGNORECASE)
+CHAIN_NAME = re.compile(r"\btchain_(\d+)\b", re.IGNORECASE)
 
 
 class CharacteriseError(RuntimeError):
@@ -76,6 +77,11 @@ class Core:
         return self.threshold_mv - self.overdrive_mv
 
 
+def worst(*values):
+    found = [value for value in values if value is not None]
+    return max(found) if found else None
+
+
 @dataclass
 class Result:
     label: str
@@ -84,6 +90,9 @@ class Result:
     falling: list = field(default_factory=list)
     core_fj: float = 0.0
     clock_fj: float = 0.0
+    chain_rising: list = field(default_factory=list)    # from the chain copy's input
+    chain_falling: list = field(default_factory=list)
+    clock_path: list = field(default_factory=list)      # chain copy's input to CLK
 
     @property
     def rising_ns(self):
@@ -95,8 +104,23 @@ class Result:
 
     @property
     def worst_ns(self):
-        found = [value for value in (self.rising_ns, self.falling_ns) if value is not None]
-        return max(found) if found else None
+        return worst(self.rising_ns, self.falling_ns)
+
+    @property
+    def chain_rising_ns(self):
+        return max(self.chain_rising) if self.chain_rising else None
+
+    @property
+    def chain_falling_ns(self):
+        return max(self.chain_falling) if self.chain_falling else None
+
+    @property
+    def chain_worst_ns(self):
+        return worst(self.chain_rising_ns, self.chain_falling_ns)
+
+    @property
+    def clock_path_ns(self):
+        return max(self.clock_path) if self.clock_path else None
 
     @property
     def energy_fj(self):
@@ -141,17 +165,14 @@ def input_source(name, node, first, second, held):
             f"{PERIOD_NS - SLOPE_PS / 1000:.3f}n {2 * PERIOD_NS}n)")
 
 
-def core_block(i, core, vdd, vcm, load_ff):
+def core_block(i, core, vdd, vcm, load_ff, pitch_um=clock.PITCH_UM):
     even = core.differential_mv(0) / 1000
     odd = core.differential_mv(1) / 1000
     state = "held" if core.held else "alternating"
-    (wn, ln), (wp, lp) = DRIVER_N, DRIVER_P
     return "\n".join([
         f"* {core.label}: {core.threshold_mv:g} mV threshold, {core.overdrive_mv:g} mV overdrive, {state}",
         f"VDD{i}   vdd{i} 0 {vdd}",
-        f"VCK{i}   vck{i} 0 {vdd}",
-        f"XCKN{i}  clk{i} phi vss vss {NFET} W={wn} L={ln} nf=1 m=1",
-        f"XCKP{i}  clk{i} phi vck{i} vck{i} {PFET} W={wp} L={lp} nf=1 m=1",
+        clock.copy(i, vdd, "phi", f"clk{i}", pitch_um),
         input_source(f"VINP{i} ", f"inp{i}", vcm + even / 2, vcm + odd / 2, core.held),
         input_source(f"VINN{i} ", f"inn{i}", vcm - even / 2, vcm - odd / 2, core.held),
         f"XCORE{i} vdd{i} vss clk{i} inp{i} inn{i} outp{i} outn{i} {core.cell}",
@@ -163,6 +184,12 @@ def core_block(i, core, vdd, vcm, load_ff):
 def measures(cores, vdd, cycles):
     half = vdd / 2
     lines = []
+
+    # chain input of every counted cycle
+    for cycle in range(1, cycles):
+        start, end = cycle_window(cycle)
+        lines += [f"meas tran tchain_{cycle} when v(phi)={half:g} rise=1 from={start:g}n to={end:g}n",
+                  f"echo CHAIN {cycle} $&tchain_{cycle}"]
 
     # edges of every counted cycle
     for i, core in enumerate(cores):
@@ -189,7 +216,7 @@ def measures(cores, vdd, cycles):
     return lines
 
 
-def deck(cores, corner, vdd, cycles=CYCLES, vcm=VCM, load_ff=LOAD_FF, extra=()):
+def deck(cores, corner, vdd, cycles=CYCLES, vcm=VCM, load_ff=LOAD_FF, extra=(), pitch_um=clock.PITCH_UM):
     section, _, temperature = CORNERS[corner]
     includes = sorted({str(core.netlist.resolve()) for core in cores})
     names = ", ".join(core.cell for core in cores)
@@ -198,7 +225,7 @@ def deck(cores, corner, vdd, cycles=CYCLES, vcm=VCM, load_ff=LOAD_FF, extra=()):
         models=MODELS, section=section, temperature=temperature,
         includes="\n".join(f".include {path}" for path in includes),
         vdd=vdd, edge=EDGE_NS, slope=SLOPE_PS, width=WIDTH_NS, period=PERIOD_NS,
-        cores="\n\n".join(core_block(i, core, vdd, vcm, load_ff) for i, core in enumerate(cores)),
+        cores="\n\n".join(core_block(i, core, vdd, vcm, load_ff, pitch_um) for i, core in enumerate(cores)),
         step=STEP_PS, stop=f"{cycles * PERIOD_NS:g}",
         measures="\n".join(measures(cores, vdd, cycles) + list(extra)),
     )
@@ -226,12 +253,15 @@ def check_cores(cores, corner, cycles):
 
 
 def characterise(cores, run_dir, corner="tt", cycles=CYCLES, vcm=VCM, load_ff=LOAD_FF, ngspice="ngspice",
-                 extra=()):
+                 extra=(), pitch_um=clock.PITCH_UM):
     """One run of every core; extra holds further measurement lines for the control block."""
     check_cores(cores, corner, cycles)
     vdd = CORNERS[corner][1]
 
-    text = deck(cores, corner, vdd, cycles, vcm, load_ff, extra)
+    try:
+        text = deck(cores, corner, vdd, cycles, vcm, load_ff, extra, pitch_um)
+    except clock.ClockError as error:
+        raise CharacteriseError(str(error)) from None
     cpu, deck_path, log_path = ngspice_run.run(text, run_dir, "characterise", CharacteriseError,
                                                "core characterisation", ngspice)
     results = parse(log_path.read_text(errors="replace"), cores, cycles, vdd, log_path)
@@ -247,6 +277,9 @@ def number(text, line, log_path):
 
 def failed_measure(line, cores):
     """A message for an error line that names one of the bench's measurements, else None."""
+    match = CHAIN_NAME.search(line)
+    if match:
+        return f"the clock chain's input did not rise in cycle {match.group(1)}"
     match = MEASURE_NAME.search(line)
     if not match:
         return None
@@ -279,9 +312,15 @@ def parse(text, cores, cycles, vdd, log_path):
         raise CharacteriseError(f"ngspice reported: {errors[0].strip()} (see {log_path})")
 
     edges = {}
+    chain = {}
     charges = {}
     for line in lines:
-        if line.startswith("EDGE"):
+        if line.startswith("CHAIN"):
+            match = CHAIN_LINE.match(line)
+            if not match:
+                raise CharacteriseError(f"cannot parse bench line {line!r} in {log_path}")
+            chain[int(match.group(1))] = number(match.group(2), line, log_path)
+        elif line.startswith("EDGE"):
             match = EDGE_LINE.match(line)
             if not match:
                 raise CharacteriseError(f"cannot parse bench line {line!r} in {log_path}")
@@ -317,8 +356,16 @@ def parse(text, cores, cycles, vdd, log_path):
             if not clock_ns < output_ns <= end:
                 raise CharacteriseError(f"{core.label}: OUTP edge at {output_ns:.3f} ns does not follow "
                                         f"the CLK edge at {clock_ns:.3f} ns inside cycle {cycle}")
+            if cycle not in chain:
+                raise CharacteriseError(f"chain input time of cycle {cycle} missing from {log_path}")
+            chain_ns = chain[cycle] * 1e9
+            if not start <= chain_ns < clock_ns:
+                raise CharacteriseError(f"{core.label}: the chain input rose at {chain_ns:.3f} ns, not inside "
+                                        f"cycle {cycle} before CLK at {clock_ns:.3f} ns")
             delay = output_ns - clock_ns
             (result.rising if edge == "rise" else result.falling).append(delay)
+            (result.chain_rising if edge == "rise" else result.chain_falling).append(output_ns - chain_ns)
+            result.clock_path.append(clock_ns - chain_ns)
 
         # energy
         if i not in charges:
@@ -365,11 +412,12 @@ def design_cores(directory, overdrive_mv, held=False):
 
 
 def table(run):
-    rows = [f"{'core':<12} {'worst ns':>9} {'rising ns':>10} {'falling ns':>11} {'energy fJ':>10} {'clock fJ':>9}"]
+    rows = [f"{'core':<12} {'worst ns':>9} {'rising ns':>10} {'falling ns':>11} {'chain ns':>9} {'CLK ns':>7} "
+            f"{'energy fJ':>10} {'clock fJ':>9}"]
     for result in run.results.values():
-        delays = [result.worst_ns, result.rising_ns, result.falling_ns]
+        delays = [result.worst_ns, result.rising_ns, result.falling_ns, result.chain_worst_ns, result.clock_path_ns]
         shown = ["held" if value is None else f"{value:.3f}" for value in delays]
-        rows.append(f"{result.label:<12} {shown[0]:>9} {shown[1]:>10} {shown[2]:>11} "
+        rows.append(f"{result.label:<12} {shown[0]:>9} {shown[1]:>10} {shown[2]:>11} {shown[3]:>9} {shown[4]:>7} "
                     f"{result.energy_fj:10.1f} {result.clock_fj:9.1f}")
     return rows
 
@@ -386,6 +434,7 @@ def main(argv=None):
     parser.add_argument("--held", action="store_true",
                         help="hold every input at threshold plus overdrive, measuring energy alone")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="clock cycles, the first one discarded")
+    parser.add_argument("--pitch-um", type=float, default=clock.PITCH_UM, help="tile pitch of the clock line")
     parser.add_argument("--run", type=Path, default=Path("build/core/characterise"))
     args = parser.parse_args(argv)
 
@@ -393,13 +442,15 @@ def main(argv=None):
         cores = [core_spec(text, args.overdrive, args.held) for text in args.cores]
         if args.all:
             cores += design_cores(args.all, args.overdrive, args.held)
-        run = characterise(cores, args.run, args.corner, args.cycles)
+        run = characterise(cores, args.run, args.corner, args.cycles, pitch_um=args.pitch_um)
     except CharacteriseError as error:
         print(f"core characterisation failed: {error}", file=sys.stderr)
         return 1
 
     print(f"corner {run.corner}, VDD {run.vdd} V, {run.cycles} cycles of {PERIOD_NS:g} ns, "
-          f"{run.counted} counted")
+          f"{run.counted} counted, clock chain copy with {args.pitch_um:g} um of line")
+    print("delays from CLK at the core's pin, chain ns from the chain copy's input, CLK ns from "
+          "that input to the pin")
     print("\n".join(table(run)))
     print(f"cpu {run.cpu_s:.1f} s in one ngspice run")
     return 0

@@ -7,9 +7,9 @@
 .temp {temperature}
 {includes}
 
-* ground and ideal clock, inverted by each core's own driver
+* ground and ideal clock into each core's copy of the group clock chain
 VSS   vss 0 0
-VPHI  phi 0 PULSE({vdd} 0 {edge}n {slope}p {slope}p {width}n {period}n)
+VPHI  phi 0 PULSE(0 {vdd} {edge}n {slope}p {slope}p {width}n {period}n)
 
 {cores}
 

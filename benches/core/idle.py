@@ -11,6 +11,7 @@ from pathlib import Path
 
 from benches import ngspice as ngspice_run
 from benches.ngspice import MODELS
+from benches.threshold import cores as kinds
 from benches.threshold.search import CORNERS
 
 # ---------------------------------------------------------------------------
@@ -29,17 +30,20 @@ GMIN = 1e-15            # S
 
 OFF_V = 0.1             # |Vgs|, or gate to its off rail
 ACROSS = 0.9            # of VDD, between drain and source
-HELD = 0.1              # of VDD, largest distance of q and qb from their rails
+HELD = 0.1              # of VDD, largest distance of the latch nets from their rails
 
-# Reset state of the nets ahead of the latch, set along with q and qb. With q
-# and qb alone, ten cores at ff_hot fell back to gmin stepping, which drops
-# the nodesets, and every latch settled at its metastable point.
+# Reset state of the nets ahead of the latch, set along with the latch nets
+# (q and qb, or a and b of a NAND latch). With the latch nets alone, ten
+# cores at ff_hot fell back to gmin stepping, which drops the nodesets, and
+# every latch settled at its metastable point. A net that a core lacks is
+# left out.
 RESET_HIGH = ("xp", "xn", "rp", "rn", "clkb")
 RESET_LOW = ("s", "r", "clki")
 
 PORTS = ("vdd", "vss", "clk", "inp", "inn", "outp", "outn")
 SHARED = ("vss", "clk", "inp", "inn")
-STATES = ("q high", "q low")
+# Latch states by the output they hold, so that every kind of core shares them
+STATES = ("OUTP high", "OUTP low")
 MOSFET = re.compile(r"^sky130_fd_pr__([np])fet_\w+$", re.IGNORECASE)
 # Off devices leak through the channel (id), by GIDL (igidl, igisl) and
 # through their junctions (ibd, ibs). GIDL is twelve times the channel
@@ -74,12 +78,13 @@ class Core:
     cell: str = ""
     nets: tuple = ()
     devices: tuple = ()
+    latch: kinds.Latch = None
 
     def __post_init__(self):
         self.netlist = Path(self.netlist)
         if not self.label.isidentifier():
             raise IdleError(f"core label {self.label!r} is not a plain name")
-        self.cell, self.nets, self.devices = read_netlist(self.netlist)
+        self.cell, self.nets, self.devices, self.latch = read_netlist(self.netlist)
 
 
 @dataclass
@@ -88,6 +93,7 @@ class State:
     supply_na: float
     nodes: dict
     currents: dict
+    latch: kinds.Latch = None
 
 
 @dataclass
@@ -130,6 +136,11 @@ class Run:
 
 def instance(index, state):
     return 2 * index + STATES.index(state)
+
+
+def held_nets(latch, state):
+    """Latch nets as (high, low) in a state."""
+    return (latch.high, latch.low) if state == STATES[0] else (latch.low, latch.high)
 
 
 def top_node(net, number):
@@ -199,10 +210,11 @@ def read_netlist(netlist):
 
     if not devices:
         raise IdleError(f"{netlist}: {cell} holds no MOSFET")
-    missing = [net for net in ("q", "qb") if net not in nets]
-    if missing:
-        raise IdleError(f"{netlist}: {cell} has no latch net {' or '.join(missing)}")
-    return cell, tuple(nets), tuple(devices)
+    found = [latch for latch in kinds.LATCHES if {latch.high, latch.low} <= set(nets)]
+    if len(found) != 1:
+        pairs = " or ".join(f"{latch.high} and {latch.low}" for latch in kinds.LATCHES)
+        raise IdleError(f"{netlist}: {cell} has {'both' if found else 'neither'} of the latch net pairs {pairs}")
+    return cell, tuple(nets), tuple(devices), found[0]
 
 
 # ---------------------------------------------------------------------------
@@ -219,7 +231,7 @@ def deck(cores, corner, vcm=VCM, load_ff=LOAD_FF):
     for index, core in enumerate(cores):
         for state in STATES:
             number = instance(index, state)
-            q, qb = (vdd, 0) if state == "q high" else (0, vdd)
+            high, low = (vdd, 0) if state == STATES[0] else (0, vdd)
             reset = [f"v(xcore{number}.{net})={vdd}" for net in RESET_HIGH if net in core.nets]
             reset += [f"v(xcore{number}.{net})=0" for net in RESET_LOW if net in core.nets]
             blocks += [
@@ -228,7 +240,7 @@ def deck(cores, corner, vcm=VCM, load_ff=LOAD_FF):
                 f"XCORE{number} vdd{number} vss clk inp inn outp{number} outn{number} {core.cell}",
                 f"CLP{number}   outp{number} 0 {load_ff}f",
                 f"CLN{number}   outn{number} 0 {load_ff}f",
-                f".nodeset v(xcore{number}.q)={q} v(xcore{number}.qb)={qb}",
+                f".nodeset v(xcore{number}.{core.latch.high})={high} v(xcore{number}.{core.latch.low})={low}",
                 *([".nodeset " + " ".join(reset)] if reset else []),
                 "",
             ]
@@ -359,7 +371,8 @@ def parse(text, cores, log_path):
                 raise IdleError(f"{core.label}, {state}: current of {', '.join(lost)} missing from {log_path}")
             states[state] = State(state, supplies[number] * 1e9,
                                   {net: nodes[(number, net)] for net in core.nets},
-                                  {device.name: currents[(number, device.name)] for device in core.devices})
+                                  {device.name: currents[(number, device.name)] for device in core.devices},
+                                  core.latch)
         results[core.label] = Result(core.label, core.cell, core.devices, states)
     return results
 
@@ -370,7 +383,7 @@ def parse(text, cores, log_path):
 
 def held(state):
     vdd, vss = state.nodes["vdd"], state.nodes["vss"]
-    high, low = ("q", "qb") if state.name == "q high" else ("qb", "q")
+    high, low = held_nets(state.latch, state.name)
     margin = HELD * (vdd - vss)
     return state.nodes[high] > vdd - margin and state.nodes[low] < vss + margin
 
@@ -382,8 +395,9 @@ def judge(result, limit_na=LIMIT_NA):
     problems = []
     for state in result.states.values():
         if not held(state):
-            problems.append(f"the latch did not hold {state.name} (q {state.nodes['q']:.3f} V, "
-                            f"qb {state.nodes['qb']:.3f} V)")
+            first, second = state.latch.high, state.latch.low
+            problems.append(f"the latch did not hold {state.name} ({first} {state.nodes[first]:.3f} V, "
+                            f"{second} {state.nodes[second]:.3f} V)")
         if not state.supply_na > 0:
             problems.append(f"supply current with {state.name} is {state.supply_na:.4g} nA, not drawn from VDD")
     if result.worst_na > limit_na:
@@ -420,20 +434,20 @@ def leaks(result):
 # ---------------------------------------------------------------------------
 
 def table(run, limit_na):
-    rows = [f"{'core':<16} {'q high nA':>10} {'q low nA':>10} {'worst nA':>10} {'limit nA':>9}  verdict"]
+    rows = [f"{'core':<16} {'OUTP high nA':>12} {'OUTP low nA':>12} {'worst nA':>10} {'limit nA':>9}  verdict"]
     for result in run.results.values():
         high, low = (result.states[state].supply_na for state in STATES)
         verdict = "fail" if judge(result, limit_na) else "pass"
-        rows.append(f"{result.label:<16} {high:10.5f} {low:10.5f} {result.worst_na:10.5f} {limit_na:9.3f}  {verdict}")
+        rows.append(f"{result.label:<16} {high:12.5f} {low:12.5f} {result.worst_na:10.5f} {limit_na:9.3f}  {verdict}")
     return rows
 
 
 def leak_table(run):
-    rows = [f"{'core':<16} {'state':<7} {'device':<8} {'type':<5} {'L um':>5} {'Vgs V':>7} {'Vds V':>7} "
+    rows = [f"{'core':<16} {'state':<9} {'device':<8} {'type':<5} {'L um':>5} {'Vgs V':>7} {'Vds V':>7} "
             f"{'drain pA':>9} {'channel pA':>11} {'GIDL pA':>9} {'junction pA':>12}"]
     for result in run.results.values():
         for row in leaks(result):
-            rows.append(f"{result.label:<16} {row.state:<7} {row.device.name:<8} {row.device.polarity + 'fet':<5} "
+            rows.append(f"{result.label:<16} {row.state:<9} {row.device.name:<8} {row.device.polarity + 'fet':<5} "
                         f"{row.device.length_um:5.2f} {row.vgs:7.3f} {row.vds:7.3f} {row.drain_pa:9.3f} "
                         f"{row.channel_pa:11.3f} {row.gidl_pa:9.3f} {row.junction_pa:12.3f}")
     return rows

@@ -25,9 +25,15 @@ WIRING_FF = {
     "qb":      1.0,
     "sp1":     1.0,
     "sp2":     1.0,
+    "a":       1.0,
+    "b":       1.0,
+    "na":      1.0,
+    "nb":      1.0,
 }
 
 TRIM_NETS = ("xp", "xn")
+# Nets of the compact core's own clock buffer, which the stacked core does not have
+CLOCK_NETS = ("clki", "clkb")
 
 # ---------------------------------------------------------------------------
 # Trim load (fF on each integration node)

@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from benches.core import loads
 from benches.ngspice import MODELS
 from benches.threshold import search
 from benches.threshold.search import CORNERS
@@ -350,6 +351,15 @@ def report(study, seeds_path, half_window_mv, resolution_mv):
 # Command line
 # ---------------------------------------------------------------------------
 
+def with_trim(core, trim_ff, directory):
+    """The core on a copy of its netlist with the trim stand-in on xp and xn and no other load."""
+    try:
+        path, _ = loads.loaded(core.netlist, directory, trim_ff, {"xp": 0.0, "xn": 0.0}, suffix="")
+    except loads.LoadError as error:
+        raise OffsetError(str(error)) from None
+    return Core(core.label, path, core.design_mv)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches.core.offset",
                                      description="Fixed-seed offset Monte Carlo of comparator cores.")
@@ -362,6 +372,8 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=Path("build/core/offset"))
     parser.add_argument("--keep-undecided", action="store_true",
                         help="list seeds that do not flip (one core only) and exit 1 after the report")
+    parser.add_argument("--trim", type=float, default=None,
+                        help="fF of trim stand-in added on xp and xn, for extracted netlists")
     args = parser.parse_args(argv)
 
     # A stale summary must not outlive a failed run.
@@ -370,6 +382,8 @@ def main(argv=None):
 
     try:
         cores = [parse_core(text) for text in args.cores]
+        if args.trim is not None:
+            cores = [with_trim(core, args.trim, args.run / "trimmed") for core in cores]
         seeds = read_seeds(args.seeds)
         study = monte_carlo(cores, seeds, args.run, args.jobs, args.window, args.resolution,
                             keep_undecided=args.keep_undecided)

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from benches.core import budget as bench
 from benches.core import characterise, loads
+from benches.threshold import cores as kinds
 from benches.threshold import search
 from blocks import cmpbank
 from oriel.checks import capacitance
@@ -24,10 +25,11 @@ HALF_WINDOW_MV = 150.0
 # Extracted cores
 # ---------------------------------------------------------------------------
 # An extracted netlist carries its own wiring, so it takes the trim load alone:
-# a wiring table of zeros adds no capacitor but still holds every allowance net
-# to be present under its schematic name.
+# a wiring table of zeros adds no capacitor but still holds the nets of the
+# integration and regeneration stages, which every core kind has, to be
+# present under their schematic names.
 
-EXTRACTED_WIRING = {net: 0.0 for net in loads.WIRING_FF}
+EXTRACTED_WIRING = {net: 0.0 for net in ("xp", "xn", "rn", "rp", "tail")}
 PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN")   # the benches' instance order
 # Corners at which every extracted core must decide 20 mV either side of its
 # own threshold before CLK falls; they hold the targets' corners.
@@ -100,10 +102,14 @@ def misses(found, energy_fj=bench.ENERGY_TARGET_FJ, delay_ns=bench.DELAY_TARGET_
 
 
 def measure_corner(cores, netlists, corner, run_dir, trim):
-    """Search every core's threshold at one corner, then run its budget about that threshold."""
+    """Search every core's threshold at one corner, then run its budget about that threshold.
+
+    Each core takes the wiring allowances of its own kind.
+    """
     searched = []
     for found in cores:
-        path, cell = loads.loaded(netlists[found.name], run_dir / corner / "loaded", trim(found.name))
+        wiring = kinds.wiring(netlists[found.name])
+        path, cell = loads.loaded(netlists[found.name], run_dir / corner / "loaded", trim(found.name), wiring)
         low, high = found.design_mv - HALF_WINDOW_MV - 0.5, found.design_mv + HALF_WINDOW_MV - 0.5
         searched.append(search.Core(found.name, path, (low, high), cell))
     run = search.search(searched, run_dir / corner / "search", corner)
@@ -133,7 +139,7 @@ def measure(netlist_dir, run_dir, names=None, jobs=3, trim=loads.trim_ff):
     def one(corner):
         try:
             return measure_corner(cores, netlists, corner, run_dir, trim)
-        except (search.SearchError, bench.BudgetError, loads.LoadError) as error:
+        except (search.SearchError, bench.BudgetError, loads.LoadError, kinds.KindError) as error:
             return corner, str(error)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:

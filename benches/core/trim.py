@@ -3,12 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import functools
 import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from benches.core import loads
+from benches.threshold import cores as kinds
 from benches.threshold import search
 from benches.threshold.search import CORNERS
 
@@ -154,13 +156,20 @@ def slope(plus, minus, delta_ff):
     return (plus.threshold_mv - minus.threshold_mv) / (2 * delta_ff)
 
 
-def copies(netlist, directory, threshold_mv, base_ff, delta_ff, half_window_mv):
-    """Search cores of three loaded copies of one core netlist."""
+def copies(netlist, directory, threshold_mv, base_ff, delta_ff, half_window_mv, extracted=False):
+    """Search cores of three loaded copies of one core netlist, with the allowances of its kind.
+
+    An extracted netlist holds its own wiring and takes the trim loads alone.
+    """
     # off centre, so that no bisection step lands on the expected threshold
     window = (threshold_mv - half_window_mv - 0.5, threshold_mv + half_window_mv - 0.5)
+    try:
+        allowances = {} if extracted else kinds.wiring(netlist)
+    except kinds.KindError as error:
+        raise TrimError(str(error)) from None
     cores = []
     for label, (suffix, sign) in SUFFIXES.items():
-        wiring = dict(loads.WIRING_FF)
+        wiring = dict(allowances)
         wiring["xp"] = wiring.get("xp", 0.0) + base_ff + sign * delta_ff / 2
         wiring["xn"] = wiring.get("xn", 0.0) + base_ff - sign * delta_ff / 2
         try:
@@ -172,7 +181,7 @@ def copies(netlist, directory, threshold_mv, base_ff, delta_ff, half_window_mv):
 
 
 def sensitivity(netlist, threshold_mv, corner, base_ff, delta_ff, run_dir, half_window_mv=HALF_WINDOW_MV,
-                resolution_mv=RESOLUTION_MV, ngspice="ngspice"):
+                resolution_mv=RESOLUTION_MV, ngspice="ngspice", extracted=False):
     if corner not in CORNERS:
         raise TrimError(f"unknown corner {corner!r}, known: {', '.join(CORNERS)}")
     if not delta_ff > 0:
@@ -181,7 +190,7 @@ def sensitivity(netlist, threshold_mv, corner, base_ff, delta_ff, run_dir, half_
         raise TrimError(f"base load {base_ff:g} fF is less than half the imbalance of {delta_ff:g} fF")
 
     run_dir = Path(run_dir)
-    cores = copies(netlist, run_dir, threshold_mv, base_ff, delta_ff, half_window_mv)
+    cores = copies(netlist, run_dir, threshold_mv, base_ff, delta_ff, half_window_mv, extracted)
     try:
         run = search.search(cores, run_dir, corner, resolution_mv=resolution_mv, ngspice=ngspice)
     except search.SearchError as error:
@@ -356,13 +365,17 @@ def main(argv=None):
     parser.add_argument("--delta", type=float, default=DELTA_FF, help="imbalance of the slope copies, fF")
     parser.add_argument("--resolution", type=float, default=RESOLUTION_MV, help="mV")
     parser.add_argument("--run", type=Path, default=Path("build/core/trim"))
+    parser.add_argument("--extracted", action="store_true",
+                        help="the netlist is extracted, so it takes the trim loads and no wiring allowance")
     args = parser.parse_args(argv)
 
     try:
         netlist, threshold_mv = core_spec(args.core)
         print(heading())
+        measure = functools.partial(sensitivity, extracted=args.extracted)
         result = trim_load(netlist, threshold_mv, args.range_mv, args.corner, args.switch, args.run,
-                           args.start, args.delta, args.resolution, report=lambda item: print(row(item), flush=True))
+                           args.start, args.delta, args.resolution, measure=measure,
+                           report=lambda item: print(row(item), flush=True))
     except TrimError as error:
         print(f"trim load failed: {error}", file=sys.stderr)
         return 1

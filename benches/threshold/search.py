@@ -53,6 +53,19 @@ RESOLUTION_MV = 0.25
 # keeps charging the tail during a long reset.
 CYCLES = 2
 
+# ---------------------------------------------------------------------------
+# Sampling network of the converter (one per input pin)
+# ---------------------------------------------------------------------------
+
+SERIES_OHM     = 1000.0
+PIN_FF         = 40.0
+SWITCH_ON_OHM  = 1.0
+SWITCH_OFF_OHM = 1e12
+# The ideal switch must leave the series resistor in charge while it
+# conducts and must hold the pin's charge through the decision when open.
+ON_LIMIT       = 0.01       # of the series resistance
+OFF_LEAST_OHM  = 1e12
+
 LINE = re.compile(r"^(EDGE|STEP)\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -76,6 +89,29 @@ class Core:
         low, high = self.window_mv
         if not low < high:
             raise SearchError(f"{self.label}: window {self.window_mv} mV is empty")
+
+
+@dataclass(frozen=True)
+class Network:
+    series_ohm: float = SERIES_OHM
+    pin_ff: float = PIN_FF
+    on_ohm: float = SWITCH_ON_OHM
+    off_ohm: float = SWITCH_OFF_OHM
+
+    def __post_init__(self):
+        for name in ("series_ohm", "pin_ff", "on_ohm", "off_ohm"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise SearchError(f"sampling network: {name} {value!r} must be a positive number")
+        if not self.on_ohm <= ON_LIMIT * self.series_ohm:
+            raise SearchError(f"sampling network: switch on resistance {self.on_ohm:g} Ohm exceeds "
+                              f"{ON_LIMIT:.0%} of the {self.series_ohm:g} Ohm series resistor")
+        if not self.off_ohm >= OFF_LEAST_OHM:
+            raise SearchError(f"sampling network: switch off resistance {self.off_ohm:g} Ohm is below "
+                              f"{OFF_LEAST_OHM:g} Ohm")
+
+
+SAMPLING = Network()
 
 
 @dataclass
@@ -132,7 +168,7 @@ def step_count(window_mv, resolution_mv):
 # Deck
 # ---------------------------------------------------------------------------
 
-def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=None, cards=()):
+def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=None, cards=(), network=None):
     corner_section, _, temperature = CORNERS[corner]
     section = section or corner_section
     read_ns = DELAY_NS + (cycles - 1) * PERIOD_NS + READ_NS
@@ -140,16 +176,33 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=No
 
     instances = []
     for i, core in enumerate(cores):
+        if network is None:
+            instances += [f"VINP{i}  inp{i} 0 {vcm}", f"VINN{i}  inn{i} 0 {vcm}"]
+        else:
+            for side in ("p", "n"):
+                instances += [
+                    f"VIN{side.upper()}{i}  src{side}{i} 0 {vcm}",
+                    f"RS{side.upper()}{i}   src{side}{i} sw{side}{i} {network.series_ohm:g}",
+                    f"SS{side.upper()}{i}   sw{side}{i} in{side}{i} 0 clk sampling",
+                    f"CS{side.upper()}{i}   in{side}{i} vss {network.pin_ff:g}f",
+                ]
         instances += [
-            f"VINP{i}  inp{i} 0 {vcm}",
-            f"VINN{i}  inn{i} 0 {vcm}",
             f"XCORE{i} vdd vss clk inp{i} inn{i} outp{i} outn{i} {core.cell}",
             f"CLP{i}   outp{i} 0 {load_ff}f",
             f"CLN{i}   outn{i} 0 {load_ff}f",
             "",
         ]
+    if network is not None:
+        # Controlled by 0 - CLK, so that the switch conducts while CLK lies
+        # below mid-supply and the pin floats on its capacitor while CLK is high.
+        instances.append(f".model sampling sw vt={-vdd / 2:g} vh=0 "
+                         f"ron={network.on_ohm:g} roff={network.off_ohm:g}")
 
-    def apply(name):
+    # Pin error against the applied input at the start of the read cycle's
+    # rising edge, while the network still conducts.
+    edge_ns = DELAY_NS + (cycles - 1) * PERIOD_NS
+
+    def apply(name, tag):
         lines = []
         for i in range(len(cores)):
             lines += [
@@ -164,6 +217,13 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=No
                 f"meas tran p{i} find v(xcore{i}.rp) at={read_ns:.4f}n",
                 f"meas tran n{i} find v(xcore{i}.rn) at={read_ns:.4f}n",
             ]
+            if network is not None:
+                lines += [
+                    f"meas tran ep{i} find v(inp{i}) at={edge_ns:.4f}n",
+                    f"meas tran en{i} find v(inn{i}) at={edge_ns:.4f}n",
+                    f"let pin{i} = (ep{i} - en{i} - {name}{i}) * 1000",
+                    f"echo PIN {tag} {i} $&pin{i}",
+                ]
         return lines
 
     control = []
@@ -173,7 +233,7 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=No
 
     # window edges
     for edge in ("lo", "hi"):
-        control += apply(edge)
+        control += apply(edge, edge)
         for i in range(len(cores)):
             control += [f"let mv{i} = {edge}{i} * 1000", f"echo EDGE {edge} {i} $&mv{i} $&p{i} $&n{i}"]
         control.append("destroy all")
@@ -181,7 +241,7 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=No
     # bisection
     control += ["let step = 0", f"while step < {steps}"]
     body = [f"let mid{i} = (lo{i} + hi{i}) / 2" for i in range(len(cores))]
-    body += apply("mid")
+    body += apply("mid", "$&step")
     for i in range(len(cores)):
         body += [
             f"let mv{i} = mid{i} * 1000",
@@ -196,8 +256,9 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=No
     control += ["  " + line for line in body] + ["end"]
 
     names = ", ".join(core.cell for core in cores)
+    drive = "" if network is None else ", inputs through the sampling network"
     return TEMPLATE.read_text().format(
-        title=f"{names} at {corner}, VDD {vdd} V",
+        title=f"{names} at {corner}, VDD {vdd} V{drive}",
         models=MODELS, section=section, temperature=temperature,
         includes="\n".join([f".include {path}" for path in includes] + list(cards)),
         vdd=vdd, delay=DELAY_NS, period=PERIOD_NS,
@@ -210,12 +271,13 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=No
 # ---------------------------------------------------------------------------
 
 def search(cores, run_dir, corner="tt", vdd=None, vcm=VCM, resolution_mv=RESOLUTION_MV,
-           cycles=CYCLES, load_ff=LOAD_FF, ngspice="ngspice", section=None, cards=()):
+           cycles=CYCLES, load_ff=LOAD_FF, ngspice="ngspice", section=None, cards=(), network=None):
     """Bisection of every core in one run.
 
     section replaces the corner's model section (tt_mm for tt with mismatch)
     and keeps its supply and temperature. cards are further netlist lines,
-    such as .option seed=N.
+    such as .option seed=N. network, a Network, drives every input pin
+    through its own copy of the sampling network instead of an ideal source.
     """
     if not cores:
         raise SearchError("no core to search")
@@ -233,7 +295,7 @@ def search(cores, run_dir, corner="tt", vdd=None, vcm=VCM, resolution_mv=RESOLUT
     vdd = CORNERS[corner][1] if vdd is None else vdd
     steps = max(step_count(core.window_mv, resolution_mv) for core in cores)
 
-    text = deck(cores, corner, vdd, steps, cycles, vcm, load_ff, section, cards)
+    text = deck(cores, corner, vdd, steps, cycles, vcm, load_ff, section, cards, network)
     cpu, deck_path, log_path = ngspice_run.run(text, run_dir, "search", SearchError, "threshold search", ngspice)
     results = parse(log_path.read_text(errors="replace"), cores, steps, vdd, log_path)
     return Run(results, steps, cycles, steps + 2, cpu, deck_path, log_path)
@@ -324,12 +386,15 @@ def main(argv=None):
                         help="search window in mV")
     parser.add_argument("--resolution", type=float, default=RESOLUTION_MV, help="mV")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="clock cycles per search step")
+    parser.add_argument("--network", action="store_true",
+                        help="drive each input pin through the sampling network")
     parser.add_argument("--run", type=Path, default=Path("build/threshold/search"))
     args = parser.parse_args(argv)
 
     try:
         cores = [Core(netlist.stem, netlist, tuple(args.window)) for netlist in args.netlists]
-        run = search(cores, args.run, args.corner, args.vdd, args.vcm, args.resolution, args.cycles)
+        run = search(cores, args.run, args.corner, args.vdd, args.vcm, args.resolution, args.cycles,
+                     network=SAMPLING if args.network else None)
     except SearchError as error:
         print(f"threshold search failed: {error}", file=sys.stderr)
         return 1
