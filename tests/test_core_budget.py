@@ -155,7 +155,7 @@ def test_own_kind_allowances_are_the_default(tmp_path, core_kinds):
         added[kind] = {line.split()[1] for line in path.read_text().splitlines() if line.startswith("CALLOW_")}
     assert added["compact"] == set(loads.WIRING_FF)
     assert added["stacked_nor"] == set(loads.WIRING_FF) - {"clki", "clkb"}
-    assert added["stacked_nand"] == {"xp", "xn", "rp", "rn", "tail"}
+    assert added["stacked_nand"] == {"xp", "xn", "rp", "rn", "tail", "a", "b", "na", "nb"}
 
 
 @pytest.mark.parametrize("kind, net", [("compact", "sp1"), ("compact", "clkb"), ("stacked_nor", "sp2"),

@@ -157,7 +157,7 @@ def test_schematic_cores_take_the_allowances_of_their_kind(tmp_path, core_kinds,
     assert figures == {"c1": (0.0, "cmp_c1.spice"), "f0": (0.0, "cmp_compact.spice")}
     added = {core.label: {line.split()[1] for line in core.netlist.read_text().splitlines()
                           if line.startswith("CALLOW_")} for core in searched}
-    assert added["c1"] == set(SHARED)
+    assert added["c1"] == set(SHARED) | {"a", "b", "na", "nb"}
     assert added["f0"] == set(loads.WIRING_FF)
 
 

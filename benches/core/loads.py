@@ -25,6 +25,12 @@ WIRING_FF = {
     "qb":      1.0,
     "sp1":     1.0,
     "sp2":     1.0,
+}
+
+# Nets of the NAND output latch of the stacked core, which the compact tile
+# does not have
+NAND_WIRING_FF = {
+    #  net      fF
     "a":       1.0,
     "b":       1.0,
     "na":      1.0,

@@ -106,7 +106,7 @@ def wiring(netlist, table=None):
     are left out. Every net of the core's own kind stays, so that a bench copy
     still refuses a core that lacks one of them.
     """
-    table = loads.WIRING_FF if table is None else table
+    table = {**loads.WIRING_FF, **loads.NAND_WIRING_FF} if table is None else table
     own = latch(netlist)
     other = {net for found in LATCHES if found is not own for net in found.nets} - set(own.nets)
     if not has_clock_buffer(netlist):
