@@ -33,7 +33,11 @@ for wiring and trim (*Comparator Core Sizing*). The review of the sizing at
 commit 9eda82f is recorded in section 7, and the fit with the load
 allowances in place came after it. The cores are drawn as compact tiles of
 three bands, whose review is recorded in section 8, and Mu is sized from a fit
-to searches of extracted cores. The guard-ring check runs on every built cell
+to searches of extracted cores. The two 0 mV cores, c1 and f3, are drawn
+instead as stacked cores with a NAND output latch and no clock buffer of their
+own, after the revised core plan whose review is recorded in section 9. The
+reviews of the NAND latch and of the stacked core are recorded in sections 10
+and 11. The guard-ring check runs on every built cell
 in CI, and the planted fault guard_ring_deleted is caught by it. The trim
 arrays, the code register, the sequencer and the bank assembly are not built
 yet. Neither are the bank, idle, noise and trim benches or the other two
@@ -433,8 +437,13 @@ the others from schematic netlists.
        in the output path (s, r, q, qb and the outputs, 0.49 ns of 0.87 ns),
        and doubling the buffers, NOR latch, outputs and clock buffer on the
        extraction gave 1.24 ns (*Comparator Core Characterisation*,
-       section 4). The held energy and the ss_cold delay stay strict
-       expected failures in the unit tests.
+       section 4). From cb70d65 c1 and f3 are the stacked core of section
+       11, and the held energy at tt and the delay at ss_cold of
+       ``tests/test_extracted_core.py`` (the specification's 200 fJ and
+       1.5 ns, no trim load) pass on c1. With the trim stand-in and the
+       clock chain copy it takes 1.212 ns at ss_cold and decides 0.366 ns
+       before CLK falls, and draws 272.6 fJ at ff_hot (V4). The other eight
+       cores are still compact tiles and miss as above.
    * - D5
      - With Mu's gate at VDD the threshold does not track the input pair over
        temperature (``benches.threshold.corners``). The schematic c0 and c2
@@ -909,3 +918,238 @@ of the tile are in *Comparator Core Characterisation*.
        ports, the frame and two refusals. The comments were corrected.
      - Unit tests
      - Fixed. The two commits titled WIP stay in the history.
+
+9 Review of the revised core plan
+=================================
+
+After the compact tile missed energy and delay, the core plan was revised
+(*Oriel comparator bank architecture*, sections 4.1, 4.2, 5.3 and 6.2) and
+that revision was reviewed by one reviewer who had no part in it (*Design
+review of the comparator bank plan*, section 3). Its five findings, and what
+the stacked core of c1 and f3 did about each, are listed in the table below.
+The figures are those of *Comparator Core Characterisation*, section 7, at
+commit a51ff34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - Under trim at ss_cold, f3 decides on CLKF edge n and its output latch
+       holds the decision about 1.1 ns later, so a sequencer that takes it
+       on edge n+1 writes the next code while that same edge starts the next
+       evaluation.
+     - serious
+     - The sequencer captures each decision and writes the next code on the
+       rising edge of the other group's clock, while the comparator under
+       trim is in reset (plan section 4.5).
+     - A sequencer timing case, to be written with the sequencer: a fine
+       decision made on CLKF edge n is captured on the CLKC edge that
+       follows, and the new code is stable at the core's trim pins at least
+       2 ns before CLKF edge n+1 at ss_cold. Later the bank bench's
+       threshold error and trim duration rows.
+     - Open until the sequencer is built.
+   * - V2
+     - The group clock chain costs 46 to 65 fJ a tile at ff_hot, more than
+       the core buffer that it replaces.
+     - serious
+     - The clock is budgeted at 50 fJ a tile and 0.3 ns, and the core
+       benches drive CLK through a copy of the chain scaled to one tile with
+       one tile pitch of line, on its own supply.
+     - ``benches/core/clock.py``, used by every bench of the stacked core;
+       ``tests/test_clock.py``.
+     - Covered. The chain copy with 8.40 um last PMOS costs 68.9 fJ a tile
+       at ff_hot against the 50 fJ row, for 0.174 ns at ss_cold against
+       0.3 ns. The row is part of the energy miss of V4.
+   * - V3
+     - Equal-width strips cannot draw the sized core without tripling the
+       tail's clock load or shrinking the pair against the offset budget.
+     - serious
+     - A stack may step its width once, at the integration node, and the
+       dummy (later Mu) is a channel in parallel with the input device
+       between the same diffusions.
+     - ``oriel/layout/strip.py`` with ``tests/test_strip.py`` and
+       ``tests/test_stacked.py``; the switching wiring and energy figures of
+       the extracted c1.
+     - Covered for c1 and f3, whose tail (1.5 um) and pair (3.5 um) share
+       one strip. Mu of the other cores has no site yet (R9-7).
+   * - V4
+     - The energy row of the core (150 fJ with 16 fF of wiring) sat below the
+       probe it came from (170 fJ with 9 to 11 fF).
+     - serious
+     - The budget is rebuilt from the probe (core with its clock share
+       160 fJ, bank 175 fJ), with 12 fF of switching wiring a core including
+       CLK, and the missing 20 to 40 fJ taken from the delay slack.
+     - Energy and wiring targets of the extracted c1, and later the bank's
+       energy row.
+     - Open, a listed miss. The extracted c1 draws 272.6 fJ at ff_hot with
+       18.46 fF of switching wiring after four sizing rounds on extracted
+       layouts, and 1.212 ns of the 1.25 ns delay budget is used.
+   * - V5
+     - At the plan's own time per cycle the bank bench takes 42 to 71
+       core-minutes for six points, more than CI allows on 2 cores.
+     - serious
+     - The bank bench's budget is set from a single-thread run of an
+       extracted stand-in before the bench is written.
+     - CI wall time on a 2-core machine, reported at each landing.
+     - Open until the bank bench is built.
+
+10 Review of the NAND output latch
+==================================
+
+The output stage of the stacked core was changed from buffers and a NOR
+latch to a NAND set-reset latch on rn and rp. The change was reviewed before
+it entered the block table by one reviewer who had no part in it, on
+schematic netlists and on the extracted core (*NAND output latch, design
+review*). The review confirmed right decisions at 20 mV at eight corners,
+after repeated and large opposite inputs, and a saving of 14.2 fJ at ff_hot
+with its findings fixed. Its findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - N1
+     - The NMOS gated by rn or rp sat at the output end of its stack, so the
+       load on rn and rp followed the held state, and a 0 mV core at tt
+       regenerated low for +2.5 mV right after a -20 mV decision.
+     - serious
+     - The rn or rp gated NMOS sits at the VSS end of each stack.
+     - Equal loads on rn and rp in the extracted c1 (Table 13 of the
+       characterisation); the systematic threshold of 0.52 to 0.67 mV at six
+       corners.
+     - Fixed.
+   * - N2
+     - The output inverter NMOS was drawn at 0.15 um in one netlist and
+       0.20 um in the other, which flattered the comparison.
+     - minor
+     - Both drawn at 0.20 um.
+     - Device table ``STACKED_SIZES``.
+     - Fixed.
+   * - N3
+     - Delays were quoted from CLK at the core pin, without the clock chain.
+     - minor
+     - Every delay of the stacked core is given from the chain's input.
+     - ``benches.core.characterise`` (chain-input times) and
+       ``benches.core.extracted_sweep``.
+     - Fixed.
+   * - N4
+     - At ss_cold the NAND latch keeps the previous decision when the winning
+       regeneration node crosses mid-rail less than 0.28 ns before CLK
+       falls.
+     - minor
+     - Carry the band in the threshold-error budget, or speed up the first
+       latch stage.
+     - ``benches.core.memory`` and the strict expected failure in
+       ``tests/test_memory.py``.
+     - Open, a listed miss. The sized core keeps the last decision at 0.5
+       and 1 mV at ss_cold and follows from 2 mV.
+   * - N5
+     - With held inputs neither a nor b rises, so a bench that times the
+       decision at a or b finds no crossing.
+     - minor
+     - Time the decision at a or b only in alternating benches.
+     - The alternating delay cycles of every stacked-core bench.
+     - In part. A held-input bench must take the winning regeneration node.
+
+11 Review of the stacked core
+=============================
+
+The stacked core was reviewed by one reviewer who had no part in it, given
+the plan's sections 4.1, 5.3 and 6.2 and the change at commit 08aee89 with
+the sized working tree of sweep point r7_t15 (*Stacked comparator core,
+design review*). The review confirmed balanced wiring on each pair of nets,
+thresholds within 0.7 mV at six corners, decision margins of 0.343 to
+0.660 ns, a kickback shift of 0.15 mV, 19.6 pA of idle current, start-up
+after a supply ramp, DRC and LVS on all ten cells and the ring check on c1 and
+f3. Its findings, and what the later commits cb70d65 and a51ff34 did about
+them, are listed in the table below. Those later commits were not reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R9-1
+     - The extracted c1 draws 263.5 fJ at ff_hot against 160 fJ, and every
+       energy row of the budget is over.
+     - serious
+     - Record the miss with its best figure. Sizing alone spans 257.5 to
+       267.5 fJ.
+     - ``benches.core.extracted_budget`` and the energy target.
+     - Open, a listed miss with four rounds and the NAND latch as its
+       attempts. The chosen point draws 272.6 fJ, because the pair grew for
+       R9-4.
+   * - R9-2
+     - The switching wiring is 17.80 fF against 12 fF, with 1.42 fF between
+       rn and rp and 1.04 fF between a and b.
+     - serious
+     - Separate the coupled nets by a supply line or by distance.
+     - signoff's wiring_fF goal (28 fF) and the per-net table.
+     - Open, a listed miss. Three variants that moved rn from rp and a from b
+       gave 18.66 to 19.08 fF against 18.46 fF, because the crossings
+       grew.
+   * - R9-3
+     - At ss_cold the first decision after a 400 mV opposite input is wrong
+       at 0.5 and 1 mV, because the latch has not resolved when CLK falls.
+     - serious
+     - Resize or restructure the latch until it passes, and carry the
+       window in the threshold error budget.
+     - ``benches.core.memory`` and the strict expected failure in
+       ``tests/test_memory.py``.
+     - Open, a listed miss. Three faster variants fail the same way.
+   * - R9-4
+     - The offset sigma over 40 seeds is 8.15 mV against 8 mV, and the range
+       it needs asks for 4.50 fF of trim load.
+     - serious
+     - Restate range and load from the measured sigma, or enlarge the pair.
+     - ``benches.core.offset`` and ``benches.core.trim --extracted``.
+     - Fixed. The pair is 3.5/0.35 um, sigma 6.790 mV over 50 seeds, range
+       35.8 mV, trim load 3.58 fF, with the six-corner figures repeated at
+       that load.
+   * - R9-5
+     - The wide input device reached its contacts through 0.25 um of n+
+       diffusion (about 1.1 kOhm), which the capacitance-only extraction
+       does not see.
+     - minor
+     - Widen the stepped regions to take a contact column along the wide
+       gate.
+     - ``tests/test_strip.py`` (contact column over the wide gate).
+     - Fixed.
+   * - R9-6
+     - The sweep's wiring column kept the VDD to VSS coupling.
+     - minor
+     - Subtract the VDD net's ground capacitance.
+     - ``tests/test_extracted_sweep.py``.
+     - Fixed.
+   * - R9-7
+     - The dummy site holds one channel at the input device's length, so no
+       Mu of the threshold table fits it.
+     - minor here
+     - Give Mu a site of its own and refit the equation.
+     - The issue that brings the other cores into the stacked floorplan.
+     - Open.
+   * - R9-8
+     - ``benches.core.switched`` refused the NAND core, so the energy had no
+       second method.
+     - minor
+     - Add the NAND latch to the switched-capacitance timeline.
+     - ``tests/test_switched.py``.
+     - Fixed. The two methods agree within a ratio of 0.944 at ff_hot.

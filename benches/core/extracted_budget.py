@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from benches.core import characterise, clock, loads
+from benches.core.budget import over
 from benches.threshold import search
 
 # ---------------------------------------------------------------------------
@@ -273,11 +274,6 @@ def delay_rows(found):
         ("output latch", DELAY_BUDGET_NS["output latch"], stages["output latch"]),
         ("total", DELAY_TARGET_NS, found.delay_ns),
     ]
-
-
-def over(rows):
-    """Rows whose measured figure lies above their budget."""
-    return [name for name, limit, value in rows if limit is not None and value > limit]
 
 
 def main(argv=None):

@@ -381,3 +381,353 @@ were made by short scripts that are not kept.
                             extracted cores at tt
    c5f7f0d  section 5       ``python3 -m pytest -q tests/test_threshold_search.py``
    =======  ==============  ===============================================================
+
+
+7 Stacked core
+==============
+
+c1 and f3 are drawn as stacked cores (``oriel/compiler/stacked.py``) from
+the device table ``STACKED_SIZES`` of ``blocks/cmpbank.py``. CLK drives the
+tail switch and the four reset PMOS directly, because the core has no clock
+buffer of its own. The tail switch, input device and latch NMOS of each side
+share one diffusion strip, whose width steps at the integration node, and the
+0 mV dummy is a second channel over the input device between the same two
+regions. A stepped region takes its contact column in its tall part, over the
+whole width of the wide gate. The reset and latch PMOS share one n-well with
+the PMOS of the output stage (NAND latch and output inverters), the NMOS of
+the output stage sit above the well, and one p+ ring encloses every NMOS. The trim sites are reserved against the
+integration row, 12 um on each side. Every figure of this section was made on
+the extracted c1 at commit a51ff34 (the benches named in section 7.8), with
+3.4 fF of trim stand-in on xp and on xn, 5 fF on each output and CLK driven
+through the copy of the clock chain of section 7.2, unless it says otherwise.
+
+7.1 Devices and wiring
+----------------------
+
+The devices of the stacked core are listed in Table 12. Widths and lengths
+are per finger, and every device has one finger.
+
+.. table:: Table 12. Devices of the stacked core
+
+   =====================  ===========  ====================================
+   Role                   W/L (um)     Devices
+   =====================  ===========  ====================================
+   input pair             3.50/0.35    one a side
+   0 mV dummy             0.42/0.35    one a side, gate at VSS
+   tail switch            1.50/0.15    one a side, drains joined on met1
+   latch NMOS             0.63/0.15    one a side
+   latch PMOS             0.63/0.15    one a side
+   reset PMOS             0.42/0.15    on xp, xn, rn and rp
+   NAND input NMOS        0.63/0.15    gated by rn or rp, at the VSS end
+   NAND cross NMOS        0.63/0.15    gated by a or b
+   NAND input PMOS        1.26/0.20    gated by rn or rp
+   NAND cross PMOS        0.42/0.20    gated by a or b
+   output inverter        0.42/0.20 N  OUTP = not b, OUTN = not a
+                          0.84/0.20 P
+   =====================  ===========  ====================================
+
+The core measures 9.09 by 15.92 um (144.7 um2) inside its trim sites, and
+33.09 by 15.92 um (526.6 um2) with them, which is the area that ``signoff``
+reports for cmp_c1. Table 13 gives the extracted capacitance of each net
+(``python3 -m oriel.checks.capacitance`` on the extraction of ``signoff
+extract``).
+
+.. table:: Table 13. Extracted capacitance of c1 by net (fF)
+
+   =====  ======  ======  ======  =====  ======================
+   Net    to VSS  to VDD  others  total  largest other
+   =====  ======  ======  ======  =====  ======================
+   CLK    0.976   1.153   1.245   3.374  xn 0.318
+   xp     0.142   0.194   1.125   1.460  rn 0.414
+   xn     0.142   0.194   1.124   1.460  rp 0.414
+   tail   0.576   0.075   0.825   1.477  xn 0.236
+   rn     0.629   0.682   2.672   3.983  rp 1.446
+   rp     0.412   0.840   2.688   3.941  rn 1.446
+   a      0.597   1.056   1.845   3.499  b 1.036
+   b      0.688   0.930   1.938   3.556  a 1.036
+   na     0.023   0.005   0.024   0.051  a 0.015
+   nb     0.023   0.005   0.024   0.052  b 0.018
+   OUTP   0.230   0.284   0.324   0.838  b 0.317
+   OUTN   0.230   0.282   0.324   0.836  a 0.317
+   INP    0.291   0.002   0.435   0.728  CLK 0.110
+   INN    0.297   0.002   0.408   0.707  CLK 0.110
+   =====  ======  ======  ======  =====  ======================
+
+The extraction holds 26.34 fF of wiring, of which 7.88 fF lies between VDD
+and VSS and never switches, so the switching wiring is 18.46 fF against the
+12 fF target. Each pair of mirrored nets agrees within 0.06 fF. The largest
+single couplings are rn to rp (1.45 fF) and a to b (1.04 fF), both between
+nets that swing apart in every decision.
+
+7.2 Clock chain copy
+--------------------
+
+The benches drive CLK through one seventh of the fine group's clock chain
+with one tile pitch of line (35 um at 0.0824 fF/um, 2.884 fF), on a supply of
+its own, so that the chain's energy is counted apart from the core's
+(``benches/core/clock.py``). The chain has two inverters. Its first stage is
+2.52/0.15 um N and 1.68/0.15 um P, and its last 3.36/0.15 um N and
+8.40/0.20 um P, whose PMOS is off in idle and is drawn at 0.20 um for the
+idle rule. The probe of the chain for seven tiles of the extracted c1 is
+given in Table 14.
+
+.. table:: Table 14. Clock chain candidates for seven tiles of c1
+
+   =======  ======  =========  =======  =======  =======  =======
+   Chain    Stages  Last P um  Rise ns  Fall ns  fJ/tile  Idle pA
+   =======  ======  =========  =======  =======  =======  =======
+   two_2u5  2       2.52       0.448    0.320    57.3     10.3
+   two_3u4  2       3.36       0.347    0.300    59.0     10.6
+   two_4u2  2       4.20       0.284    0.263    60.9     10.5
+   two_5u9  2       5.88       0.220    0.221    64.5     11.3
+   two_8u4  2       8.40       0.174    0.224    68.8     13.7
+   =======  ======  =========  =======  =======  =======  =======
+
+Delays are from the chain's input to CLK at 50% at ss_cold, energy is per
+tile and cycle at ff_hot, and leakage is that of the whole chain at
+ff_room. The three-stage chains of the probe invert the clock and are left
+out of the table. The probe's own rule (least energy within 0.3 ns) picks
+two_4u2. two_8u4 was taken instead, because on the sized core its sharper
+edges widened the decision margin at ss_cold from 0.03 to 0.19 ns for about
+4 fJ at ff_hot. With the chain's input as the reference, every delay of this
+section includes the chain.
+
+7.3 Targets
+-----------
+
+The targets of the work are listed in Table 15 with the figure of the
+extracted c1.
+
+.. table:: Table 15. Targets, extracted c1
+
+   ============================================  ===========  ========================  ====
+   Figure                                        Target       Measured                  Met
+   ============================================  ===========  ========================  ====
+   switching wiring (CLK included)               12 fF        18.46 fF                  no
+   energy at ff_hot, chain and line included     160 fJ       272.6 fJ                  no
+   delay from the chain's input, 20 mV, ss_cold  1.25 ns      1.212 ns                  yes
+   decision before CLK falls, six corners        0.2 ns       0.366 ns (ss_cold)        yes
+   first decision at 0.5 mV after 400 mV         right        right at tt and           no
+                                                              ff_hot, kept at ss_cold
+   offset sigma, 50 seeds                        8 mV         6.790 mV                  yes
+   systematic threshold at tt                    within 2 mV  0.52 mV                   yes
+   idle leakage at ff_room                       reported     19.6 pA                   --
+   threshold shift through the input network     reported     +0.15 mV at tt            --
+   ============================================  ===========  ========================  ====
+
+The offset sigma asks for the trim range and load of section 7.6. The misses
+and the attempts on them are in section 7.7.
+
+7.4 Six corners
+---------------
+
+Table 16 gives the threshold without mismatch, the energy, the delay from the
+chain's input at 20 mV either side of the threshold and the least margin from
+the decision (the first rise of a or b to mid-rail) to the fall of CLK at the
+core's pin, over seven alternating cycles.
+
+.. table:: Table 16. Extracted c1 at the six trim corners
+
+   =======  ============  =========  ========  =========
+   Corner   Threshold mV  Energy fJ  Delay ns  Margin ns
+   =======  ============  =========  ========  =========
+   tt       0.52          216.5      0.832     0.562
+   ss_cold  0.52          171.7      1.212     0.366
+   ss_hot   0.52          183.5      1.099     0.456
+   ff_hot   0.67          272.6      0.646     0.666
+   fs       0.67          218.5      0.908     0.484
+   sf       0.67          214.0      0.793     0.610
+   =======  ============  =========  ========  =========
+
+The threshold is searched at 0.25 mV resolution, so the systematic threshold
+lies within 0.7 mV of 0 mV at every corner, against +9.65 mV on the compact
+tile.
+
+7.5 Budget
+----------
+
+The energy and delay budget of *Oriel comparator bank architecture* (section
+6.2) is given in Table 17 beside the measured figures. The energy rows group
+the supply current by the pull-up that draws it (``benches.core.
+extracted_budget``). Integration holds the resets of xp and xn and the tail,
+regeneration the resets and latch PMOS on rn and rp, output the NAND latch and
+the output inverters with their loads, and clock the chain copy and its line.
+The delay rows run from the chain's input to CLK, from CLK to the decision,
+and from the decision to the output.
+
+.. table:: Table 17. Budget of the plan against the extracted c1
+
+   ==================================  =======  ========  ========
+   Row                                 Budget   ff_hot    ss_cold
+   ==================================  =======  ========  ========
+   integration nodes with trim load    55 fJ    82.9 fJ   55.4 fJ
+   regeneration nodes                  20 fJ    46.3 fJ   25.7 fJ
+   SR latch, inverters and 5 fF loads  35 fJ    74.4 fJ   48.4 fJ
+   clock share                         50 fJ    68.9 fJ   42.1 fJ
+   core with its clock share           160 fJ   272.6 fJ  171.7 fJ
+   clock chain and line                0.30 ns  0.093 ns  0.174 ns
+   core to its decision                0.65 ns  0.385 ns  0.683 ns
+   output latch                        0.30 ns  0.167 ns  0.354 ns
+   total                               1.25 ns  0.646 ns  1.212 ns
+   ==================================  =======  ========  ========
+
+The core row at ss_cold (integration 0.219 ns and regeneration 0.465 ns) is
+0.033 ns over its row, and the output latch 0.054 ns over its own, while the
+chain keeps 0.126 ns of its 0.3 ns, so the total holds. Every energy row is
+over its budget at ff_hot. The wiring of Table 13 alone accounts for about
+72 fJ there (18.46 fF at 3.9 fJ/fF). A copy of variant w25_o84 of round 4
+with every wiring capacitor deleted drew 193 fJ at ff_hot (a probe made with
+a short script that is not kept), still over 160 fJ, because the junctions
+of the shared strips, the 5 fF loads and the chain cost more than the
+schematic probe of the plan assumed.
+
+The energy was compared with a second method, the sum over every net of its
+capacitance (wiring, gate, diffusion and load) times its swing, VDD and the
+rate at which it rises, from the extracted netlist and the node waveforms
+(``benches.core.switched``). At ff_hot it gives 257.3 fJ (core 184.5 fJ,
+clock 72.9 fJ) against 272.6 fJ from the supply current, a ratio of 0.944,
+inside the 0.85 to 1.15 that the bench allows. The sum leaves out crowbar
+current and the charge that the latch NMOS pass from rn and rp to the
+integration nodes, which is why it lies below.
+
+7.6 Offset, trim range and trim load
+------------------------------------
+
+The offset Monte Carlo (``benches.core.offset``) searched the extracted c1
+with per-device mismatch (one device per finger) at tt for the 50 seeds of
+``tests/cases/offset_seeds.txt``, at 0.25 mV resolution with the trim
+stand-in in place. The threshold without mismatch was 0.599 mV, and the
+offsets had a mean of 1.107 mV and a sigma of 6.790 mV. The range that c1
+needs at ss_cold is its largest departure over the six corners (0.67 mV),
+four sigmas (27.16 mV) and the specification's 8 mV trim headroom, 35.8 mV in
+all. The trim-load probe (``benches.core.trim --extracted``) was run for
+36.3 mV, the range that the sigma of an earlier run (6.861 mV, same sizes,
+before the tall contact columns) gave, so its array covers the range with
+0.5 mV to spare. Its result is given in Table 18.
+
+.. table:: Table 18. Trim load of the extracted c1
+
+   ======================================  ================
+   Figure                                  Value
+   ======================================  ================
+   trim load at mid-scale, each node       3.580 fF
+   slope at ss_cold                        8.936 mV/fF
+   LSB step                                0.0640 fF
+   full code                               +/-4.062 fF, +/-36.3 mV
+   largest step at ff_hot                  0.93 mV
+   iterations, CPU                         3, 127.0 s
+   ======================================  ================
+
+Every figure of sections 7.3 to 7.5 was made with 3.4 fF a node, 0.18 fF
+below the load that the range asks for. The six-corner run of Table 16 was
+repeated at 3.58 fF a node. It gave 273.9 fJ at ff_hot, 1.217 ns and a
+margin of 0.361 ns at ss_cold, and the same thresholds, so the findings of
+Table 15 stand at the trim load.
+
+The pair's noise was not simulated, because the noise bench is not built.
+The closed form of the StrongARM integration phase gives an input-referred
+variance of 4kT gamma / (gm/I x C_x x dV), with gm/I = 6.8 per volt for the
+input device at the start of integration (an operating point at tt, VGS 0.9 V,
+VDS 1.8 V), C_x = 8.9 fF on each integration node (1.46 fF of wiring, 4.0 fF
+of junctions and 3.4 fF of trim load), dV = 0.5 V of integration swing before
+the latch NMOS turn on, and gamma = 1. That is 0.74 mV rms at 27 C, inside
+the specification's 1.5 mV and just inside the 0.8 mV of the plan's error
+budget, and it grows with the square root of the absolute temperature to
+about 0.85 mV at 125 C for the same gm/I.
+
+7.7 Memory, kickback, idle and the misses
+-----------------------------------------
+
+The memory bench (``benches.core.memory``) applies 400 mV, then 0.5 mV of
+the other sign, either side of the threshold, for eight cycles. At tt and
+ff_hot every decision follows its input. At ss_cold every 0.5 mV decision
+keeps the last one, as it does at 1 mV, and from 2 mV every decision follows
+its input. At ss_cold the regeneration nodes have not parted far enough when
+CLK falls (the reviewer measured 0.66 and 0.83 V on rn and rp, parting with a
+time constant of about 0.4 ns), so the NAND latch keeps its state. The miss is
+one of resolution time at the end of the evaluation phase, not of memory
+from the large input.
+
+The sampling network of design review T3 (40 fF and 1 kOhm, inputs left
+floating during evaluation) moves the threshold from 0.60 to 0.75 mV at tt,
+a shift of +0.15 mV (``benches.core.kickback``). The core draws 19.6 pA from
+VDD at ff_room with CLK low, in either latch state (``benches.core.idle``),
+against the 1 nA of a core, and its view 19.8 pA. The chain of section 7.2
+adds 13.7 pA for seven tiles.
+
+The targets missed are listed in Table 19 with the attempts made on each.
+
+.. table:: Table 19. Misses of the stacked core
+
+   ==============================  ================  ==================================================
+   Target                          Best              Attempts
+   ==============================  ================  ==================================================
+   energy 160 fJ at ff_hot         263.8 fJ          rounds 5 to 8 of *Comparator Core Sizing*
+                                   (r7_t15)          (section 10), each spending delay slack on energy;
+                                                     r7_t15 holds delay and margin at 3.4 fF, but its
+                                                     offset sigma (7.971 mV) asks for about 4.5 fF of
+                                                     trim load, and at 4.4 fF the review measured
+                                                     1.265 ns, so the chosen point draws 272.6 fJ;
+                                                     the NAND latch had
+                                                     saved 14.2 fJ on the schematic (design review N2)
+   switching wiring 12 fF          16.95 fF (l63 of  three floorplan variants of the chosen point at
+                                   round 5, which    a51ff34 (rn and rp 1 um apart at the axis, a and
+                                   misses delay)     b on a 1.3 um track pitch, both) gave 18.66 to
+                                                     19.08 fF against 18.46 fF, because the longer
+                                                     crossings added more than the couplings gave up
+   0.5 mV after 400 mV, ss_cold    right from 2 mV   the chosen point and three faster variants of the
+                                                     rounds (r8_w40, r6_in126, r8_l40) at ss_cold, and
+                                                     a latch at 0.84 um in the review; all keep the
+                                                     last decision at 0.5 mV
+   ==============================  ================  ==================================================
+
+The rows of Table 17 that are over budget (every energy row, the core and
+output latch delay rows at ss_cold) are parts of the two misses above.
+
+7.8 Commands
+------------
+
+The figures of this section were made on 2026-12-20 (UTC) on an 8-core
+machine, from the root of the repository with ``PYTHONPATH=.``, on the
+extraction of c1 made by ``make build`` and ``signoff extract
+signoff/cmpbank.toml cmp_c1`` at a51ff34 (``build/extracted/cmp_c1.spice``
+below). The commands are listed in Table 20. The idle, noise operating point
+and second memory runs were made at 4230509, whose change touches only the
+allowance tables of schematic benches.
+
+.. table:: Table 20. Commands behind the figures of the stacked core
+
+   =======  ============  ===============================================================
+   Commit   Figures       Command
+   =======  ============  ===============================================================
+   a51ff34  Table 13      ``python3 -m oriel.checks.capacitance build/extracted/cmp_c1.spice``
+   a51ff34  Table 14      ``python3 -m benches.core.clock --netlist
+                          build/extracted/cmp_c1.spice --jobs 2``
+   a51ff34  Tables 15,    ``python3 -m benches.core.extracted_sweep --block --corners
+            16            tt,ss_cold,ss_hot,ff_hot,fs,sf``, and the same with
+                          ``--trim 3.58`` at 4230509 for section 7.6
+   a51ff34  Table 17      ``python3 -m benches.core.extracted_budget
+                          build/extracted/cmp_c1.spice --corner ff_hot --threshold
+                          0.67`` and the same at ss_cold with ``--threshold 0.52``
+   a51ff34  section 7.5   ``python3 -m benches.core.switched build/extracted/cmp_c1.spice
+                          --corner ff_hot --trim 3.4 --compare``
+   a51ff34  section 7.6   ``python3 -m benches.core.offset build/extracted/cmp_c1.spice:0
+                          --trim 3.4 --seeds tests/cases/offset_seeds.txt --jobs 3``
+   a51ff34  Table 18      ``python3 -m benches.core.trim build/extracted/cmp_c1.spice:0.52
+                          --extracted --range 36.3``
+   a51ff34  section 7.7   ``python3 -m benches.core.memory build/extracted/cmp_c1.spice``
+                          and ``python3 -m benches.core.kickback
+                          build/extracted/cmp_c1.spice:0 --corner tt --trim 3.4
+                          --trim-only``
+   4230509  section 7.7   ``python3 -m benches.core.memory build/extracted/cmp_c1.spice
+                          --corners ss_cold --small 1`` (and ``--small 2``),
+                          ``python3 -m benches.core.idle build/extracted/cmp_c1.spice
+                          --corner ff_room`` and the same on ``views/netlist/cmp_c1.spice``
+   a51ff34  Table 19      ``python3 -m benches.core.memory build/core/extracted_sweep/
+                          r8_w40/extracted/sw_r8_w40.spice --corners ss_cold`` for each
+                          variant, after the rounds of *Comparator Core Sizing*,
+                          section 10; the floorplan variants were drawn with the
+                          constants CENTRE_GAP and TRACK_PITCH of
+                          ``oriel/compiler/stacked.py`` set to 1000 and 1300 nm by a
+                          short script that is not kept
+   =======  ============  ===============================================================

@@ -494,3 +494,131 @@ review (c0 with loads at ss_cold, 1.0 mV) has no unit test yet. The schematic
 netlists carry no junction areas, so the extracted cores will load every net
 with junction capacitance that the allowances do not hold, and the compact
 tile must keep its wiring below the allowances by that much.
+
+10 Stacked core on extracted layouts
+====================================
+
+c1 and f3 were sized again as stacked cores (*Comparator Core
+Characterisation*, section 7) by a sweep on extracted layouts
+(``benches.core.extracted_sweep``). Each variant overrides some rows of a
+starting table, which takes the plan's probe (pair 1.5/0.3 um a side, tail
+1.5/0.15 um, latch devices 0.42/0.15 um, least output stage). It is drawn by
+the compiler, extracted by ``signoff extract`` in its own run folder and
+loaded with 3.4 fF of trim stand-in on xp and xn. Its threshold is searched
+at ff_hot and at ss_cold. About that threshold the energy is measured at
+ff_hot, and the delay from the input of the clock chain copy and the least
+decision margin to the fall of CLK at ss_cold, with 20 mV alternating inputs
+and 5 fF output loads. A variant meets its timing when the delay is 1.25 ns
+or less and the margin 0.2 ns or more.
+
+10.1 Rounds 1 to 4
+------------------
+
+Rounds 1 to 4 were run on working trees before cb70d65, with the two-stage
+chain of 3.36 um last PMOS and before the gate heads of rn and rp were
+balanced over two head levels. Their figures are given as the runs printed
+them and cannot be made again at a commit, because the floorplan and the
+chain changed after them.
+
+In rounds 1 and 2 (NOR latch, and the NAND latch before design review N1)
+nearly every variant decided after CLK fell at ss_cold. The least energy was
+245.5 fJ (bufp_84, margin -0.066 ns), and the best margin 0.101 ns
+(l84_b126_t2, 276.4 fJ). Round 3 took the NAND latch with the rn and rp gated
+NMOS at the VSS end and spanned 242.3 fJ, 1.824 ns and 0.030 ns (n_w20l20)
+to 257.2 fJ, 1.727 ns and 0.135 ns (n_w25l20). Round 4 widened the pair and
+the output PMOS and reached a margin of 0.173 ns (w30_o84, 276.5 fJ,
+1.606 ns). With the chain of 8.40 um last PMOS in place of the first one,
+rounds 3 and 4 gained 0.13 to 0.18 ns of margin (w25_o84 263.2 fJ, 1.391 ns,
+0.302 ns), and that chain was kept (section 7.2 of the characterisation).
+
+10.2 Rounds 5 to 8
+------------------
+
+Round 5 followed the balancing of the rn and rp gate heads, round 6 started
+from its least delay with a pair of 0.9 um2, round 7 from round 6's least
+delay, and round 8 enlarged the pair for offset. All four rounds were run
+again at a51ff34 with the committed floorplan and chain, and their figures
+are given in Table 14. Wiring is the extracted capacitance less the part
+between VDD and VSS, energy is at ff_hot, delay and margin at ss_cold.
+
+.. table:: Table 14. Rounds 5 to 8 at a51ff34
+
+   ===========  =========  =========  ========  =========  ===========  ============
+   Variant      Wiring fF  Energy fJ  Delay ns  Margin ns  ff_hot mV    ss_cold mV
+   ===========  =========  =========  ========  =========  ===========  ============
+   l63          16.95      242.9      1.570     0.205      0.67         0.52
+   l63_p126     17.33      249.1      1.526     0.235      0.67         0.52
+   l42_p126     17.21      244.4      1.529     0.234      0.67         0.52
+   w25l30_l63   17.68      267.1      1.332     0.339      0.67         0.52
+   w30l30_l63   17.98      272.8      1.272     0.398      0.67         0.52
+   w25l40_l63   17.73      270.4      1.392     0.281      0.67         0.67
+   w30l30_t20   17.97      265.6      1.277     0.386      0.67         0.52
+   w30l30_l42   17.86      268.3      1.301     0.372      0.67         0.67
+   r6           17.97      265.6      1.277     0.386      0.67         0.52
+   r6_n63       18.04      271.0      1.217     0.368      0.67         0.52
+   r6_o126      18.04      272.2      1.267     0.376      0.52         0.52
+   r6_l42       17.84      261.2      1.304     0.362      0.67         0.67
+   r6_w25       17.66      260.0      1.337     0.327      0.67         0.52
+   r6_t15       17.95      258.3      1.293     0.363      0.52         0.52
+   r6_pc84      17.89      268.6      1.304     0.378      0.52         0.52
+   r6_in126     18.44      277.3      1.201     0.379      0.52         0.52
+   r7_t15       18.02      263.8      1.233     0.344      0.52         0.52
+   r7_l42       17.91      266.6      1.243     0.345      0.67         0.52
+   r7_t15_l42   17.89      259.4      1.257     0.324      0.67         0.52
+   r7_t15_o63   18.05      262.1      1.283     0.348      0.52         0.52
+   r8_l40       18.07      268.3      1.289     0.290      0.67         0.52
+   r8_w40       18.74      275.9      1.165     0.413      0.52         0.52
+   r8_w35l35    18.46      272.6      1.212     0.366      0.67         0.52
+   ===========  =========  =========  ========  =========  ===========  ============
+
+The sizes of the variants are in the round tables of
+``benches/core/extracted_sweep.py``.
+
+10.3 Chosen point
+-----------------
+
+r7_t15 (pair 3.0/0.3 um, tail 1.5/0.15 um) draws the least energy of the
+variants that meet their timing, 263.8 fJ. Its offset sigma over the 50
+seeds of ``tests/cases/offset_seeds.txt`` is 7.971 mV at a51ff34, at the
+8 mV target with no room for the spread of a 50-seed estimate (section 10.4).
+The range that sigma asks for at ss_cold is about 40 mV, and with it a trim
+load of about 4.5 fF a node. With 4.4 fF a node the review measured 1.265 ns
+at ss_cold (design review R9-4). Round 8 therefore enlarged the pair to about 1.2 um2
+with the rest of r7_t15 kept. Of round 8, r8_l40 misses the delay, and
+r8_w35l35 (pair 3.5/0.35 um) meets the timing at 3.3 fJ less than r8_w40, so
+it was taken into ``STACKED_SIZES``. At the 3.58 fF that its own range asks
+for it keeps 1.217 ns at ss_cold. Its figures at the six corners, its budget
+and its offset are in *Comparator Core Characterisation*, section 7. No
+variant comes near the 160 fJ target, which is a listed miss there.
+
+10.4 Offset of the pair sizes
+-----------------------------
+
+The offset of three pair sizes was searched with per-device mismatch at tt
+(``benches.core.offset`` with ``--trim 3.4``), 50 seeds each. They are
+compared in Table 15.
+
+.. table:: Table 15. Offset sigma against pair size
+
+   ==========  ============  =========  ========  ======================
+   Variant     Pair (um)     Sigma mV   Mean mV   Run
+   ==========  ============  =========  ========  ======================
+   l42_p126    2.0/0.2       17.099     -0.387    working tree before
+                                                  cb70d65
+   w30l30_t20  3.0/0.3       8.863      1.591     working tree before
+                                                  cb70d65
+   r7_t15      3.0/0.3       7.971      -1.137    a51ff34
+   r8_w35l35   3.5/0.35      6.790      1.107     a51ff34
+   ==========  ============  =========  ========  ======================
+
+The sigma of r8_w35l35 is lower than the 6.8 to 7.6 mV that the inverse
+square root of the gate area gives from the two pairs of 0.9 um2. On the
+working tree before the tall contact columns r7_t15 gave 8.72 mV with the
+same seeds, and the review 8.15 mV with 40 seeds, so a 50-seed sigma is
+known to about 10%. The cause of the lower figure at 1.225 um2 was not
+studied. The
+commands were ``python3 -m
+benches.core.extracted_sweep round5 round6 round7 round8 --jobs 5`` and
+``python3 -m benches.core.offset NETLIST:0 --trim 3.4 --seeds
+tests/cases/offset_seeds.txt --jobs 3`` on the extraction of each variant in
+its run folder.
