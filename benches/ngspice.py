@@ -11,6 +11,17 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
+def logical_lines(text):
+    """Lines of a SPICE text with each '+' continuation joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def run(text, run_dir, name, error, purpose, ngspice="ngspice"):
     """Write the deck NAME.sp into run_dir, run it and return (cpu seconds, deck, log).
 

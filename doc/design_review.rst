@@ -962,8 +962,10 @@ commit a51ff34.
      - The clock is budgeted at 50 fJ a tile and 0.3 ns, and the core
        benches drive CLK through a copy of the chain scaled to one tile with
        one tile pitch of line, on its own supply.
-     - ``benches/core/clock.py``, used by every bench of the stacked core;
-       ``tests/test_clock.py``.
+     - ``benches/core/clock.py``, which drives CLK in the delay, energy,
+       budget, switched-capacitance and memory benches of the stacked core;
+       ``tests/test_clock.py``. The threshold searches (offset, trim and
+       kickback) still drive the pin from an ideal clock.
      - Covered. The chain copy with 8.40 um last PMOS costs 68.9 fJ a tile
        at ff_hot against the 50 fJ row, for 0.174 ns at ss_cold against
        0.3 ns. The row is part of the energy miss of V4.
@@ -1005,11 +1007,14 @@ commit a51ff34.
 
 The output stage of the stacked core was changed from buffers and a NOR
 latch to a NAND set-reset latch on rn and rp. The change was reviewed before
-it entered the block table by one reviewer who had no part in it, on
-schematic netlists and on the extracted core (*NAND output latch, design
-review*). The review confirmed right decisions at 20 mV at eight corners,
-after repeated and large opposite inputs, and a saving of 14.2 fJ at ff_hot
-with its findings fixed. Its findings are listed in the table below.
+it entered the block table by one reviewer who had no part in it (*NAND
+output latch, design review*). The reviewer worked on two schematic
+netlists, one with each output stage, and took the energy of the earlier
+stage from the extracted core. No extracted netlist of the NAND stage existed
+then. On the schematic netlists the review found right decisions at 20 mV at
+eight corners, also after repeated and large opposite inputs, and a saving
+of 14.2 fJ at ff_hot once N1 and N2 were fixed. Its findings are listed in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1027,9 +1032,9 @@ with its findings fixed. Its findings are listed in the table below.
        regenerated low for +2.5 mV right after a -20 mV decision.
      - serious
      - The rn or rp gated NMOS sits at the VSS end of each stack.
-     - Equal loads on rn and rp in the extracted c1 (Table 13 of the
-       characterisation); the systematic threshold of 0.52 to 0.67 mV at six
-       corners.
+     - The systematic threshold of the extracted c1, 0.52 to 0.67 mV at six
+       corners (Table 16 of the characterisation), and the memory bench at
+       tt and ff_hot.
      - Fixed.
    * - N2
      - The output inverter NMOS was drawn at 0.15 um in one netlist and

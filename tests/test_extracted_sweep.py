@@ -137,3 +137,40 @@ def test_command_line_needs_a_known_round_or_the_block(capsys):
         sweep.main(["round99"])
     assert sweep.main(["--block", "--corners", "tt,warm"]) == 1
     assert "unknown corner warm" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Decision margin from the bench log
+# ---------------------------------------------------------------------------
+
+def decide_log(margins_ns, fall_ns=3.0):
+    return "\n".join(["Circuit: bench"] + [f"DECIDE {cycle} {(fall_ns - margin) * 1e-9:.6e} {fall_ns * 1e-9:.6e}"
+                                           for cycle, margin in enumerate(margins_ns, start=1)] + ["DONE"])
+
+
+@pytest.mark.parametrize("margins", [(0.40, 0.25, 0.50), (0.50, 0.40, 0.25)])
+def test_least_margin_in_any_order(margins):
+    assert sweep.least_margin(decide_log(margins), 4, "core") == pytest.approx(0.25)
+
+
+def test_decision_after_the_clock_fall_is_a_negative_margin():
+    assert sweep.least_margin(decide_log((0.30, -0.01)), 3, "core") == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("line", ["DECIDE 2 1.2e-09", "DECIDE 2 $&tdec_2 3e-09", "DECIDE x 1e-09 3e-09"])
+def test_garbled_decision_line_fails(line):
+    log = decide_log((0.30,)) + "\n" + line
+    with pytest.raises(sweep.SweepError, match="cannot parse"):
+        sweep.least_margin(log, 3, "core")
+
+
+@pytest.mark.parametrize("margins", [(), (0.30,), (0.30, 0.20, 0.10)])
+def test_missing_or_extra_cycles_fail(margins):
+    with pytest.raises(sweep.SweepError, match="expected"):
+        sweep.least_margin(decide_log(margins), 3, "core")
+
+
+def test_cycle_decided_twice_fails():
+    log = decide_log((0.30, 0.20)) + "\nDECIDE 2 1e-09 3e-09"
+    with pytest.raises(sweep.SweepError, match="twice"):
+        sweep.least_margin(log, 3, "core")

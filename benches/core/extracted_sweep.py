@@ -267,20 +267,32 @@ def decision(netlist, threshold_mv, run_dir, corner, trim_ff, label, latch="nor"
                   f"echo DECIDE {cycle} $&tdec_{cycle} $&tfall_{cycle}"]
     run = characterise.characterise([core], run_dir, corner, cycles, extra=extra)
     result = run.results[label]
-    margins = []
-    for line in run.log.read_text(errors="replace").splitlines():
-        match = DECISION.match(line)
-        if match:
-            try:
-                margins.append((float(match.group(3)) - float(match.group(2))) * 1e9)
-            except ValueError:
-                raise SweepError(f"cannot parse bench line {line!r} in {run.log}") from None
-    if len(margins) != cycles - 1:
-        raise SweepError(f"{label}: {len(margins)} decisions found in {run.log}, {cycles - 1} expected")
     found = bench.Budget(label, corner, result.energy_fj)
     found.delay_ns = result.chain_worst_ns
-    found.decision_margin_ns = min(margins)
+    found.decision_margin_ns = least_margin(run.log.read_text(errors="replace"), cycles, f"{label} ({run.log})")
     return found
+
+
+def least_margin(log, cycles, label):
+    """Least time (ns) from a decision to the fall of CLK over the measured cycles of a bench log."""
+    margins = {}
+    for line in log.splitlines():
+        if not line.startswith("DECIDE"):
+            continue
+        match = DECISION.match(line)
+        try:
+            cycle, decided, fell = int(match.group(1)), float(match.group(2)), float(match.group(3))
+        except (AttributeError, ValueError):
+            raise SweepError(f"{label}: cannot parse bench line {line!r}") from None
+        if cycle in margins:
+            raise SweepError(f"{label}: cycle {cycle} is decided twice")
+        margins[cycle] = (fell - decided) * 1e9
+    expected = set(range(1, cycles))
+    if set(margins) != expected:
+        missing = sorted(expected - set(margins))
+        raise SweepError(f"{label}: decisions of cycles {sorted(margins)} found, {missing} missing of "
+                         f"{cycles - 1} expected")
+    return min(margins.values())
 
 
 def run(variants, run_dir, jobs=2, trim_ff=TRIM_FF, corners=(ENERGY_CORNER, DELAY_CORNER)):

@@ -161,12 +161,7 @@ def read_netlist(netlist):
     except OSError as error:
         raise IdleError(f"cannot read netlist {netlist}: {error.strerror}") from None
 
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
+    lines = ngspice_run.logical_lines(text)
     keys = [line.split()[0].lower() if line.split() else "" for line in lines]
     heads = [i for i, key in enumerate(keys) if key == ".subckt"]
     ends = [i for i, key in enumerate(keys) if key == ".ends"]

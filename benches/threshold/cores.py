@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches.core import loads
+from benches.ngspice import logical_lines
 from blocks import cmpbank
 from oriel.compiler import core
 from oriel.netlist import spice
@@ -64,12 +65,7 @@ def nets(netlist):
         text = Path(netlist).read_text()
     except OSError as error:
         raise KindError(f"cannot read netlist {netlist}: {error.strerror}") from None
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line)
+    lines = logical_lines(text)
     found = set()
     for line in lines:
         words = line.split()

@@ -395,11 +395,15 @@ share one diffusion strip, whose width steps at the integration node, and the
 regions. A stepped region takes its contact column in its tall part, over the
 whole width of the wide gate. The reset and latch PMOS share one n-well with
 the PMOS of the output stage (NAND latch and output inverters), the NMOS of
-the output stage sit above the well, and one p+ ring encloses every NMOS. The trim sites are reserved against the
-integration row, 12 um on each side. Every figure of this section was made on
-the extracted c1 at commit a51ff34 (the benches named in section 7.8), with
-3.4 fF of trim stand-in on xp and on xn, 5 fF on each output and CLK driven
-through the copy of the clock chain of section 7.2, unless it says otherwise.
+the output stage sit above the well, and one p+ ring encloses every NMOS.
+The trim sites are reserved against the integration row, 12 um on each side.
+Every figure of this section was made on the extracted c1 at commit a51ff34
+(the benches named in section 7.8), with 3.4 fF of trim stand-in on xp and on
+xn and 5 fF on each output, unless it says otherwise. The delay, energy,
+budget, switched-capacitance and memory benches drive CLK through the copy
+of the clock chain of section 7.2. The threshold searches (the thresholds of
+Table 16, the offset, trim and kickback benches) drive the CLK pin from an
+ideal source with 50 ps edges, as they did for the compact tile.
 
 7.1 Devices and wiring
 ----------------------
@@ -427,8 +431,9 @@ are per finger, and every device has one finger.
    =====================  ===========  ====================================
 
 The core measures 9.09 by 15.92 um (144.7 um2) inside its trim sites, and
-33.09 by 15.92 um (526.6 um2) with them, which is the area that ``signoff``
-reports for cmp_c1. Table 13 gives the extracted capacitance of each net
+33.09 by 15.92 um (526.6 um2) with them, which is the area that ``signoff
+run`` reported for cmp_c1 at a51ff34. The first two figures are the bounding
+box of the drawn layout at the same commit. Table 13 gives the extracted capacitance of each net
 (``python3 -m oriel.checks.capacitance`` on the extraction of ``signoff
 extract``).
 
@@ -487,9 +492,12 @@ Delays are from the chain's input to CLK at 50% at ss_cold, energy is per
 tile and cycle at ff_hot, and leakage is that of the whole chain at
 ff_room. The three-stage chains of the probe invert the clock and are left
 out of the table. The probe's own rule (least energy within 0.3 ns) picks
-two_4u2. two_8u4 was taken instead, because on the sized core its sharper
-edges widened the decision margin at ss_cold from 0.03 to 0.19 ns for about
-4 fJ at ff_hot. With the chain's input as the reference, every delay of this
+two_4u2. two_8u4 was taken instead of the first chain of the sweep
+(two_3u4), because its sharper edges widened the decision margin at ss_cold
+by 0.15 to 0.21 ns on every variant of sweep rounds 3 and 4 that decided
+(0.030 to 0.187 ns on n_w20l20), for -0.6 to 6.6 fJ at ff_hot. Those rounds
+ran on working trees before cb70d65 (*Comparator Core Sizing*, section
+10.1). With the chain's input as the reference, every delay of this
 section includes the chain.
 
 7.3 Targets
@@ -574,8 +582,9 @@ and from the decision to the output.
 The core row at ss_cold (integration 0.219 ns and regeneration 0.465 ns) is
 0.033 ns over its row, and the output latch 0.054 ns over its own, while the
 chain keeps 0.126 ns of its 0.3 ns, so the total holds. Every energy row is
-over its budget at ff_hot. The wiring of Table 13 alone accounts for about
-72 fJ there (18.46 fF at 3.9 fJ/fF). A copy of variant w25_o84 of round 4
+over its budget at ff_hot. At 3.9 fJ per fF, a full swing once a decision,
+the 18.46 fF of Table 13 would cost up to 72 fJ there, a hand estimate that
+overstates the nets that swing only part of the way. A copy of variant w25_o84 of round 4
 with every wiring capacitor deleted drew 193 fJ at ff_hot (a probe made with
 a short script that is not kept), still over 160 fJ, because the junctions
 of the shared strips, the 5 fF loads and the chain cost more than the
@@ -627,8 +636,9 @@ Table 15 stand at the trim load.
 The pair's noise was not simulated, because the noise bench is not built.
 The closed form of the StrongARM integration phase gives an input-referred
 variance of 4kT gamma / (gm/I x C_x x dV), with gm/I = 6.8 per volt for the
-input device at the start of integration (an operating point at tt, VGS 0.9 V,
-VDS 1.8 V), C_x = 8.9 fF on each integration node (1.46 fF of wiring, 4.0 fF
+input device at the start of integration (an ngspice operating point of
+one 3.5/0.35 um device at tt, VGS 0.9 V, VDS 1.8 V, from a short deck that is
+not kept), C_x = 8.9 fF on each integration node (1.46 fF of wiring, 4.0 fF
 of junctions and 3.4 fF of trim load), dV = 0.5 V of integration swing before
 the latch NMOS turn on, and gamma = 1. That is 0.74 mV rms at 27 C, inside
 the specification's 1.5 mV and just inside the 0.8 mV of the plan's error
@@ -643,8 +653,9 @@ the other sign, either side of the threshold, for eight cycles. At tt and
 ff_hot every decision follows its input. At ss_cold every 0.5 mV decision
 keeps the last one, as it does at 1 mV, and from 2 mV every decision follows
 its input. At ss_cold the regeneration nodes have not parted far enough when
-CLK falls (the reviewer measured 0.66 and 0.83 V on rn and rp, parting with a
-time constant of about 0.4 ns), so the NAND latch keeps its state. The miss is
+CLK falls, so the NAND latch keeps its state. The review measured rn and rp
+at 0.66 and 0.83 V at the fall of CLK on sweep point r7_t15, parting with a
+time constant of about 0.4 ns. The miss is
 one of resolution time at the end of the evaluation phase, not of memory
 from the large input.
 

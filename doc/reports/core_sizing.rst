@@ -501,8 +501,8 @@ tile must keep its wiring below the allowances by that much.
 c1 and f3 were sized again as stacked cores (*Comparator Core
 Characterisation*, section 7) by a sweep on extracted layouts
 (``benches.core.extracted_sweep``). Each variant overrides some rows of a
-starting table, which takes the plan's probe (pair 1.5/0.3 um a side, tail
-1.5/0.15 um, latch devices 0.42/0.15 um, least output stage). It is drawn by
+starting table near the plan's probe (pair 1.5/0.3 um and tail 1.5/0.15 um a
+side, latch devices 0.42/0.15 um, least output stage). It is drawn by
 the compiler, extracted by ``signoff extract`` in its own run folder and
 loaded with 3.4 fF of trim stand-in on xp and xn. Its threshold is searched
 at ff_hot and at ss_cold. About that threshold the energy is measured at
@@ -528,8 +528,9 @@ NMOS at the VSS end and spanned 242.3 fJ, 1.824 ns and 0.030 ns (n_w20l20)
 to 257.2 fJ, 1.727 ns and 0.135 ns (n_w25l20). Round 4 widened the pair and
 the output PMOS and reached a margin of 0.173 ns (w30_o84, 276.5 fJ,
 1.606 ns). With the chain of 8.40 um last PMOS in place of the first one,
-rounds 3 and 4 gained 0.13 to 0.18 ns of margin (w25_o84 263.2 fJ, 1.391 ns,
-0.302 ns), and that chain was kept (section 7.2 of the characterisation).
+every variant of rounds 3 and 4 that decided gained 0.15 to 0.21 ns of margin
+for -0.6 to 6.6 fJ (w25_o84 263.2 fJ, 1.391 ns, 0.302 ns), and that chain was
+kept (section 7.2 of the characterisation).
 
 10.2 Rounds 5 to 8
 ------------------

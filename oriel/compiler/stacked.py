@@ -9,7 +9,6 @@ from oriel.layout.placement import Layout, Placement
 from oriel.layout.shapes import Box, Shapes, centred
 from oriel.layout.strip import HEAD_STEP, HEAD_Y, LICON, Bridge, Gate, Strip, aligned
 from oriel.layout.wires import LI1_PAD, VIA1_PAD, VIA2_PAD_MET2, VIA2_PAD_MET3, Wires
-from oriel.netlist.circuit import Circuit, Device
 from oriel.tech.sky130 import rule, snap
 
 PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN"]
@@ -240,13 +239,7 @@ class StackedCore(Placement):
                             raise ValueError(f"{self.name}: a channel of {device} is wired to "
                                              f"{sorted(ends)} and {net}")
                         count[device] += 1
-        circuit = Circuit(self.name, self.ports)
-        for name, d in self.devices.items():
-            if count[name] == 0:
-                raise ValueError(f"{self.name}: device {name} is not placed")
-            circuit.add(Device(d.name, d.kind, d.w, d.l, d.drain, d.gate, d.source, d.body, count[name]))
-        circuit.check()
-        return circuit
+        return self._counted_circuit(count)
 
     # -----------------------------------------------------------------------
     # Layout view

@@ -101,6 +101,10 @@ class Placement:
                     if ends != {d.drain, d.source} or finger.gate != d.gate:
                         raise ValueError(f"{self.name}: a finger of {d.name} is wired to {sorted(ends)} and {finger.gate}")
                     count[finger.device] += 1
+        return self._counted_circuit(count)
+
+    def _counted_circuit(self, count):
+        """Circuit of every device with the number of fingers drawn for it."""
         circuit = Circuit(self.name, self.ports)
         for name, d in self.devices.items():
             if count[name] == 0:

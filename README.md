@@ -92,7 +92,7 @@ PYTHONPATH=. python3 -m benches.core.targets build/extracted --extracted --jobs 
 
 ## 7 Stacked core
 
-The stacked core is drawn from the device table `STACKED_SIZES` of `blocks/cmpbank.py`. Its benches drive CLK through a copy of the fine group's clock chain scaled to one tile, with one tile pitch of line, on its own supply (`benches/core/clock.py`), and take the trim stand-in of 3.4 fF on each integration node. The sizing sweep draws each variant, extracts it with `signoff extract` in its own run folder and measures it at ff_hot and ss_cold. The commands below run the sweep rounds, the figures of the block table's core at the six trim corners, the chain probe, the budget of the plan against the extracted core, the offset Monte Carlo, the trim load, the memory probe, the kickback shift, the idle current and the switched-capacitance second method. The figures are in *Comparator Core Characterisation*, section 7, and the rounds in *Comparator Core Sizing*, section 10.
+The stacked core is drawn from the device table `STACKED_SIZES` of `blocks/cmpbank.py`. Its delay, energy, budget and memory benches drive CLK through a copy of the fine group's clock chain scaled to one tile, with one tile pitch of line, on its own supply (`benches/core/clock.py`), while the threshold searches drive the pin from an ideal clock. Every bench takes the trim stand-in of 3.4 fF on each integration node. The sizing sweep draws each variant, extracts it with `signoff extract` in its own run folder and measures it at ff_hot and ss_cold. The commands below run the sweep rounds, the figures of the block table's core at the six trim corners, the chain probe, the budget of the plan against the extracted core, the offset Monte Carlo, the trim load, the memory probe, the kickback shift, the idle current and the switched-capacitance second method. The figures are in *Comparator Core Characterisation*, section 7, and the rounds in *Comparator Core Sizing*, section 10.
 
 ```
 PYTHONPATH=. python3 -m benches.core.extracted_sweep round5 round6 round7 round8 --jobs 5
