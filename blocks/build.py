@@ -17,41 +17,40 @@ GENERATOR = "blocks.build"
 
 def core_cells():
     table = core.check_table(cmpbank.THRESHOLDS)
-    pair_w, pair_l, pair_fingers = cmpbank.SIZES["input"]
+    pair_w, pair_l = cmpbank.STACKED_SIZES["input"]
     cells = {}
     for comparator in table:
-        if comparator.name in cmpbank.STACKED:
-            if comparator.threshold_mv != 0:
-                raise ValueError(f"cmp_{comparator.name}: the stacked floorplan holds no Mu yet")
-            cells[f"cmp_{comparator.name}"] = stacked_core(f"cmp_{comparator.name}")
-            continue
-        unbalance = threshold.size_unbalance(comparator.threshold_mv, pair_w * pair_fingers, pair_l)
+        unbalance = threshold.size_unbalance(comparator.threshold_mv, pair_w, pair_l)
         if unbalance is not None:
             unbalance = core.Unbalance(*unbalance)
-        cells[f"cmp_{comparator.name}"] = core.core(f"cmp_{comparator.name}", cmpbank.SIZES, unbalance, cmpbank.FORM)
+        cells[f"cmp_{comparator.name}"] = stacked_core(f"cmp_{comparator.name}", unbalance=unbalance)
     return cells
 
 
-def stacked_core(name, sizes=None, latch=None):
-    """A 0 mV core in the shared-diffusion floorplan, with its trim sites reserved."""
+def groups():
+    return {f"cmp_{c.name}": c.group for c in core.check_table(cmpbank.THRESHOLDS)}
+
+
+def stacked_core(name, sizes=None, latch=None, unbalance=None):
+    """A core in the shared-diffusion floorplan, with its trim sites reserved."""
     sizes = cmpbank.STACKED_SIZES if sizes is None else sizes
-    placement = stacked.StackedCore(name, sizes, latch or cmpbank.LATCH)
+    placement = stacked.StackedCore(name, sizes, latch or cmpbank.LATCH, unbalance, cmpbank.FORM)
     room = sizes["trim_room"][0]
     placement.reserve("trim_p", room)
     placement.reserve("trim_n", room)
     return placement
 
 
-def core_frame(cells):
-    """Width and height of the largest core of each floorplan, which set the tile pitch of the bank."""
+def core_frame(cells, group_of):
+    """Width and height of the largest core of each group, which set the tile pitch of that group."""
     frames = {}
     for name, placement in cells.items():
-        kind = type(placement).__name__
+        group = group_of[name]
         drawn = placement.layout()
         core = drawn.shapes.bbox()
         room = sum(box.width for box in drawn.reserved.values())
-        width, height = frames.get(kind, (0, 0))
-        frames[kind] = max(width, core.width - room), max(height, core.height)
+        width, height = frames.get(group, (0, 0))
+        frames[group] = max(width, core.width - room), max(height, core.height)
     return frames
 
 
@@ -59,11 +58,12 @@ def build(out, only=None):
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlist").mkdir(parents=True, exist_ok=True)
-    frames = core_frame(core_cells())
+    group_of = groups()
+    frames = core_frame(core_cells(), group_of)
     for name, placement in core_cells().items():
         if only and name not in only:
             continue
-        placement.frame = frames[type(placement).__name__]
+        placement.frame = frames[group_of[name]]
         drawn = placement.layout()
         gds.write(drawn.shapes, name, out / "gds" / f"{name}.gds")
         (out / "netlist" / f"{name}.spice").write_text(spice.subcircuit(placement.circuit(), GENERATOR))

@@ -26,10 +26,9 @@ THRESHOLDS = [
 # ---------------------------------------------------------------------------
 # Cores drawn as shared-diffusion stacks (oriel.compiler.stacked)
 # ---------------------------------------------------------------------------
-# The 0 mV cores come first. The other cores keep the compact tile and its
-# table below until their Mu sites are fitted in the stacked floorplan.
+# Every core of the bank is drawn in this floorplan, with Mu sized from the
+# extracted fit (oriel.sizing.threshold_fit).
 
-STACKED = ("c1", "f3")
 # Output stage: a NAND set-reset latch on the regeneration nodes, with one
 # inverter per output (oriel.compiler.stacked.LATCHES)
 LATCH = "nand"
@@ -56,11 +55,14 @@ STACKED_SIZES = {
 }
 
 # ---------------------------------------------------------------------------
-# Core devices: width per finger, length, fingers (nm)
+# Compact tile devices: width per finger, length, fingers (nm)
 # ---------------------------------------------------------------------------
-# Sized by benches.core.sweep against the energy and delay budget with the
-# load allowances of benches.core.loads. Idle-off NMOS are drawn at 0.15 um
-# and idle-off PMOS at 0.20 um, where both leak a few pA per um at ff_room.
+# The compact tile (oriel.compiler.core) is no longer built for the bank. Its
+# table stays for the schematic benches with load allowances and the earlier
+# characterisation. Sized by benches.core.sweep against the energy and delay
+# budget with the load allowances of benches.core.loads. Idle-off NMOS are
+# drawn at 0.15 um and idle-off PMOS at 0.20 um, where both leak a few pA per
+# um at ff_room.
 
 SIZES = {
     #  role           w      l    fingers

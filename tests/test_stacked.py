@@ -7,6 +7,7 @@ import pytest
 from blocks import build, cmpbank
 from oriel.checks import rings
 from oriel.compiler import stacked
+from oriel.compiler.core import Unbalance
 from oriel.layout import gds
 from oriel.layout.shapes import Box
 from oriel.layout.strip import Gate, Strip
@@ -118,3 +119,63 @@ def test_a_wire_of_every_internal_net_is_recorded(drawn):
     cell, layout = drawn
     internal = {"xp", "xn", "rn", "rp", "tail"}
     assert internal <= set(layout.wiring)
+
+
+# ---------------------------------------------------------------------------
+# Mu and its dummy
+# ---------------------------------------------------------------------------
+
+def mu_core(side="p", fingers=4, w=840, l=350):
+    return stacked.StackedCore("cmp_m", dict(BOTH, **cmpbank.STACKED_SIZES), "nand",
+                               Unbalance(side, w, l, fingers=fingers))
+
+
+@pytest.mark.parametrize("side, node, other, own, cross", [("p", "xp", "xn", "MUA", "MUB"),
+                                                           ("n", "xn", "xp", "MUB", "MUA")])
+@pytest.mark.parametrize("fingers", [4, 8])
+def test_lean_mu_takes_three_fingers_in_four_on_its_own_input(side, node, other, own, cross, fingers):
+    devices = {d.name: d for d in mu_core(side, fingers).circuit().devices}
+    assert devices[own].fingers == 3 * fingers // 4 and devices[cross].fingers == fingers // 4
+    assert devices[own].drain == devices[cross].drain == node
+    assert devices["MUD"].fingers == fingers and devices["MUD"].drain == other
+    assert devices["MUD"].gate == "VSS"
+    assert {devices[n].source for n in (own, cross, "MUD")} == {"tail"}
+    assert not {"MUDP", "MUDN"} & set(devices)
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_mu_and_dummy_strips_are_mirror_images(side):
+    cell = mu_core(side, w=420, l=700)
+    left, right = cell.rows["mu"]
+    assert left.lengths == right.lengths and [g.l for g in left.gates] == [g.l for g in right.gates]
+    layout = cell.layout()
+    boxes = [box for kind, box in layout.groups if kind == "n"][2:4]
+    assert boxes[0].x0 == -boxes[1].x1 and boxes[0].x1 == -boxes[1].x0
+
+
+def test_own_heads_and_cross_heads_sit_on_their_own_levels():
+    mu, _ = mu_core("p").rows["mu"]
+    levels = {(g.net, g.level) for g in mu.gates}
+    assert levels == {("INP", 0), ("INN", 1)}
+    assert [g.net for g in mu.gates] == ["INP", "INP", "INN", "INP"]
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_mu_core_lies_in_its_rings(side, tmp_path):
+    cell = mu_core(side, 8, 1500)
+    layout = cell.layout()
+    path = gds.write(layout.shapes, cell.name, tmp_path / f"{cell.name}.gds")
+    result = rings.check_cell(path)
+    assert result.passed, result.problems
+    assert {"xp", "xn", "tail", "INP", "INN"} <= set(layout.wiring)
+
+
+def test_form_other_than_lean_is_refused():
+    with pytest.raises(ValueError, match="lean form only"):
+        stacked.StackedCore("cmp_m", dict(BOTH, **cmpbank.STACKED_SIZES), "nand",
+                            Unbalance("p", 840, 350, fingers=4), "own")
+
+
+def test_lean_mu_of_two_fingers_is_refused():
+    with pytest.raises(ValueError, match="multiple of four"):
+        mu_core("p", 2)

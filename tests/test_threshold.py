@@ -16,8 +16,8 @@ from oriel.tech import sky130
 ROOT = Path(__file__).resolve().parents[1]
 CASES = "tests/cases/threshold_extracted.csv"
 SCHEMATIC_CASES = "tests/cases/threshold_lean.csv"
-PAIR_W, PAIR_L, PAIR_FINGERS = cmpbank.SIZES["input"]
-PAIR = (PAIR_W * PAIR_FINGERS, PAIR_L)
+PAIR_W, PAIR_L = cmpbank.STACKED_SIZES["input"]
+PAIR = (PAIR_W, PAIR_L)
 SIGN = {"p": -1, "n": 1}
 
 

@@ -13,7 +13,7 @@ from blocks import cmpbank
 from oriel.compiler import core
 from oriel.sizing import threshold
 
-PAIR_W, PAIR_L, PAIR_FINGERS = cmpbank.SIZES["input"]
+PAIR_W, PAIR_L = cmpbank.STACKED_SIZES["input"]
 DESIGN = {name: value for name, _, value in cmpbank.THRESHOLDS}
 OFFSET_MV = 5.0
 # A far device offset may move a core by twice itself, as the pair's own
@@ -22,8 +22,8 @@ GAIN_LIMIT = 2.0
 
 
 def netlist_text(name):
-    sized = threshold.size_unbalance(DESIGN[name], PAIR_W * PAIR_FINGERS, PAIR_L)
-    return cores.schematic(f"cmp_{name}", core.Unbalance(*sized))
+    sized = threshold.size_unbalance(DESIGN[name], PAIR_W, PAIR_L)
+    return cores.stacked_schematic(f"cmp_{name}", core.Unbalance(*sized))
 
 
 def copy(directory, name, label, text):

@@ -15,8 +15,7 @@ from blocks import cmpbank
 from oriel.compiler import core
 from oriel.sizing import threshold
 
-PAIR_W, PAIR_L, PAIR_FINGERS = cmpbank.SIZES["input"]
-PAIR = (PAIR_W * PAIR_FINGERS, PAIR_L)
+PAIR = tuple(cmpbank.STACKED_SIZES["input"])
 DESIGN = {name: value for name, _, value in cmpbank.THRESHOLDS}
 
 # Within 5 mV or 10%, whichever is larger, so that a factor of two or a
@@ -52,8 +51,8 @@ def searched(tmp_path_factory):
     found = []
     for name, window in (("c0", (-600.5, -0.5)), ("c2", (0.5, 600.5)), ("f5", (0.5, 300.5))):
         unbalance, predicted[name] = sized(name)
-        netlist = cores.write(directory, f"cmp_{name}", cores.schematic(f"cmp_{name}", unbalance))
-        # the fit's cores carry the load allowances, so the searched ones do too
+        netlist = cores.write(directory, f"cmp_{name}", cores.stacked_schematic(f"cmp_{name}", unbalance))
+        # the schematic carries the load allowances in place of the extracted wiring
         loaded, cell = loads.loaded(netlist, directory / "loaded", fitdata.TRIM_FF)
         found.append(search.Core(name, loaded, window, cell))
     return search.search(found, directory / "run"), predicted
@@ -81,7 +80,8 @@ def searched_extracted(tmp_path_factory):
     placements = {}
     for name in EXTRACTED_WINDOWS:
         unbalance, predicted[name] = sized(name)
-        placements[f"cmp_{name}"] = core.core(f"cmp_{name}", cmpbank.SIZES, unbalance, cmpbank.FORM)
+        placements[f"cmp_{name}"] = fitdata.fit_placement(f"cmp_{name}", unbalance.side, unbalance.fingers,
+                                                          unbalance.w, unbalance.l)
     paths = fitdata.extract(directory / "views", placements)
 
     # the fit's extracted cores carry the trim load alone, so the searched ones do too

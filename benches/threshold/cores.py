@@ -8,7 +8,7 @@ from pathlib import Path
 from benches.core import loads
 from benches.ngspice import logical_lines
 from blocks import cmpbank
-from oriel.compiler import core
+from oriel.compiler import core, stacked
 from oriel.netlist import spice
 
 GENERATOR = "benches.threshold.cores"
@@ -17,6 +17,12 @@ GENERATOR = "benches.threshold.cores"
 def schematic(name, unbalance, form=cmpbank.FORM):
     """Schematic netlist text of one core in the compact floorplan."""
     return spice.subcircuit(core.core(name, cmpbank.SIZES, unbalance, form).circuit(), GENERATOR)
+
+
+def stacked_schematic(name, unbalance, form=cmpbank.FORM):
+    """Schematic netlist text of one core in the stacked floorplan of the bank."""
+    placement = stacked.StackedCore(name, cmpbank.STACKED_SIZES, cmpbank.LATCH, unbalance, form)
+    return spice.subcircuit(placement.circuit(), GENERATOR)
 
 
 def write(directory, name, text):

@@ -26,7 +26,7 @@ def spread(values):
 
 def table_cores(directory, names, given=None):
     """Cores of the threshold table, schematic ones written to directory or given netlists."""
-    pair_w, pair_l, fingers = cmpbank.SIZES["input"]
+    pair_w, pair_l = cmpbank.STACKED_SIZES["input"]
     design = {name: value for name, _, value in cmpbank.THRESHOLDS}
     found = []
     for name in names:
@@ -37,9 +37,9 @@ def table_cores(directory, names, given=None):
             if not netlist.is_file():
                 raise ValueError(f"netlist {netlist} is missing")
         else:
-            sized = threshold.size_unbalance(design[name], pair_w * fingers, pair_l)
+            sized = threshold.size_unbalance(design[name], pair_w, pair_l)
             unbalance = core.Unbalance(*sized) if sized else None
-            netlist = netlists.write(directory, f"cmp_{name}", netlists.schematic(f"cmp_{name}", unbalance))
+            netlist = netlists.write(directory, f"cmp_{name}", netlists.stacked_schematic(f"cmp_{name}", unbalance))
         # wide enough for the corner spread of the embedded threshold
         window = (design[name] - 200.5, design[name] + 199.5)
         found.append(search.Core(name, netlist, window))

@@ -16,7 +16,7 @@ from benches.threshold import cores as netlists
 from benches.threshold import corners as corner_probe
 from benches.threshold import search
 from blocks import cmpbank
-from oriel.compiler import core
+from oriel.compiler import core, stacked
 from oriel.layout import gds
 from oriel.netlist import spice
 
@@ -34,20 +34,15 @@ SIZES = [
     ("n", 4, 1500, 500), ("n", 12, 1725, 300),
 ]
 
-# A drawn core is no mirror image of itself, so each side of the extracted
-# cores is measured over its own sizes. The p side of 12 fingers stops at
-# 1800 nm, because it nears its pole sooner (12 x 1875 nm did not flip inside
-# 900 mV at ss_cold on the layout of commit faf33c8). The n side reaches down
-# to 1500/1500 nm, so that f4 lies inside its range and not at the end.
+# Cores in the stacked floorplan. The two sides are mirror images, but each is
+# still measured over its own sizes. Four fingers cover the fine cores, with
+# 420 nm fingers made longer for the weaker Mu, and eight fingers the coarse
+# ones.
 EXTRACTED_SIZES = [
-    ("p", 4, 1500, 1200), ("p", 4, 1500, 1000), ("p", 4, 1500, 700), ("p", 4, 1500, 500),
-    ("p", 4, 1500, 300), ("p", 4, 2250, 300),
-    ("n", 4, 1500, 1500), ("n", 4, 1500, 1200), ("n", 4, 1500, 1000), ("n", 4, 1500, 700),
-    ("n", 4, 1500, 500), ("n", 4, 1500, 300), ("n", 4, 2250, 300),
-    ("p", 12, 1500, 300), ("p", 12, 1575, 300), ("p", 12, 1650, 300), ("p", 12, 1725, 300),
-    ("p", 12, 1800, 300),
-    ("n", 12, 1500, 300), ("n", 12, 1650, 300), ("n", 12, 1725, 300), ("n", 12, 1800, 300),
-    ("n", 12, 1875, 300),
+    (side, 4, w, l) for side in ("p", "n")
+    for w, l in ((420, 1000), (420, 800), (420, 600), (420, 450), (420, 350), (630, 350), (840, 350), (1050, 350))
+] + [
+    (side, 8, w, 350) for side in ("p", "n") for w in (1000, 1250, 1400, 1550, 1650)
 ]
 WINDOW_MV = {"p": (-900.5, 39.5), "n": (-39.5, 900.5)}
 
@@ -144,11 +139,17 @@ def extract(directory, placements, jobs=3, signoff="signoff"):
     return paths
 
 
+def fit_placement(name, side, fingers, wu, lu, form=cmpbank.FORM):
+    """A fit core in the stacked floorplan of the block's cores, without trim sites."""
+    return stacked.StackedCore(name, cmpbank.STACKED_SIZES, cmpbank.LATCH,
+                               core.Unbalance(side, wu, lu, fingers=fingers), form)
+
+
 def extracted_cores(directory, sizes, form=cmpbank.FORM, jobs=3, signoff="signoff"):
     placements = {}
     for side, fingers, wu, lu in sizes:
         name = label(side, fingers, wu, lu)
-        placements[name] = core.core(name, cmpbank.SIZES, core.Unbalance(side, wu, lu, fingers=fingers), form)
+        placements[name] = fit_placement(name, side, fingers, wu, lu, form)
     paths = extract(directory, placements, jobs, signoff)
 
     cores = []
@@ -163,7 +164,11 @@ def extracted_cores(directory, sizes, form=cmpbank.FORM, jobs=3, signoff="signof
 # Searches
 # ---------------------------------------------------------------------------
 
-def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=5, extracted=False):
+# Extracted cores share a run two at a time, so that the runs of one corner
+# spread over more workers.
+def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=None, extracted=False):
+    if group is None:
+        group = 2 if extracted else 5
     if extracted:
         cores = extracted_cores(Path(run_dir) / "extracted", sizes, jobs=jobs)
     else:
@@ -184,14 +189,22 @@ def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=5, extract
     return results, [run for _, run in runs]
 
 
+def pair(extracted):
+    """Total width and length (nm) of one input device of the fit cores."""
+    if extracted:
+        return tuple(cmpbank.STACKED_SIZES["input"])
+    w, l, fingers = cmpbank.SIZES["input"]
+    return w * fingers, l
+
+
 def write_csv(path, command, sizes, corners, results, extracted=False, commit=None):
-    pair_w, pair_l, pair_fingers = cmpbank.SIZES["input"]
+    pair_w, pair_l = pair(extracted)
     made = f"# made by {command} on {datetime.date.today().isoformat()}"
     if commit:
         made += f" at commit {commit}"
     if extracted:
         loading = [
-            "# cores drawn by oriel.compiler.core and extracted by signoff extract (Magic, c parasitics)",
+            "# cores drawn by oriel.compiler.stacked and extracted by signoff extract (Magic, c parasitics)",
             f"# no wiring allowance, {TRIM_FF:g} fF of trim load on each integration node",
         ]
     else:
@@ -208,7 +221,7 @@ def write_csv(path, command, sizes, corners, results, extracted=False, commit=No
     for corner in corners:
         for side, fingers, wu, lu in sizes:
             result = results[(corner, label(side, fingers, wu, lu))]
-            lines.append(f"{corner},{side},{fingers},{wu},{lu},{pair_w * pair_fingers},{pair_l},"
+            lines.append(f"{corner},{side},{fingers},{wu},{lu},{pair_w},{pair_l},"
                          f"{result.threshold_mv:.3f},{result.low_mv:.3f},{result.high_mv:.3f}")
     Path(path).write_text("\n".join(lines) + "\n")
 

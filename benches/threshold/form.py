@@ -16,7 +16,6 @@ from blocks import cmpbank
 from oriel.compiler import core
 from oriel.layout import gds
 from oriel.netlist import spice
-from oriel.sizing import threshold
 
 GENERATOR = "benches.threshold.form"
 TRIM_CORNERS = corner_probe.TRIM_CORNERS
@@ -38,6 +37,14 @@ HALF_WINDOW_MV = 300.0
 # 1/0.3 um. Both are reported at the threshold they reach.
 
 FIXED = {
+    # The lean Mu of the compact tile, as the fit of extracted compact cores
+    # sized it at commit faadf0a. The fit now serves the stacked floorplan.
+    "lean": {
+        "c0": core.Unbalance("p", 1725, 300, fingers=12),
+        "c2": core.Unbalance("n", 1780, 300, fingers=12),
+        "f0": core.Unbalance("p", 1770, 300, fingers=4),
+        "f4": core.Unbalance("n", 1500, 1300, fingers=4),
+    },
     "vdd": {
         "c0": core.Unbalance("p", 420, 470, 150),
         "c2": core.Unbalance("n", 420, 470, 150),
@@ -128,10 +135,6 @@ def unbalance(variant, name):
     design = dict((n, v) for n, _, v in cmpbank.THRESHOLDS)[name]
     if design == 0:
         return None
-    if variant == cmpbank.FORM:
-        pair_w, pair_l, fingers = cmpbank.SIZES["input"]
-        sized = threshold.size_unbalance(design, pair_w * fingers, pair_l)
-        return core.Unbalance(*sized) if sized else None
     sizes = ATTEMPTS[variant][1] if variant in ATTEMPTS else FIXED.get(variant, {})
     if name not in sizes:
         raise StudyError(f"no Mu size for {name} in {variant}")

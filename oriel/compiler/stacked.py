@@ -4,6 +4,7 @@
 
 from dataclasses import dataclass
 
+from oriel.compiler.core import check_form
 from oriel.layout import primitives as prim
 from oriel.layout.placement import Layout, Placement
 from oriel.layout.shapes import Box, Shapes, centred
@@ -58,20 +59,26 @@ class StackedCore(Placement):
     """StrongARM core drawn as series stacks in one p+ ring around an n-well.
 
     From the bottom: the integration strips (tail switch, input device and
-    latch NMOS of each side, with the dummy bridged over the input device),
-    the n-well with the reset and latch PMOS and the logic PMOS, and the
-    logic NMOS above the well. The outer p+ ring holds every NMOS and the
-    n+ ring every PMOS.
+    latch NMOS of each side), Mu and its dummy in strips of their own above
+    them, the n-well with the reset and latch PMOS and the logic PMOS, and the
+    logic NMOS above the well. The 0 mV core has no Mu strips and bridges its
+    dummies over the input devices instead. The outer p+ ring holds every NMOS
+    and the n+ ring every PMOS.
     """
 
     frame = None
 
-    def __init__(self, name, sizes, latch="nor"):
+    def __init__(self, name, sizes, latch="nor", unbalance=None, form="lean"):
         super().__init__(name, PORTS)
         if latch not in LATCHES:
             raise ValueError(f"unknown output latch {latch!r}, known: {', '.join(LATCHES)}")
+        if unbalance is not None:
+            check_form(form, unbalance)
+            if form != "lean":
+                raise ValueError(f"the stacked floorplan draws the lean form only, not {form!r}")
         self.sizes = sizes
         self.latch = latch
+        self.unbalance = unbalance
         self._devices()
         self.rows = {}
         self._strips()
@@ -92,9 +99,16 @@ class StackedCore(Placement):
         dev("MT", NFET, "tail", "tail", "CLK", "VSS")
         dev("MIP", NFET, "input", "xp", "INP", "tail")
         dev("MIN", NFET, "input", "xn", "INN", "tail")
-        dummy_w = self.sizes["dummy"][0]
-        for name, node in (("MUDP", "xp"), ("MUDN", "xn")):
-            self.device(name, NFET, dummy_w, self._size("input")[1], node, "VSS", "tail", "VSS")
+        u = self.unbalance
+        if u is None:
+            dummy_w = self.sizes["dummy"][0]
+            for name, node in (("MUDP", "xp"), ("MUDN", "xn")):
+                self.device(name, NFET, dummy_w, self._size("input")[1], node, "VSS", "tail", "VSS")
+        else:
+            node, other = self.mu_nodes()
+            self.device("MUA", NFET, u.w, u.l, node, "INP", "tail", "VSS")
+            self.device("MUB", NFET, u.w, u.l, node, "INN", "tail", "VSS")
+            self.device("MUD", NFET, u.w, u.dummy_l, other, "VSS", "tail", "VSS")
         dev("MLN1", NFET, "latch_n", "rn", "rp", "xp")
         dev("MLN2", NFET, "latch_n", "rp", "rn", "xn")
         dev("MLP1", PFET, "latch_p", "rn", "rp", "VDD")
@@ -138,6 +152,10 @@ class StackedCore(Placement):
             dev("MON2", NFET, "out_n", "OUTN", "a", "VSS")
             dev("MOP2", PFET, "out_p", "OUTN", "a", "VDD")
 
+    def mu_nodes(self):
+        """Integration node of Mu, then of its dummy."""
+        return ("xp", "xn") if self.unbalance.side == "p" else ("xn", "xp")
+
     def _gate(self, device, head="bottom", level=0, bridge=None):
         d = self.devices[device]
         return Gate(device, d.gate, d.w, d.l, head, level, bridge)
@@ -148,8 +166,10 @@ class StackedCore(Placement):
 
     def _strips(self):
         g = self._gate
-        bridge_p = Bridge("MUDP", "VSS", self.devices["MUDP"].w)
-        bridge_n = Bridge("MUDN", "VSS", self.devices["MUDN"].w)
+        bridge_p = bridge_n = None
+        if self.unbalance is None:
+            bridge_p = Bridge("MUDP", "VSS", self.devices["MUDP"].w)
+            bridge_n = Bridge("MUDN", "VSS", self.devices["MUDN"].w)
 
         # integration: tail switch, input device and latch NMOS of each side
         left = Strip(NFET, ["VSS", "tail", "xp", "rn"], [g("MT"), g("MIP", bridge=bridge_p), g("MLN1")])
@@ -159,6 +179,8 @@ class StackedCore(Placement):
         left = Strip(NFET, left.nets, left.gates, least=least, tall_contacts=True)
         right = Strip(NFET, right.nets, right.gates, least=least, tall_contacts=True)
         self.rows["integration"] = [left, right]
+        if self.unbalance is not None:
+            self.rows["mu"] = self._mu_strips()
 
         # resets and latch PMOS, VDD shared between neighbours
         # rn takes the far head level in the integration row and rp in this one,
@@ -181,6 +203,31 @@ class StackedCore(Placement):
             logic_n.append(Strip(NFET, bottom.nets, bottom.gates, bottom.bare, least_bottom))
         self.rows["logic_p"] = logic_p
         self.rows["logic_n"] = logic_n
+
+    def _mu_strips(self):
+        """Mu's strip and its dummy's, the xp one first.
+
+        Mu takes three fingers in four on its own side's input and one on the
+        other, in groups mirrored in pairs (AABA ABAA). Own heads sit on
+        level 0 and the other input's on level 1, so that each level joins
+        one net. Both strips start and end on tail, and the dummy's regions
+        take Mu's lengths, so that the two nodes carry mirror images.
+        """
+        u = self.unbalance
+        node, other = self.mu_nodes()
+        own, cross = ("MUA", "INP"), ("MUB", "INN")
+        if node == "xn":
+            own, cross = cross, own
+        pattern = [cross if i % 4 == (2 if i // 4 % 2 == 0 else 1) else own for i in range(u.fingers)]
+        gates = [Gate(device, net, u.w, u.l, "top", 1 if (device, net) == cross else 0) for device, net in pattern]
+        dummy = [Gate("MUD", "VSS", u.w, u.dummy_l, "top") for _ in pattern]
+        nets = ["tail" if i % 2 == 0 else node for i in range(u.fingers + 1)]
+        mu = Strip(NFET, nets, gates)
+        off = Strip(NFET, [other if net == node else net for net in nets], dummy)
+        least = dict(enumerate(max(a, b) for a, b in zip(mu.lengths, off.lengths)))
+        mu = Strip(NFET, mu.nets, mu.gates, least=least)
+        off = Strip(NFET, off.nets, off.gates, least=least)
+        return [mu, off] if node == "xp" else [off, mu]
 
     def _nor_strips(self):
         """Outputs at the ends, buffers and NOR latch in the middle, as aligned (PMOS, NMOS) pairs."""
@@ -309,10 +356,16 @@ class _Plan:
         self.i_right = self._place("i_right", right, CENTRE_GAP // 2, 0, mirror=True)
         top_i = max(s.gates[k].height for s in integration for k in range(len(s.gates)))
 
-        self._implant([self.i_left, self.i_right], "n")
+        # Mu and its dummy above the integration row, under one implant with it
+        self.mu = []
+        clearance = HEAD_TO_TAP
+        if "mu" in cell.rows:
+            top_i, levels = self._mu_row(top_i)
+            clearance += levels * HEAD_STEP
+        self._implant([self.i_left, self.i_right, *self.mu], "n")
 
         # n-well rows
-        self.ring_n_bottom = top_i + max(HEAD_TO_TAP, 2 * IMPLANT + IMPLANT_SPACE)
+        self.ring_n_bottom = top_i + max(clearance, 2 * IMPLANT + IMPLANT_SPACE)
         y_reset = self.ring_n_bottom + TAP + HEAD_TO_TAP
         self.reset = self._place("reset", reset, -reset.width // 2 // 5 * 5, y_reset)
         self._implant([self.reset], "p")
@@ -346,17 +399,19 @@ class _Plan:
         nwell_rows = [self.reset] + self.logic_p
         self.n_left = min(d.diffusion.x0 for d in nwell_rows) - 300 - TAP
         self.n_right = max(d.diffusion.x1 for d in nwell_rows) + 300 + TAP
-        outer = [self.i_left, self.i_right] + self.logic_n
+        outer = [self.i_left, self.i_right] + self.mu + self.logic_n
         self.p_left = min([d.diffusion.x0 - 300 for d in outer] + [self.n_left - 180 - 130 - 60]) - TAP
         self.p_right = max([d.diffusion.x1 + 300 for d in outer] + [self.n_right + 180 + 130 + 60]) + TAP
 
         self._integration_wiring()
         self._reset_wiring()
+        if self.mu:
+            self._mu_wiring()
         self._logic_wiring()
         rings = self._rings()
         ports = self._ports()
 
-        groups = [("n", d.diffusion) for d in (self.i_left, self.i_right, *self.logic_n)]
+        groups = [("n", d.diffusion) for d in (self.i_left, self.i_right, *self.mu, *self.logic_n)]
         groups += [("p", d.diffusion) for d in (self.reset, *self.logic_p)]
         box = self.shapes.bbox()
         width, height = box.width, box.height
@@ -401,9 +456,12 @@ class _Plan:
         # dummy gates and the VSS ends, tied to the ring sides on li1
         for drawn, side in ((left, -1), (right, 1)):
             vss = drawn.region("VSS")
+            edge = self.p_left + TAP // 2 if side < 0 else self.p_right - TAP // 2
+            if self.mu:
+                w.hline("VSS", "li1", _contact_y(vss), vss.x, edge)
+                continue
             head = drawn.head("VSS")
             w.vline("VSS", "li1", vss.x, vss.high, head.y + 85)
-            edge = self.p_left + TAP // 2 if side < 0 else self.p_right - TAP // 2
             w.hline("VSS", "li1", head.y, head.x, edge, width=rule("licon.1"))
 
         # drains carried up on met2
@@ -431,6 +489,95 @@ class _Plan:
             w.vline(net, "met2", head.x, head.y, self.pin_y)
 
         self.clk_heads = [left.head("CLK"), right.head("CLK")]
+
+    # -----------------------------------------------------------------------
+    # Mu and its dummy
+    # -----------------------------------------------------------------------
+
+    def _mu_row(self, top_i):
+        """Places the Mu and dummy strips; gives their top and their highest head level."""
+        left, right = self.cell.rows["mu"]
+        if left.width != right.width:
+            raise ValueError(f"{self.cell.name}: the Mu and dummy strips differ in width")
+
+        # The tail line runs on li1 between the rows, a li1 space above the
+        # integration columns and below the Mu strips' drain columns.
+        columns = [r for d in (self.i_left, self.i_right) for r in d.regions if r.contacted]
+        self.y_tail_li = max(r.high for r in columns) + rule("li.5") + rule("li.3") + LICON // 2
+        probe = left.draw(0, 0, implant=False)
+        drain_li = min(r.low for r in probe.regions if r.contacted) - rule("li.5")
+        y_mu = max(top_i + rule("difftap.3"),
+                   top_i + 2 * rule("poly.8") + rule("poly.2"),
+                   self.y_tail_li + LICON // 2 + rule("li.3") - drain_li)
+        y_mu = -(-y_mu // 5) * 5
+
+        self.mu_left = self._place("mu_left", left, -CENTRE_GAP // 2 - left.width, y_mu)
+        self.mu_right = self._place("mu_right", right, CENTRE_GAP // 2, y_mu, mirror=True)
+        self.mu = [self.mu_left, self.mu_right]
+        top = y_mu + max(g.height for s in (left, right) for g in s.gates)
+        levels = max(g.level for s in (left, right) for g in s.gates)
+        return top, levels
+
+    def _mu_wiring(self):
+        w = self.wires
+        cell = self.cell
+        node, _ = cell.mu_nodes()
+        halves = [(self.i_left, self.mu_left, "xp", "INP", 0), (self.i_right, self.mu_right, "xn", "INN", 1)]
+
+        # each input raised between the clock riser and the node riser of its half
+        inputs = {}
+        for drawn, _, net, net_in, index in halves:
+            head = drawn.head(net_in)
+            x = (self.clk_x[index] + drawn.region(net).x) // 2 // 5 * 5
+            w.hline(net_in, "met2", head.y, head.x, x)
+            inputs[net_in] = (x, head.y)
+
+        for drawn, strip, net, net_in, index in halves:
+            # tail: the integration column up and the strip's columns down, joined on li1
+            tail = drawn.region("tail")
+            xs = [tail.x]
+            w.vline("tail", "li1", tail.x, tail.high, self.y_tail_li + LICON // 2)
+            for region in strip.regions:
+                if region.net == "tail":
+                    w.vline("tail", "li1", region.x, self.y_tail_li - LICON // 2, region.low)
+                    xs.append(region.x)
+            w.hline("tail", "li1", self.y_tail_li, min(xs) - LICON // 2, max(xs) + LICON // 2)
+
+            # drains: one met1 line onto the node's riser
+            riser = drawn.region(net)
+            drains = [r for r in strip.regions if r.net == net]
+            y = _contact_y(drains[0])
+            for region in drains:
+                w.mcon(net, region.x, y)
+            xs = [r.x for r in drains] + [riser.x]
+            w.hline(net, "met1", y, min(xs), max(xs))
+            w.via1(net, riser.x, y)
+
+            if net != node:
+                # dummy gates to the ring side on li1
+                heads = strip.heads
+                edge = self.p_left + TAP // 2 if index == 0 else self.p_right - TAP // 2
+                xs = [h.x for h in heads] + [edge]
+                w.hline("VSS", "li1", heads[0].y, min(xs), max(xs))
+                continue
+
+            # Mu gates: own heads on li1 to the own input, the other input's on met1
+            own = [h for h in strip.heads if h.net == net_in]
+            x_own, y_own = inputs[net_in]
+            xs = [h.x for h in own] + [x_own]
+            w.hline(net_in, "li1", own[0].y, min(xs) - LICON // 2, max(xs) + LICON // 2)
+            w.stack(net_in, x_own, own[0].y, "li1", "met2")
+            w.vline(net_in, "met2", x_own, y_own, own[0].y)
+
+            other = "INN" if net_in == "INP" else "INP"
+            cross = [h for h in strip.heads if h.net == other]
+            x_other, y_other = inputs[other]
+            for head in cross:
+                w.mcon(other, head.x, head.y)
+            xs = [h.x for h in cross] + [x_other]
+            w.hline(other, "met1", cross[0].y, min(xs), max(xs))
+            w.via1(other, x_other, cross[0].y)
+            w.vline(other, "met2", x_other, y_other, cross[0].y)
 
     # -----------------------------------------------------------------------
     # Reset and latch PMOS

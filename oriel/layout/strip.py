@@ -76,6 +76,13 @@ class Head:
     y: int
     side: str
     pad: int = HEAD_W
+    left: int = None        # pad's reach left of x, half the pad unless given
+
+    @property
+    def box(self):
+        """Poly pad of the head; a pad as long as its gate spans the gate exactly."""
+        left = self.pad // 2 if self.left is None else self.left
+        return Box(self.x - left, self.y - HEAD_H // 2, self.x - left + self.pad, self.y - HEAD_H // 2 + HEAD_H)
 
 
 @dataclass
@@ -261,6 +268,7 @@ class Strip:
         for gate, gx in zip(self.gates, gxs):
             cx = gx + gate.l // 10 * 5
             pad = max(HEAD_W, gate.l)
+            left = cx - gx if pad == gate.l else None
             bottom_y = self.head_y(gate, "bottom") if gate.head == "bottom" else None
             top_y = self.head_y(gate, "top") if gate.head == "top" else None
             low = bottom_y - HEAD_H // 2 if bottom_y is not None else -rule("poly.8")
@@ -268,13 +276,13 @@ class Strip:
             shapes.add("poly", Box(gx, low, gx + gate.l, high))
             for side, y in (("bottom", bottom_y), ("top", top_y)):
                 if y is not None:
-                    heads.append(Head(gate.net, cx, y, side, pad))
+                    heads.append(Head(gate.net, cx, y, side, pad, left))
             if gate.bridge is not None:
                 y = self.head_y(gate, "top")
                 shapes.add("poly", Box(gx, gate.w + BRIDGE_GAP - rule("poly.8"), gx + gate.l, y + HEAD_H // 2))
-                heads.append(Head(gate.bridge.net, cx, y, "top", pad))
+                heads.append(Head(gate.bridge.net, cx, y, "top", pad, left))
         for head in heads:
-            shapes.add("poly", centred(head.x, head.y, head.pad, HEAD_H))
+            shapes.add("poly", head.box)
             shapes.add("licon", centred(head.x, head.y, LICON, LICON))
             shapes.add("li1", centred(head.x, head.y, LICON, LICON + 2 * rule("li.5")))
         _check_heads(heads, shapes.on("diff"), self.kind)
@@ -324,7 +332,7 @@ def _check_heads(heads, diffusion, kind):
     """Refuse a head too near the diffusion, which only a top head beside a taller region can be."""
     for head in heads:
         licon = centred(head.x, head.y, LICON, LICON)
-        pad = centred(head.x, head.y, head.pad, HEAD_H)
+        pad = head.box
         for box in diffusion:
             if _distance(licon, box) < rule("licon.14"):
                 raise ValueError(f"{kind} head of {head.net} at ({head.x}, {head.y}) lies within "
@@ -394,7 +402,8 @@ def _mirrored(drawn, width):
             shapes.add(layer, Box(width - box.x1, box.y0, width - box.x0, box.y1))
     regions = [Region(r.net, width - r.x1, width - r.x0, r.contacted, list(r.rows),
                       None if r.column is None else width - r.column) for r in reversed(drawn.regions)]
-    heads = [Head(h.net, width - h.x, h.y, h.side, h.pad) for h in drawn.heads]
+    heads = [Head(h.net, width - h.x, h.y, h.side, h.pad, None if h.left is None else h.pad - h.left)
+             for h in drawn.heads]
     return Drawn(shapes, regions, heads, drawn.diffusion)
 
 
@@ -403,6 +412,6 @@ def _moved(drawn, dx, dy):
     shapes.extend(drawn.shapes, dx, dy)
     regions = [Region(r.net, r.x0 + dx, r.x1 + dx, r.contacted, [y + dy for y in r.rows],
                       None if r.column is None else r.column + dx) for r in drawn.regions]
-    heads = [Head(h.net, h.x + dx, h.y + dy, h.side, h.pad) for h in drawn.heads]
+    heads = [Head(h.net, h.x + dx, h.y + dy, h.side, h.pad, h.left) for h in drawn.heads]
     box = drawn.diffusion.moved(dx, dy)
     return Drawn(shapes, regions, heads, box)

@@ -12,10 +12,10 @@ L_MIN = 150
 L_MAX = 4000
 W_MAX = 4000
 
-# Mu's fingers are kept at least as wide as the input pair's, and a weaker
-# Mu is made longer instead, because narrow fingers track the pair poorly
-# over corners.
-WIDE_NM = 1500
+# Mu's fingers take the pair's length down to the least width, and a weaker
+# Mu keeps that width and is made longer, so that the strip above the
+# integration row stays short.
+WIDE_NM = 420
 
 
 def check_pair(pair_w, pair_l):
