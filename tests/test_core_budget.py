@@ -476,10 +476,6 @@ def test_core_has_a_trim_load(name):
     assert loads.trim_ff(name) > 0
 
 
-@pytest.mark.xfail(strict=True, raises=loads.LoadError,
-                   reason="no trim load gives c0 and c2 the 141.9 mV range they need at ss_cold; at 10 fF a "
-                          "node the c2 copy with 2 fF more on xp than on xn does not flip inside 100 to 400 mV "
-                          "(design review T1)")
 @pytest.mark.parametrize("name", ["c0", "c2"])
 def test_coarse_core_has_a_trim_load(name):
     assert loads.trim_ff(name) > 0

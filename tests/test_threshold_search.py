@@ -52,8 +52,8 @@ def searched(tmp_path_factory):
     for name, window in (("c0", (-600.5, -0.5)), ("c2", (0.5, 600.5)), ("f5", (0.5, 300.5))):
         unbalance, predicted[name] = sized(name)
         netlist = cores.write(directory, f"cmp_{name}", cores.stacked_schematic(f"cmp_{name}", unbalance))
-        # the schematic carries the load allowances in place of the extracted wiring
-        loaded, cell = loads.loaded(netlist, directory / "loaded", fitdata.TRIM_FF)
+        # the schematic carries the load allowances of its kind in place of the extracted wiring
+        loaded, cell = loads.loaded(netlist, directory / "loaded", fitdata.TRIM_FF, cores.wiring(netlist))
         found.append(search.Core(name, loaded, window, cell))
     return search.search(found, directory / "run"), predicted
 
@@ -61,6 +61,7 @@ def searched(tmp_path_factory):
 @pytest.mark.parametrize("name", ["c0", "c2", "f5"])
 def test_schematic_matches_equation(searched, name):
     run, predicted = searched
+    print(f"{name}: searched {run.results[name].threshold_mv:.2f} mV, predicted {predicted[name]:.2f} mV")
     assert_agrees(name, predicted[name], run.results[name].threshold_mv)
 
 
@@ -92,15 +93,10 @@ def searched_extracted(tmp_path_factory):
     return search.search(found, directory / "run"), predicted
 
 
-@pytest.mark.parametrize("name", [
-    "c0", "c2", "f5",
-    pytest.param("f1", marks=pytest.mark.xfail(
-        strict=True, reason="the extracted f1 (Mu 4 x 1.5/0.44 um) searches at -69.49 mV at tt against "
-                            "-56.18 mV predicted, 13.3 mV off with 5.6 mV allowed. The p-side 4-finger "
-                            "points of the extracted fit lie up to 12.8 mV off their curve")),
-])
+@pytest.mark.parametrize("name", ["c0", "c2", "f1", "f5"])
 def test_extracted_matches_equation(searched_extracted, name):
     run, predicted = searched_extracted
+    print(f"{name}: searched {run.results[name].threshold_mv:.2f} mV, predicted {predicted[name]:.2f} mV")
     assert_agrees(name, predicted[name], run.results[name].threshold_mv)
 
 

@@ -14,11 +14,14 @@ from benches.core import characterise, loads
 from benches.threshold import fitdata, search
 from blocks import build, cmpbank
 from oriel.checks import capacitance
+from oriel.compiler import core
+from oriel.sizing import threshold as equation
 
 GENERATOR = "benches.core.extracted_sweep"
 ENERGY_CORNER = "ff_hot"
 DELAY_CORNER = "ss_cold"
 HALF_WINDOW_MV = 40.0
+MU_HALF_WINDOW_MV = 200.0
 TRIM_FF = 3.4
 ENERGY_TARGET_FJ = 160.0
 DELAY_TARGET_NS = 1.25
@@ -64,6 +67,9 @@ ROUND7 = dict(ROUND6, nand_n_in=(630, 150), nand_n_cross=(630, 150))
 
 # round 7's choice, with larger input pairs for offset
 ROUND8 = dict(ROUND7, tail=(1500, 150))
+
+# the block table, for the cores with Mu
+BLOCK = dict(cmpbank.STACKED_SIZES, latch=cmpbank.LATCH)
 
 ROUNDS = {
     "round1": {
@@ -167,6 +173,16 @@ ROUNDS = {
         "r8_w40":      {**ROUND8, "input": (4000, 300)},
         "r8_w35l35":   {**ROUND8, "input": (3500, 350)},
     },
+    # cores with Mu at their own trim stand-in, a stronger tail or latch for
+    # the delay that the larger stand-ins cost
+    "round9": {
+        "f0_block":    {**BLOCK, "core": "f0"},
+        "f0_t20":      {**BLOCK, "core": "f0", "tail": (2000, 150)},
+        "f0_t25":      {**BLOCK, "core": "f0", "tail": (2500, 150)},
+        "f0_t20_l84":  {**BLOCK, "core": "f0", "tail": (2000, 150), "latch_n": (840, 150), "latch_p": (840, 150)},
+        "f6_t20":      {**BLOCK, "core": "f6", "tail": (2000, 150)},
+        "f4_t20":      {**BLOCK, "core": "f4", "tail": (2000, 150)},
+    },
 }
 
 
@@ -202,7 +218,7 @@ class Point:
 def sizes_of(overrides, base=None):
     sizes = dict(START if base is None else base)
     for role, value in overrides.items():
-        if role == "latch":
+        if role in ("latch", "core"):
             continue
         if role not in sizes:
             raise SweepError(f"unknown device role {role!r}")
@@ -226,11 +242,17 @@ def measure(name, overrides, run_dir, trim_ff=TRIM_FF, corners=(ENERGY_CORNER, D
     point = Point(name, sizes)
     cell = f"sw_{name}"
     try:
-        placement = build.stacked_core(cell, sizes, latch)
+        unbalance, design = None, 0.0
+        if "core" in overrides:
+            design = {n: v for n, _, v in cmpbank.THRESHOLDS}[overrides["core"]]
+            unbalance = core.Unbalance(*equation.size_unbalance(design, *sizes["input"]))
+            trim_ff = loads.trim_ff(overrides["core"])
+        placement = build.stacked_core(cell, sizes, latch, unbalance)
         path = fitdata.extract(run_dir, {cell: placement}, jobs=1)[cell]
         point.wiring_ff = switching_wiring(path)
         loaded, loaded_cell = loads.loaded(path, run_dir / "loaded", trim_ff, EXTRACTED)
-        window = (-HALF_WINDOW_MV - 0.5, HALF_WINDOW_MV - 0.5)
+        half = HALF_WINDOW_MV if unbalance is None else MU_HALF_WINDOW_MV
+        window = (design - half - 0.5, design + half - 0.5)
         for corner in corners:
             found = search.search([search.Core(name, loaded, window, loaded_cell)], run_dir / corner / "search",
                                   corner)

@@ -45,24 +45,24 @@ CLOCK_NETS = ("clki", "clkb")
 # Trim load (fF on each integration node)
 # ---------------------------------------------------------------------------
 # Half the constant sum of both trim arrays, which each integration node
-# carries at mid-scale, from the trim-sensitivity probe (benches.core.trim) at
-# the range each core needs.
-# The sizing sweep runs every variant at one load.
+# carries at mid-scale, from the trim-sensitivity bench (benches.core.trim
+# --extracted) on each extracted stacked core at the range it needs at
+# ss_cold. The sizing sweep runs every variant at one load.
 
 SWEEP_TRIM_FF = 9.0
 
 TRIM_FF = {
     #  core   fF      range mV
-    "c0":    None,  # 141.9, no load found
-    "c1":    3.37,  #  31.1
-    "c2":    None,  # 141.9, no load found
-    "f0":    6.39,  #  62.8
-    "f1":    5.12,  #  47.9
-    "f2":    4.49,  #  38.7
-    "f3":    3.37,  #  31.1
-    "f4":    4.49,  #  38.7
-    "f5":    5.12,  #  47.9
-    "f6":    6.39,  #  62.8
+    "c0":    8.88,  # 161.3
+    "c1":    3.58,  #  35.8
+    "c2":    9.33,  # 167.4
+    "f0":    9.97,  #  91.1
+    "f1":    7.62,  #  74.5
+    "f2":    5.79,  #  56.3
+    "f3":    3.58,  #  35.8
+    "f4":    5.16,  #  50.7
+    "f5":    7.49,  #  73.6
+    "f6":    7.93,  #  77.4
 }
 
 
