@@ -1149,8 +1149,10 @@ them, are listed in the table below. Those later commits were not reviewed.
        Mu of the threshold table fits it.
      - minor here
      - Give Mu a site of its own and refit the equation.
-     - The issue that brings the other cores into the stacked floorplan.
-     - Open.
+     - ``tests/test_stacked.py`` (Mu and dummy strips) and the extracted
+       second method of ``tests/test_threshold_search.py``.
+     - Fixed. Mu and its dummy have strips of their own above the
+       integration row, and the equation was fitted again (section 12).
    * - R9-8
      - ``benches.core.switched`` refused the NAND core, so the energy had no
        second method.
@@ -1158,3 +1160,130 @@ them, are listed in the table below. Those later commits were not reviewed.
      - Add the NAND latch to the switched-capacitance timeline.
      - ``tests/test_switched.py``.
      - Fixed. The two methods agree within a ratio of 0.944 at ff_hot.
+
+12 Review of the Mu sites
+=========================
+
+Every core was moved into the stacked floorplan, with Mu and its dummy in
+strips of their own above the integration row and the threshold equation
+fitted again on extracted stacked cores. One reviewer who had no part in the
+change reviewed it at commit 128390c (*Mu sites in the stacked floorplan,
+design review*). The review confirmed mirrored cores within 0.8 mV at every
+trim corner, equal wiring on xp and xn within 0.02 fF, and decisions 0.299 ns
+or more before CLK falls on the cores it measured. Its findings, and what the
+later commits did about them, are listed in the table below. Those later
+commits were not reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R10-1
+     - The benches took the trim stand-ins of the compact tile, too small
+       for the stacked cores' ranges (f5 1.249 ns at 5.12 fF, 1.310 ns at
+       the 7.55 fF its range needs).
+     - serious
+     - Derive each stand-in from the core's departure and measured sigma
+       through the trim bench.
+     - ``benches.core.loads`` and *Comparator Core Characterisation*,
+       section 8.3.
+     - Fixed. Every stand-in was restated from a 50-seed sigma and the trim
+       bench (5.16 to 9.97 fF).
+   * - R10-2
+     - The 420 nm floor puts f1 and f5 beside the fit point where the fit
+       misses most (9.3 mV at ff_hot), and short narrow fingers spread most
+       over the corners.
+     - serious
+     - Restore a width floor, or fit W and L as separate terms and pick the
+       size with the least corner spread.
+     - The extracted second method at f1 and f5.
+     - Open. f1 and f5 lie 3.4 and 3.6 mV from the equation at tt, inside
+       the test's 5.6 mV. The spread that sets their range was not reduced.
+   * - R10-3
+     - c2 sits 14% below its pole, a far device offset moves it by twice
+       itself, and its sigma is 2.5 times c1's against the plan's 1.5.
+     - serious
+     - Give the coarse cores a form or pair of their own (plan, section
+       4.2).
+     - ``tests/test_threshold_pole.py`` (strict expected failure).
+     - Open, the next issue. c0 and c2 now reach their range at 8.88 and
+       9.33 fF, with sigmas of 18.3 and 19.6 mV.
+   * - R10-4
+     - A Magic RC extraction moved c0 by +53.3 mV at tt, mostly through the
+       li1 line that joins Mu's tail regions and the VSS ends of the tail
+       switch. The fit and benches are capacitance-only.
+     - serious
+     - Strap the tail line on met1, and check the fit on RC extractions.
+     - A short script that is not kept (RC_FIGURES).
+     - In part. The tail line and the VSS ends are strapped on met1. c0
+       still moves RC_C0 and f0 RC_F0, and the fit stays capacitance-only.
+   * - R10-5
+     - On the 40 fF and 1 kOhm sampling network c2 moves by -60.5 mV and f0
+       by +24.9 mV, against 0.15 mV for c1, and no range carries it.
+     - serious
+     - Carry the network shift in each range, or search on the network.
+     - ``benches.core.kickback``.
+     - Open, on the pending row of threshold error with T3.
+   * - R10-6
+     - Each input riser runs 350 nm from CLK and from its node, and the
+       crossing of the other input loads Mu's node only.
+     - minor
+     - Raise the inputs beside a VSS track and give the dummy's node a
+       matching crossing.
+     - *Comparator Core Characterisation*, section 8.7.
+     - Open. Risers on met3 gave more wiring, and no matching crossing was
+       drawn.
+   * - R10-7
+     - The wiring goals still allowed 60 to 70 fF, and no energy or delay
+       figure was held.
+     - serious
+     - Hold each wiring goal within 2 fF, and the energy and delay of c1
+       and a fine core through a bench at their corners.
+     - signoff's goals.
+     - Fixed. Wiring goals of 28 to 36 fF, and goals on c1 and f0 through
+       ``benches.core.held``.
+   * - R10-8
+     - The targets bench stopped on c0 for want of a trim load, so the mean
+       of the ten was never printed, and it defaulted to three jobs.
+     - minor
+     - Measure every core, and default to two jobs.
+     - ``tests/test_stacked_targets.py``.
+     - Fixed. Every core has a stand-in, and the default is two jobs.
+   * - R10-9
+     - The frames by group make every fine tile 182.1 um2 and every coarse
+       one 222.8 um2 in the bank, where the target is judged on each core's
+       own box.
+     - minor
+     - Judge area on the frame, and fit the weak Mu of f2 and f4 within
+       f0's width.
+     - *Comparator Core Characterisation*, section 8.8.
+     - Open. Both areas are given, and f2 and f4 keep their long Mu.
+   * - R10-10
+     - The core sat at the left of a wider frame, so the xn trim site lay
+       up to 3.53 um further from its node than the xp site.
+     - minor
+     - Centre the core in its frame.
+     - ``tests/test_stacked.py``.
+     - Fixed. Both trim sites lie against the core.
+   * - R10-11
+     - Every core with Mu misses wiring, delay and area, and the fine ones
+       energy.
+     - serious
+     - List the misses with their figures.
+     - *Comparator Core Characterisation*, section 8.8, and the pending
+       list.
+     - Open, listed misses.
+   * - R10-12
+     - The README, the pending list, the pole test's reason and a docstring
+       still described the compact tile or the old figures.
+     - minor
+     - Bring the texts in line.
+     - Reading.
+     - Fixed.
+

@@ -179,3 +179,22 @@ def test_form_other_than_lean_is_refused():
 def test_lean_mu_of_two_fingers_is_refused():
     with pytest.raises(ValueError, match="multiple of four"):
         mu_core("p", 2)
+
+
+def test_tail_of_the_mu_strips_is_strapped_on_met1():
+    layout = mu_core("p", 8, 1500).layout()
+    plain = core("nand").layout()
+    assert layout.wiring["tail"]["met1_um"] > plain.wiring["tail"]["met1_um"] + 2.0
+    assert layout.wiring["VSS"]["met1_um"] > plain.wiring["VSS"].get("met1_um", 0.0)
+
+
+def test_core_sits_in_the_middle_of_its_frame():
+    placement = build.stacked_core("cmp_t")
+    own = placement.layout()
+    core_width = own.reserved["trim_n"].x0 - own.reserved["trim_p"].x1
+    placement.frame = (core_width + 3000, 0)
+    framed = placement.layout()
+    site_p, site_n = framed.reserved["trim_p"], framed.reserved["trim_n"]
+    boundary = framed.shapes.on("boundary")[0]
+    assert site_p.x1 == own.reserved["trim_p"].x1 and site_n.x0 == own.reserved["trim_n"].x0
+    assert site_p.x0 - boundary.x0 == boundary.x1 - site_n.x1 == 1500

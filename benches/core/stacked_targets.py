@@ -210,7 +210,7 @@ def main(argv=None):
     parser.add_argument("netlists", type=Path, help="folder of extracted cmp_<name>.spice netlists")
     parser.add_argument("--cores", nargs="+", help="core names, every core of the table by default")
     parser.add_argument("--corners", default=",".join(TRIM_CORNERS))
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--run", type=Path, default=Path("build/core/stacked_targets"))
     args = parser.parse_args(argv)
     names = args.cores or [name for name, _, _ in cmpbank.THRESHOLDS]

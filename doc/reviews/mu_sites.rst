@@ -39,9 +39,9 @@ run, the memory, noise, idle and switched-capacitance benches, the fit data
 or the threshold search tests. The requirements, the plan, the design review
 table (sections 9 to 11), the stacked core review, *Comparator Core
 Characterisation* (section 7), the project overview and the changed modules
-were read. Searches of c0 and c2 and the offset runs use the fit's 5 fF of
-trim stand-in a node, and every other figure uses the load table's stand-in
-unless it says otherwise.
+were read. The RC comparisons, the offset runs and the kickback run of c2
+use the fit's 5 fF of trim stand-in a node, and the other figures use the load
+table's stand-in unless they say otherwise.
 
 2 Findings
 ----------
@@ -208,8 +208,7 @@ The faults that could be shown are listed in the table below.
        the six miss 1.25 ns at ss_cold (1.251 to 1.283 ns, with f5 at
        1.249 ns). Switching wiring is 22.6 to 23.7 fF against 15 fF, and
        every Mu core is over 150 um2 on its own box (150.7 to 222.7 um2).
-       With the
-       loads of R10-1 the delays rise to about 1.31 ns.
+       With the loads of R10-1 the delays rise to about 1.31 ns.
      - serious
      - List the misses with their figures in the characterisation report and
        the pending list, with Mu's node, tail and input wiring as the first

@@ -9,7 +9,7 @@ from oriel.layout import primitives as prim
 from oriel.layout.placement import Layout, Placement
 from oriel.layout.shapes import Box, Shapes, centred
 from oriel.layout.strip import HEAD_STEP, HEAD_Y, LICON, Bridge, Gate, Strip, aligned
-from oriel.layout.wires import LI1_PAD, VIA1_PAD, VIA2_PAD_MET2, VIA2_PAD_MET3, Wires
+from oriel.layout.wires import LI1_PAD, MCON_PAD, VIA1_PAD, VIA2_PAD_MET2, VIA2_PAD_MET3, Wires
 from oriel.tech.sky130 import rule, snap
 
 PORTS = ["VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN"]
@@ -208,10 +208,12 @@ class StackedCore(Placement):
         """Mu's strip and its dummy's, the xp one first.
 
         Mu takes three fingers in four on its own side's input and one on the
-        other, in groups mirrored in pairs (AABA ABAA). Own heads sit on
-        level 0 and the other input's on level 1, so that each level joins
-        one net. Both strips start and end on tail, and the dummy's regions
-        take Mu's lengths, so that the two nodes carry mirror images.
+        other. The other input's finger is the third of the first group of
+        four from the strip's outer end (AABA), and the second group is that
+        group's mirror image (ABAA). Own heads sit on level 0 and the other
+        input's on level 1, so that each level joins one net. Both strips
+        start and end on tail, and the dummy's regions take Mu's lengths, so
+        that the two nodes carry mirror images.
         """
         u = self.unbalance
         node, other = self.mu_nodes()
@@ -420,14 +422,15 @@ class _Plan:
         reserved = {}
         site_top = self.ring_n_bottom
         room = dict(cell.reserved)
+        # the core sits in the middle of its frame, so that both trim sites lie against it
+        pad = (width - box.width) // 2 // 5 * 5
+        left_room, right_room = room.get("trim_p", 0), room.get("trim_n", 0)
         if room:
             # trim sites beside the integration row, xp's on the left and xn's on the right
-            left_room, right_room = room.get("trim_p", 0), room.get("trim_n", 0)
             reserved["trim_p"] = Box(box.x0 - left_room, box.y0, box.x0, site_top)
-            reserved["trim_n"] = Box(box.x0 + width, box.y0, box.x0 + width + right_room, site_top)
-            self.shapes.add("boundary", Box(box.x0 - left_room, box.y0, box.x0 + width + right_room, box.y0 + height))
-        else:
-            self.shapes.add("boundary", Box(box.x0, box.y0, box.x0 + width, box.y0 + height))
+            reserved["trim_n"] = Box(box.x1, box.y0, box.x1 + right_room, site_top)
+        x0 = box.x0 - left_room - pad
+        self.shapes.add("boundary", Box(x0, box.y0, x0 + left_room + width + right_room, box.y0 + height))
         return Layout(self.shapes, ports, rings, groups, reserved, wires.usage)
 
     # -----------------------------------------------------------------------
@@ -458,7 +461,11 @@ class _Plan:
             vss = drawn.region("VSS")
             edge = self.p_left + TAP // 2 if side < 0 else self.p_right - TAP // 2
             if self.mu:
-                w.hline("VSS", "li1", _contact_y(vss), vss.x, edge)
+                # the tail switch also carries Mu's current, so its source reaches the ring on met1 too
+                y = _contact_y(vss)
+                w.hline("VSS", "li1", y, vss.x, edge)
+                w.mcon("VSS", vss.x, y)
+                w.hline("VSS", "met1", y, vss.x, edge)
                 continue
             head = drawn.head("VSS")
             w.vline("VSS", "li1", vss.x, vss.high, head.y + 85)
@@ -506,9 +513,13 @@ class _Plan:
         self.y_tail_li = max(r.high for r in columns) + rule("li.5") + rule("li.3") + LICON // 2
         probe = left.draw(0, 0, implant=False)
         drain_li = min(r.low for r in probe.regions if r.contacted) - rule("li.5")
+        # the tail strap's met1 pads clear the drain line's via and mcon pads
+        drain_y = _contact_y(next(r for r in probe.regions if r.contacted and r.net != "tail"))
+        strap = MCON_PAD[1] // 2 + rule("m1.2") + max(MCON_PAD[1], VIA1_PAD[1]) // 2
         y_mu = max(top_i + rule("difftap.3"),
                    top_i + 2 * rule("poly.8") + rule("poly.2"),
-                   self.y_tail_li + LICON // 2 + rule("li.3") - drain_li)
+                   self.y_tail_li + LICON // 2 + rule("li.3") - drain_li,
+                   self.y_tail_li + strap - drain_y)
         y_mu = -(-y_mu // 5) * 5
 
         self.mu_left = self._place("mu_left", left, -CENTRE_GAP // 2 - left.width, y_mu)
@@ -542,6 +553,14 @@ class _Plan:
                     w.vline("tail", "li1", region.x, self.y_tail_li - LICON // 2, region.low)
                     xs.append(region.x)
             w.hline("tail", "li1", self.y_tail_li, min(xs) - LICON // 2, max(xs) + LICON // 2)
+            # Mu's current would see a few hundred ohms of li1, so a met1 strap doubles the line
+            # columns closer than one mcon pitch share the nearer cut
+            kept = []
+            for x in sorted(xs):
+                if not kept or x - kept[-1] >= rule("ct.1") + rule("ct.2"):
+                    kept.append(x)
+                    w.mcon("tail", x, self.y_tail_li, wide=True)
+            w.hline("tail", "met1", self.y_tail_li, min(xs), max(xs))
 
             # drains: one met1 line onto the node's riser
             riser = drawn.region(net)

@@ -69,6 +69,7 @@ RULES = {
     "li.3":       170,    # li spacing
     "li.5":       80,     # li enclosure of licon, two adjacent sides
     "ct.1":       170,    # mcon size
+    "ct.2":       190,    # mcon spacing
     "m1.2":       140,
     "m1.4":       30,     # met1 enclosure of mcon
     "via.1a":     150,
