@@ -1194,7 +1194,7 @@ commits were not reviewed.
      - ``benches.core.loads`` and *Comparator Core Characterisation*,
        section 8.3.
      - Fixed. Every stand-in was restated from a 50-seed sigma and the trim
-       bench (5.16 to 9.97 fF).
+       bench (5.18 to 10.33 fF).
    * - R10-2
      - The 420 nm floor puts f1 and f5 beside the fit point where the fit
        misses most (9.3 mV at ff_hot), and short narrow fingers spread most
@@ -1203,7 +1203,7 @@ commits were not reviewed.
      - Restore a width floor, or fit W and L as separate terms and pick the
        size with the least corner spread.
      - The extracted second method at f1 and f5.
-     - Open. f1 and f5 lie 3.4 and 3.6 mV from the equation at tt, inside
+     - Open. f1 and f5 lie 3.4 and 3.5 mV from the equation at tt, inside
        the test's 5.6 mV. The spread that sets their range was not reduced.
    * - R10-3
      - c2 sits 14% below its pole, a far device offset moves it by twice
@@ -1212,17 +1212,21 @@ commits were not reviewed.
      - Give the coarse cores a form or pair of their own (plan, section
        4.2).
      - ``tests/test_threshold_pole.py`` (strict expected failure).
-     - Open, the next issue. c0 and c2 now reach their range at 8.88 and
-       9.33 fF, with sigmas of 18.3 and 19.6 mV.
+     - Open, the next issue. c0 and c2 now reach their range at 10.33 and
+       9.07 fF, with sigmas of 23.1 and 18.6 mV, and c0 decides 0.190 ns
+       before CLK falls at its stand-in.
    * - R10-4
      - A Magic RC extraction moved c0 by +53.3 mV at tt, mostly through the
        li1 line that joins Mu's tail regions and the VSS ends of the tail
        switch. The fit and benches are capacitance-only.
      - serious
      - Strap the tail line on met1, and check the fit on RC extractions.
-     - A short script that is not kept (RC_FIGURES).
-     - In part. The tail line and the VSS ends are strapped on met1. c0
-       still moves RC_C0 and f0 RC_F0, and the fit stays capacitance-only.
+     - A short script that is not kept, which searched the C and RC
+       extractions of c0, f0 and c1 at tt and ff_hot.
+     - In part. The tail line and the VSS ends are strapped on met1. At
+       875cbc2 c0 still moves +30.9 mV at tt and +42.2 mV at ff_hot, f0
+       +3.4 and +5.0 mV, and c1 +0.15 and +0.32 mV. The fit and the benches
+       stay capacitance-only.
    * - R10-5
      - On the 40 fF and 1 kOhm sampling network c2 moves by -60.5 mV and f0
        by +24.9 mV, against 0.15 mV for c1, and no range carries it.

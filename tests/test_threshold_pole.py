@@ -93,8 +93,9 @@ def test_offset_of_the_far_device_raises_the_threshold(offset_runs):
 
 
 @pytest.mark.xfail(strict=True, reason="a 5 mV offset of the INP device moves the stacked c2 (Mu 8 x "
-                                       "1.505/0.35 um) from 215.08 to 225.08 mV on the bare schematic core, "
-                                       "on the limit of twice the offset at 0.25 mV resolution (design review T1)")
+                                       "1.50/0.35 um) from 214.34 to 224.35 mV on the bare schematic core, "
+                                       "on the limit of twice the offset at 0.25 mV resolution (design review T1, "
+                                       "R10-3)")
 def test_c2_moves_no_more_than_twice_a_far_device_offset(offset_runs):
     assert moved(offset_runs, "c2") <= GAIN_LIMIT * OFFSET_MV
 

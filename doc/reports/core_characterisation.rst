@@ -752,25 +752,32 @@ The cores with a threshold carry Mu and its dummy in strips of their own
 above the integration row, one strip on each side of the centre. Mu sits on
 the node of its side (xp for the negative thresholds, xn for the positive
 ones) and takes three fingers in four on its own side's input and one on the
-other input, in groups of four mirrored in pairs (AABA ABAA). The dummy has
+other input. The other input's finger is the third from the strip's outer
+end (AABA), and a second group of four is the first one's mirror image
+(ABAA). The dummy has
 Mu's size and finger count, its gate at VSS and its drain on the other node,
 and its strip takes Mu's region lengths, so that the two strips are mirror
 images. Both strips begin and end on tail. Their tail regions join the tail
-column of the integration row on li1, in a line that runs between the two
-rows. Their drains join the met2 riser of their node on met1. The heads of
+column of the integration row on a li1 line between the two rows, strapped
+on met1, and the VSS ends of the tail switch reach the ring on li1 and met1,
+because the tail switch and these lines carry Mu's current as well. Their
+drains join the met2 riser of their node on met1. The heads of
 Mu's own fingers sit on level 0 and are joined on li1 to a met2 riser of the
 own input, which rises from the input device's head midway between the CLK
 riser and the node riser of that side. The heads of the other fingers sit on
 level 1, and a met1 line crosses the centre to the riser of the other input.
 The 0 mV cores c1 and f3 keep the layout of section 7, with a dummy bridged
 over each input device. The tile frame is taken over each group, so the
-coarse cores share the frame of c0 and c2 and the fine cores that of f2 and
-f4.
+coarse cores share the frame of c0 and c2 (12.62 by 17.65 um, 222.7 um2) and
+the fine cores the width of f4 and the height of f0 (10.74 by 16.95 um,
+182.0 um2). Each core sits in the middle of its frame, with its two trim
+sites against it.
 
 Every figure of this section was made on 2026-12-20 (UTC) on an 8-core
 machine, from the root of the repository with ``PYTHONPATH=.``, on the layout
-of commit 128390c built by ``make build`` and extracted by ``signoff extract
-signoff/cmpbank.toml`` into ``build/extracted``, with 5 fF on each output.
+of commit 875cbc2 built by ``make build`` and extracted by ``signoff extract
+signoff/cmpbank.toml`` into ``build/extracted``, with 5 fF on each output,
+unless it names an earlier commit.
 The commands are listed in Table 29. c1 and f3 are the cores of section 7,
 whose layout did not change.
 
@@ -789,22 +796,24 @@ less the part between VDD and VSS, as in section 7.1).
    ======  ====================  ==============  =================
    Core    Mu (um)               Area (um2)      Wiring (fF)
    ======  ====================  ==============  =================
-   c0      p, 8 x 1.52/0.35      222.8           27.21
+   c0      p, 8 x 1.515/0.35     222.7           28.06
    c1, f3  none                  144.7           18.46
-   c2      n, 8 x 1.505/0.35     222.6           27.20
-   f0      p, 4 x 0.82/0.35      154.1           23.15
-   f1      p, 4 x 0.455/0.35     150.8           22.64
-   f2      p, 4 x 0.42/0.71      173.2           23.65
-   f4      n, 4 x 0.42/0.745     177.8           23.74
-   f5      n, 4 x 0.445/0.35     150.7           22.64
-   f6      n, 4 x 0.795/0.35     153.9           23.12
+   c2      n, 8 x 1.50/0.35      222.6           28.05
+   f0      p, 4 x 0.815/0.35     154.1           23.67
+   f1      p, 4 x 0.455/0.35     150.8           23.21
+   f2      p, 4 x 0.42/0.71      173.2           24.48
+   f4      n, 4 x 0.42/0.745     177.8           24.60
+   f5      n, 4 x 0.44/0.35      150.7           23.20
+   f6      n, 4 x 0.795/0.35     153.9           23.66
    ======  ====================  ==============  =================
 
-Mu adds 4.2 to 5.3 fF of wiring to a fine core and 8.7 fF to a coarse one.
+Mu adds 4.7 to 6.1 fF of wiring to a fine core and 9.6 fF to a coarse one.
 Most of it lies on the inputs, whose risers to Mu's heads run beside the CLK
-and node risers. INP of f6 carries 2.78 fF against 0.73 fF in c1, 0.59 fF of
-it to CLK and 0.53 fF to xp. The nodes xp and xn gain 0.8 fF each and tail
-1.2 fF. Every core passes DRC, LVS and the guard-ring check.
+and node risers. At commit 128390c, before the met1 straps, INP of f6 carried
+2.78 fF against 0.73 fF in c1, 0.59 fF of it to CLK and 0.53 fF to xp, the
+nodes xp and xn gained 0.8 fF each and tail 1.2 fF, and f6 took 23.12 fF in
+all. The straps add 0.5 to 0.9 fF to a fine core and 0.85 fF to a coarse
+one. Every core passes DRC, LVS and the guard-ring check.
 
 8.2 Threshold fit
 -----------------
@@ -812,7 +821,7 @@ it to CLK and 0.53 fF to xp. The nodes xp and xn gain 0.8 fF each and tail
 The threshold equation was fitted again on extracted cores in the stacked
 floorplan (``benches.threshold.fitdata --extracted``), 13 Mu sizes on each
 side and 156 searches over the six trim corners, with 5 fF of trim load on
-each node. The searches took 19.6 s of CPU each. The fit is summarised in
+each node. The searches took 20.5 s of CPU each. The fit is summarised in
 Table 22. The two sides are drawn as mirror images, and the searches of one
 size on the two sides agree within 1.4 mV at tt with four fingers and within
 4.6 mV with eight.
@@ -822,10 +831,10 @@ size on the two sides agree within 1.4 mV at tt with four fingers and within
    =============  ===================  =====================
    Side, fingers  Range at tt (mV)     Largest residual (mV)
    =============  ===================  =====================
-   p, 4           20.2 to 94.4         9.3
-   p, 8           161.5 to 278.0       2.3
-   n, 4           21.5 to 95.8         9.2
-   n, 8           163.4 to 282.5       2.6
+   p, 4           20.3 to 94.4         9.3
+   p, 8           161.7 to 278.5       2.2
+   n, 4           21.4 to 95.7         9.2
+   n, 8           163.6 to 283.0       2.5
    =============  ===================  =====================
 
 The four-finger curves carry two families of sizes, 0.42 um fingers made
@@ -839,33 +848,39 @@ each extracted core finds there with its own trim stand-in (section 8.3).
    ======  =========  =========  =========  =========  =========  =========  =========
    Core    Source     tt         ss_cold    ss_hot     ff_hot     fs         sf
    ======  =========  =========  =========  =========  =========  =========  =========
-   c0      equation   -250.1     -182.5     -262.4     -330.2     -218.2     -282.1
-   \       searched   -251.96    -184.00    -265.25    -332.43    -219.35    -284.78
+   c0      equation   -249.6     -182.0     -261.6     -329.4     -217.5     -281.4
+   \       searched   -252.16    -184.00    -265.44    -332.82    -219.35    -285.36
    c1      searched   0.57       0.57       0.57       0.57       0.38       0.77
-   c2      equation   250.4      182.4      262.9      330.9      217.9      283.0
-   \       searched   252.33     183.97     265.81     333.00     219.13     285.73
-   f0      equation   -84.5      -55.6      -84.5      -118.9     -65.7      -104.0
-   \       searched   -82.63     -56.26     -84.97     -113.68    -65.83     -100.01
-   f1      equation   -56.1      -35.8      -52.6      -80.8      -40.9      -72.1
-   \       searched   -59.97     -36.34     -54.50     -88.68     -42.20     -78.92
-   f2      equation   -28.1      -19.8      -25.3      -38.7      -21.5      -34.7
-   \       searched   -28.53     -20.91     -26.77     -38.10     -22.47     -34.39
-   f4      equation   28.1       20.1       25.6       38.4       21.8       34.4
-   \       searched   28.31      21.08      26.94      37.68      22.64      33.97
-   f5      equation   56.4       36.2       53.1       80.8       41.2       72.5
-   \       searched   60.14      36.51      54.68      89.05      42.18      79.68
-   f6      equation   84.3       55.5       84.2       118.5      65.2       104.6
-   \       searched   82.02      56.04      84.36      112.88     65.42      99.79
+   c2      equation   249.7      181.8      262.2      330.2      217.3      282.3
+   \       searched   251.36     183.19     264.83     332.02     218.35     284.75
+   f0      equation   -84.3      -55.4      -84.2      -118.5     -65.4      -104.0
+   \       searched   -82.24     -56.07     -84.58     -113.29    -65.64     -99.62
+   f1      equation   -56.3      -35.7      -52.7      -80.9      -41.0      -72.3
+   \       searched   -59.97     -36.34     -54.50     -88.68     -42.20     -79.11
+   f2      equation   -28.2      -19.8      -25.4      -38.8      -21.7      -34.8
+   \       searched   -28.53     -20.91     -26.96     -38.10     -22.47     -34.58
+   f4      equation   28.1       20.1       25.7       38.4       21.8       34.5
+   \       searched   28.50      21.08      27.14      37.68      22.64      34.17
+   f5      equation   56.1       36.0       52.8       80.2       41.0       72.0
+   \       searched   59.75      36.12      54.09      88.66      41.79      79.29
+   f6      equation   84.5       55.6       84.4       118.7      65.4       104.6
+   \       searched   82.21      56.04      84.36      113.07     65.42      99.79
    ======  =========  =========  =========  =========  =========  =========  =========
 
 The searched values carry each core's own trim stand-in in place of the fit's
-5 fF, which moves f1 and f5 by up to 8 mV at ff_hot. The lean form spreads
-more over the corners than it did on the compact tile. f0 reaches -55.6 mV at
-ss_cold and -118.9 mV at ff_hot, against -62.0 and -100.6 mV on the compact
+5 fF. f1 and f5 lie up to 8.5 mV from the equation at ff_hot, next to the fit
+point where its residual is largest. The lean form spreads
+more over the corners than it did on the compact tile. f0 reaches -55.4 mV at
+ss_cold and -118.5 mV at ff_hot, against -62.0 and -100.6 mV on the compact
 f0 (*Threshold Form Study*). The stacked pair has half the W/L of the compact
 one (3.5/0.35 against 6/0.3 um), and a threshold set by a ratio of currents
 scales with the pair's overdrive (architecture, section 4.2). The overdrive
-itself was not measured.
+itself was not measured. In the fit data the spread from ss_cold to ff_hot,
+as a fraction of the threshold at tt, is largest at fingers of 0.42/0.35 um
+(0.90 on the n side) and falls with a longer or a wider finger (0.47 at
+0.42/1.0 um, 0.68 at 1.05/0.35 um), against the 0.20 that the spread of the
+folding gain calls for. f1 and f5 sit next to the worst point (design review
+R10-2).
 
 The second method of the unit tests (``tests/test_threshold_search.py``)
 builds, extracts and searches c0, c2, f1 and f5 at tt with the fit's 5 fF of
@@ -879,11 +894,21 @@ NAND latch's load allowances in place of the extracted wiring, also passes.
    ======  ==========  ===============  ==================
    Core    Equation    Extracted core   Schematic core
    ======  ==========  ===============  ==================
-   c0      -250.12     -248.84          -239.34
-   c2      250.40      249.04           236.56
-   f1      -56.13      -59.53           not run
-   f5      56.42       59.97            58.47
+   c0      -249.56     -248.25          -238.46
+   c2      249.70      248.45           235.68
+   f1      -56.29      -59.72           not run
+   f5      56.05       59.58            58.25
    ======  ==========  ===============  ==================
+
+The fit and every bench of this section use the capacitance-only extraction
+of signoff. A Magic RC extraction (signoff's parasitics setting ``rc``, in a
+configuration of its own) moves the thresholds of c0, f0 and c1 by +30.9,
++3.4 and +0.15 mV at tt and by +42.2, +5.0 and +0.32 mV at ff_hot, searched
+with the fit's 5 fF of trim load by a short script that is not kept. The met1
+straps of the tail line and of the VSS ends cut c0's shift at tt from the
++53.3 mV that the review measured before them (design review R10-4). The
+shift of c0 and c2 is left to the next issue, and that of the fine cores lies
+within the fit's residual.
 
 8.3 Offset and trim stand-ins
 -----------------------------
@@ -905,32 +930,38 @@ figures. c1 and f3 keep the figures of section 7.6.
    Core    Sigma (mV)   Mean (mV)   Departure    Fold error  Range       Stand-in    Step at
                                     (mV)         (mV)        (mV)        (fF)        ff_hot (mV)
    ======  ===========  ==========  ===========  ==========  ==========  ==========  ===========
-   c0      18.257       0.551       80.2         0           161.3       8.88        see text
+   c0      23.075       -0.794      79.4         0           179.7       10.33       see text
    c1, f3  6.790        1.107       0.67         0           35.8        3.58        0.93
-   c2      19.620       4.567       80.9         0           167.4       9.33        see text
-   f0      9.810        -0.463      34.5         9.40        91.1        9.97        2.46
-   f1      8.915        -1.644      24.6         6.27        74.5        7.62        2.03
-   f2      8.664        0.035       10.6         3.13        56.3        5.79        1.47
-   f4      7.334        -0.003      10.2         3.13        50.7        5.16        1.31
-   f5      8.690        -0.530      24.6         6.27        73.6        7.49        2.01
-   f6      6.457        -0.023      34.2         9.40        77.4        7.93        2.08
+   c2      18.589       3.873       80.2         0           162.5       9.07        see text
+   f0      8.704        1.034       34.1         9.40        86.3        9.25        2.32
+   f1      8.936        -1.711      24.6         6.27        74.6        7.64        2.04
+   f2      8.664        -0.038      10.7         3.13        56.5        5.82        1.47
+   f4      7.355        0.053       10.3         3.13        50.8        5.18        1.31
+   f5      8.853        -0.981      23.9         6.27        73.6        7.49        2.00
+   f6      6.469        0.079       34.3         9.40        77.6        7.99        2.09
    ======  ===========  ==========  ===========  ==========  ==========  ==========  ===========
 
-The fine cores need 51 to 91 mV of range, against 36 mV for c1, because the
+The fine cores need 51 to 86 mV of range, against 36 mV for c1, because the
 lean form spreads over the corners (section 8.2) and Mu adds to the offset.
-The spread of sigma between mirror cores (6.5 mV for f6 against 9.8 mV for
+The spread of sigma between mirror cores (6.5 mV for f6 against 8.7 mV for
 f0) is larger than 50 seeds can resolve, since the sigma of one core carries
-about 10% of sampling error. c0 and c2 now reach their range at 8.9 and
-9.3 fF, where the compact tile found no trim load. Their sigma of 18 to
-20 mV is still three times that of c1, which the next issue addresses.
-The largest code step at ff_hot could not be measured on c0 and c2. The
-bench measures it on copies of the core with 4 fF more on one node than on
-the other (``DELTA_FF``). At ff_hot the c0 copy keeps OUTP high over the whole
-window from -400.5 to -100.5 mV, and the c2 copy keeps it low from 99.5 to
-399.5 mV, although the cores without imbalance flip at -332.4 and 333.0 mV
-(Table 23). Either the imbalance moves them beyond 400 mV or they no longer
-flip, which points to the pole of the lean form (architecture, section 4.2)
-and is left to the next issue.
+about 10% of sampling error. The same benches at commit 128390c, before the
+straps and the second fit, gave f0 9.810 mV and c0 18.257 mV, which shows how
+loosely 50 seeds pin a sigma. c0 and c2 now reach their range at 10.33 and
+9.07 fF, where the compact tile found no trim load. Their sigma of 18.6 to
+23.1 mV is still about three times that of c1, which the next issue
+addresses.
+The largest code step at ff_hot was not measured on c0 and c2. The bench
+searches the step corner in the window that it uses at ss_cold, 150 mV either
+side of the threshold given, and the coarse thresholds move by about 150 mV
+from ss_cold to ff_hot (Table 23), so the runs of Table 29 ended there. Runs
+centred on -250 and 250 mV at commit 128390c ended at ff_hot too. The bench
+measures the step on copies with 4 fF more on one node than on the other
+(``DELTA_FF``), and the c0 copy kept OUTP high over the whole window from
+-400.5 to -100.5 mV, the c2 copy low from 99.5 to 399.5 mV. Either the
+imbalance moves them beyond 400 mV or they no longer flip, which points to
+the pole of the lean form (architecture, section 4.2) and is left to the next
+issue.
 
 8.4 Targets of every core
 -------------------------
@@ -950,32 +981,34 @@ core area from section 8.1.
                                      (ns)
    ======  ===========  ===========  ===========  ===========  ====================
    target  15           175          1.25         0.2          \
-   c0      27.21        417.9        1.372        0.211        wiring, area, delay
+   c0      28.06        429.1        1.394        0.190        wiring, area, delay,
+                                                               margin
    c1, f3  18.46        273.9        1.217        0.361        wiring, energy
-   c2      27.20        421.2        1.341        0.205        wiring, area, delay
-   f0      23.15        348.2        1.366        0.217        all but margin
-   f1      22.64        319.2        1.313        0.269        all but margin
-   f2      23.65        309.0        1.294        0.288        all but margin
-   f4      23.74        305.0        1.279        0.302        all but margin
-   f5      22.64        318.1        1.308        0.271        all but margin
-   f6      23.12        332.3        1.316        0.263        all but margin
+   c2      28.05        419.4        1.340        0.207        wiring, area, delay
+   f0      23.67        343.2        1.352        0.231        all but margin
+   f1      23.21        319.9        1.316        0.266        all but margin
+   f2      24.48        309.6        1.298        0.284        all but margin
+   f4      24.60        305.5        1.283        0.299        all but margin
+   f5      23.20        318.5        1.311        0.268        all but margin
+   f6      23.66        333.4        1.320        0.260        all but margin
    ======  ===========  ===========  ===========  ===========  ====================
 
-Every core decides before CLK falls with 0.2 ns to spare at the six trim
-corners, each least at ss_cold. The energy of c0 and c2 is reported and not
+Every core but c0 decides before CLK falls with 0.2 ns to spare at the six
+trim corners, each least at ss_cold. c0 decides 0.190 ns before the fall at
+its stand-in of 10.33 fF. The energy of c0 and c2 is reported and not
 judged, because their form is the next issue. The mean energy of the ten
-cores at ff_hot is 331.9 fJ, against the plan's core budget of 160 fJ. The
-delay of the cores with Mu grows with their trim stand-in, by about 39 ps per
-fF from c1 at 3.58 fF to f0 at 9.97 fF, so every core with Mu misses the
-1.25 ns target at ss_cold.
+cores at ff_hot is 332.6 fJ, against the plan's core budget of 160 fJ. The
+delay of the fine cores grows with their trim stand-in, from 1.217 ns for c1
+at 3.58 fF to 1.283 ns for f4 at 5.18 fF and 1.352 ns for f0 at 9.25 fF, so
+every core with Mu misses the 1.25 ns target at ss_cold.
 
 8.5 Kickback
 ------------
 
 The sampling network of design review T3 (40 fF and 1 kOhm on each input,
 left floating while the core decides) moves the threshold of the extracted
-c2 from 252.21 to 190.54 mV at tt (-61.67 mV) and that of f6 from 82.04 to
-58.02 mV (-24.02 mV), each at its own trim stand-in
+c2 from 251.33 to 189.22 mV at tt (-62.11 mV) and that of f6 from 82.19 to
+58.02 mV (-24.17 mV), each at its own trim stand-in
 (``benches.core.kickback``), against +0.15 mV for c1 (section 7.7). Mu couples
 each fall of its node into its gates, three fingers on one input and one on
 the other, so a core with Mu kicks its inputs unequally, and more with a
@@ -983,12 +1016,14 @@ larger Mu.
 
 Cores that share one network add their kicks. If the kicks added without
 cancelling, a coarse core would move by up to three times c2's figure
-(185 mV) and a fine core by up to seven times f6's (168 mV). The bank's
+(186 mV) and a fine core by up to seven times f6's (169 mV). The bank's
 cores come in mirror pairs (c0 and c2, f0 and f6, f1 and f5, f2 and f4),
 both integration nodes fall in every cycle, and the Mu of each pair kicks the
-opposite input, so to first order the pairs cancel on the differential
-input and each core moves by about its own figure. Neither estimate was
-simulated. The bank bench must hold the shared networks.
+opposite input. To first order the charge of each pair then cancels on the
+differential input, which would leave every core nearer c1's figure than its
+own, but the two cores of a pair see different inputs and fall at different
+times, and how far that spoils the cancellation is not known. Neither
+estimate was simulated. The bank bench must hold the shared networks.
 
 8.6 Figures held by signoff
 ---------------------------
@@ -998,11 +1033,12 @@ core with the largest stand-in, are measured in signoff by
 ``benches.core.held``, which runs the search and the measurement of section
 8.4 on signoff's own extraction. Four stretch rows of the configuration make
 signoff run it at its two corners, and four goals hold the figures at the
-values reached (273.9 fJ and 1.217 ns for c1, 348.2 fJ and 1.366 ns for f0),
+values reached (273.9 fJ and 1.217 ns for c1, 343.2 fJ and 1.352 ns for f0),
 so that a change that loses them fails signoff. A run of ``signoff run
 signoff/cmpbank.toml --only pex,spec,goals`` printed the same four figures as
-Table 26 and passed its 14 goals in 43 s on eight cores. The wiring goals are
-held within 2 fF of the figures reached by each core.
+Table 26 and passed its 14 goals in 45 s on eight cores, at commit 875cbc2
+with the stand-ins and goals of the commit that follows it. The wiring goals
+are held within 2 fF of the figures reached by each core.
 
 8.7 Attempts
 ------------
@@ -1019,24 +1055,25 @@ extracted and measured at its own stand-in). Table 27 gives the figures.
                               ff_hot (fJ)  ss_cold      margin (ns)
                                            (ns)
    ============  ===========  ===========  ===========  ===========
-   f0_block      23.15        348.2        1.366        0.217
-   f0_t20        23.20        355.7        1.332        0.257
-   f0_t25        23.23        362.9        1.317        0.278
-   f0_t20_l84    23.23        359.0        1.323        0.264
-   f6_t20        23.18        340.0        1.285        0.299
-   f4_t20        23.79        312.3        1.255        0.332
+   f0_block      23.67        343.2        1.352        0.231
+   f0_t20        23.72        350.7        1.320        0.269
+   f0_t25        23.75        358.0        1.306        0.290
+   f0_t20_l84    23.76        354.1        1.310        0.277
+   f6_t20        23.71        341.0        1.289        0.295
+   f4_t20        24.64        312.8        1.259        0.328
    ============  ===========  ===========  ===========  ===========
 
-A tail of 2.5 um takes 49 ps from f0 for 14.7 fJ, and the latch at 0.84 um
-takes 9 ps more from the tail of 2.0 um for 3.3 fJ. Even f4, with the least stand-in of the
-cores with Mu, stays 5 ps over the target with the stronger tail. The delay
+A tail of 2.5 um takes 46 ps from f0 for 14.8 fJ, and the latch at 0.84 um
+takes 10 ps more from the tail of 2.0 um for 3.4 fJ. Even f4, with the least
+stand-in of the cores with Mu, stays 9 ps over the target with the stronger
+tail. The delay
 that the stand-in costs comes from the range, whose corner departure, four
 sigma and headroom no core size removes, so the block table is kept and the
 miss is listed.
 
-The wiring that Mu adds was attacked on f0 and f6 with three layout variants,
-drawn, checked and extracted beside the project by a short script that is not
-kept. Carrying the input risers on met3 gave 23.43 and 23.40 fF, because
+The wiring that Mu adds was attacked on f0 and f6 with three layout variants
+of commit 128390c, before the straps, drawn, checked and extracted in a copy
+of the project by hand edits that are not kept. Carrying the input risers on met3 gave 23.43 and 23.40 fF, because
 met3's own ground capacitance outweighs what it saves towards CLK. Putting the
 cross finger at the inner end of Mu (AAAB in place of AABA) shortened the
 met1 line across the centre and gave 22.91 and 22.89 fF, 0.24 fF less, and was
@@ -1057,22 +1094,22 @@ figure. Each stays on the pending list of signoff, and none was eased.
    Target              Limit       Best figure           Attempts
    ==================  ==========  ====================  ===================================
    Switching wiring    15 fF       18.46 fF (c1, f3),    three floorplan variants of c1
-                                   22.64 fF with Mu      (section 7.7), three Mu-site
+                                   23.20 fF with Mu      (section 7.7), three Mu-site
                                                          variants (section 8.7)
    Energy at ff_hot    175 fJ      273.9 fJ (c1, f3),    four sizing rounds and the NAND
-                                   305.0 fJ with Mu      latch on c1 (section 7.7)
-   Delay at ss_cold    1.25 ns     1.217 ns (c1, f3),    round 9 on f0, f4 and f6
-                                   1.255 ns (f4, tail    (section 8.7)
-                                   2.0 um), 1.279 ns
+                                   305.5 fJ with Mu      latch on c1 (section 7.7)
+   Delay at ss_cold    1.25 ns     1.259 ns (f4, tail    round 9 on f0, f4 and f6
+                                   2.0 um), 1.283 ns     (section 8.7)
                                    with the block table
-   Core area           150 um2     144.7 um2 (c1, f3),   none beyond the Mu strip
-                                   150.7 um2 with Mu
+   Decision margin     0.2 ns      0.190 ns (c0)         none, c0's form is the next issue
+   Core area           150 um2     150.7 um2 with Mu     none beyond the Mu strip
    ==================  ==========  ====================  ===================================
 
-The cores with Mu at the block table miss wiring, delay and area, and the
-fine ones energy too. The decision margin is met by every core. The area of
+c1 and f3 meet the delay, margin and area targets and miss wiring and
+energy. The cores with Mu at the block table miss wiring, delay and area, the
+fine ones energy too, and c0 the decision margin at its stand-in. The area of
 f2 and f4 (173.2 and 177.8 um2) comes from Mu fingers of 0.71 and 0.745 um,
-and that of c0 and c2 (222.8 and 222.6 um2) from eight fingers of 1.5 um. No
+and that of c0 and c2 (222.7 and 222.6 um2) from eight fingers of 1.5 um. No
 other Mu layout was tried for area.
 
 8.9 Commands
@@ -1080,19 +1117,19 @@ other Mu layout was tried for area.
 
 The commands behind the figures of this section are listed in Table 29. They
 were run from the root of the repository with ``PYTHONPATH=.``. The fit ran
-on the working tree that became commit 128390c (its CSV names faadf0a-dirty),
-and the other runs on the extraction of 128390c, with the trim stand-ins of
-Table 25 for the targets, the round and the kickback.
+on the working tree that became commit 875cbc2 (its CSV names
+0a8df10-dirty), and the other runs on the extraction of 875cbc2, with the
+trim stand-ins of Table 25 for the targets, the round and the kickback.
 
 .. table:: Table 29. Commands behind the figures of the ten cores
 
    ============  ===============================================================
    Figures       Command
    ============  ===============================================================
-   Table 22      ``python3 -m benches.threshold.fitdata --extracted --jobs 7``
+   Table 22      ``python3 -m benches.threshold.fitdata --extracted --jobs 6``
                  and ``python3 -m oriel.sizing.fit``
    Table 26      ``python3 -m benches.core.stacked_targets build/extracted
-                 --jobs 7``, which also gave Table 21 and the searched rows of
+                 --jobs 5``, which also gave Table 21 and the searched rows of
                  Table 23
    Table 24      ``python3 -m pytest -q -s tests/test_threshold_search.py -k
                  matches_equation``
@@ -1100,15 +1137,16 @@ Table 25 for the targets, the round and the kickback.
                  build/extracted/cmp_f6.spice:84.375 --trim 3.4 --seeds
                  tests/cases/offset_seeds.txt --jobs 2`` and the same for the
                  pairs c0 and c2, f1 and f5, f2 and f4; ``python3 -m
-                 benches.core.trim build/extracted/cmp_f6.spice:55.51
-                 --extracted --range 77.37 --start 7.5`` and the same for each
-                 core at its threshold at ss_cold from the equation and its
-                 range (the first f6 run, from 6 fF, stopped on a step at
-                 29.4 mV that the core did not resolve at ss_cold, and the
-                 c0 and c2 runs stopped on the step at ff_hot)
+                 benches.core.trim build/extracted/cmp_f6.spice:55.58
+                 --extracted --range 77.57`` and the same for each core at its
+                 threshold at ss_cold from the equation and its range, c2 with
+                 ``--start 9`` and c0 with ``--start 10.15`` (a first c0 run
+                 from 9 fF stopped on a step at -236.4 mV that the core did
+                 not resolve at ss_cold, and the c0 and c2 runs stopped on
+                 the step at ff_hot after their loads had converged)
    section 8.5   ``python3 -m benches.core.kickback build/extracted/cmp_c2.spice:250
-                 --corner tt --trim 9.33 --trim-only --jobs 1`` and the same
-                 for f6 at 84.375 mV with ``--trim 7.93``
+                 --corner tt --trim 9.07 --trim-only --jobs 1`` and the same
+                 for f6 at 84.375 mV with ``--trim 7.99``
    section 8.6   ``signoff run signoff/cmpbank.toml --only pex,spec,goals``
    Table 27      ``python3 -m benches.core.extracted_sweep round9 --jobs 3``
    ============  ===============================================================

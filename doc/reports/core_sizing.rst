@@ -623,3 +623,14 @@ benches.core.extracted_sweep round5 round6 round7 round8 --jobs 5`` and
 ``python3 -m benches.core.offset NETLIST:0 --trim 3.4 --seeds
 tests/cases/offset_seeds.txt --jobs 3`` on the extraction of each variant in
 its run folder.
+
+11 Cores with Mu
+================
+
+The block table of section 10.3 serves every core. Round 9
+(``benches.core.extracted_sweep round9``) draws f0, f4 and f6 with their Mu,
+extracts each and measures it at its own trim stand-in, with a tail of 2.0 or
+2.5 um and a latch of 0.84 um against the delay that the larger stand-ins
+cost. Its figures and the reason the block table was kept are given in
+*Comparator Core Characterisation*, section 8.7. Mu's own sizes come from the
+threshold equation of that report's section 8.2.
