@@ -174,3 +174,14 @@ def test_cycle_decided_twice_fails():
     log = decide_log((0.30, 0.20)) + "\nDECIDE 2 1e-09 3e-09"
     with pytest.raises(sweep.SweepError, match="twice"):
         sweep.least_margin(log, 3, "core")
+
+
+def test_variant_of_an_unknown_core_fails_on_its_point(tmp_path):
+    point = sweep.measure("f9_block", {**sweep.BLOCK, "core": "f9"}, tmp_path)
+    assert "no comparator 'f9'" in point.failure
+
+
+def test_variants_with_mu_draw_their_core(tmp_path):
+    for name, overrides in sweep.ROUNDS["round9"].items():
+        sizes = sweep.sizes_of(overrides)
+        assert "core" not in sizes and sizes["input"] == sweep.BLOCK["input"]

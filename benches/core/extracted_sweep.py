@@ -244,7 +244,10 @@ def measure(name, overrides, run_dir, trim_ff=TRIM_FF, corners=(ENERGY_CORNER, D
     try:
         unbalance, design = None, 0.0
         if "core" in overrides:
-            design = {n: v for n, _, v in cmpbank.THRESHOLDS}[overrides["core"]]
+            table = {n: v for n, _, v in cmpbank.THRESHOLDS}
+            if overrides["core"] not in table:
+                raise SweepError(f"no comparator {overrides['core']!r} in the threshold table")
+            design = table[overrides["core"]]
             unbalance = core.Unbalance(*equation.size_unbalance(design, *sizes["input"]))
             trim_ff = loads.trim_ff(overrides["core"])
         placement = build.stacked_core(cell, sizes, latch, unbalance)
