@@ -153,11 +153,17 @@ def test_mu_and_dummy_strips_are_mirror_images(side):
     assert boxes[0].x0 == -boxes[1].x1 and boxes[0].x1 == -boxes[1].x0
 
 
-def test_own_heads_and_cross_heads_sit_on_their_own_levels():
+def test_four_fingers_put_the_cross_finger_at_the_inner_end_on_level_0():
     mu, _ = mu_core("p").rows["mu"]
-    levels = {(g.net, g.level) for g in mu.gates}
-    assert levels == {("INP", 0), ("INN", 1)}
-    assert [g.net for g in mu.gates] == ["INP", "INP", "INN", "INP"]
+    assert [(g.net, g.level) for g in mu.gates] == [("INP", 0), ("INP", 0), ("INP", 0), ("INN", 0)]
+    _, mu = mu_core("n").rows["mu"]
+    assert [(g.net, g.level) for g in mu.gates] == [("INN", 0), ("INN", 0), ("INN", 0), ("INP", 0)]
+
+
+def test_eight_fingers_put_cross_heads_on_their_own_level():
+    mu, _ = mu_core("p", 8, 1500).rows["mu"]
+    assert {(g.net, g.level) for g in mu.gates} == {("INP", 0), ("INN", 1)}
+    assert [g.net for g in mu.gates] == ["INP", "INP", "INN", "INP", "INP", "INN", "INP", "INP"]
 
 
 @pytest.mark.parametrize("side", ["p", "n"])

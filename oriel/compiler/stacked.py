@@ -208,20 +208,26 @@ class StackedCore(Placement):
         """Mu's strip and its dummy's, the xp one first.
 
         Mu takes three fingers in four on its own side's input and one on the
-        other. The other input's finger is the third of the first group of
-        four from the strip's outer end (AABA), and the second group is that
-        group's mirror image (ABAA). Own heads sit on level 0 and the other
-        input's on level 1, so that each level joins one net. Both strips
-        start and end on tail, and the dummy's regions take Mu's lengths, so
-        that the two nodes carry mirror images.
+        other. Four fingers put the other input's finger at the strip's inner
+        end (AAAB), so that every head sits on level 0 and the other input
+        leaves the strip towards the centre. More fingers put it third in the
+        first group of four from the outer end and mirror the second group
+        (AABA ABAA), with the other input's heads on level 1 above the own
+        heads' li1 line. Both strips start and end on tail, and the dummy's
+        regions take Mu's lengths, so that the two nodes carry mirror images.
         """
         u = self.unbalance
         node, other = self.mu_nodes()
         own, cross = ("MUA", "INP"), ("MUB", "INN")
         if node == "xn":
             own, cross = cross, own
-        pattern = [cross if i % 4 == (2 if i // 4 % 2 == 0 else 1) else own for i in range(u.fingers)]
-        gates = [Gate(device, net, u.w, u.l, "top", 1 if (device, net) == cross else 0) for device, net in pattern]
+        if u.fingers == 4:
+            pattern = [own, own, own, cross]
+            gates = [Gate(device, net, u.w, u.l, "top") for device, net in pattern]
+        else:
+            pattern = [cross if i % 4 == (2 if i // 4 % 2 == 0 else 1) else own for i in range(u.fingers)]
+            gates = [Gate(device, net, u.w, u.l, "top", 1 if (device, net) == cross else 0)
+                     for device, net in pattern]
         dummy = [Gate("MUD", "VSS", u.w, u.dummy_l, "top") for _ in pattern]
         nets = ["tail" if i % 2 == 0 else node for i in range(u.fingers + 1)]
         mu = Strip(NFET, nets, gates)
