@@ -1194,7 +1194,7 @@ commits were not reviewed.
      - ``benches.core.loads`` and *Comparator Core Characterisation*,
        section 8.3.
      - Fixed. Every stand-in was restated from a 50-seed sigma and the trim
-       bench (5.18 to 10.33 fF).
+       bench (4.96 to 10.33 fF).
    * - R10-2
      - The 420 nm floor puts f1 and f5 beside the fit point where the fit
        misses most (9.3 mV at ff_hot), and short narrow fingers spread most
@@ -1223,10 +1223,10 @@ commits were not reviewed.
      - Strap the tail line on met1, and check the fit on RC extractions.
      - A short script that is not kept, which searched the C and RC
        extractions of c0, f0 and c1 at tt and ff_hot.
-     - In part. The tail line and the VSS ends are strapped on met1. At
-       875cbc2 c0 still moves +30.9 mV at tt and +42.2 mV at ff_hot, f0
-       +3.4 and +5.0 mV, and c1 +0.15 and +0.32 mV. The fit and the benches
-       stay capacitance-only.
+     - In part. The tail line and the VSS ends are strapped on met1. c0
+       still moves +30.9 mV at tt and +42.2 mV at ff_hot, f0 +2.9 and
+       +4.7 mV at b6086aa, and c1 +0.15 and +0.32 mV. The fit and the
+       benches stay capacitance-only.
    * - R10-5
      - On the 40 fF and 1 kOhm sampling network c2 moves by -60.5 mV and f0
        by +24.9 mV, against 0.15 mV for c1, and no range carries it.
@@ -1241,8 +1241,9 @@ commits were not reviewed.
      - Raise the inputs beside a VSS track and give the dummy's node a
        matching crossing.
      - *Comparator Core Characterisation*, section 8.7.
-     - Open. Risers on met3 gave more wiring, and no matching crossing was
-       drawn.
+     - Open. Risers on met3 gave more wiring. With four fingers the
+       crossing now leaves from the strip's inner end, and no matching
+       crossing was drawn on the dummy's node.
    * - R10-7
      - The wiring goals still allowed 60 to 70 fF, and no energy or delay
        figure was held.
@@ -1267,7 +1268,9 @@ commits were not reviewed.
      - Judge area on the frame, and fit the weak Mu of f2 and f4 within
        f0's width.
      - *Comparator Core Characterisation*, section 8.8.
-     - Open. Both areas are given, and f2 and f4 keep their long Mu.
+     - Open. With one head level f0, f1, f5 and f6 meet 150 um2 on their
+       own box and the fine frame is 176.4 um2. f2 and f4 keep their long
+       Mu (167.1 and 172.2 um2).
    * - R10-10
      - The core sat at the left of a wider frame, so the xn trim site lay
        up to 3.53 um further from its node than the xp site.

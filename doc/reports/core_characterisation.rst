@@ -752,9 +752,9 @@ The cores with a threshold carry Mu and its dummy in strips of their own
 above the integration row, one strip on each side of the centre. Mu sits on
 the node of its side (xp for the negative thresholds, xn for the positive
 ones) and takes three fingers in four on its own side's input and one on the
-other input. The other input's finger is the third from the strip's outer
-end (AABA), and a second group of four is the first one's mirror image
-(ABAA). The dummy has
+other input. With four fingers the other input's finger sits at the strip's
+inner end (AAAB). With eight the other input's fingers are the third from the
+outer end and its mirror image in the second group (AABA ABAA). The dummy has
 Mu's size and finger count, its gate at VSS and its drain on the other node,
 and its strip takes Mu's region lengths, so that the two strips are mirror
 images. Both strips begin and end on tail. Their tail regions join the tail
@@ -764,20 +764,23 @@ because the tail switch and these lines carry Mu's current as well. Their
 drains join the met2 riser of their node on met1. The heads of
 Mu's own fingers sit on level 0 and are joined on li1 to a met2 riser of the
 own input, which rises from the input device's head midway between the CLK
-riser and the node riser of that side. The heads of the other fingers sit on
-level 1, and a met1 line crosses the centre to the riser of the other input.
+riser and the node riser of that side. A met1 line takes the heads of the
+other fingers across the centre to the riser of the other input. With four
+fingers that head sits on level 0 beside the own heads, and with eight the
+other input's heads sit on level 1, above the own heads' li1 line.
 The 0 mV cores c1 and f3 keep the layout of section 7, with a dummy bridged
 over each input device. The tile frame is taken over each group, so the
 coarse cores share the frame of c0 and c2 (12.62 by 17.65 um, 222.7 um2) and
-the fine cores the width of f4 and the height of f0 (10.74 by 16.95 um,
-182.0 um2). Each core sits in the middle of its frame, with its two trim
+the fine cores the width of f4 and the height of f0 (10.82 by 16.305 um,
+176.4 um2). Each core sits in the middle of its frame, with its two trim
 sites against it.
 
 Every figure of this section was made on 2026-12-20 (UTC) on an 8-core
 machine, from the root of the repository with ``PYTHONPATH=.``, on the layout
-of commit 875cbc2 built by ``make build`` and extracted by ``signoff extract
+of commit b6086aa built by ``make build`` and extracted by ``signoff extract
 signoff/cmpbank.toml`` into ``build/extracted``, with 5 fF on each output,
-unless it names an earlier commit.
+unless it names an earlier commit. c0 and c2 did not change from 875cbc2 to
+b6086aa, and their offset and trim figures were made at 875cbc2.
 The commands are listed in Table 29. c1 and f3 are the cores of section 7,
 whose layout did not change.
 
@@ -799,21 +802,22 @@ less the part between VDD and VSS, as in section 7.1).
    c0      p, 8 x 1.515/0.35     222.7           28.06
    c1, f3  none                  144.7           18.46
    c2      n, 8 x 1.50/0.35      222.6           28.05
-   f0      p, 4 x 0.815/0.35     154.1           23.67
-   f1      p, 4 x 0.455/0.35     150.8           23.21
-   f2      p, 4 x 0.42/0.71      173.2           24.48
-   f4      n, 4 x 0.42/0.745     177.8           24.60
-   f5      n, 4 x 0.44/0.35      150.7           23.20
-   f6      n, 4 x 0.795/0.35     153.9           23.66
+   f0      p, 4 x 0.81/0.35      148.2           23.10
+   f1      p, 4 x 0.45/0.35      144.9           22.65
+   f2      p, 4 x 0.42/0.715     167.1           23.98
+   f4      n, 4 x 0.42/0.755     172.2           24.11
+   f5      n, 4 x 0.44/0.35      144.8           22.64
+   f6      n, 4 x 0.79/0.35      148.0           23.09
    ======  ====================  ==============  =================
 
-Mu adds 4.7 to 6.1 fF of wiring to a fine core and 9.6 fF to a coarse one.
+Mu adds 4.2 to 5.7 fF of wiring to a fine core and 9.6 fF to a coarse one.
 Most of it lies on the inputs, whose risers to Mu's heads run beside the CLK
 and node risers. At commit 128390c, before the met1 straps, INP of f6 carried
 2.78 fF against 0.73 fF in c1, 0.59 fF of it to CLK and 0.53 fF to xp, the
 nodes xp and xn gained 0.8 fF each and tail 1.2 fF, and f6 took 23.12 fF in
-all. The straps add 0.5 to 0.9 fF to a fine core and 0.85 fF to a coarse
-one. Every core passes DRC, LVS and the guard-ring check.
+all. The met1 straps added 0.5 to 0.9 fF to a fine core and 0.85 fF to a
+coarse one, and the single head level of section 8.7 took about 0.5 fF off
+every fine core again. Every core passes DRC, LVS and the guard-ring check.
 
 8.2 Threshold fit
 -----------------
@@ -821,7 +825,7 @@ one. Every core passes DRC, LVS and the guard-ring check.
 The threshold equation was fitted again on extracted cores in the stacked
 floorplan (``benches.threshold.fitdata --extracted``), 13 Mu sizes on each
 side and 156 searches over the six trim corners, with 5 fF of trim load on
-each node. The searches took 20.5 s of CPU each. The fit is summarised in
+each node. The searches took 23.5 s of CPU each. The fit is summarised in
 Table 22. The two sides are drawn as mirror images, and the searches of one
 size on the two sides agree within 1.4 mV at tt with four fingers and within
 4.6 mV with eight.
@@ -831,9 +835,9 @@ size on the two sides agree within 1.4 mV at tt with four fingers and within
    =============  ===================  =====================
    Side, fingers  Range at tt (mV)     Largest residual (mV)
    =============  ===================  =====================
-   p, 4           20.3 to 94.4         9.3
+   p, 4           20.4 to 94.6         9.4
    p, 8           161.7 to 278.5       2.2
-   n, 4           21.4 to 95.7         9.2
+   n, 4           21.7 to 95.9         9.2
    n, 8           163.6 to 283.0       2.5
    =============  ===================  =====================
 
@@ -853,25 +857,25 @@ each extracted core finds there with its own trim stand-in (section 8.3).
    c1      searched   0.57       0.57       0.57       0.57       0.38       0.77
    c2      equation   249.7      181.8      262.2      330.2      217.3      282.3
    \       searched   251.36     183.19     264.83     332.02     218.35     284.75
-   f0      equation   -84.3      -55.4      -84.2      -118.5     -65.4      -104.0
-   \       searched   -82.24     -56.07     -84.58     -113.29    -65.64     -99.62
-   f1      equation   -56.3      -35.7      -52.7      -80.9      -41.0      -72.3
-   \       searched   -59.97     -36.34     -54.50     -88.68     -42.20     -79.11
-   f2      equation   -28.2      -19.8      -25.4      -38.8      -21.7      -34.8
-   \       searched   -28.53     -20.91     -26.96     -38.10     -22.47     -34.58
-   f4      equation   28.1       20.1       25.7       38.4       21.8       34.5
-   \       searched   28.50      21.08      27.14      37.68      22.64      34.17
-   f5      equation   56.1       36.0       52.8       80.2       41.0       72.0
-   \       searched   59.75      36.12      54.09      88.66      41.79      79.29
-   f6      equation   84.5       55.6       84.4       118.7      65.4       104.6
-   \       searched   82.21      56.04      84.36      113.07     65.42      99.79
+   f0      equation   -84.3      -55.4      -84.1      -118.6     -65.5      -104.2
+   \       searched   -82.24     -56.07     -84.00     -112.90    -65.44     -99.62
+   f1      equation   -56.1      -35.7      -52.5      -80.5      -40.9      -72.1
+   \       searched   -59.97     -36.14     -54.11     -88.68     -42.00     -78.92
+   f2      equation   -28.2      -19.8      -25.4      -38.8      -21.7      -34.7
+   \       searched   -28.72     -20.91     -26.96     -38.10     -22.67     -34.58
+   f4      equation   28.1       20.1       25.6       38.2       21.8       34.2
+   \       searched   28.31      21.08      26.94      37.29      22.64      33.78
+   f5      equation   56.4       36.2       53.0       80.6       41.2       72.4
+   \       searched   60.14      36.32      54.48      89.05      41.98      79.68
+   f6      equation   84.5       55.6       84.3       118.7      65.3       104.8
+   \       searched   82.41      56.24      84.56      113.27     65.42      100.18
    ======  =========  =========  =========  =========  =========  =========  =========
 
 The searched values carry each core's own trim stand-in in place of the fit's
 5 fF. f1 and f5 lie up to 8.5 mV from the equation at ff_hot, next to the fit
 point where its residual is largest. The lean form spreads
 more over the corners than it did on the compact tile. f0 reaches -55.4 mV at
-ss_cold and -118.5 mV at ff_hot, against -62.0 and -100.6 mV on the compact
+ss_cold and -118.6 mV at ff_hot, against -62.0 and -100.6 mV on the compact
 f0 (*Threshold Form Study*). The stacked pair has half the W/L of the compact
 one (3.5/0.35 against 6/0.3 um), and a threshold set by a ratio of currents
 scales with the pair's overdrive (architecture, section 4.2). The overdrive
@@ -896,14 +900,14 @@ NAND latch's load allowances in place of the extracted wiring, also passes.
    ======  ==========  ===============  ==================
    c0      -249.56     -248.25          -238.46
    c2      249.70      248.45           235.68
-   f1      -56.29      -59.72           not run
-   f5      56.05       59.58            58.25
+   f1      -56.10      -59.53           not run
+   f5      56.43       59.97            58.25
    ======  ==========  ===============  ==================
 
 The fit and every bench of this section use the capacitance-only extraction
 of signoff. A Magic RC extraction (signoff's parasitics setting ``rc``, in a
 configuration of its own) moves the thresholds of c0, f0 and c1 by +30.9,
-+3.4 and +0.15 mV at tt and by +42.2, +5.0 and +0.32 mV at ff_hot, searched
++2.9 and +0.15 mV at tt and by +42.2, +4.7 and +0.32 mV at ff_hot, searched
 with the fit's 5 fF of trim load by a short script that is not kept. The met1
 straps of the tail line and of the VSS ends cut c0's shift at tt from the
 +53.3 mV that the review measured before them (design review R10-4). The
@@ -933,21 +937,21 @@ figures. c1 and f3 keep the figures of section 7.6.
    c0      23.075       -0.794      79.4         0           179.7       10.33       see text
    c1, f3  6.790        1.107       0.67         0           35.8        3.58        0.93
    c2      18.589       3.873       80.2         0           162.5       9.07        see text
-   f0      8.704        1.034       34.1         9.40        86.3        9.25        2.32
-   f1      8.936        -1.711      24.6         6.27        74.6        7.64        2.04
-   f2      8.664        -0.038      10.7         3.13        56.5        5.82        1.47
-   f4      7.355        0.053       10.3         3.13        50.8        5.18        1.31
-   f5      8.853        -0.981      23.9         6.27        73.6        7.49        2.00
-   f6      6.469        0.079       34.3         9.40        77.6        7.99        2.09
+   f0      8.555        -0.322      34.2         9.40        85.8        9.06        2.30
+   f1      8.888        1.887       24.2         6.27        74.1        7.51        2.02
+   f2      9.048        0.776       10.7         3.13        58.0        5.95        1.51
+   f4      6.882        -0.144      10.1         3.13        48.7        4.96        1.26
+   f5      8.976        0.311       24.4         6.27        74.5        7.60        2.03
+   f6      9.300        -1.564      34.3         9.40        88.9        9.57        2.40
    ======  ===========  ==========  ===========  ==========  ==========  ==========  ===========
 
-The fine cores need 51 to 86 mV of range, against 36 mV for c1, because the
+The fine cores need 49 to 89 mV of range, against 36 mV for c1, because the
 lean form spreads over the corners (section 8.2) and Mu adds to the offset.
-The spread of sigma between mirror cores (6.5 mV for f6 against 8.7 mV for
-f0) is larger than 50 seeds can resolve, since the sigma of one core carries
-about 10% of sampling error. The same benches at commit 128390c, before the
-straps and the second fit, gave f0 9.810 mV and c0 18.257 mV, which shows how
-loosely 50 seeds pin a sigma. c0 and c2 now reach their range at 10.33 and
+The sigma of one core carries about 10% of sampling error over 50 seeds, and
+the layouts of the three commits gave quite different figures for the same
+core with Mu sizes within 10 nm of each other: f0 9.810, 8.704 and
+8.555 mV, f6 6.457, 6.469 and 9.300 mV, and c0 18.257 and 23.075 mV, at
+128390c, 875cbc2 and b6086aa. This shows how loosely 50 seeds pin a sigma. c0 and c2 now reach their range at 10.33 and
 9.07 fF, where the compact tile found no trim load. Their sigma of 18.6 to
 23.1 mV is still about three times that of c1, which the next issue
 addresses.
@@ -985,21 +989,21 @@ core area from section 8.1.
                                                                margin
    c1, f3  18.46        273.9        1.217        0.361        wiring, energy
    c2      28.05        419.4        1.340        0.207        wiring, area, delay
-   f0      23.67        343.2        1.352        0.231        all but margin
-   f1      23.21        319.9        1.316        0.266        all but margin
-   f2      24.48        309.6        1.298        0.284        all but margin
-   f4      24.60        305.5        1.283        0.299        all but margin
-   f5      23.20        318.5        1.311        0.268        all but margin
-   f6      23.66        333.4        1.320        0.260        all but margin
+   f0      23.10        340.0        1.339        0.242        wiring, energy, delay
+   f1      22.65        317.3        1.305        0.276        wiring, energy, delay
+   f2      23.98        309.2        1.294        0.287        all but margin
+   f4      24.11        302.6        1.270        0.311        all but margin
+   f5      22.64        317.8        1.306        0.272        wiring, energy, delay
+   f6      23.09        343.5        1.348        0.230        wiring, energy, delay
    ======  ===========  ===========  ===========  ===========  ====================
 
 Every core but c0 decides before CLK falls with 0.2 ns to spare at the six
 trim corners, each least at ss_cold. c0 decides 0.190 ns before the fall at
 its stand-in of 10.33 fF. The energy of c0 and c2 is reported and not
 judged, because their form is the next issue. The mean energy of the ten
-cores at ff_hot is 332.6 fJ, against the plan's core budget of 160 fJ. The
+cores at ff_hot is 332.7 fJ, against the plan's core budget of 160 fJ. The
 delay of the fine cores grows with their trim stand-in, from 1.217 ns for c1
-at 3.58 fF to 1.283 ns for f4 at 5.18 fF and 1.352 ns for f0 at 9.25 fF, so
+at 3.58 fF to 1.270 ns for f4 at 4.96 fF and 1.348 ns for f6 at 9.57 fF, so
 every core with Mu misses the 1.25 ns target at ss_cold.
 
 8.5 Kickback
@@ -1007,8 +1011,8 @@ every core with Mu misses the 1.25 ns target at ss_cold.
 
 The sampling network of design review T3 (40 fF and 1 kOhm on each input,
 left floating while the core decides) moves the threshold of the extracted
-c2 from 251.33 to 189.22 mV at tt (-62.11 mV) and that of f6 from 82.19 to
-58.02 mV (-24.17 mV), each at its own trim stand-in
+c2 from 251.33 to 189.22 mV at tt (-62.11 mV, at 875cbc2) and that of f6
+from 82.34 to 59.92 mV (-22.41 mV), each at its own trim stand-in
 (``benches.core.kickback``), against +0.15 mV for c1 (section 7.7). Mu couples
 each fall of its node into its gates, three fingers on one input and one on
 the other, so a core with Mu kicks its inputs unequally, and more with a
@@ -1016,7 +1020,7 @@ larger Mu.
 
 Cores that share one network add their kicks. If the kicks added without
 cancelling, a coarse core would move by up to three times c2's figure
-(186 mV) and a fine core by up to seven times f6's (169 mV). The bank's
+(186 mV) and a fine core by up to seven times f6's (157 mV). The bank's
 cores come in mirror pairs (c0 and c2, f0 and f6, f1 and f5, f2 and f4),
 both integration nodes fall in every cycle, and the Mu of each pair kicks the
 opposite input. To first order the charge of each pair then cancels on the
@@ -1028,16 +1032,16 @@ estimate was simulated. The bank bench must hold the shared networks.
 8.6 Figures held by signoff
 ---------------------------
 
-The extracted energy at ff_hot and delay at ss_cold of c1 and f0, the fine
-core with the largest stand-in, are measured in signoff by
+The extracted energy at ff_hot and delay at ss_cold of c1 and of f0, the
+fine core with the largest Mu on the p side, are measured in signoff by
 ``benches.core.held``, which runs the search and the measurement of section
 8.4 on signoff's own extraction. Four stretch rows of the configuration make
 signoff run it at its two corners, and four goals hold the figures at the
-values reached (273.9 fJ and 1.217 ns for c1, 343.2 fJ and 1.352 ns for f0),
+values reached (273.9 fJ and 1.217 ns for c1, 340.0 fJ and 1.339 ns for f0),
 so that a change that loses them fails signoff. A run of ``signoff run
 signoff/cmpbank.toml --only pex,spec,goals`` printed the same four figures as
-Table 26 and passed its 14 goals in 45 s on eight cores, at commit 875cbc2
-with the stand-ins and goals of the commit that follows it. The wiring goals
+Table 26 and passed its 14 goals in 43 s on eight cores, at b6086aa with
+the stand-ins and goals of the commit that follows it. The wiring goals
 are held within 2 fF of the figures reached by each core.
 
 8.7 Attempts
@@ -1055,32 +1059,39 @@ extracted and measured at its own stand-in). Table 27 gives the figures.
                               ff_hot (fJ)  ss_cold      margin (ns)
                                            (ns)
    ============  ===========  ===========  ===========  ===========
-   f0_block      23.67        343.2        1.352        0.231
-   f0_t20        23.72        350.7        1.320        0.269
-   f0_t25        23.75        358.0        1.306        0.290
-   f0_t20_l84    23.76        354.1        1.310        0.277
-   f6_t20        23.71        341.0        1.289        0.295
-   f4_t20        24.64        312.8        1.259        0.328
+   f0_block      23.10        340.0        1.339        0.242
+   f0_t20        23.15        347.6        1.307        0.281
+   f0_t25        23.18        354.8        1.294        0.301
+   f0_t20_l84    23.18        351.0        1.300        0.287
+   f6_t20        23.14        351.1        1.314        0.270
+   f4_t20        24.16        310.0        1.247        0.340
    ============  ===========  ===========  ===========  ===========
 
-A tail of 2.5 um takes 46 ps from f0 for 14.8 fJ, and the latch at 0.84 um
-takes 10 ps more from the tail of 2.0 um for 3.4 fJ. Even f4, with the least
-stand-in of the cores with Mu, stays 9 ps over the target with the stronger
-tail. The delay
-that the stand-in costs comes from the range, whose corner departure, four
-sigma and headroom no core size removes, so the block table is kept and the
-miss is listed.
+A tail of 2.5 um takes 45 ps from f0 for 14.8 fJ, and the latch at 0.84 um
+takes 7 ps more from the tail of 2.0 um for 3.4 fJ. f4, with the least
+stand-in of the cores with Mu, meets the target with a tail of 2.0 um
+(1.247 ns for 7.4 fJ more), and no other variant comes within 40 ps of the
+target. A tail of its own for f4 was not taken in this issue. The bank would
+carry a second device table, and f4's threshold moved by 0.6 mV at ss_cold
+and 1.2 mV at ff_hot, off the equation that is fitted on the block table. It
+is the next step for the delay of f4. For the other cores the delay that the
+stand-in costs comes from the range, whose corner departure, four sigma and
+headroom no core size removes, so the block table is kept and the miss is
+listed.
 
-The wiring that Mu adds was attacked on f0 and f6 with three layout variants
-of commit 128390c, before the straps, drawn, checked and extracted in a copy
-of the project by hand edits that are not kept. Carrying the input risers on met3 gave 23.43 and 23.40 fF, because
-met3's own ground capacitance outweighs what it saves towards CLK. Putting the
-cross finger at the inner end of Mu (AAAB in place of AABA) shortened the
-met1 line across the centre and gave 22.91 and 22.89 fF, 0.24 fF less, and was
-not taken, because it changes Mu's matching pattern and would need the fit
-made again for 1% of the wiring. Raising the input risers over the tail
-column gave 23.27 and 23.25 fF and failed DRC. Every variant misses the
-15 fF target by more than 7 fF.
+The wiring and area that Mu adds were attacked with layout variants of f0 and
+f6. Three variants of commit 128390c, before the straps, were drawn, checked
+and extracted in a copy of the project by hand edits that are not kept.
+Carrying the input risers on met3 gave 23.43 and 23.40 fF against 23.15 and
+23.12 fF, because met3's own ground capacitance outweighs what it saves
+towards CLK. Raising the input risers over the tail column gave 23.27 and
+23.25 fF and failed DRC. Putting the other input's finger at the inner end of
+Mu (AAAB), with its head still on level 1, gave 22.91 and 22.89 fF. On the
+strapped layout of 875cbc2 the same finger at the inner end with its head on
+level 0 removes the second head level. It gave 23.10 and 23.09 fF against
+23.67 and 23.66 fF and cut 5.8 um2 from every fine core, and it was taken in
+commit b6086aa, with the equation fitted again, before the runs of this
+section. Every variant misses the 15 fF target by more than 7 fF.
 
 8.8 Misses
 ----------
@@ -1094,32 +1105,38 @@ figure. Each stays on the pending list of signoff, and none was eased.
    Target              Limit       Best figure           Attempts
    ==================  ==========  ====================  ===================================
    Switching wiring    15 fF       18.46 fF (c1, f3),    three floorplan variants of c1
-                                   23.20 fF with Mu      (section 7.7), three Mu-site
+                                   22.64 fF with Mu      (section 7.7), four Mu-site
                                                          variants (section 8.7)
    Energy at ff_hot    175 fJ      273.9 fJ (c1, f3),    four sizing rounds and the NAND
-                                   305.5 fJ with Mu      latch on c1 (section 7.7)
-   Delay at ss_cold    1.25 ns     1.259 ns (f4, tail    round 9 on f0, f4 and f6
-                                   2.0 um), 1.283 ns     (section 8.7)
-                                   with the block table
+                                   302.6 fJ with Mu      latch on c1 (section 7.7)
+   Delay at ss_cold    1.25 ns     1.270 ns (f4) with    round 9 on f0, f4 and f6
+                                   the block table,      (section 8.7)
+                                   1.247 ns with a tail
+                                   of 2.0 um
    Decision margin     0.2 ns      0.190 ns (c0)         none, c0's form is the next issue
-   Core area           150 um2     150.7 um2 with Mu     none beyond the Mu strip
+   Core area           150 um2     167.1 um2 (f2)        the single head level of
+                                                         section 8.7
    ==================  ==========  ====================  ===================================
 
 c1 and f3 meet the delay, margin and area targets and miss wiring and
-energy. The cores with Mu at the block table miss wiring, delay and area, the
-fine ones energy too, and c0 the decision margin at its stand-in. The area of
-f2 and f4 (173.2 and 177.8 um2) comes from Mu fingers of 0.71 and 0.745 um,
-and that of c0 and c2 (222.7 and 222.6 um2) from eight fingers of 1.5 um. No
-other Mu layout was tried for area.
+energy. The fine cores with Mu miss wiring, energy and delay, and meet the
+decision margin. f0, f1, f5 and f6 meet the area target (144.8 to
+148.2 um2). f2 and f4 miss it (167.1 and 172.2 um2), because their Mu
+fingers are 0.715 and 0.755 um long, and c0 and c2 (222.7 and 222.6 um2)
+because of eight fingers of 1.5 um. c0 also misses the decision margin at its
+stand-in. In the bank every fine tile takes the group frame of 176.4 um2 and
+every coarse tile 222.7 um2 (design review R10-9).
 
 8.9 Commands
 ------------
 
 The commands behind the figures of this section are listed in Table 29. They
 were run from the root of the repository with ``PYTHONPATH=.``. The fit ran
-on the working tree that became commit 875cbc2 (its CSV names
-0a8df10-dirty), and the other runs on the extraction of 875cbc2, with the
-trim stand-ins of Table 25 for the targets, the round and the kickback.
+on the working tree that became commit b6086aa (its CSV names
+6952dfd-dirty), and the other runs on the extraction of b6086aa, with the
+trim stand-ins of Table 25 for the targets, the round and the kickback. The
+offset and trim runs of c0 and c2 and the kickback run of c2 were made on the
+extraction of 875cbc2, where c0 and c2 were the same.
 
 .. table:: Table 29. Commands behind the figures of the ten cores
 
@@ -1137,16 +1154,16 @@ trim stand-ins of Table 25 for the targets, the round and the kickback.
                  build/extracted/cmp_f6.spice:84.375 --trim 3.4 --seeds
                  tests/cases/offset_seeds.txt --jobs 2`` and the same for the
                  pairs c0 and c2, f1 and f5, f2 and f4; ``python3 -m
-                 benches.core.trim build/extracted/cmp_f6.spice:55.58
-                 --extracted --range 77.57`` and the same for each core at its
+                 benches.core.trim build/extracted/cmp_f6.spice:55.56
+                 --extracted --range 88.92`` and the same for each core at its
                  threshold at ss_cold from the equation and its range, c2 with
                  ``--start 9`` and c0 with ``--start 10.15`` (a first c0 run
                  from 9 fF stopped on a step at -236.4 mV that the core did
                  not resolve at ss_cold, and the c0 and c2 runs stopped on
                  the step at ff_hot after their loads had converged)
-   section 8.5   ``python3 -m benches.core.kickback build/extracted/cmp_c2.spice:250
-                 --corner tt --trim 9.07 --trim-only --jobs 1`` and the same
-                 for f6 at 84.375 mV with ``--trim 7.99``
+   section 8.5   ``python3 -m benches.core.kickback build/extracted/cmp_f6.spice:84.375
+                 --corner tt --trim 9.57 --trim-only --jobs 1`` and the same
+                 for c2 at 250 mV with ``--trim 9.07``
    section 8.6   ``signoff run signoff/cmpbank.toml --only pex,spec,goals``
-   Table 27      ``python3 -m benches.core.extracted_sweep round9 --jobs 3``
+   Table 27      ``python3 -m benches.core.extracted_sweep round9 --jobs 2``
    ============  ===============================================================

@@ -114,8 +114,8 @@ The cores with Mu are measured on the extraction of the whole bank. The commands
 ```
 signoff extract signoff/cmpbank.toml
 PYTHONPATH=. python3 -m benches.core.stacked_targets build/extracted --jobs 5
-PYTHONPATH=. python3 -m benches.core.extracted_sweep round9 --jobs 3
+PYTHONPATH=. python3 -m benches.core.extracted_sweep round9 --jobs 2
 PYTHONPATH=. python3 -m benches.core.offset build/extracted/cmp_f6.spice:84.375 --trim 3.4 --seeds tests/cases/offset_seeds.txt --jobs 2
-PYTHONPATH=. python3 -m benches.core.trim build/extracted/cmp_f6.spice:55.58 --extracted --range 77.57
-PYTHONPATH=. python3 -m benches.core.kickback build/extracted/cmp_f6.spice:84.375 --corner tt --trim 7.99 --trim-only --jobs 1
+PYTHONPATH=. python3 -m benches.core.trim build/extracted/cmp_f6.spice:55.56 --extracted --range 88.92
+PYTHONPATH=. python3 -m benches.core.kickback build/extracted/cmp_f6.spice:84.375 --corner tt --trim 9.57 --trim-only --jobs 1
 ```
