@@ -35,8 +35,8 @@ LATCH = "nand"
 
 # Width and length (nm) of one finger, from the sizing sweep on extracted
 # layouts (benches.core.extracted_sweep, point r8_w35l35). The tail switch has
-# one finger on each side, the dummy takes the input device's length, and
-# idle-off PMOS are drawn at 0.20 um.
+# one finger on each side, the dummy of the 0 mV cores takes the input
+# device's length, and idle-off PMOS are drawn at 0.20 um.
 STACKED_SIZES = {
     #  role            w      l
     "input":        (3500,  350),

@@ -14,7 +14,7 @@ W_MAX = 4000
 
 # Mu's fingers take the pair's length down to the least width, and a weaker
 # Mu keeps that width and is made longer, so that the strip above the
-# integration row stays short.
+# integration row stays low. The longer fingers widen the strip instead.
 WIDE_NM = 420
 
 
