@@ -1167,8 +1167,10 @@ them, are listed in the table below. Those later commits were not reviewed.
 Every core was moved into the stacked floorplan, with Mu and its dummy in
 strips of their own above the integration row and the threshold equation
 fitted again on extracted stacked cores. One reviewer who had no part in the
-change reviewed it at commit 128390c (*Mu sites in the stacked floorplan,
-design review*). The review confirmed mirrored cores within 0.8 mV at every
+change read its diff at commit 128390c against faadf0a and ran the benches
+that the review lists, without running DRC, LVS, the ring check, the fit data
+or a whole signoff run again (*Mu sites in the stacked floorplan, design
+review*). The review confirmed mirrored cores within 0.8 mV at every
 trim corner, equal wiring on xp and xn within 0.02 fF, and decisions 0.299 ns
 or more before CLK falls on the cores it measured. Its findings, and what the
 later commits did about them, are listed in the table below. Those later

@@ -215,3 +215,13 @@ def test_a_stepped_region_takes_its_contacts_in_its_tall_part_when_asked(tall):
     else:
         assert region.x == region.x0 + (region.x1 - region.x0) // 10 * 5
         assert region.high < 630
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_head_of_an_odd_length_gate_spans_the_gate_on_grid(mirror):
+    strip = Strip("nfet_01v8", ["a", "b"], [Gate("M", "g", 420, 745, "top")])
+    drawn = strip.draw(mirror=mirror)
+    head = drawn.heads[0]
+    gate = next(box for box in drawn.shapes.on("poly") if box.y0 < 0)
+    assert (head.box.x0, head.box.x1) == (gate.x0, gate.x1)
+    assert head.box.width == 745

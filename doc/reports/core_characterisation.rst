@@ -1080,8 +1080,9 @@ headroom no core size removes, so the block table is kept and the miss is
 listed.
 
 The wiring and area that Mu adds were attacked with layout variants of f0 and
-f6. Three variants of commit 128390c, before the straps, were drawn, checked
-and extracted in a copy of the project by hand edits that are not kept.
+f6. Three variants of commit 128390c, before the straps, were made by hand
+edits in a copy of the project that are not kept, built, run through
+signoff's DRC and LVS, and extracted.
 Carrying the input risers on met3 gave 23.43 and 23.40 fF against 23.15 and
 23.12 fF, because met3's own ground capacitance outweighs what it saves
 towards CLK. Raising the input risers over the tail column gave 23.27 and
