@@ -1004,7 +1004,10 @@ judged, because their form is the next issue. The mean energy of the ten
 cores at ff_hot is 332.7 fJ, against the plan's core budget of 160 fJ. The
 delay of the fine cores grows with their trim stand-in, from 1.217 ns for c1
 at 3.58 fF to 1.270 ns for f4 at 4.96 fF and 1.348 ns for f6 at 9.57 fF, so
-every core with Mu misses the 1.25 ns target at ss_cold.
+every core with Mu misses the 1.25 ns target at ss_cold. These delays are
+from ideal input sources. On the shared 40 fF and 1 kOhm sampling network
+the cores of both groups fail to decide within the cycle at tt, so the built
+cores miss the delay row.
 
 8.5 Kickback
 ------------
@@ -1018,16 +1021,10 @@ each fall of its node into its gates, three fingers on one input and one on
 the other, so a core with Mu kicks its inputs unequally, and more with a
 larger Mu.
 
-Cores that share one network add their kicks. If the kicks added without
-cancelling, a coarse core would move by up to three times c2's figure
-(186 mV) and a fine core by up to seven times f6's (157 mV). The bank's
-cores come in mirror pairs (c0 and c2, f0 and f6, f1 and f5, f2 and f4),
-both integration nodes fall in every cycle, and the Mu of each pair kicks the
-opposite input. To first order the charge of each pair then cancels on the
-differential input, which would leave every core nearer c1's figure than its
-own, but the two cores of a pair see different inputs and fall at different
-times, and how far that spoils the cancellation is not known. Neither
-estimate was simulated. The bank bench must hold the shared networks.
+Cores that share one network add their kicks. On the shared network the
+cores of both groups fail to decide within the cycle and keep their last
+decision, because their input gates draw more charge than the 40 fF holds.
+The bank bench must hold the shared networks.
 
 8.6 Figures held by signoff
 ---------------------------

@@ -2,7 +2,7 @@
 
 Oriel compiles matched analog tiles on SKY130 (nfet_01v8 and pfet_01v8). A cell is described once, as devices with their nets and the place of every finger, and both the GDS and the SPICE subcircuit are written from that one placement, so the schematic netlist never drifts from the drawn devices.
 
-The first block is `cmpbank`, the ten dynamic latch comparators of a 5-bit folding flash converter. Each comparator is a StrongARM latch whose threshold is set by one embedded unbalance transistor, sized from the threshold equation in `oriel/sizing/threshold.py`. Its fingers are gated three in four by the input of its own side and one in four by the other input, so that it follows the input common mode.
+The first block is `cmpbank`, the ten dynamic latch comparators of a 5-bit folding flash converter. Each comparator is a StrongARM latch whose threshold is set by one embedded unbalance transistor, sized from the threshold equation in `oriel/sizing/threshold.py`. Its fingers are gated three in four by the input of its own side and one in four by the other input, so that it follows the input common mode. The trim sets each threshold at the temperature and supply at which it runs. The thresholds of the cores with Mu move with temperature, so the trim must run again after the temperature has changed.
 
 Every core is drawn as a stacked core (`oriel/compiler/stacked.py`): series stacks that share diffusion, no clock buffer of its own, and a NAND set-reset latch on the regeneration nodes. Mu and its dummy sit in strips of their own above the integration row, and the 0 mV cores c1 and f3 bridge a dummy over each input device instead. The compact tile of section 6 is no longer built for the bank, and its benches serve the earlier characterisation.
 
