@@ -1296,3 +1296,28 @@ commits were not reviewed.
      - Reading.
      - Fixed.
 
+
+13 Shared sampling network
+==========================
+
+The bench of both groups on the shared sampling network (*Comparator Core
+Characterisation*, section 9) gave the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R11-1
+     - On the shared network the group's input gates draw the held inputs
+       down as CLK rises, so no core decides every cycle.
+     - serious
+     - Cancel the gate charge from CLK, which costs held energy and
+       margin.
+     - ``tests/test_network.py``
+     - Open.

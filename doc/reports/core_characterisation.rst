@@ -1165,3 +1165,86 @@ extraction of 875cbc2, where c0 and c2 were the same.
    section 8.6   ``signoff run signoff/cmpbank.toml --only pex,spec,goals``
    Table 27      ``python3 -m benches.core.extracted_sweep round9 --jobs 2``
    ============  ===============================================================
+
+9 Groups on the shared sampling network
+=======================================
+
+In the converter the cores of a group share one sampling network on each
+input: 40 fF to VSS, fed through 1 kOhm and left floating from 0.3 ns before
+each rising clock edge at the bank's pin until 0.5 ns after its falling edge.
+``benches.bank.network`` holds each group of extracted cores, each at its
+trim stand-in of Table 25 and with 5 fF on each output, on one such network
+and on the bank's clock path. A sky130_fd_sc_hd__clkbuf_4 drives the bank's
+pin from a pulse with 100 ps edges, the fine clock chain of section 7.2
+drives the seven fine tiles (three sevenths of it the three coarse tiles),
+and each tile adds 31 Ohm and 2.884 fF of CLK line. The clock runs at
+250 MHz with CLK high for 1 ns at the pin, and decisions are read 0.3 ns
+before the next rising edge.
+
+Each core's threshold is searched on the network to 1 mV, 600 mV either side
+of its design value, with the whole group in place, once with +300 mV in the
+cycle before each trial and once with -300 mV. The mean of the two results
+is the core's threshold on the network, and their difference the range over
+which it keeps its previous decision. Each core is then run for four cycles
+at 20 mV either side of that threshold, the last three timed from the 50%
+point of the clock at the pin to the 50% point of the later output. A ramp of
+inputs in 10 mV steps from 50 mV below the group's lowest threshold to 50 mV
+above its highest follows, and the same inputs shuffled with a fixed seed. A
+decision is wrong when the input lies 2 mV or more from the core's threshold
+and the core decides the other way or leaves its output latch unset. Table 30
+gives the figures on the extraction of commit e1a2076.
+
+.. table:: Table 30. Both groups on the shared sampling network
+
+   ======  ========  ===============  ================  ==============  ==================================
+   Group   Corner    Decision kept    Threshold minus   Wrong           Delay at 20 mV (limit 1.5 ns)
+                     (mV)             design (mV)       decisions
+   ======  ========  ===============  ================  ==============  ==================================
+   fine    tt        -4.7 to 353.3    -183.0 to 131.4   7 to 43 of      every core misses a decision
+                                                        106 to 108
+   fine    ss_cold   75.6 to 534.4    -249.5 to 223.6   10 to 65 of     every core misses a decision
+                                                        144 to 146
+   fine    ff_hot    -4.1 to 75.0     -86.6 to 112.6    2 to 14 of      f3 1.360 ns, the other six miss a
+                                                        96 to 98        decision
+   fine    fs        -387.3 to -3.5   -233.4 to 216.0   10 to 84 of     every core misses a decision
+                                                        94 to 96
+   coarse  tt        -3.5 to 293.0    -161.3 to 0.1     12 to 35 of     every core misses a decision
+                                                        154 to 156
+   coarse  ss_cold   321.7 to 569.5   -29.8 to 26.2     12 to 34 of     every core misses a decision
+                                                        112 to 114
+   coarse  ff_hot    -0.6 to 21.1     -109.5 to 102.6   0 to 2 of       c1 1.253 ns, c2 1.337 ns, c0
+                                                        164 to 166      misses a decision
+   coarse  fs        -2.9 to 460.5    -242.5 to 0.4     10 to 52 of     every core misses a decision
+                                                        168 to 170
+   ======  ========  ===============  ================  ==============  ==================================
+
+No group decides every input at any corner, and only f3, c1 and c2 at
+ff_hot keep pace with 20 mV of input. The thresholds on the network lie up
+to 250 mV from their design values, beyond the reach of the trim. When CLK
+rises and the tail falls, the channel of every input device and Mu finger of
+the group forms and draws its charge from the floating inputs. The devices
+gated by each input of the fine group hold 11.6 um2 of gate in the extracted
+netlists, and those of the coarse group 7.9 um2, against 40 fF. The held common mode falls and the pair's overdrive
+with it, the differential input is divided down by the gates' inversion
+charge, and the three Mu fingers on one input and one on the other draw the
+two inputs unequally. The cores then integrate so slowly that the latch has
+not resolved when CLK falls, and the NAND latch keeps the previous decision.
+
+The unit test ``tests/test_network.py`` runs each group at tt with inputs
+alternating 150 mV (fine) and 400 mV (coarse) either side of zero, beyond
+every threshold of the group, and requires every core to flip in every
+cycle. It is a strict expected failure: f0, f1 and f2 decide high at
+-150 mV, and c0 at -400 mV.
+
+The bench was compared with the per-core benches on the coarse group with
+400 fF in place of 40 fF on each input, where the group decided every input
+of its ramp right at tt and at ss_cold. At tt c1's threshold on the network
+came out at 0.4 mV against 0.52 mV from the ideal-source search of section
+7, and c0's at -252.3 mV against -248.25 mV (Table 24). At ss_cold c1 took
+1.333 ns at 20 mV from the bank's pin against 1.217 ns from the input of its
+chain copy (Table 26). The chain copy is driven by an ideal 50 ps edge,
+while the bank's pin is driven by the clock buffer and each tile adds line
+resistance. The runs were ``python3 -m benches.bank.network build/extracted
+--corners C --jobs 2`` for each corner of Table 30 and ``python3 -m
+benches.bank.network build/extracted --groups coarse --corners tt --hold 400
+--jobs 3`` and the same at ss_cold for the comparison.

@@ -1,0 +1,336 @@
+# ---------------------------------------------------------------------------
+# test_network.py  comparator groups on the shared sampling network
+# ---------------------------------------------------------------------------
+
+import shutil
+
+import numpy
+import pytest
+
+from benches.bank import network
+from blocks import cmpbank
+
+VDD = 1.8
+
+
+def member(tmp_path, name="f3"):
+    path = tmp_path / f"cmp_{name}.spice"
+    path.write_text(f".subckt cmp_{name} VDD VSS CLK INP INN OUTP OUTN\n.ends cmp_{name}\n")
+    return network.Member(name, 0.0, path, 3.58, f"cmp_{name}")
+
+
+# ---------------------------------------------------------------------------
+# Timing and deck
+# ---------------------------------------------------------------------------
+
+def test_input_moves_while_the_network_floats():
+    points = network.input_pwl([-20.0, 20.0], 1).split()
+    times = [float(word[:-1]) for word in points[0::2]]
+    values = [float(word) for word in points[1::2]]
+    assert values[0] == pytest.approx(0.89) and values[-1] == pytest.approx(0.91)
+    move = times[1]
+    assert network.rise_ns(0) + network.HIGH_NS < move < network.rise_ns(0) + network.HIGH_NS + network.CLOSE_NS
+
+
+def test_negative_pin_takes_the_other_sign():
+    assert network.input_pwl([40.0], -1).split()[1] == "0.880000"
+
+
+def test_switch_floats_from_before_the_rise_to_after_the_fall():
+    words = network.switch_pulse()[len("PULSE("):-1].split()
+    delay, width = float(words[2][:-1]), float(words[5][:-1])
+    opened = network.rise_ns(0) - network.OPEN_NS
+    closed = network.rise_ns(0) + network.HIGH_NS + network.CLOSE_NS
+    assert words[:2] == ["1", "0"]
+    assert delay == pytest.approx(opened, abs=0.01)
+    assert delay + width == pytest.approx(closed, abs=0.02)
+
+
+def test_sequence_deck_shares_one_network(tmp_path):
+    members = [member(tmp_path, "f3"), member(tmp_path, "f4")]
+    text = network.sequence_deck(members, "tt", "fine", [10.0, -10.0])
+    assert text.count(" inp inn ") == 2
+    assert "CSP   inp vss 40f" in text and "CSN   inn vss 40f" in text
+    assert network.DRIVER in text
+    assert "RL2   ck1 ck2 31" in text and "CL2   ck2 vss 2.884f" in text
+
+
+def test_coarse_chain_takes_three_sevenths(tmp_path):
+    text = "\n".join(network.circuit([member(tmp_path, "c1")], "tt", "coarse"))
+    assert "m=0.42857142857142855" in text
+
+
+@pytest.mark.parametrize("preset, default", [(0, "let high = 1"), (1, "let high = 0")])
+def test_search_deck_keeps_the_preset_for_an_undecided_read(tmp_path, preset, default):
+    text = network.search_deck([member(tmp_path)], "tt", "fine", member(tmp_path))[0]
+    block = text.split("let pp = ")[preset + 1]
+    assert default in block
+    assert f"if dp > {network.HIGH_RAIL * 1.8:g}" in block and f"if dp < {network.LOW_RAIL * 1.8:g}" in block
+
+
+def test_unknown_group_fails(tmp_path):
+    with pytest.raises(network.NetworkError, match="unknown group"):
+        network.members("middle", tmp_path, tmp_path / "run")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(network.NetworkError, match="is missing"):
+        network.members("coarse", tmp_path, tmp_path / "run")
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["--corners", "tt,nocorner"], "unknown corner nocorner"),
+    (["--hold", "0"], "must be positive"),
+    (["--groups", "middle"], "unknown group"),
+])
+def test_bad_arguments_fail(tmp_path, capsys, argv, message):
+    assert network.main([str(tmp_path)] + argv + ["--run", str(tmp_path / "run")]) == 1
+    assert message in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Decisions
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("outp, outn, expected", [
+    (1.45, 0.35, True),             # just past both rails' limits
+    (0.35, 1.45, False),
+    (1.43, 0.35, None),             # OUTP just short of its rail
+    (1.45, 0.37, None),
+    (0.9, 0.9, None),
+])
+def test_side_needs_both_rails(outp, outn, expected):
+    assert network.side(outp, outn, VDD) is expected
+
+
+def search_log(high_steps, low_steps, done=True):
+    lines = [f"STEP high {k} {mv} {p} {n}" for k, (mv, p, n) in enumerate(high_steps)]
+    lines += [f"STEP low {k} {mv} {p} {n}" for k, (mv, p, n) in enumerate(low_steps)]
+    return "\n".join(lines + (["DONE"] if done else [])) + "\n"
+
+
+def bisect(window, threshold, steps, keep=None):
+    """Steps of a bisection toward threshold; keep gives the preset's side for undecided trials."""
+    lo, hi = window
+    found = []
+    for _ in range(steps):
+        mid = (lo + hi) / 2
+        high = mid > threshold
+        outp, outn = (1.8, 0.0) if high else (0.0, 1.8)
+        if keep is not None:
+            outp = outn = 0.9
+            high = keep
+        found.append((mid, outp, outn))
+        if high:
+            hi = mid
+        else:
+            lo = mid
+    return found
+
+
+@pytest.mark.parametrize("high, low", [(-40.0, 30.0), (30.0, -40.0)])
+def test_search_parses_both_presets(high, low):
+    window = (-100.5, 99.5)
+    text = search_log(bisect(window, high, 8), bisect(window, low, 8))
+    found = network.parse_search(text, 8, window, VDD, "f3", "log")
+    assert found.after_high_mv == pytest.approx(high, abs=1.0)
+    assert found.after_low_mv == pytest.approx(low, abs=1.0)
+    assert found.threshold_mv == pytest.approx((high + low) / 2, abs=1.0)
+    assert found.kept_mv == pytest.approx(low - high, abs=2.0)
+
+
+def test_undecided_trial_keeps_the_preset():
+    window = (-100.5, 99.5)
+    text = search_log(bisect(window, 0, 8, keep=True), bisect(window, 0, 8, keep=False))
+    found = network.parse_search(text, 8, window, VDD, "f3", "log")
+    assert found.after_high_mv < -99 and found.after_low_mv > 98
+    assert found.at_edge()
+
+
+def test_search_inside_the_window_is_not_at_its_edge():
+    found = network.Search(-97.0, 96.0, (-100.5, 99.5))
+    assert not found.at_edge()
+    assert network.Search(-99.0, 96.0, (-100.5, 99.5)).at_edge()
+
+
+def test_search_with_a_missing_step_fails():
+    window = (-100.5, 99.5)
+    text = search_log(bisect(window, 0, 7), bisect(window, 0, 8))
+    with pytest.raises(network.NetworkError, match="7 of 8 steps"):
+        network.parse_search(text, 8, window, VDD, "f3", "log")
+
+
+def test_search_with_a_garbled_line_fails():
+    window = (-100.5, 99.5)
+    text = search_log(bisect(window, 0, 8), bisect(window, 0, 8)).replace("STEP low 3", "STEP low 3 x")
+    with pytest.raises(network.NetworkError, match="cannot parse"):
+        network.parse_search(text, 8, window, VDD, "f3", "log")
+
+
+def test_search_with_a_wrong_step_value_fails():
+    window = (-100.5, 99.5)
+    steps = bisect(window, 0, 8)
+    steps[2] = (steps[2][0] + 1.0, *steps[2][1:])
+    with pytest.raises(network.NetworkError, match="expected"):
+        network.parse_search(search_log(steps, bisect(window, 0, 8)), 8, window, VDD, "f3", "log")
+
+
+def test_unfinished_search_fails():
+    window = (-100.5, 99.5)
+    text = search_log(bisect(window, 0, 8), bisect(window, 0, 8), done=False)
+    with pytest.raises(network.NetworkError, match="did not finish"):
+        network.parse_search(text, 8, window, VDD, "f3", "log")
+
+
+# ---------------------------------------------------------------------------
+# Waves, crossings and delay
+# ---------------------------------------------------------------------------
+
+def test_crossing_interpolates():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    wave = numpy.array([0.0, 0.0, 1.8, 1.8])
+    assert network.crossing(time, wave, 0.9, 0.0, 3.0) == pytest.approx(1.5)
+    assert network.crossing(time, wave, 0.9, 2.0, 3.5) is None
+    with pytest.raises(network.NetworkError, match="no samples"):
+        network.crossing(time, wave, 0.9, 2.0, 3.0)
+
+
+def waves(tmp_path, names, rows):
+    path = tmp_path / "waves.txt"
+    path.write_text(" ".join(["time"] + names) + "\n" + "\n".join(" ".join(str(v) for v in row) for row in rows))
+    return path
+
+
+def test_waves_with_another_header_fail(tmp_path):
+    path = waves(tmp_path, ["v(pin)"], [[0, 0], [1e-9, 1], [2e-9, 1]])
+    with pytest.raises(network.NetworkError, match="not"):
+        network.read_waves(path, ["v(inp)"])
+
+
+def test_waves_with_a_garbled_sample_fail(tmp_path):
+    path = waves(tmp_path, ["v(pin)"], [[0, 0], [1e-9, "x"], [2e-9, 1]])
+    with pytest.raises(network.NetworkError, match="not a number"):
+        network.read_waves(path, ["v(pin)"])
+
+
+def test_missing_waves_fail(tmp_path):
+    with pytest.raises(network.NetworkError, match="cannot read"):
+        network.read_waves(tmp_path / "waves.txt", ["v(pin)"])
+
+
+def edge(time, at, rising):
+    return numpy.clip((time - at) / 0.05 + 0.5, 0, 1) * VDD if rising else \
+        numpy.clip((at - time) / 0.05 + 0.5, 0, 1) * VDD
+
+
+def two_cycles(outp_at, outn_at, flip=True):
+    """Pin and outputs of a core that decides low in cycle 0 and, with flip, high in cycle 1."""
+    time = numpy.arange(0.0, network.rise_ns(2), 0.005)
+    pin = numpy.zeros_like(time)
+    for cycle in range(2):
+        start = network.rise_ns(cycle)
+        pin = numpy.maximum(pin, numpy.clip(numpy.minimum((time - start) / 0.1 + 0.5,
+                                                          (start + network.HIGH_NS - time) / 0.1 + 0.5), 0, 1) * VDD)
+    rise = network.rise_ns(1)
+    if flip:
+        outp = edge(time, rise + outp_at, True)
+        outn = edge(time, rise + outn_at, False)
+    else:
+        outp = numpy.zeros_like(time)
+        outn = numpy.full_like(time, VDD)
+    return time, {"v(pin)": pin, "v(outp_f3)": outp, "v(outn_f3)": outn}
+
+
+@pytest.mark.parametrize("outp_at, outn_at", [(0.9, 0.8), (0.8, 0.9)])
+def test_delay_takes_the_later_output(tmp_path, outp_at, outn_at):
+    time, found = two_cycles(outp_at, outn_at)
+    cycles = [network.Cycle(-20.0, "delay", "f3"), network.Cycle(20.0, "delay", "f3")]
+    network.judge(cycles, [member(tmp_path)], time, found, VDD)
+    assert cycles[0].decisions["f3"] is False and cycles[1].decisions["f3"] is True
+    assert cycles[1].delay_ns == pytest.approx(0.9, abs=0.01)
+
+
+def test_kept_decision_is_a_missed_one(tmp_path):
+    time, found = two_cycles(0.9, 0.8, flip=False)
+    cycles = [network.Cycle(-20.0, "delay", "f3"), network.Cycle(20.0, "delay", "f3")]
+    network.judge(cycles, [member(tmp_path)], time, found, VDD)
+    assert cycles[1].delay_ns is None
+
+
+# ---------------------------------------------------------------------------
+# Plans and judgement
+# ---------------------------------------------------------------------------
+
+def test_ramp_reaches_past_every_threshold():
+    cycles = network.ramp_plan({"f0": -84.0, "f6": 61.0})
+    ramp = [cycle.input_mv for cycle in cycles if cycle.purpose == "ramp"]
+    shuffled = [cycle.input_mv for cycle in cycles if cycle.purpose == "shuffled"]
+    assert ramp[0] <= -84.0 - network.RAMP_MARGIN_MV and ramp[-1] >= 61.0 + network.RAMP_MARGIN_MV
+    assert numpy.diff(ramp) == pytest.approx(network.RAMP_STEP_MV)
+    assert sorted(shuffled) == ramp and shuffled != ramp
+    assert [cycle.input_mv for cycle in network.ramp_plan({"f0": -84.0, "f6": 61.0})] == ramp + shuffled
+
+
+def test_ramp_without_threshold_fails():
+    with pytest.raises(network.NetworkError):
+        network.ramp_plan({})
+
+
+def ramp_cycle(mv, high):
+    cycle = network.Cycle(mv, "ramp")
+    cycle.decisions["f3"] = high
+    return cycle
+
+
+@pytest.mark.parametrize("offset", [2.0, -2.0])
+def test_wrong_decision_just_outside_the_band_counts(offset):
+    bad, judged = network.wrong([ramp_cycle(10.0 + offset, offset < 0)], "f3", 10.0)
+    assert judged == 1 and len(bad) == 1
+
+
+@pytest.mark.parametrize("offset", [1.9, -1.9])
+def test_decision_inside_the_band_is_not_judged(offset):
+    bad, judged = network.wrong([ramp_cycle(10.0 + offset, offset < 0)], "f3", 10.0)
+    assert judged == 0 and not bad
+
+
+def test_undecided_cycle_is_wrong():
+    bad, judged = network.wrong([ramp_cycle(30.0, None)], "f3", 10.0)
+    assert len(bad) == 1
+
+
+def test_report_needs_every_delay_cycle():
+    result = network.GroupRun("fine", "tt", {"f3": network.Search(-5.0, 5.0, (-600.5, 599.5))},
+                              cycles=[network.Cycle(-20.0, "delay", "f3")])
+    with pytest.raises(network.NetworkError, match="1 of 4 delay cycles"):
+        network.report(result)
+
+
+# ---------------------------------------------------------------------------
+# The groups on the network
+# ---------------------------------------------------------------------------
+# Every core of a group must flip in every cycle when the input alternates
+# well beyond all of the group's thresholds.
+
+ALTERNATE_MV = {"fine": 150.0, "coarse": 400.0}
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="on the shared 40 fF and 1 kOhm network the input gates of the group draw the held "
+                          "inputs down when CLK rises, and f0, f1 and f2 decide high at -150 mV and c0 at "
+                          "-400 mV at tt")
+@pytest.mark.parametrize("group", ["fine", "coarse"])
+def test_group_decides_every_cycle_on_the_shared_network(group, extracted, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found on PATH")
+    names = [name for name, kind, _ in cmpbank.THRESHOLDS if kind == group]
+    for name in names:
+        netlist = extracted(f"cmp_{name}")
+    folder = netlist.parent
+    members = network.members(group, folder, tmp_path)
+    amplitude = ALTERNATE_MV[group]
+    cycles = [network.Cycle(amplitude if k % 2 else -amplitude, "ramp") for k in range(6)]
+    cycles, _ = network.run_sequence(members, "tt", group, cycles, tmp_path / "sequence")
+    wrong = [(number, name) for number, cycle in enumerate(cycles) for name in names
+             if cycle.decisions[name] is not (cycle.input_mv > 0)]
+    assert not wrong
