@@ -299,6 +299,29 @@ def test_undecided_cycle_is_wrong():
     assert len(bad) == 1
 
 
+def delay_run(values):
+    cycles = [network.Cycle(-20.0, "delay", "f3")]
+    for k, value in enumerate(values):
+        cycle = network.Cycle(20.0 if k % 2 == 0 else -20.0, "delay", "f3")
+        cycle.delay_ns = value
+        cycles.append(cycle)
+    for cycle in cycles:
+        cycle.decisions["f3"] = cycle.input_mv > 0
+    return network.GroupRun("fine", "tt", {"f3": network.Search(-5.0, 5.0, (-600.5, 599.5))}, cycles=cycles)
+
+
+@pytest.mark.parametrize("values, text", [
+    ([1.2, 1.501, 1.3], "1.501 over"),
+    ([1.501, 1.2, 1.3], "1.501 over"),
+    ([1.2, 1.5, 1.3], "1.500"),
+    ([1.2, None, 1.3], "1 missed"),
+])
+def test_report_flags_the_slowest_delay(values, text):
+    row = network.report(delay_run(values))[2]
+    assert row.split(maxsplit=6)[-1].strip().startswith(text)
+    assert ("over" in row) == ("over" in text)
+
+
 def test_report_needs_every_delay_cycle():
     result = network.GroupRun("fine", "tt", {"f3": network.Search(-5.0, 5.0, (-600.5, 599.5))},
                               cycles=[network.Cycle(-20.0, "delay", "f3")])
