@@ -1317,7 +1317,6 @@ Characterisation*, section 9) gave the finding below.
      - On the shared network the group's input gates draw the held inputs
        down as CLK rises, so no core decides every cycle.
      - serious
-     - Cancel the gate charge from CLK, which costs f0's held energy
-       and delay.
+     - Clock the drains, not the tail, and regain c1's sigma.
      - ``tests/test_network.py``
      - Open.
