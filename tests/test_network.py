@@ -147,10 +147,14 @@ def test_undecided_trial_keeps_the_preset():
     assert found.at_edge()
 
 
-def test_search_inside_the_window_is_not_at_its_edge():
-    found = network.Search(-97.0, 96.0, (-100.5, 99.5))
-    assert not found.at_edge()
-    assert network.Search(-99.0, 96.0, (-100.5, 99.5)).at_edge()
+@pytest.mark.parametrize("high, low, edge", [
+    (-98.5, 96.0, False),           # two steps from the lower edge
+    (-98.51, 96.0, True),           # just past
+    (-50.0, 97.5, False),           # two steps from the upper edge
+    (-50.0, 97.51, True),
+])
+def test_search_at_the_window_edge(high, low, edge):
+    assert network.Search(high, low, (-100.5, 99.5)).at_edge() is edge
 
 
 def test_search_with_a_missing_step_fails():
@@ -163,6 +167,13 @@ def test_search_with_a_missing_step_fails():
 def test_search_with_a_garbled_line_fails():
     window = (-100.5, 99.5)
     text = search_log(bisect(window, 0, 8), bisect(window, 0, 8)).replace("STEP low 3", "STEP low 3 x")
+    with pytest.raises(network.NetworkError, match="cannot parse"):
+        network.parse_search(text, 8, window, VDD, "f3", "log")
+
+
+def test_search_with_a_value_that_is_not_a_number_fails():
+    window = (-100.5, 99.5)
+    text = search_log(bisect(window, 0, 8), bisect(window, 0, 8)).replace(" 1.8 0.0\n", " 1.8 low\n", 1)
     with pytest.raises(network.NetworkError, match="cannot parse"):
         network.parse_search(text, 8, window, VDD, "f3", "log")
 
@@ -213,6 +224,18 @@ def test_waves_with_a_garbled_sample_fail(tmp_path):
         network.read_waves(path, ["v(pin)"])
 
 
+def test_waves_without_samples_fail(tmp_path):
+    path = waves(tmp_path, ["v(pin)"], [[0, 0]])
+    with pytest.raises(network.NetworkError, match="no samples"):
+        network.read_waves(path, ["v(pin)"])
+
+
+def test_ragged_waves_fail(tmp_path):
+    path = waves(tmp_path, ["v(pin)"], [[0, 0], [1e-9, 1, 2], [2e-9, 1]])
+    with pytest.raises(network.NetworkError, match="ragged"):
+        network.read_waves(path, ["v(pin)"])
+
+
 def test_missing_waves_fail(tmp_path):
     with pytest.raises(network.NetworkError, match="cannot read"):
         network.read_waves(tmp_path / "waves.txt", ["v(pin)"])
@@ -250,6 +273,22 @@ def test_delay_takes_the_later_output(tmp_path, outp_at, outn_at):
     assert cycles[1].delay_ns == pytest.approx(0.9, abs=0.01)
 
 
+def test_waves_that_end_before_a_read_fail(tmp_path):
+    time, found = two_cycles(0.9, 0.8)
+    short = time < network.read_ns(1) - 0.1
+    cycles = [network.Cycle(-20.0, "delay", "f3"), network.Cycle(20.0, "delay", "f3")]
+    with pytest.raises(network.NetworkError, match="end before cycle 1"):
+        network.judge(cycles, [member(tmp_path)], time[short], {k: v[short] for k, v in found.items()}, VDD)
+
+
+def test_clock_pin_that_never_rises_fails(tmp_path):
+    time, found = two_cycles(0.9, 0.8)
+    found["v(pin)"] = numpy.zeros_like(time)
+    cycles = [network.Cycle(-20.0, "delay", "f3"), network.Cycle(20.0, "delay", "f3")]
+    with pytest.raises(network.NetworkError, match="does not rise"):
+        network.judge(cycles, [member(tmp_path)], time, found, VDD)
+
+
 def test_kept_decision_is_a_missed_one(tmp_path):
     time, found = two_cycles(0.9, 0.8, flip=False)
     cycles = [network.Cycle(-20.0, "delay", "f3"), network.Cycle(20.0, "delay", "f3")]
@@ -269,6 +308,12 @@ def test_ramp_reaches_past_every_threshold():
     assert numpy.diff(ramp) == pytest.approx(network.RAMP_STEP_MV)
     assert sorted(shuffled) == ramp and shuffled != ramp
     assert [cycle.input_mv for cycle in network.ramp_plan({"f0": -84.0, "f6": 61.0})] == ramp + shuffled
+
+
+@pytest.mark.parametrize("thresholds", [{"f0": -84.0, "f6": 61.0}, {"f6": 61.0, "f0": -84.0}])
+def test_ramp_takes_the_outer_thresholds_in_either_order(thresholds):
+    ramp = [cycle.input_mv for cycle in network.ramp_plan(thresholds) if cycle.purpose == "ramp"]
+    assert ramp[0] == -140.0 and ramp[-1] == 120.0
 
 
 def test_ramp_without_threshold_fails():

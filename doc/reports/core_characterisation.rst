@@ -1007,7 +1007,7 @@ at 3.58 fF to 1.270 ns for f4 at 4.96 fF and 1.348 ns for f6 at 9.57 fF, so
 every core with Mu misses the 1.25 ns target at ss_cold. These delays are
 from ideal input sources. On the shared 40 fF and 1 kOhm sampling network
 the cores of both groups fail to decide within the cycle at tt, so the built
-cores miss the delay row.
+cores miss the delay row (section 9).
 
 8.5 Kickback
 ------------
@@ -1023,7 +1023,8 @@ larger Mu.
 
 Cores that share one network add their kicks. On the shared network the
 cores of both groups fail to decide within the cycle and keep their last
-decision, because their input gates draw more charge than the 40 fF holds.
+decision, because their input gates draw more charge than the 40 fF holds
+(section 9).
 The bank bench must hold the shared networks.
 
 8.6 Figures held by signoff
@@ -1222,10 +1223,11 @@ No group decides every input at any corner, and only f3, c1 and c2 at
 ff_hot keep pace with 20 mV of input. The thresholds on the network lie up
 to 250 mV from their design values, beyond the reach of the trim. When CLK
 rises and the tail falls, the channel of every input device and Mu finger of
-the group forms and draws its charge from the floating inputs. The devices
-gated by each input of the fine group hold 11.6 um2 of gate in the extracted
-netlists, and those of the coarse group 7.9 um2, against 40 fF. The held common mode falls and the pair's overdrive
-with it, the differential input is divided down by the gates' inversion
+the group forms and draws its charge from the floating inputs. Summed from
+the extracted netlists of e1a2076 by a short script that is not kept, the
+devices gated by each input hold 11.6 um2 of gate in the fine group and
+7.9 um2 in the coarse group, against 40 fF. The held common mode falls and
+the pair's overdrive with it, the differential input is divided down by the gates' inversion
 charge, and the three Mu fingers on one input and one on the other draw the
 two inputs unequally. The cores then integrate so slowly that the latch has
 not resolved when CLK falls, and the NAND latch keeps the previous decision.
@@ -1233,8 +1235,9 @@ not resolved when CLK falls, and the NAND latch keeps the previous decision.
 The unit test ``tests/test_network.py`` runs each group at tt with inputs
 alternating 150 mV (fine) and 400 mV (coarse) either side of zero, beyond
 every threshold of the group, and requires every core to flip in every
-cycle. It is a strict expected failure: f0, f1 and f2 decide high at
--150 mV, and c0 at -400 mV.
+cycle. It is a strict expected failure. The same six cycles, run at tt on
+the extraction of e1a2076 by a short script that is not kept, had f0, f1 and
+f2 decide high at -150 mV and c0 at -400 mV.
 
 The bench was compared with the per-core benches on the coarse group with
 400 fF in place of 40 fF on each input, where the group decided every input
