@@ -37,7 +37,8 @@ to searches of extracted cores. The two 0 mV cores, c1 and f3, are drawn
 instead as stacked cores with a NAND output latch and no clock buffer of their
 own, after the revised core plan whose review is recorded in section 9. The
 reviews of the NAND latch and of the stacked core are recorded in sections 10
-and 11. The guard-ring check runs on every built cell
+and 11, and that of a drain-switched core, which was not taken, in section
+14. The guard-ring check runs on every built cell
 in CI, and the planted fault guard_ring_deleted is caught by it. The trim
 arrays, the code register, the sequencer and the bank assembly are not built
 yet. Neither are the bank, idle, noise and trim benches or the other two
@@ -1319,4 +1320,92 @@ Characterisation*, section 9) gave the finding below.
      - serious
      - Clock the drains, not the tail, and regain c1's sigma.
      - ``tests/test_network.py``
-     - Open.
+     - Open (section 14).
+
+14 Review of the drain-switched core
+====================================
+
+A core with its clock switch at the drains of the input pair was drawn and
+extracted as the fix of R11-1: a switch of 0.75/0.15 um from xp to dp and from
+xn to dn, the sources of the pair, Mu and the dummies on VSS with no tail
+device, and latch NMOS of 1.26/0.15 um. One reviewer who had no part in it
+worked it on its extracted netlists before it entered the block table, with
+Mu not fitted again (*Drain-switched core, design review*). A variant that
+kept the tail device with its gate at VDD was reviewed on netlist copies by
+another reviewer (*Drain-switched core with the tail kept, design review*),
+and gave the same two serious findings. In both reviews the fine group
+decided every judged input on the shared network at every corner run, and
+so did the coarse group at tt, with dp and dn back at VSS before each
+rising edge. At ss_cold c0 and c2 missed one or two decisions, which the
+review of the built change traced to Mu not being fitted again. The change
+was not taken because of R12-1 and R12-2, and every finding stays open with
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12-1
+     - On the shared network the fine group raises the thresholds of f0,
+       f1, f5 and f6 1.42 to 1.55 times (f6 at 166.8 mV against 111.23 mV
+       from ideal sources at tt). The held common mode rises 43 to 49 mV, and
+       the threshold follows the common mode at 0.49 mV per mV (0.23 before).
+     - serious
+     - Fit Mu with the group on the network, or take each trim range from
+       searches on the network.
+     - ``benches.bank.network`` (threshold minus design)
+     - Open, the change was not taken.
+   * - R12-2
+     - The corner spread grows: f6 spreads 87.1 mV from ss_cold to ff_hot
+       against 57.0 mV, and c2 with its present Mu reaches 636.95 mV at
+       ff_hot and needs 40 mV to follow at ss_cold.
+     - serious
+     - Fit Mu on the new core and derive every range and stand-in again
+       before the change is taken.
+     - ``benches.core.stacked_targets`` (departure)
+     - Open, the change was not taken.
+   * - R12-3
+     - CLK couples 0.092 fF to INP and 0.124 fF to INN in c1, so c1 moves
+       +1.17 mV on its own network and the 0 mV cores sit 4.2 to 6.8 mV off
+       on the group networks.
+     - minor
+     - Route both CLK risers so that each input sees the same coupling.
+     - ``benches.core.kickback``
+     - Open, the change was not taken.
+   * - R12-4
+     - At ss_cold the cores keep their last decision over 3.5 to 5.9 mV on
+       the network, against 0 to 0.6 mV at tt.
+     - minor
+     - Carry the band in the threshold error budget or shorten
+       regeneration at ss_cold.
+     - ``benches.bank.network`` (kept band)
+     - Open, the change was not taken.
+   * - R12-5
+     - f1's offset sigma is 9.906 mV over 50 seeds against 8.888 mV, within
+       the sampling error of 50 seeds but 4.1 mV more of range.
+     - minor
+     - Repeat the offset runs after the refit.
+     - ``benches.core.offset``
+     - Open, the change was not taken.
+   * - R12-6
+     - xp shares charge with dp at the edge and the integration window
+       halves (0.050 against 0.105 ns to VDD - 0.5 V at tt), which a hand
+       estimate from the closed form puts at 1.07 mV rms of noise against
+       0.74 mV.
+     - minor
+     - Build the noise bench and run it on the new core.
+     - the noise row of the specification
+     - Open, the change was not taken.
+   * - R12-7
+     - The comments of the device table and of the compiler, and Table 12
+       of the report, still described a tail device.
+     - minor
+     - Describe the drain switch wherever the tail was described.
+     - review of the change
+     - Open, the change was not taken.

@@ -127,3 +127,67 @@ def test_extracted_header_says_how_the_points_were_made(tmp_path):
     assert any("extracted by signoff extract" in line for line in comments)
     assert any("no wiring allowance" in line for line in comments)
     assert not any("load allowances" in line for line in comments)
+
+
+# ---------------------------------------------------------------------------
+# Runs moved after an undecided step
+# ---------------------------------------------------------------------------
+
+def fit_core(tmp_path, name="mu_p_4x420_350"):
+    netlist = tmp_path / f"{name}.spice"
+    netlist.write_text(f".subckt {name} VDD VSS CLK INP INN OUTP OUTN\n.ends {name}\n")
+    return search.Core(name, netlist, fitdata.WINDOW_MV["p"], name)
+
+
+def scripted(outcomes):
+    """Stand-in for search.search that raises or returns in turn, noting each window it was given."""
+    windows = []
+
+    def run(cores, folder, corner):
+        windows.append(cores[0].window_mv)
+        outcome = outcomes[len(windows) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+    return run, windows
+
+
+def test_undecided_step_moves_the_run(tmp_path):
+    undecided = search.SearchError("mu_p_4x420_350: no clean decision at -61.4766 mV (rp 0.725 V, rn 0.725 V)")
+    run, windows = scripted([undecided, "found"])
+    result, shift = fitdata.searched([fit_core(tmp_path)], tmp_path / "tt_0", "tt", run)
+    low, high = fitdata.WINDOW_MV["p"]
+    assert (result, shift) == ("found", fitdata.RETRY_SHIFT_MV)
+    assert windows == [(low, high), (low + fitdata.RETRY_SHIFT_MV, high + fitdata.RETRY_SHIFT_MV)]
+
+
+def test_run_decided_on_its_last_move_is_kept(tmp_path):
+    undecided = search.SearchError("no clean decision at 1.0 mV")
+    run, windows = scripted([undecided] * fitdata.RETRIES + ["found"])
+    result, shift = fitdata.searched([fit_core(tmp_path)], tmp_path / "tt_0", "tt", run)
+    assert result == "found" and shift == pytest.approx(fitdata.RETRIES * fitdata.RETRY_SHIFT_MV)
+    assert len(windows) == fitdata.RETRIES + 1
+
+
+def test_run_that_stays_undecided_fails(tmp_path):
+    undecided = search.SearchError("no clean decision at 1.0 mV")
+    run, windows = scripted([undecided] * (fitdata.RETRIES + 1))
+    with pytest.raises(search.SearchError, match="no clean decision"):
+        fitdata.searched([fit_core(tmp_path)], tmp_path / "tt_0", "tt", run)
+    assert len(windows) == fitdata.RETRIES + 1
+
+
+def test_other_search_failure_is_not_retried(tmp_path):
+    run, windows = scripted([search.SearchError("mu_p_4x420_350 does not flip in its window")])
+    with pytest.raises(search.SearchError, match="does not flip"):
+        fitdata.searched([fit_core(tmp_path)], tmp_path / "tt_0", "tt", run)
+    assert len(windows) == 1
+
+
+def test_moved_runs_are_named_in_the_header(tmp_path):
+    results = {("ss_cold", fitdata.label(*SMALL[0])): search.Result("a", "cell", -61.6, -61.4)}
+    path = tmp_path / "points.csv"
+    fitdata.write_csv(path, "command", SMALL[:1], ["ss_cold"], results, extracted=True,
+                      moved=[("ss_cold", ["mu_p_4x630_350", "mu_p_4x840_350"], 0.13)])
+    comments = [line for line in path.read_text().splitlines() if line.startswith("#")]
+    assert "# ss_cold search of mu_p_4x630_350, mu_p_4x840_350 moved 0.13 mV after an undecided step" in comments

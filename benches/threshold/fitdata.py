@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import dataclasses
 import datetime
 import shlex
 import shutil
@@ -164,9 +165,35 @@ def extracted_cores(directory, sizes, form=cmpbank.FORM, jobs=3, signoff="signof
 # Searches
 # ---------------------------------------------------------------------------
 
+# A bisection step that lands within a few microvolts of a threshold leaves
+# the latch unresolved when it is read, most often at ss_cold. Such a run is
+# searched again with every window moved by a fixed step, so that its steps
+# fall elsewhere, and the CSV names the runs that were moved.
+RETRY_SHIFT_MV = 0.13
+RETRIES = 2
+
+
+def shifted(cores, shift_mv):
+    return [dataclasses.replace(core, window_mv=(core.window_mv[0] + shift_mv, core.window_mv[1] + shift_mv))
+            for core in cores]
+
+
+def searched(cores, run_dir, corner, search_run=None):
+    """One run's search, moved on an undecided step; gives the run and the shift it took."""
+    search_run = search_run or search.search
+    for attempt in range(RETRIES + 1):
+        shift = attempt * RETRY_SHIFT_MV
+        folder = Path(run_dir) if attempt == 0 else Path(f"{run_dir}_moved{attempt}")
+        try:
+            return search_run(shifted(cores, shift), folder, corner), shift
+        except search.SearchError as error:
+            if "no clean decision" not in str(error) or attempt == RETRIES:
+                raise
+
+
 # Extracted cores share a run two at a time, so that the runs of one corner
 # spread over more workers.
-def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=None, extracted=False):
+def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=None, extracted=False, moved=None):
     if group is None:
         group = 2 if extracted else 5
     if extracted:
@@ -178,15 +205,18 @@ def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=None, extr
 
     def one(task):
         corner, index = task
-        return corner, search.search(groups[index], Path(run_dir) / f"{corner}_{index}", corner)
+        run, shift = searched(groups[index], Path(run_dir) / f"{corner}_{index}", corner)
+        return corner, index, run, shift
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = list(pool.map(one, tasks))
     results = {}
-    for corner, run in runs:
+    for corner, index, run, shift in runs:
+        if shift and moved is not None:
+            moved.append((corner, [core.label for core in groups[index]], shift))
         for name, result in run.results.items():
             results[(corner, name)] = result
-    return results, [run for _, run in runs]
+    return results, [run for _, _, run, _ in runs]
 
 
 def pair(extracted):
@@ -197,7 +227,7 @@ def pair(extracted):
     return w * fingers, l
 
 
-def write_csv(path, command, sizes, corners, results, extracted=False, commit=None):
+def write_csv(path, command, sizes, corners, results, extracted=False, commit=None, moved=()):
     pair_w, pair_l = pair(extracted)
     made = f"# made by {command} on {datetime.date.today().isoformat()}"
     if commit:
@@ -216,6 +246,8 @@ def write_csv(path, command, sizes, corners, results, extracted=False, commit=No
         f"{search.TSTEP_PS} ps step, {search.CYCLES} cycles a step with the last read",
         "# off dummy of Mu's size on the other node, decision read on the regeneration nodes",
         *loading,
+        *[f"# {corner} search of {', '.join(names)} moved {shift:g} mV after an undecided step"
+          for corner, names, shift in moved],
         ",".join(COLUMNS),
     ]
     for corner in corners:
@@ -255,12 +287,13 @@ def main(argv=None):
 
     command = "PYTHONPATH=. python3 -m " + " ".join([GENERATOR] + [shlex.quote(a) for a in (argv or sys.argv[1:])])
     source = commit()
+    moved = []
     try:
-        results, runs = measure(run_dir, sizes, args.corners, args.jobs, extracted=args.extracted)
+        results, runs = measure(run_dir, sizes, args.corners, args.jobs, extracted=args.extracted, moved=moved)
     except (search.SearchError, ExtractError, loads.LoadError) as error:
         print(f"fit data not measured: {error}", file=sys.stderr)
         return 1
-    write_csv(out, command, sizes, args.corners, results, args.extracted, source)
+    write_csv(out, command, sizes, args.corners, results, args.extracted, source, moved)
 
     cpu = sum(run.cpu_s for run in runs)
     print(f"{len(results)} searches in {len(runs)} ngspice runs, cpu {cpu:.1f} s, "
