@@ -1331,13 +1331,15 @@ xn to dn, the sources of the pair, Mu and the dummies on VSS with no tail
 device, and latch NMOS of 1.26/0.15 um. One reviewer who had no part in it
 worked it on its extracted netlists before it entered the block table, with
 Mu not fitted again (*Drain-switched core, design review*). A variant that
-kept the tail device with its gate at VDD was reviewed on netlist copies by
-another reviewer (*Drain-switched core with the tail kept, design review*),
-and gave the same two serious findings. In both reviews the fine group
-decided every judged input on the shared network at every corner run, and
-so did the coarse group at tt, with dp and dn back at VSS before each
-rising edge. At ss_cold c0 and c2 missed one or two decisions, which the
-review of the built change traced to Mu not being fitted again. The change
+kept the tail device with its gate at VDD had no layout, and another
+reviewer ran the benches that its review lists on netlist copies of it
+(*Drain-switched core with the tail kept, design review*), with the same two
+serious findings. In both reviews the fine group decided every judged input
+on the shared network at every corner run, and so did the coarse group at
+tt, with dp and dn back at VSS before each rising edge. At ss_cold c0 and c2
+missed one or two decisions, which the review of the built change traced to
+Mu not being fitted again, and on the variant c0 decided one cycle wrong at
+ff_hot, 2.3 mV from its threshold. The change
 was not taken because of R12-1 and R12-2, and every finding stays open with
 it.
 

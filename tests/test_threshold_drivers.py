@@ -177,6 +177,12 @@ def test_run_that_stays_undecided_fails(tmp_path):
     assert len(windows) == fitdata.RETRIES + 1
 
 
+def test_search_names_an_undecided_step_as_the_driver_expects(tmp_path):
+    # the driver moves a run on this wording of search.decide
+    with pytest.raises(search.SearchError, match="no clean decision"):
+        search.decide(0.72540, 0.72541, 1.8, fit_core(tmp_path), -61.4766)
+
+
 def test_other_search_failure_is_not_retried(tmp_path):
     run, windows = scripted([search.SearchError("mu_p_4x420_350 does not flip in its window")])
     with pytest.raises(search.SearchError, match="does not flip"):
