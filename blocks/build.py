@@ -15,7 +15,12 @@ from oriel.sizing import threshold
 GENERATOR = "blocks.build"
 
 
-def core_cells():
+def core_cells(clock=None):
+    """Every core of the threshold table, in the bank's clock form or the one named."""
+    clock = clock or cmpbank.CLOCK
+    if clock not in stacked.CLOCKS:
+        raise ValueError(f"unknown clock switch {clock!r}, known: {', '.join(stacked.CLOCKS)}")
+    sizes = cmpbank.STACKED_SIZES if clock == "tail" else cmpbank.DRAIN_SIZES
     table = core.check_table(cmpbank.THRESHOLDS)
     pair_w, pair_l = cmpbank.STACKED_SIZES["input"]
     cells = {}
@@ -23,7 +28,8 @@ def core_cells():
         unbalance = threshold.size_unbalance(comparator.threshold_mv, pair_w, pair_l)
         if unbalance is not None:
             unbalance = core.Unbalance(*unbalance)
-        cells[f"cmp_{comparator.name}"] = stacked_core(f"cmp_{comparator.name}", unbalance=unbalance)
+        cells[f"cmp_{comparator.name}"] = stacked_core(f"cmp_{comparator.name}", sizes, unbalance=unbalance,
+                                                       clock=clock)
     return cells
 
 
@@ -31,10 +37,10 @@ def groups():
     return {f"cmp_{c.name}": c.group for c in core.check_table(cmpbank.THRESHOLDS)}
 
 
-def stacked_core(name, sizes=None, latch=None, unbalance=None):
+def stacked_core(name, sizes=None, latch=None, unbalance=None, clock="tail"):
     """A core in the shared-diffusion floorplan, with its trim sites reserved."""
     sizes = cmpbank.STACKED_SIZES if sizes is None else sizes
-    placement = stacked.StackedCore(name, sizes, latch or cmpbank.LATCH, unbalance, cmpbank.FORM)
+    placement = stacked.StackedCore(name, sizes, latch or cmpbank.LATCH, unbalance, cmpbank.FORM, clock)
     room = sizes["trim_room"][0]
     placement.reserve("trim_p", room)
     placement.reserve("trim_n", room)
@@ -54,13 +60,13 @@ def core_frame(cells, group_of):
     return frames
 
 
-def build(out, only=None):
+def build(out, only=None, clock=None):
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlist").mkdir(parents=True, exist_ok=True)
     group_of = groups()
-    frames = core_frame(core_cells(), group_of)
-    for name, placement in core_cells().items():
+    frames = core_frame(core_cells(clock), group_of)
+    for name, placement in core_cells(clock).items():
         if only and name not in only:
             continue
         placement.frame = frames[group_of[name]]
@@ -73,9 +79,11 @@ def build(out, only=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--out", default="build")
+    parser.add_argument("--clock", choices=stacked.CLOCKS,
+                        help="clock switch of the cores, the bank's (blocks.cmpbank.CLOCK) by default")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    build(args.out, set(args.cells) or None)
+    build(args.out, set(args.cells) or None, args.clock)
     return 0
 
 

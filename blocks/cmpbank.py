@@ -54,6 +54,20 @@ STACKED_SIZES = {
     "trim_room":    (12000,    ),
 }
 
+# The drain form of the same floorplan (oriel.compiler.stacked.CLOCKS) puts one
+# clock switch at each drain of the pair, with the pair's sources on VSS, so
+# that the pair keeps its channel while the sampling network is connected. It
+# is drawn for the mend of the shared-network fault (Comparator Core
+# Characterisation, section 9) and is not yet the bank's form: its Mu is still
+# sized by the tail form's fit. The latch NMOS is twice as wide, because the
+# drain switch lets its mismatch reach the input more strongly.
+CLOCK = "tail"
+DRAIN_SIZES = {role: size for role, size in STACKED_SIZES.items() if role != "tail"}
+DRAIN_SIZES.update({
+    "switch":       ( 750,  150),
+    "latch_n":      (1260,  150),
+})
+
 # ---------------------------------------------------------------------------
 # Compact tile devices: width per finger, length, fingers (nm)
 # ---------------------------------------------------------------------------

@@ -204,3 +204,79 @@ def test_core_sits_in_the_middle_of_its_frame():
     boundary = framed.shapes.on("boundary")[0]
     assert site_p.x1 == own.reserved["trim_p"].x1 and site_n.x0 == own.reserved["trim_n"].x0
     assert site_p.x0 - boundary.x0 == boundary.x1 - site_n.x1 == 1500
+
+
+# ---------------------------------------------------------------------------
+# Drain form: a clock switch at each drain of the pair
+# ---------------------------------------------------------------------------
+
+def drain_core(unbalance=None, latch="nand"):
+    return stacked.StackedCore("cmp_d", dict(BOTH, **cmpbank.DRAIN_SIZES), latch, unbalance, clock="drain")
+
+
+def test_drain_form_switches_each_drain_and_puts_the_pair_on_vss():
+    devices = {d.name: d for d in drain_core().circuit().devices}
+    assert "MT" not in devices
+    for switch, node, drain in (("MSW1", "xp", "dp"), ("MSW2", "xn", "dn")):
+        assert devices[switch].gate == "CLK" and {devices[switch].drain, devices[switch].source} == {node, drain}
+        assert (devices[switch].w, devices[switch].l) == cmpbank.DRAIN_SIZES["switch"]
+    assert (devices["MIP"].drain, devices["MIN"].drain) == ("dp", "dn")
+    assert {devices[n].source for n in ("MIP", "MIN", "MUDP", "MUDN")} == {"VSS"}
+    assert (devices["MUDP"].drain, devices["MUDN"].drain) == ("dp", "dn")
+    assert devices["MLN1"].w == devices["MLN2"].w == cmpbank.DRAIN_SIZES["latch_n"][0]
+    assert not any(d.drain == "tail" or d.source == "tail" for d in devices.values())
+
+
+@pytest.mark.parametrize("side, drain, other", [("p", "dp", "dn"), ("n", "dn", "dp")])
+def test_drain_form_hangs_mu_and_its_dummy_on_the_pair_drains(side, drain, other):
+    devices = {d.name: d for d in drain_core(Unbalance(side, 840, 350, fingers=4)).circuit().devices}
+    assert devices["MUA"].drain == devices["MUB"].drain == drain and devices["MUD"].drain == other
+    assert {devices[n].source for n in ("MUA", "MUB", "MUD")} == {"VSS"}
+
+
+def test_unknown_clock_is_refused():
+    with pytest.raises(ValueError, match="unknown clock switch"):
+        stacked.StackedCore("cmp_d", dict(BOTH, **cmpbank.DRAIN_SIZES), "nand", clock="nokit")
+    with pytest.raises(ValueError, match="unknown clock switch"):
+        build.core_cells("nokit")
+
+
+def test_drain_form_contacts_the_pair_drains_only_where_mu_joins_them():
+    left, right = drain_core().rows["integration"]
+    assert "dp" in left.bare and "dn" in right.bare
+    left, right = drain_core(Unbalance("p", 840, 350, fingers=4)).rows["integration"]
+    assert not left.bare and not right.bare
+
+
+@pytest.mark.parametrize("unbalance", [None, Unbalance("p", 1500, 350, fingers=8), Unbalance("n", 420, 700, fingers=4)])
+def test_drain_form_clock_leaves_on_met3_and_the_core_lies_in_its_rings(unbalance, tmp_path):
+    cell = drain_core(unbalance)
+    layout = cell.layout()
+    assert set(layout.ports) == set(stacked.PORTS)
+    clock = layout.wiring["CLK"]
+    # the switch heads rise on met3 over the rows; no clock riser runs on met2 beside an input
+    assert clock["met3_um"] > 5.0 and "met2_um" not in clock
+    assert core("nand").layout().wiring["CLK"]["met2_um"] > 5.0
+    path = gds.write(layout.shapes, cell.name, tmp_path / f"{cell.name}.gds")
+    result = rings.check_cell(path)
+    assert result.passed, result.problems
+
+
+def test_drain_form_builds_every_core_and_the_bank_keeps_the_tail():
+    drain = build.core_cells("drain")
+    tail = build.core_cells()
+    assert set(drain) == set(tail) == {f"cmp_{name}" for name, _, _ in cmpbank.THRESHOLDS}
+    assert cmpbank.CLOCK == "tail"
+    for name in drain:
+        assert "MSW1" in drain[name].devices and "MT" not in drain[name].devices
+        assert "MT" in tail[name].devices and "MSW1" not in tail[name].devices
+
+
+def test_drain_form_latch_gates_cross_on_li1_and_the_strip_runs_from_vss_through_the_switch():
+    layout = drain_core(Unbalance("p", 840, 350, fingers=4)).layout()
+    tail = mu_core("p").layout()
+    for net in ("rn", "rp"):
+        assert layout.wiring[net]["li1_um"] > tail.wiring[net].get("li1_um", 0.0) + 0.5
+    cell = drain_core(Unbalance("p", 840, 350, fingers=4))
+    left = cell.rows["integration"][0]
+    assert left.nets[0] == "VSS" and [g.net for g in left.gates] == ["INP", "CLK", "rp"]

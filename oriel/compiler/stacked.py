@@ -36,12 +36,20 @@ HEAD_TO_TAP = HEAD_Y + LICON // 2 + 235
 # Two implants of one kind keep nsdm.1 between them.
 IMPLANT_SPACE = 380
 VIA1_HALF = VIA1_PAD[1] // 2
+WIDTH_MET2 = rule("m2.2")
+# Step between the integration nodes' jogs and the latch nodes' jogs in the drain form
+LATCH_JOG = 320
 VIA2_HALF = VIA2_PAD_MET2[1] // 2
 
 
 # Output stage: buffers and a NOR set-reset latch, or a NAND set-reset latch
 # driven by the regeneration nodes; either with one inverter per output.
 LATCHES = ("nor", "nand")
+# Clock switch: one tail device under the pair, or one switch at each drain of
+# the pair with the pair's sources on VSS (the drain form)
+CLOCKS = ("tail", "drain")
+# Drain of the pair under each integration node in the drain form
+DRAINS = {"xp": "dp", "xn": "dn"}
 # Latch nets that cross over each other, each on its own met3 track
 TRACKED = {"nor": ("qb", "q"), "nand": ("a", "b")}
 
@@ -64,14 +72,24 @@ class StackedCore(Placement):
     logic NMOS above the well. The 0 mV core has no Mu strips and bridges its
     dummies over the input devices instead. The outer p+ ring holds every NMOS
     and the n+ ring every PMOS.
+
+    In the drain form (clock="drain") each integration strip holds the input
+    device, a clock switch and the latch NMOS, with the pair's sources, Mu's
+    and the dummies' on VSS, and the switch between the pair's drain (dp or
+    dn) and the integration node. The switch heads rise on met3, and each
+    input leaves its head towards the strip's VSS end, so that no input runs
+    beside the clock on one layer.
     """
 
     frame = None
 
-    def __init__(self, name, sizes, latch="nor", unbalance=None, form="lean"):
+    def __init__(self, name, sizes, latch="nor", unbalance=None, form="lean", clock="tail"):
         super().__init__(name, PORTS)
         if latch not in LATCHES:
             raise ValueError(f"unknown output latch {latch!r}, known: {', '.join(LATCHES)}")
+        if clock not in CLOCKS:
+            raise ValueError(f"unknown clock switch {clock!r}, known: {', '.join(CLOCKS)}")
+        self.clock = clock
         if unbalance is not None:
             check_form(form, unbalance)
             if form != "lean":
@@ -96,19 +114,24 @@ class StackedCore(Placement):
             w, length = self._size(role)
             self.device(name, kind, w, l or length, d, g, s, "VSS" if kind == NFET else "VDD")
 
-        dev("MT", NFET, "tail", "tail", "CLK", "VSS")
-        dev("MIP", NFET, "input", "xp", "INP", "tail")
-        dev("MIN", NFET, "input", "xn", "INN", "tail")
+        source, drain = self.source, self.drain
+        if self.clock == "tail":
+            dev("MT", NFET, "tail", "tail", "CLK", "VSS")
+        else:
+            dev("MSW1", NFET, "switch", "xp", "CLK", "dp")
+            dev("MSW2", NFET, "switch", "xn", "CLK", "dn")
+        dev("MIP", NFET, "input", drain("xp"), "INP", source)
+        dev("MIN", NFET, "input", drain("xn"), "INN", source)
         u = self.unbalance
         if u is None:
             dummy_w = self.sizes["dummy"][0]
             for name, node in (("MUDP", "xp"), ("MUDN", "xn")):
-                self.device(name, NFET, dummy_w, self._size("input")[1], node, "VSS", "tail", "VSS")
+                self.device(name, NFET, dummy_w, self._size("input")[1], drain(node), "VSS", source, "VSS")
         else:
             node, other = self.mu_nodes()
-            self.device("MUA", NFET, u.w, u.l, node, "INP", "tail", "VSS")
-            self.device("MUB", NFET, u.w, u.l, node, "INN", "tail", "VSS")
-            self.device("MUD", NFET, u.w, u.dummy_l, other, "VSS", "tail", "VSS")
+            self.device("MUA", NFET, u.w, u.l, drain(node), "INP", source, "VSS")
+            self.device("MUB", NFET, u.w, u.l, drain(node), "INN", source, "VSS")
+            self.device("MUD", NFET, u.w, u.dummy_l, drain(other), "VSS", source, "VSS")
         dev("MLN1", NFET, "latch_n", "rn", "rp", "xp")
         dev("MLN2", NFET, "latch_n", "rp", "rn", "xn")
         dev("MLP1", PFET, "latch_p", "rn", "rp", "VDD")
@@ -152,6 +175,15 @@ class StackedCore(Placement):
             dev("MON2", NFET, "out_n", "OUTN", "a", "VSS")
             dev("MOP2", PFET, "out_p", "OUTN", "a", "VDD")
 
+    @property
+    def source(self):
+        """Net of the pair's sources: the tail, or VSS in the drain form."""
+        return "tail" if self.clock == "tail" else "VSS"
+
+    def drain(self, node):
+        """Net of the pair's drain under an integration node."""
+        return node if self.clock == "tail" else DRAINS[node]
+
     def mu_nodes(self):
         """Integration node of Mu, then of its dummy."""
         return ("xp", "xn") if self.unbalance.side == "p" else ("xn", "xp")
@@ -171,13 +203,21 @@ class StackedCore(Placement):
             bridge_p = Bridge("MUDP", "VSS", self.devices["MUDP"].w)
             bridge_n = Bridge("MUDN", "VSS", self.devices["MUDN"].w)
 
-        # integration: tail switch, input device and latch NMOS of each side
-        left = Strip(NFET, ["VSS", "tail", "xp", "rn"], [g("MT"), g("MIP", bridge=bridge_p), g("MLN1")])
-        right = Strip(NFET, ["VSS", "tail", "xn", "rp"], [g("MT"), g("MIN", bridge=bridge_n), g("MLN2", level=1)])
+        if self.clock == "tail":
+            # integration: tail switch, input device and latch NMOS of each side
+            left = Strip(NFET, ["VSS", "tail", "xp", "rn"], [g("MT"), g("MIP", bridge=bridge_p), g("MLN1")])
+            right = Strip(NFET, ["VSS", "tail", "xn", "rp"], [g("MT"), g("MIN", bridge=bridge_n), g("MLN2", level=1)])
+            bare = set()
+        else:
+            # integration: input device, drain switch and latch NMOS of each side; the
+            # pair's drain takes a contact only where Mu or its dummy joins it
+            left = Strip(NFET, ["VSS", "dp", "xp", "rn"], [g("MIP", bridge=bridge_p), g("MSW1"), g("MLN1")])
+            right = Strip(NFET, ["VSS", "dn", "xn", "rp"], [g("MIN", bridge=bridge_n), g("MSW2"), g("MLN2", level=1)])
+            bare = set() if self.unbalance is not None else {"dp", "dn"}
         # the halves stay mirror images although their latch heads sit on two levels
         least = dict(enumerate(max(a, b) for a, b in zip(left.lengths, right.lengths)))
-        left = Strip(NFET, left.nets, left.gates, least=least, tall_contacts=True)
-        right = Strip(NFET, right.nets, right.gates, least=least, tall_contacts=True)
+        left = Strip(NFET, left.nets, left.gates, bare & set(left.nets), least=least, tall_contacts=True)
+        right = Strip(NFET, right.nets, right.gates, bare & set(right.nets), least=least, tall_contacts=True)
         self.rows["integration"] = [left, right]
         if self.unbalance is not None:
             self.rows["mu"] = self._mu_strips()
@@ -213,8 +253,9 @@ class StackedCore(Placement):
         leaves the strip towards the centre. More fingers put it third in the
         first group of four from the outer end and mirror the second group
         (AABA ABAA), with the other input's heads on level 1 above the own
-        heads' li1 line. Both strips start and end on tail, and the dummy's
-        regions take Mu's lengths, so that the two nodes carry mirror images.
+        heads' li1 line. Both strips start and end on the pair's source net, and
+        the dummy's regions take Mu's lengths, so that the two nodes carry
+        mirror images.
         """
         u = self.unbalance
         node, other = self.mu_nodes()
@@ -229,9 +270,10 @@ class StackedCore(Placement):
             gates = [Gate(device, net, u.w, u.l, "top", 1 if (device, net) == cross else 0)
                      for device, net in pattern]
         dummy = [Gate("MUD", "VSS", u.w, u.dummy_l, "top") for _ in pattern]
-        nets = ["tail" if i % 2 == 0 else node for i in range(u.fingers + 1)]
+        source, drain, drain_other = self.source, self.drain(node), self.drain(other)
+        nets = [source if i % 2 == 0 else drain for i in range(u.fingers + 1)]
         mu = Strip(NFET, nets, gates)
-        off = Strip(NFET, [other if net == node else net for net in nets], dummy)
+        off = Strip(NFET, [drain_other if net == drain else net for net in nets], dummy)
         least = dict(enumerate(max(a, b) for a, b in zip(mu.lengths, off.lengths)))
         mu = Strip(NFET, mu.nets, mu.gates, least=least)
         off = Strip(NFET, off.nets, off.gates, least=least)
@@ -446,8 +488,32 @@ class _Plan:
     def _integration_wiring(self):
         w = self.wires
         left, right = self.i_left, self.i_right
-        strip = self.cell.rows["integration"][0]
 
+        drain_form = self.cell.clock == "drain"
+        if not drain_form:
+            self._tail_wire()
+
+        # dummy gates and the VSS ends, tied to the ring sides on li1
+        for drawn, side in ((left, -1), (right, 1)):
+            vss = drawn.region("VSS")
+            edge = self.p_left + TAP // 2 if side < 0 else self.p_right - TAP // 2
+            if self.mu:
+                # the VSS end carries the pair's current, and in the tail form Mu's too,
+                # so it reaches the ring on met1 as well
+                y = _contact_y(vss)
+                w.hline("VSS", "li1", y, vss.x, edge)
+                w.mcon("VSS", vss.x, y)
+                w.hline("VSS", "met1", y, vss.x, edge)
+                continue
+            head = drawn.head("VSS")
+            w.vline("VSS", "li1", vss.x, vss.high, head.y + 85)
+            w.hline("VSS", "li1", head.y, head.x, edge, width=rule("licon.1"))
+
+        self._integration_risers()
+
+    def _tail_wire(self):
+        w = self.wires
+        left, right = self.i_left, self.i_right
         # tail halves joined over the row on met1
         tail_left, tail_right = left.region("tail"), right.region("tail")
         # the tail wire clears the via pads of the narrow drains and stays on the tail contacts
@@ -462,20 +528,9 @@ class _Plan:
             w.mcon("tail", region.x, self.y_tail)
         w.hline("tail", "met1", self.y_tail, tail_left.x, tail_right.x)
 
-        # dummy gates and the VSS ends, tied to the ring sides on li1
-        for drawn, side in ((left, -1), (right, 1)):
-            vss = drawn.region("VSS")
-            edge = self.p_left + TAP // 2 if side < 0 else self.p_right - TAP // 2
-            if self.mu:
-                # the tail switch also carries Mu's current, so its source reaches the ring on met1 too
-                y = _contact_y(vss)
-                w.hline("VSS", "li1", y, vss.x, edge)
-                w.mcon("VSS", vss.x, y)
-                w.hline("VSS", "met1", y, vss.x, edge)
-                continue
-            head = drawn.head("VSS")
-            w.vline("VSS", "li1", vss.x, vss.high, head.y + 85)
-            w.hline("VSS", "li1", head.y, head.x, edge, width=rule("licon.1"))
+    def _integration_risers(self):
+        w = self.wires
+        left, right = self.i_left, self.i_right
 
         # drains carried up on met2
         for drawn, net in ((left, "xp"), (left, "rn"), (right, "xn"), (right, "rp")):
@@ -485,14 +540,17 @@ class _Plan:
         # latch NMOS gates from the far side: rp on head level 0, rn on level 1
         rp, rn = right.region("rp"), left.region("rn")
         head_p, head_n = left.head("rp"), right.head("rn")
-        w.vline("rp", "met2", rp.x, _contact_y(rp), head_p.y)
-        w.via1("rp", rp.x, head_p.y)
-        w.hline("rp", "met1", head_p.y, rp.x, head_p.x)
-        w.mcon("rp", head_p.x, head_p.y)
-        w.vline("rn", "met2", rn.x, _contact_y(rn), head_n.y)
-        w.via1("rn", rn.x, head_n.y)
-        w.hline("rn", "met1", head_n.y, rn.x, head_n.x)
-        w.mcon("rn", head_n.x, head_n.y)
+        for net, region, head in (("rp", rp, head_p), ("rn", rn, head_n)):
+            w.vline(net, "met2", region.x, _contact_y(region), head.y)
+            w.via1(net, region.x, head.y)
+            if self.cell.clock == "drain":
+                # on li1 from the riser, so that no met1 pad of a latch gate lies
+                # beside a drain switch's via stack
+                w.mcon(net, region.x, head.y)
+                w.hline(net, "li1", head.y, region.x, head.x)
+                continue
+            w.hline(net, "met1", head.y, region.x, head.x)
+            w.mcon(net, head.x, head.y)
 
         # inputs down to their pins below the ring
         self.pin_y = self.ring_p_bottom - TAP - 400
@@ -502,6 +560,17 @@ class _Plan:
             w.vline(net, "met2", head.x, head.y, self.pin_y)
 
         self.clk_heads = [left.head("CLK"), right.head("CLK")]
+        if self.cell.clock == "drain":
+            # Each input rises to Mu over its strip's VSS end, two columns from
+            # the clock switch, and the clock leaves its heads on met3, so that
+            # neither input runs beside the clock on one layer.
+            self.input_x = {}
+            for drawn, net in ((left, "INP"), (right, "INN")):
+                head, vss = drawn.head(net), drawn.region("VSS")
+                self.input_x[net] = vss.x
+                if self.mu:
+                    reach = WIDTH_MET2 // 2 if vss.x > head.x else -(WIDTH_MET2 // 2)
+                    w.hline(net, "met2", head.y, head.x, vss.x + reach, width=VIA1_PAD[1])
 
     # -----------------------------------------------------------------------
     # Mu and its dummy
@@ -520,7 +589,7 @@ class _Plan:
         probe = left.draw(0, 0, implant=False)
         drain_li = min(r.low for r in probe.regions if r.contacted) - rule("li.5")
         # the tail strap's met1 pads clear the drain line's via and mcon pads
-        drain_y = _contact_y(next(r for r in probe.regions if r.contacted and r.net != "tail"))
+        drain_y = _contact_y(next(r for r in probe.regions if r.contacted and r.net != self.cell.source))
         strap = MCON_PAD[1] // 2 + rule("m1.2") + max(MCON_PAD[1], VIA1_PAD[1]) // 2
         y_mu = max(top_i + rule("difftap.3"),
                    top_i + 2 * rule("poly.8") + rule("poly.2"),
@@ -541,42 +610,61 @@ class _Plan:
         node, _ = cell.mu_nodes()
         halves = [(self.i_left, self.mu_left, "xp", "INP", 0), (self.i_right, self.mu_right, "xn", "INN", 1)]
 
-        # each input raised between the clock riser and the node riser of its half
+        drain_form = cell.clock == "drain"
+        source = cell.source
         inputs = {}
         for drawn, _, net, net_in, index in halves:
             head = drawn.head(net_in)
+            if drain_form:
+                inputs[net_in] = (self.input_x[net_in], head.y)
+                continue
+            # each input raised between the clock riser and the node riser of its half
             x = (self.clk_x[index] + drawn.region(net).x) // 2 // 5 * 5
             w.hline(net_in, "met2", head.y, head.x, x)
             inputs[net_in] = (x, head.y)
 
         for drawn, strip, net, net_in, index in halves:
-            # tail: the integration column up and the strip's columns down, joined on li1
-            tail = drawn.region("tail")
-            xs = [tail.x]
-            w.vline("tail", "li1", tail.x, tail.high, self.y_tail_li + LICON // 2)
+            # sources: the integration column up and the strip's columns down, joined on li1
+            # (the tail, or in the drain form VSS, whose line reaches the ring side)
+            start = drawn.region(source)
+            xs = [start.x]
+            w.vline(source, "li1", start.x, start.high, self.y_tail_li + LICON // 2)
             for region in strip.regions:
-                if region.net == "tail":
-                    w.vline("tail", "li1", region.x, self.y_tail_li - LICON // 2, region.low)
+                if region.net == source:
+                    w.vline(source, "li1", region.x, self.y_tail_li - LICON // 2, region.low)
                     xs.append(region.x)
-            w.hline("tail", "li1", self.y_tail_li, min(xs) - LICON // 2, max(xs) + LICON // 2)
             # Mu's current would see a few hundred ohms of li1, so a met1 strap doubles the line
             # columns closer than one mcon pitch share the nearer cut
             kept = []
             for x in sorted(xs):
                 if not kept or x - kept[-1] >= rule("ct.1") + rule("ct.2"):
                     kept.append(x)
-                    w.mcon("tail", x, self.y_tail_li, wide=True)
-            w.hline("tail", "met1", self.y_tail_li, min(xs), max(xs))
+                    w.mcon(source, x, self.y_tail_li, wide=True)
+            if drain_form:
+                # the VSS line runs on to the ring side, whose own contacts it meets
+                xs.append(self.p_left + TAP // 2 if index == 0 else self.p_right - TAP // 2)
+            w.hline(source, "li1", self.y_tail_li, min(xs) - LICON // 2, max(xs) + LICON // 2)
+            # in the drain form the strap takes the mcon pads' height, so that no notch
+            # stays between the pads of two near columns
+            w.hline(source, "met1", self.y_tail_li, min(xs), max(xs), width=MCON_PAD[1] if drain_form else None)
 
-            # drains: one met1 line onto the node's riser
-            riser = drawn.region(net)
-            drains = [r for r in strip.regions if r.net == net]
+            # drains: one met1 line onto the node's riser; in the drain form the
+            # pair's drain rises on met2 from the integration strip
+            drain = cell.drain(net)
+            riser = drawn.region(drain)
+            drains = [r for r in strip.regions if r.net == drain]
             y = _contact_y(drains[0])
             for region in drains:
-                w.mcon(net, region.x, y)
+                w.mcon(drain, region.x, y)
             xs = [r.x for r in drains] + [riser.x]
-            w.hline(net, "met1", y, min(xs), max(xs))
-            w.via1(net, riser.x, y)
+            # in the drain form the line takes the via pad's height, so that no notch
+            # stays between the riser's pad and a drain's pad beside it
+            w.hline(drain, "met1", y, min(xs), max(xs), width=VIA1_PAD[1] if drain_form else None)
+            if drain_form:
+                low = _contact_y(riser)
+                w.stack(drain, riser.x, low, "li1", "met2")
+                w.vline(drain, "met2", riser.x, low, y)
+            w.via1(drain, riser.x, y)
 
             if net != node:
                 # dummy gates to the ring side on li1
@@ -614,11 +702,14 @@ class _Plan:
         left, right = self.i_left, self.i_right
         jog = self.ring_n_bottom + TAP // 2
 
-        # drains from the integration row, each with one jog over the ring side
+        # drains from the integration row, each with one jog over the ring side; in
+        # the drain form the latch nodes jog one step higher, clear of the
+        # integration nodes' jogs
         for drawn, net in ((left, "xp"), (left, "rn"), (right, "xn"), (right, "rp")):
             low = drawn.region(net)
             high = reset.region(net)
-            w.path(net, "met2", [(low.x, _contact_y(low)), (low.x, jog), (high.x, jog), (high.x, _contact_y(high))])
+            y = jog + LATCH_JOG if self.cell.clock == "drain" and net in ("rn", "rp") else jog
+            w.path(net, "met2", [(low.x, _contact_y(low)), (low.x, y), (high.x, y), (high.x, _contact_y(high))])
             w.stack(net, high.x, _contact_y(high), "li1", "met2")
 
         # clock: each tail switch head up to the reset heads, outside the xp and xn risers
@@ -629,6 +720,23 @@ class _Plan:
         for head, riser in zip(self.clk_heads, (reset.region("xp"), reset.region("xn"))):
             side = -1 if head.x < 0 else 1
             x = head.x if side * (head.x - riser.x) >= reach else riser.x + side * reach
+            if self.cell.clock == "drain":
+                # the drain switch's head rises on met3 and drops onto the reset line,
+                # clear of the node's riser with via2's wider met2 pad
+                drop = VIA2_PAD_MET2[0] // 2 + rule("m2.2") + 70
+                x = head.x if side * (head.x - riser.x) >= drop else riser.x + side * drop
+                w.stack("CLK", head.x, head.y, "li1", "met3")
+                w.path("CLK", "met3", [(head.x, head.y), (head.x, y), (x, y)])
+                # a li1 arm reaches the level of the latch head beside the switch, so
+                # that CLK's coupling to rn comes nearer its coupling to rp, whose
+                # latch head shares the level of the other switch's head
+                latch = self.i_left.head("rp") if side < 0 else self.i_right.head("rn")
+                if latch.y != head.y:
+                    w.vline("CLK", "li1", head.x, latch.y, head.y)
+                    w.pad("CLK", "li1", head.x, latch.y, LI1_PAD)
+                w.stack("CLK", x, y, "met1", "met3")
+                self.clk_x.append(x)
+                continue
             w.mcon("CLK", head.x, head.y)
             if x != head.x:
                 w.hline("CLK", "met1", head.y, head.x, x)
@@ -784,6 +892,9 @@ class _Plan:
             pin(net, "met2", Box(head.x - 70, self.pin_y, head.x + 70, self.pin_y + 300))
         x = self.clk_x[0]
         y = self.ring_n_bottom + TAP // 2
+        if self.cell.clock == "drain":
+            # on the via pads where the clock drops onto the reset line
+            y = self.reset.head("CLK").y
         pin("CLK", "met2", Box(x - 70, y - 150, x + 70, y + 150))
         for net in ("OUTP", "OUTN"):
             x = self.paired[net]
