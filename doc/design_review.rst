@@ -38,7 +38,9 @@ instead as stacked cores with a NAND output latch and no clock buffer of their
 own, after the revised core plan whose review is recorded in section 9. The
 reviews of the NAND latch and of the stacked core are recorded in sections 10
 and 11, and that of a drain-switched core, which was not taken, in section
-14. The guard-ring check runs on every built cell
+14. The compiler also draws the stacked core in a drain form, which the bank
+does not use yet, and its review is recorded in section 15. The guard-ring
+check runs on every built cell
 in CI, and the planted fault guard_ring_deleted is caught by it. The trim
 arrays, the code register, the sequencer and the bank assembly are not built
 yet. Neither are the bank, idle, noise and trim benches or the other two
@@ -1320,7 +1322,7 @@ Characterisation*, section 9) gave the finding below.
      - serious
      - Clock the drains, not the tail, and regain c1's sigma.
      - ``tests/test_network.py``
-     - Open (section 14).
+     - Open (sections 14 and 15).
 
 14 Review of the drain-switched core
 ====================================
@@ -1411,3 +1413,83 @@ it.
      - Describe the drain switch wherever the tail was described.
      - review of the change
      - Open, the change was not taken.
+
+
+15 Review of the drain form
+===========================
+
+The compiler draws the stacked core in a drain form
+(``blocks.build --clock drain``) with the devices of section 14. Each input
+leaves its head towards the strip's VSS end, the clock rises from the switch
+heads on met3, and the latch gates cross the centre on li1, so that CLK
+couples 0.20 to 0.24 fF to each input of the cores with Mu, against 0.50 to
+0.69 fF in the tail form. The bank keeps the tail form, because Mu is not
+fitted again for the drain form. One reviewer who had no part in it worked
+the drawn form at commit 28b1c57 on its own builds and extractions, with c0
+and c2 drawn with Mu of 8 x 0.96/0.35 um (*Drain form of the stacked core,
+design review*). On the network the fine group at tt, ss_cold and ff_hot
+and the coarse group at ss_cold decided every judged input in 0.552 to
+1.195 ns, c1 moved 0.00 mV on its own network against the fifth attempt's
+1.17 mV (R12-3), and the claims of the commit that were run held. The network's factor on Mu's
+threshold stayed within 5.4% for each fine core over the three corners run
+but differed from core to core (1.22 to 1.53), so R12-2 stays open. The
+review found the items below. It did not repeat the offset Monte Carlo, the
+network runs at fs or of the coarse group at tt and ff_hot, or any noise,
+memory or trim run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R13-1
+     - CLK couples 0.254 fF to rn and 0.287 fF to rp in every core, so c1
+       searches at -0.99 mV at tt and spreads 1.17 mV over the six trim
+       corners against 0.39 mV in the tail form. With the two couplings
+       evened in a copy, c1 reads +0.38 mV at tt and at ff_hot.
+     - minor
+     - Even CLK's coupling to rn and rp within 0.005 fF, with a longer arm
+       or with mirror-image crossings of the latch gates.
+     - the capacitance check, and c1's spread in
+       ``benches.core.stacked_targets``
+     - Open. The bank keeps the tail form.
+   * - R13-2
+     - In c1 and f3 each input device's source reached the ring over about
+       24 squares of li1 (about 300 Ohm), which the capacitance-only
+       extraction does not hold. With 300 Ohm in each source of a copy, c1
+       took 1.154 ns at ss_cold against 1.104 ns and kept 0.419 ns of
+       margin against 0.468 ns.
+     - minor
+     - Strap the VSS ends of c1 and f3 on met1, as in the cores with Mu.
+     - an RC extraction of the 0 mV cores
+     - The drain form now straps them on met1 (``tests/test_stacked.py``).
+       No RC extraction was run.
+   * - R13-3
+     - At ss_cold the groups keep their last decision over 3.5 to 5.9 mV on
+       the network, so an input up to 2.9 mV from a threshold can keep the
+       previous decision, beyond the 2 mV band that the network bench leaves
+       unjudged (f3 after -300 mV flips only from +1.6 mV with its threshold
+       at -1.1 mV).
+     - minor
+     - Judge the network bench's decisions outside half the kept band, and
+       carry that half in the threshold error budget at ss_cold.
+     - ``benches.bank.network`` (kept band against a limit)
+     - Open, with R12-4.
+   * - R13-4
+     - On the network a trim load moves each threshold 2.0 to 2.2 times as
+       far as from ideal sources (0.5 fF on f3 moves it 42.8 mV against
+       20.9 mV at tt), while 10 mV at the pair's gate moves it 1.06 times as
+       far. Trim stand-ins, ranges and steps taken from ideal sources are
+       wrong by about 2 on the converter's network, and c1's offset sigma
+       from ideal sources is not its sigma at the pins.
+     - serious
+     - Take the trim ranges, steps and offset sigma with the group on the
+       network, and fit Mu there with the trim at mid-scale.
+     - a trim-load shift on the network against the same shift from ideal
+       sources
+     - Open. The bank keeps the tail form.

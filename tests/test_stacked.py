@@ -280,3 +280,9 @@ def test_drain_form_latch_gates_cross_on_li1_and_the_strip_runs_from_vss_through
     cell = drain_core(Unbalance("p", 840, 350, fingers=4))
     left = cell.rows["integration"][0]
     assert left.nets[0] == "VSS" and [g.net for g in left.gates] == ["INP", "CLK", "rp"]
+
+
+def test_drain_form_straps_the_vss_ends_of_the_0mv_core_on_met1():
+    drain = drain_core().layout().wiring["VSS"]
+    tail = core("nand").layout().wiring["VSS"]
+    assert drain["met1_um"] > tail.get("met1_um", 0.0) + 1.0

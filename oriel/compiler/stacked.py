@@ -497,14 +497,16 @@ class _Plan:
         for drawn, side in ((left, -1), (right, 1)):
             vss = drawn.region("VSS")
             edge = self.p_left + TAP // 2 if side < 0 else self.p_right - TAP // 2
-            if self.mu:
-                # the VSS end carries the pair's current, and in the tail form Mu's too,
-                # so it reaches the ring on met1 as well
+            if self.mu or drain_form:
+                # The VSS end carries the pair's current, and in the tail form Mu's
+                # too, so it reaches the ring on met1 as well. In the drain form
+                # each input device's source sees this path alone.
                 y = _contact_y(vss)
                 w.hline("VSS", "li1", y, vss.x, edge)
                 w.mcon("VSS", vss.x, y)
                 w.hline("VSS", "met1", y, vss.x, edge)
-                continue
+                if self.mu:
+                    continue
             head = drawn.head("VSS")
             w.vline("VSS", "li1", vss.x, vss.high, head.y + 85)
             w.hline("VSS", "li1", head.y, head.x, edge, width=rule("licon.1"))
