@@ -1481,10 +1481,10 @@ memory or trim run.
      - ``benches.bank.network`` (kept band against a limit)
      - Open, with R12-4.
    * - R13-4
-     - On the network a trim load moves each threshold 2.0 to 2.2 times as
-       far as from ideal sources (0.5 fF on f3 moves it 42.8 mV against
-       20.9 mV at tt), while 10 mV at the pair's gate moves it 1.06 times as
-       far. Trim stand-ins, ranges and steps taken from ideal sources are
+     - On the network a trim load moves the thresholds of f3 and f0 2.0 to
+       2.2 times as far as from ideal sources (0.5 fF on f3 moves it 42.8 mV
+       against 20.9 mV at tt), while 10 mV at the pair's gate moves f3 1.06
+       times as far. Trim stand-ins, ranges and steps taken from ideal sources are
        wrong by about 2 on the converter's network, and c1's offset sigma
        from ideal sources is not its sigma at the pins.
      - serious
@@ -1492,4 +1492,9 @@ memory or trim run.
        network, and fit Mu there with the trim at mid-scale.
      - a trim-load shift on the network against the same shift from ideal
        sources
-     - Open. The bank keeps the tail form.
+     - Open. The bank keeps the tail form. On copies of the drain form's
+       extraction at tt, 0.5 fF moved on f3 shifts it 22.8 mV against
+       20.6 mV when f3 is alone on its network and 42.5 mV when six copies
+       of f3 share the network with it, so the other cores of a group carry
+       the factor with no Mu in place. Switches of 1.5 and 3.0 um bring it
+       to 1.73 and 1.69.

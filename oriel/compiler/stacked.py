@@ -563,9 +563,9 @@ class _Plan:
 
         self.clk_heads = [left.head("CLK"), right.head("CLK")]
         if self.cell.clock == "drain":
-            # Each input rises to Mu over its strip's VSS end, two columns from
-            # the clock switch, and the clock leaves its heads on met3, so that
-            # neither input runs beside the clock on one layer.
+            # Each input rises to Mu over its strip's VSS end, on the far side of
+            # the input device from the clock switch, and the clock leaves its
+            # heads on met3, so that no input runs beside the clock on one layer.
             self.input_x = {}
             for drawn, net in ((left, "INP"), (right, "INN")):
                 head, vss = drawn.head(net), drawn.region("VSS")
