@@ -18,8 +18,6 @@ GENERATOR = "blocks.build"
 def core_cells(clock=None):
     """Every core of the threshold table, in the bank's clock form or the one named."""
     clock = clock or cmpbank.CLOCK
-    if clock not in stacked.CLOCKS:
-        raise ValueError(f"unknown clock switch {clock!r}, known: {', '.join(stacked.CLOCKS)}")
     sizes = cmpbank.STACKED_SIZES if clock == "tail" else cmpbank.DRAIN_SIZES
     table = core.check_table(cmpbank.THRESHOLDS)
     pair_w, pair_l = cmpbank.STACKED_SIZES["input"]

@@ -1423,16 +1423,17 @@ The compiler draws the stacked core in a drain form
 leaves its head towards the strip's VSS end, the clock rises from the switch
 heads on met3, and the latch gates cross the centre on li1, so that CLK
 couples 0.20 to 0.24 fF to each input of the cores with Mu, against 0.50 to
-0.69 fF in the tail form. The bank keeps the tail form, because Mu is not
-fitted again for the drain form. One reviewer who had no part in it worked
+0.69 fF in the tail form (``signoff extract`` on either build). The bank
+keeps the tail form, because Mu is not fitted again for the drain form. One reviewer who had no part in it worked
 the drawn form at commit 28b1c57 on its own builds and extractions, with c0
 and c2 drawn with Mu of 8 x 0.96/0.35 um (*Drain form of the stacked core,
 design review*). On the network the fine group at tt, ss_cold and ff_hot
 and the coarse group at ss_cold decided every judged input in 0.552 to
 1.195 ns, c1 moved 0.00 mV on its own network against the fifth attempt's
-1.17 mV (R12-3), and the claims of the commit that were run held. The network's factor on Mu's
-threshold stayed within 5.4% for each fine core over the three corners run
-but differed from core to core (1.22 to 1.53), so R12-2 stays open. The
+1.17 mV (R12-3), and the claims of the commit that were run held. The
+network's factor on Mu's threshold stayed within 5.4% for each fine core over
+the three corners run but differed from core to core (1.22 to 1.53), so
+R12-2 stays open. The
 review found the items below. It did not repeat the offset Monte Carlo, the
 network runs at fs or of the coarse group at tt and ff_hot, or any noise,
 memory or trim run.
@@ -1484,9 +1485,9 @@ memory or trim run.
      - On the network a trim load moves the thresholds of f3 and f0 2.0 to
        2.2 times as far as from ideal sources (0.5 fF on f3 moves it 42.8 mV
        against 20.9 mV at tt), while 10 mV at the pair's gate moves f3 1.06
-       times as far. Trim stand-ins, ranges and steps taken from ideal sources are
-       wrong by about 2 on the converter's network, and c1's offset sigma
-       from ideal sources is not its sigma at the pins.
+       times as far. Trim stand-ins, ranges and steps taken from ideal
+       sources are wrong by about 2 on the converter's network, and c1's
+       offset sigma from ideal sources is not its sigma at the pins.
      - serious
      - Take the trim ranges, steps and offset sigma with the group on the
        network, and fit Mu there with the trim at mid-scale.
@@ -1497,4 +1498,6 @@ memory or trim run.
        20.6 mV when f3 is alone on its network and 42.5 mV when six copies
        of f3 share the network with it, so the other cores of a group carry
        the factor with no Mu in place. Switches of 1.5 and 3.0 um bring it
-       to 1.73 and 1.69.
+       to 1.73 and 1.69. These probes ran the search of
+       ``benches.bank.network`` and ``benches.threshold.search`` from
+       scratch scripts that are not kept.

@@ -47,8 +47,8 @@ The drain form is meant to mend the fault of *Comparator Core
 Characterisation* (section 9): on the shared 40 fF and 1 kOhm sampling
 network the tail-form cores draw gate charge from the floating inputs at
 the rising clock edge and keep their last decision (design review R11-1).
-The fifth attempt, the same circuit in an earlier drawing, was reviewed in
-*Drain-switched core, design review*, and its findings R12-1 to R12-7 are
+The fifth attempt, the same circuit in an earlier drawing, is the subject
+of *Drain-switched core, design review*, whose findings R12-1 to R12-7 are
 open.
 
 The review was made on a worktree of 28b1c57 with two builds of its own.

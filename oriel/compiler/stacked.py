@@ -714,19 +714,18 @@ class _Plan:
             w.path(net, "met2", [(low.x, _contact_y(low)), (low.x, y), (high.x, y), (high.x, _contact_y(high))])
             w.stack(net, high.x, _contact_y(high), "li1", "met2")
 
-        # clock: each tail switch head up to the reset heads, outside the xp and xn risers
+        # clock: each switch head up to the reset heads, outside the xp and xn risers
         heads = [h for h in reset.heads if h.net == "CLK"]
         y = heads[0].y
-        reach = VIA1_PAD[0] // 2 + rule("m2.2") + 70
+        # in the drain form the clock drops onto the reset line through via2, whose met2 pad is wider
+        pad = VIA2_PAD_MET2[0] if self.cell.clock == "drain" else VIA1_PAD[0]
+        reach = pad // 2 + rule("m2.2") + 70
         self.clk_x = []
         for head, riser in zip(self.clk_heads, (reset.region("xp"), reset.region("xn"))):
             side = -1 if head.x < 0 else 1
             x = head.x if side * (head.x - riser.x) >= reach else riser.x + side * reach
             if self.cell.clock == "drain":
-                # the drain switch's head rises on met3 and drops onto the reset line,
-                # clear of the node's riser with via2's wider met2 pad
-                drop = VIA2_PAD_MET2[0] // 2 + rule("m2.2") + 70
-                x = head.x if side * (head.x - riser.x) >= drop else riser.x + side * drop
+                # the drain switch's head rises on met3 and drops onto the reset line
                 w.stack("CLK", head.x, head.y, "li1", "met3")
                 w.path("CLK", "met3", [(head.x, head.y), (head.x, y), (x, y)])
                 # a li1 arm reaches the level of the latch head beside the switch, so
