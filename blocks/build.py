@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -13,6 +14,8 @@ from oriel.netlist import spice
 from oriel.sizing import threshold
 
 GENERATOR = "blocks.build"
+AREA_STEP = 1.02
+AREA_STEPS = 20
 
 
 def core_cells(clock=None):
@@ -23,12 +26,48 @@ def core_cells(clock=None):
     pair_w, pair_l = cmpbank.STACKED_SIZES["input"]
     cells = {}
     for comparator in table:
-        unbalance = threshold.size_unbalance(comparator.threshold_mv, pair_w, pair_l)
-        if unbalance is not None:
-            unbalance = core.Unbalance(*unbalance)
-        cells[f"cmp_{comparator.name}"] = stacked_core(f"cmp_{comparator.name}", sizes, unbalance=unbalance,
-                                                       clock=clock)
+        name = f"cmp_{comparator.name}"
+        if clock == "tail":
+            unbalance = threshold.size_unbalance(comparator.threshold_mv, pair_w, pair_l)
+            if unbalance is not None:
+                unbalance = core.Unbalance(*unbalance)
+            cells[name] = stacked_core(name, sizes, unbalance=unbalance, clock=clock)
+            continue
+
+        # a Mu made longer widens the core, so a core held to the area target
+        # takes a stronger Mu until it fits
+        target = ideal_mv(comparator)
+        for _ in range(AREA_STEPS):
+            unbalance = threshold.size_unbalance(target, pair_w, pair_l, clock)
+            if unbalance is not None:
+                unbalance = core.Unbalance(*unbalance, caps=cmpbank.drain_caps(unbalance[-1]))
+            cells[name] = stacked_core(name, sizes, unbalance=unbalance, clock=clock)
+            if comparator.name not in cmpbank.AREA_HELD or core_area_um2(cells[name]) <= cmpbank.AREA_UM2:
+                break
+            target *= AREA_STEP
+        else:
+            raise ValueError(f"{name}: no Mu within {AREA_STEPS} steps keeps the core within "
+                             f"{cmpbank.AREA_UM2:g} um2")
     return cells
+
+
+def core_area_um2(placement):
+    """Core area (um2) as the compiler draws it, without trim sites or tile frame."""
+    drawn = placement.layout()
+    box = drawn.shapes.bbox()
+    room = sum(site.width for site in drawn.reserved.values())
+    return (box.width - room) * box.height / 1e6
+
+
+def ideal_mv(comparator, clock="drain"):
+    """Threshold from ideal sources (mV) that the shared network moves to the design value."""
+    if comparator.threshold_mv == 0:
+        return 0.0
+    slope, offset = cmpbank.NETWORK[comparator.group]
+    side = "p" if comparator.threshold_mv < 0 else "n"
+    least = min(low for low, _ in threshold.sizable_ranges(side, clock).values())
+    magnitude = max((abs(comparator.threshold_mv) - offset) / slope, least + 0.01)
+    return math.copysign(magnitude, comparator.threshold_mv)
 
 
 def groups():

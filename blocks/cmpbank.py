@@ -58,10 +58,43 @@ STACKED_SIZES = {
 # clock switch at each drain of the pair, with the pair's sources on VSS, so
 # that the pair keeps its channel while the sampling network is connected. It
 # is drawn for the mend of the shared-network fault (Comparator Core
-# Characterisation, section 9) and is not yet the bank's form: its Mu is still
-# sized by the tail form's fit. The latch NMOS is twice as wide, because the
-# drain switch lets its mismatch reach the input more strongly.
+# Characterisation, section 9) and is not yet the bank's form. Its Mu has a fit
+# of its own (oriel.sizing.threshold_fit_drain). The latch NMOS is twice as
+# wide, because the drain switch lets its mismatch reach the input more
+# strongly.
 CLOCK = "tail"
+
+
+def drain_caps(fingers):
+    """Capacitor fingers of the dummy in the drain form (oriel.compiler.core.Unbalance).
+
+    Mu puts three fingers in four on its own side's input and one on the
+    other. Half the dummy's fingers, gated by the input of the dummy's side,
+    give each input the same gate area. They do not balance the charge that
+    each input gives up when the clock rises (design review R14-6).
+    """
+    return fingers // 2
+
+
+# Cores held within the area target, which the Mu of a lower threshold would
+# widen in the drain form
+AREA_UM2 = 150.0
+AREA_HELD = ("c1", "f0", "f1", "f3", "f5", "f6")
+
+# Threshold of the drain form on the shared sampling network at tt against the
+# same core's threshold alone from ideal sources, as magnitudes (mV): network =
+# slope x ideal + offset. The fine line was drawn by hand through f0, f1 and f2
+# and through f4, f5 and f6 of one benches.bank.network --ideal run, and the
+# coarse slope is c0's ratio in that run. The run was on a first build of the
+# drain form with Mu sized by guessed ratios, and is not kept. Mu is sized from
+# ideal sources for (|design| - offset) / slope, and a core whose value lies
+# below the fitted range takes the least Mu of that range.
+NETWORK = {
+    #  group      slope  offset
+    "fine":    (  1.38,  25.0),
+    "coarse":  (  1.71,   0.0),
+}
+
 DRAIN_SIZES = {role: size for role, size in STACKED_SIZES.items() if role != "tail"}
 DRAIN_SIZES.update({
     "switch":       ( 750,  150),

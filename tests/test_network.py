@@ -374,6 +374,62 @@ def test_report_needs_every_delay_cycle():
         network.report(result)
 
 
+@pytest.mark.parametrize("network_mv, ideal_mv, expected", [
+    (-30.0, -20.0, 1.5), (20.0, 40.0, 0.5), (6.0, 5.0, 1.2), (6.0, -5.0, -1.2), (6.0, 4.99, None),
+    (6.0, -4.99, None),
+])
+def test_gain_is_the_network_threshold_over_the_ideal_one_away_from_0mv(network_mv, ideal_mv, expected):
+    assert network.gain(network_mv, ideal_mv) == (None if expected is None else pytest.approx(expected))
+
+
+def test_report_adds_the_ideal_threshold_and_the_gain():
+    result = delay_run([1.2, 1.3, 1.2])
+    result.searches["f3"] = network.Search(-31.0, -29.0, (-600.5, 599.5))
+    result.ideal = {"f3": -20.0}
+    header, row = network.report(result)[1:3]
+    assert header.split()[-2:] == ["ideal", "gain"]
+    assert row.split()[-2:] == ["-20.0", "1.500"]
+    result.ideal = {"f3": 2.0}
+    assert network.report(result)[2].split()[-2:] == ["2.0", "-"]
+
+
+def test_report_without_an_ideal_threshold_of_a_core_fails():
+    result = delay_run([1.2, 1.3, 1.2])
+    result.ideal = {"f5": -20.0}
+    with pytest.raises(network.NetworkError, match="f3: no threshold from ideal sources"):
+        network.report(result)
+
+
+def fake_group(tmp_path, monkeypatch, ideal):
+    group = [member(tmp_path, "f2"), member(tmp_path, "f3")]
+    found = {"f2": network.Search(-31.0, -29.0, (-600.5, 599.5)), "f3": network.Search(-1.0, 1.0, (-600.5, 599.5))}
+    monkeypatch.setattr(network, "members", lambda group_name, netlists, run_dir: group)
+    monkeypatch.setattr(network, "search_one", lambda members, corner, group_name, target, *rest: (found[target.name], 1.0))
+    monkeypatch.setattr(network, "search_ideal", ideal)
+    monkeypatch.setattr(network, "run_sequence", lambda *args: ([], 3.0))
+
+
+def test_measure_with_ideal_keeps_the_ideal_threshold_of_each_core(tmp_path, monkeypatch):
+    fake_group(tmp_path, monkeypatch, lambda target, *rest: ({"f2": -20.0, "f3": 0.5}[target.name], 2.0))
+    result = network.measure("fine", "tt", tmp_path, tmp_path / "run", with_ideal=True)
+    assert result.ideal == {"f2": -20.0, "f3": 0.5} and result.cpu_s == pytest.approx(9.0)
+    result = network.measure("fine", "tt", tmp_path, tmp_path / "run")
+    assert result.ideal == {} and result.cpu_s == pytest.approx(5.0)
+
+
+def test_measure_with_a_failed_ideal_search_fails(tmp_path, monkeypatch):
+    def failing(target, *rest):
+        raise network.NetworkError(f"{target.name} from ideal sources: no clean decision")
+    fake_group(tmp_path, monkeypatch, failing)
+    with pytest.raises(network.NetworkError, match="f2 from ideal sources"):
+        network.measure("fine", "tt", tmp_path, tmp_path / "run", with_ideal=True)
+
+
+def test_ideal_search_that_fails_is_a_network_failure(tmp_path):
+    with pytest.raises(network.NetworkError, match="f3 from ideal sources"):
+        network.search_ideal(member(tmp_path), "tt", tmp_path / "run", ngspice=str(tmp_path / "nokit-ngspice"))
+
+
 # ---------------------------------------------------------------------------
 # The groups on the network
 # ---------------------------------------------------------------------------

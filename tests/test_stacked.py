@@ -7,10 +7,11 @@ import pytest
 from blocks import build, cmpbank
 from oriel.checks import rings
 from oriel.compiler import stacked
-from oriel.compiler.core import Unbalance
+from oriel.compiler.core import Unbalance, check_table
 from oriel.layout import gds
 from oriel.layout.shapes import Box
 from oriel.layout.strip import Gate, Strip
+from oriel.sizing import threshold
 
 
 # the roles of both output stages, so that either can be drawn
@@ -237,7 +238,7 @@ def test_drain_form_hangs_mu_and_its_dummy_on_the_pair_drains(side, drain, other
 def test_unknown_clock_is_refused():
     with pytest.raises(ValueError, match="unknown clock switch"):
         stacked.StackedCore("cmp_d", dict(BOTH, **cmpbank.DRAIN_SIZES), "nand", clock="nokit")
-    with pytest.raises(ValueError, match="unknown clock switch"):
+    with pytest.raises(ValueError, match="no threshold fit for the clock form 'nokit'"):
         build.core_cells("nokit")
 
 
@@ -286,3 +287,109 @@ def test_drain_form_straps_the_vss_ends_of_the_0mv_core_on_met1():
     drain = drain_core().layout().wiring["VSS"]
     tail = core("nand").layout().wiring["VSS"]
     assert drain["met1_um"] > tail.get("met1_um", 0.0) + 1.0
+
+
+# ---------------------------------------------------------------------------
+# Drain form: capacitor fingers in the dummy
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fingers, caps, expected", [(4, 0, []), (4, 1, [0]), (4, 2, [1, 2]), (4, 3, [0, 1, 2]),
+                                                     (4, 4, [0, 1, 2, 3]), (8, 4, [1, 2, 3, 4]), (8, 2, [3, 4])])
+def test_capacitor_fingers_leave_every_off_finger_between_source_and_drain(fingers, caps, expected):
+    assert list(stacked.cap_fingers(fingers, caps)) == expected
+
+
+@pytest.mark.parametrize("side, drain, own", [("p", "dn", "INN"), ("n", "dp", "INP")])
+@pytest.mark.parametrize("fingers", [4, 8])
+def test_half_the_dummy_as_capacitors_gives_each_input_the_same_gate_area(side, drain, own, fingers):
+    unbalance = Unbalance(side, 420, 500, fingers=fingers, caps=cmpbank.drain_caps(fingers))
+    devices = {d.name: d for d in drain_core(unbalance).circuit().devices}
+    caps, off = devices["MUC"], devices["MUD"]
+    assert caps.drain == caps.source == off.drain == drain and caps.gate == own and off.gate == "VSS"
+    assert caps.fingers == off.fingers == fingers // 2 and (caps.w, caps.l) == (420, 500)
+    area = {net: sum(d.w * d.l * d.fingers for d in devices.values() if d.gate == net) for net in ("INP", "INN")}
+    assert area["INP"] == area["INN"]
+
+
+def test_capacitor_fingers_take_the_level_of_the_cross_heads():
+    for fingers, level in ((4, 0), (8, 1)):
+        unbalance = Unbalance("p", 1000, 350, fingers=fingers, caps=fingers // 2)
+        mu, dummy = drain_core(unbalance).rows["mu"]
+        assert {g.level for g in mu.gates if g.net == "INN"} == {g.level for g in dummy.gates if g.net == "INN"} == {level}
+        assert {g.level for g in dummy.gates if g.net == "VSS"} == {0}
+
+
+def test_a_dummy_all_capacitors_has_no_off_finger():
+    devices = {d.name: d for d in drain_core(Unbalance("n", 630, 350, fingers=4, caps=4)).circuit().devices}
+    assert "MUD" not in devices and devices["MUC"].fingers == 4
+
+
+@pytest.mark.parametrize("caps", [-1, 5])
+def test_more_capacitors_than_dummy_fingers_are_refused(caps):
+    with pytest.raises(ValueError, match="cannot draw"):
+        Unbalance("p", 420, 500, fingers=4, caps=caps)
+
+
+def test_capacitor_dummy_in_the_tail_form_is_refused():
+    with pytest.raises(ValueError, match="drain form only"):
+        stacked.StackedCore("cmp_m", dict(BOTH, **cmpbank.STACKED_SIZES), "nand",
+                            Unbalance("p", 420, 500, fingers=4, caps=2))
+
+
+@pytest.mark.parametrize("unbalance", [Unbalance("p", 420, 500, fingers=4, caps=2),
+                                       Unbalance("n", 420, 1000, fingers=4, caps=2),
+                                       Unbalance("p", 1500, 350, fingers=8, caps=4)])
+def test_capacitor_dummy_core_lies_in_its_rings_and_keeps_the_plain_height(unbalance, tmp_path):
+    cell = drain_core(unbalance)
+    layout = cell.layout()
+    path = gds.write(layout.shapes, cell.name, tmp_path / f"{cell.name}.gds")
+    result = rings.check_cell(path)
+    assert result.passed, result.problems
+    plain = drain_core(Unbalance(unbalance.side, unbalance.w, unbalance.l, fingers=unbalance.fingers)).layout()
+    assert layout.shapes.bbox().height == plain.shapes.bbox().height
+
+
+# ---------------------------------------------------------------------------
+# Drain form: Mu sized for the shared network
+# ---------------------------------------------------------------------------
+
+def comparator(name):
+    return next(c for c in check_table(cmpbank.THRESHOLDS) if c.name == name)
+
+
+def test_ideal_threshold_takes_the_network_slope_and_offset_off_the_design_value():
+    slope, offset = cmpbank.NETWORK["fine"]
+    assert build.ideal_mv(comparator("f0")) == pytest.approx(-(84.375 - offset) / slope)
+    assert build.ideal_mv(comparator("f6")) == pytest.approx((84.375 - offset) / slope)
+    slope, offset = cmpbank.NETWORK["coarse"]
+    assert build.ideal_mv(comparator("c2")) == pytest.approx((250.0 - offset) / slope)
+    assert build.ideal_mv(comparator("c1")) == build.ideal_mv(comparator("f3")) == 0.0
+
+
+@pytest.mark.parametrize("name, side", [("f2", "p"), ("f4", "n")])
+def test_ideal_threshold_below_the_fitted_range_takes_the_least_mu(name, side):
+    least = min(low for low, _ in threshold.sizable_ranges(side, "drain").values())
+    assert abs(build.ideal_mv(comparator(name))) == pytest.approx(least + 0.01)
+
+
+def test_cores_held_to_the_area_target_stay_within_it_in_the_drain_form():
+    cells = build.core_cells("drain")
+    for name in cmpbank.AREA_HELD:
+        assert build.core_area_um2(cells[f"cmp_{name}"]) <= cmpbank.AREA_UM2
+    # f2 and f4 are not held, and take the least Mu
+    assert build.core_area_um2(cells["cmp_f2"]) > cmpbank.AREA_UM2
+
+
+def test_area_just_past_the_target_takes_a_stronger_mu(monkeypatch):
+    first = build.core_cells("drain")["cmp_f1"]
+    area = build.core_area_um2(first)
+    monkeypatch.setattr(cmpbank, "AREA_UM2", area - 0.5)
+    again = build.core_cells("drain")["cmp_f1"]
+    assert build.core_area_um2(again) <= area - 0.5
+    assert again.unbalance.l < first.unbalance.l
+
+
+def test_area_target_that_no_mu_meets_is_refused(monkeypatch):
+    monkeypatch.setattr(cmpbank, "AREA_UM2", 100.0)
+    with pytest.raises(ValueError, match="no Mu within .* keeps the core within 100 um2"):
+        build.core_cells("drain")

@@ -276,3 +276,38 @@ def test_fit_refuses_a_threshold_that_falls_with_finger_size():
 def test_fit_refuses_sizes_that_differ_between_corners():
     with pytest.raises(fit.FitError, match="differ between corners"):
         fit.fit(synthetic_points(moved=True))
+
+
+# ---------------------------------------------------------------------------
+# Drain form
+# ---------------------------------------------------------------------------
+
+DRAIN_CASES = "tests/cases/threshold_drain.csv"
+
+
+def test_drain_fit_module_is_generated_from_its_cases(tmp_path):
+    from oriel.sizing import threshold_fit_drain
+    out = tmp_path / "threshold_fit_drain.py"
+    assert fit.main([DRAIN_CASES, "--out", str(out), "--what", "the lean Mu of the drain form"]) == 0
+    assert out.read_text() == (ROOT / "oriel/sizing/threshold_fit_drain.py").read_text()
+    assert "# threshold_fit_drain.py  fitted threshold constants of the lean Mu of the drain form" in out.read_text()
+    assert threshold_fit_drain.PAIR_NM == tuple(cmpbank.DRAIN_SIZES["input"])
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_drain_form_is_sized_from_its_own_fit(side):
+    low, high = min(threshold.sizable_ranges(side, "drain").values())
+    for magnitude in (low + 0.01, high - 0.01):
+        sized = threshold.size_unbalance(SIGN[side] * magnitude, *PAIR, clock="drain")
+        predicted = threshold.predict(*sized[:3], sized[4], *PAIR, clock="drain")
+        assert predicted == pytest.approx(SIGN[side] * magnitude, abs=1.5)
+    with pytest.raises(ValueError, match="outside the ranges that can be sized"):
+        threshold.size_unbalance(SIGN[side] * (low - 0.01), *PAIR, clock="drain")
+    # the two forms size one threshold differently
+    value = SIGN[side] * (low + high) / 2
+    assert threshold.size_unbalance(value, *PAIR, clock="drain") != threshold.size_unbalance(value, *PAIR)
+
+
+def test_unknown_clock_form_has_no_fit():
+    with pytest.raises(ValueError, match="no threshold fit for the clock form 'nokit'"):
+        threshold.size_unbalance(-30.0, *PAIR, clock="nokit")

@@ -2,6 +2,8 @@
 # test_threshold_drivers.py  fit data driver
 # ---------------------------------------------------------------------------
 
+import re
+import shutil
 import stat
 import subprocess
 import tomllib
@@ -197,3 +199,51 @@ def test_moved_runs_are_named_in_the_header(tmp_path):
                       moved=[("ss_cold", ["mu_p_4x630_350", "mu_p_4x840_350"], 0.13)])
     comments = [line for line in path.read_text().splitlines() if line.startswith("#")]
     assert "# ss_cold search of mu_p_4x630_350, mu_p_4x840_350 moved 0.13 mV after an undecided step" in comments
+
+
+def test_drain_form_fit_data_needs_extracted_cores(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        fitdata.main(["--clock", "drain", "--out", str(tmp_path / "points.csv"), "--run", str(tmp_path / "run")])
+    assert "fitted on extracted cores only" in capsys.readouterr().err
+    assert not (tmp_path / "points.csv").exists()
+
+
+def test_drain_form_fit_cores_carry_half_the_dummy_as_capacitors():
+    placement = fitdata.fit_placement("mu_p_4x420_500", "p", 4, 420, 500, clock="drain")
+    assert placement.clock == "drain" and placement.unbalance.caps == cmpbank.drain_caps(4) == 2
+    assert placement.devices["MUC"].gate == "INN"
+    tail = fitdata.fit_placement("mu_p_4x420_500", "p", 4, 420, 500)
+    assert tail.clock == "tail" and tail.unbalance.caps == 0
+
+
+def test_drain_form_fit_data_name_their_form(tmp_path):
+    results = {("tt", fitdata.label(*size)): search.Result("a", "cell", -45.1, -44.9) for size in SMALL[:1]}
+    path = tmp_path / "points.csv"
+    fitdata.write_csv(path, "command", SMALL[:1], ["tt"], results, extracted=True, clock="drain")
+    assert "# drain form: a clock switch at each drain of the pair" in path.read_text()
+    fitdata.write_csv(path, "command", SMALL[:1], ["tt"], results, extracted=True)
+    assert "drain form" not in path.read_text()
+
+
+# ---------------------------------------------------------------------------
+# Extraction of the drain form's capacitor fingers
+# ---------------------------------------------------------------------------
+
+AREA = re.compile(r"\bas=(\S+)")
+DRAIN_AREA = re.compile(r"\bad=(\S+)")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="tool: signoff extract gives one capacitor finger, whose source and drain share a net, "
+                          "the whole diffusion of that net a second time (design review R14-1)")
+def test_extraction_gives_each_capacitor_finger_its_own_diffusion(tmp_path):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff not found on PATH, no core can be extracted")
+    name = fitdata.label("p", 4, 420, 500)
+    placement = fitdata.fit_placement(name, "p", 4, 420, 500, clock="drain")
+    netlist = fitdata.extract(tmp_path, {name: placement}, jobs=1)[name]
+    fingers = [line for line in netlist.read_text().splitlines() if re.match(r"X\S+ dn INN dn ", line)]
+    assert len(fingers) == 2
+    for line in fingers:
+        source, drain = float(AREA.search(line).group(1)), float(DRAIN_AREA.search(line).group(1))
+        assert source <= 2 * drain, line

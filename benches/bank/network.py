@@ -16,6 +16,7 @@ import numpy
 from benches import ngspice as ngspice_run
 from benches.core import clock, extracted_sweep, loads
 from benches.ngspice import MODELS, PDK_ROOT
+from benches.threshold import search as ideal
 from benches.threshold.search import CORNERS
 from blocks import cmpbank
 
@@ -60,6 +61,9 @@ WRONG_BAND_MV = 2.0     # decisions closer than this to the threshold are not ju
 HIGH_RAIL = 0.8
 LOW_RAIL = 0.2
 SEED = 22
+# The gain, the threshold on the network over the one from ideal sources, is
+# not reported for a core whose ideal threshold lies closer to 0 mV than this.
+GAIN_FLOOR_MV = 5.0
 
 GROUPS = ("fine", "coarse")
 # Share of the fine group's chain that drives the coarse group's three tiles
@@ -510,16 +514,39 @@ class GroupRun:
     cycles: list = field(default_factory=list)
     cpu_s: float = 0.0
     failure: str = ""
+    ideal: dict = field(default_factory=dict)     # core: threshold (mV) from ideal sources
 
 
-def measure(group, corner, netlist_dir, run_dir, jobs=2, hold_ff=HOLD_FF, ngspice="ngspice"):
+def search_ideal(member, corner, run_dir, ngspice="ngspice"):
+    """Threshold (mV) of one core of the group, alone on ideal input sources and an ideal clock."""
+    window = (member.design_mv - SEARCH_HALF_MV + 0.5, member.design_mv + SEARCH_HALF_MV + 0.5)
+    core = ideal.Core(member.name, member.netlist, window, member.cell)
+    try:
+        run = ideal.search([core], Path(run_dir) / "ideal" / member.name, corner, ngspice=ngspice)
+    except ideal.SearchError as error:
+        raise NetworkError(f"{member.name} from ideal sources: {error}") from None
+    return run.results[member.name].threshold_mv, run.cpu_s
+
+
+def gain(network_mv, ideal_mv):
+    """Threshold on the network over the one from ideal sources; None near 0 mV."""
+    if abs(ideal_mv) < GAIN_FLOOR_MV:
+        return None
+    return network_mv / ideal_mv
+
+
+def measure(group, corner, netlist_dir, run_dir, jobs=2, hold_ff=HOLD_FF, ngspice="ngspice", with_ideal=False):
     run_dir = Path(run_dir) / f"{group}_{corner}"
     group_members = members(group, netlist_dir, run_dir)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         found = list(pool.map(lambda member: search_one(group_members, corner, group, member, run_dir,
                                                          hold_ff, ngspice), group_members))
+        alone = []
+        if with_ideal:
+            alone = list(pool.map(lambda member: search_ideal(member, corner, run_dir, ngspice), group_members))
     result = GroupRun(group, corner, {member.name: search for member, (search, _) in zip(group_members, found)},
-                      cpu_s=sum(cpu for _, cpu in found))
+                      cpu_s=sum(cpu for _, cpu in found) + sum(cpu for _, cpu in alone),
+                      ideal={member.name: mv for member, (mv, _) in zip(group_members, alone)})
     failed = [f"{name}: {search.failure}" for name, search in result.searches.items() if search.failure]
     if failed:
         result.failure = "; ".join(failed)
@@ -549,7 +576,7 @@ def report(result):
     if result.failure:
         return rows + [f"  failed: {result.failure}"]
     rows.append(f"  {'core':<5} {'after +300':>10} {'after -300':>10} {'kept mV':>8} {'threshold':>9} "
-                f"{'wrong':>9} {'delay ns':>9}")
+                f"{'wrong':>9} {'delay ns':>9}" + (f" {'ideal':>9} {'gain':>6}" if result.ideal else ""))
     for name, search in result.searches.items():
         bad, judged = wrong(result.cycles, name, search.threshold_mv)
         timed = delays(result, name)
@@ -557,8 +584,15 @@ def report(result):
         slowest = None if missed else max(timed)
         text = f"{missed} missed" if missed else f"{slowest:.3f}" + (" over" if slowest > DELAY_LIMIT_NS else "")
         edge = "  window edge" if search.at_edge() else ""
+        alone = ""
+        if result.ideal:
+            if name not in result.ideal:
+                raise NetworkError(f"{name}: no threshold from ideal sources")
+            ratio = gain(search.threshold_mv, result.ideal[name])
+            alone = f" {result.ideal[name]:9.1f} " + (f"{ratio:6.3f}" if ratio is not None else f"{'-':>6}")
         rows.append(f"  {name:<5} {search.after_high_mv:10.1f} {search.after_low_mv:10.1f} "
-                    f"{search.kept_mv:8.1f} {search.threshold_mv:9.1f} {len(bad):>4}/{judged:<4} {text:>9}{edge}")
+                    f"{search.kept_mv:8.1f} {search.threshold_mv:9.1f} {len(bad):>4}/{judged:<4} {text:>9}"
+                    f"{alone}{edge}")
     return rows
 
 
@@ -571,6 +605,8 @@ def main(argv=None):
     parser.add_argument("--hold", type=float, default=HOLD_FF, help="hold capacitor on each pin, fF")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--run", type=Path, default=Path("build/bank/network"))
+    parser.add_argument("--ideal", action="store_true",
+                        help="also search each core alone from ideal sources and report the network's gain")
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
     unknown = [corner for corner in corners if corner not in CORNERS]
@@ -584,7 +620,8 @@ def main(argv=None):
     for group in args.groups.split(","):
         for corner in corners:
             try:
-                result = measure(group, corner, args.netlists, args.run, args.jobs, args.hold)
+                result = measure(group, corner, args.netlists, args.run, args.jobs, args.hold,
+                                 with_ideal=args.ideal)
             except NetworkError as error:
                 print(f"network bench failed: {error}", file=sys.stderr)
                 return 1

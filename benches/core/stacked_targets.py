@@ -30,7 +30,7 @@ WIRING_FF = 15.0        # switching wiring, every core
 ENERGY_FJ = 175.0       # at ff_hot, c1 and every fine core
 DELAY_NS = 1.25         # from the chain copy's input at ss_cold
 MARGIN_NS = 0.2         # decision before CLK falls, six trim corners
-AREA_UM2 = 150.0        # without trim sites
+AREA_UM2 = cmpbank.AREA_UM2     # without trim sites
 CORE_BUDGET_FJ = 160.0  # the plan's core budget, against the mean of the ten
 # c0 and c2 report their energy only, because their form is still open
 ENERGY_REPORTED = ("c0", "c2")
@@ -120,13 +120,7 @@ def mean_energy(cores, names):
 
 def areas():
     """Core area (um2) of every cell as the compiler draws it, without trim sites or tile frame."""
-    found = {}
-    for cell, placement in build.core_cells().items():
-        drawn = placement.layout()
-        box = drawn.shapes.bbox()
-        room = sum(site.width for site in drawn.reserved.values())
-        found[cell[len("cmp_"):]] = (box.width - room) * box.height / 1e6
-    return found
+    return {cell[len("cmp_"):]: build.core_area_um2(placement) for cell, placement in build.core_cells().items()}
 
 
 def measure_corner(item, netlist, corner, run_dir):

@@ -45,6 +45,17 @@ EXTRACTED_SIZES = [
 ] + [
     (side, 8, w, 350) for side in ("p", "n") for w in (1000, 1250, 1400, 1550, 1650)
 ]
+# The drain form's dummy draws half its fingers as capacitors
+# (blocks.cmpbank.drain_caps) of Mu's length, which work against Mu: four
+# fingers of 0.42/0.9 um set the extracted core's threshold on the other side
+# of 0 mV at fs, so the fine sizes stop at 0.7 um.
+DRAIN_SIZES = [
+    (side, 4, w, l) for side in ("p", "n")
+    for w, l in ((420, 700), (420, 600), (420, 500), (420, 420), (420, 350), (525, 350), (630, 350),
+                 (840, 350), (1050, 350))
+] + [
+    (side, 8, w, 350) for side in ("p", "n") for w in (700, 850, 1000, 1150, 1300, 1500)
+]
 WINDOW_MV = {"p": (-900.5, 39.5), "n": (-39.5, 900.5)}
 
 # The schematic fit cores carry the bench's load allowances with one trim
@@ -140,17 +151,23 @@ def extract(directory, placements, jobs=3, signoff="signoff"):
     return paths
 
 
-def fit_placement(name, side, fingers, wu, lu, form=cmpbank.FORM):
-    """A fit core in the stacked floorplan of the block's cores, without trim sites."""
-    return stacked.StackedCore(name, cmpbank.STACKED_SIZES, cmpbank.LATCH,
-                               core.Unbalance(side, wu, lu, fingers=fingers), form)
+def fit_placement(name, side, fingers, wu, lu, form=cmpbank.FORM, clock="tail"):
+    """A fit core in the stacked floorplan of the block's cores, without trim sites.
+
+    The drain form takes the block's drain sizes and its capacitor dummy.
+    """
+    if clock == "tail":
+        return stacked.StackedCore(name, cmpbank.STACKED_SIZES, cmpbank.LATCH,
+                                   core.Unbalance(side, wu, lu, fingers=fingers), form)
+    unbalance = core.Unbalance(side, wu, lu, fingers=fingers, caps=cmpbank.drain_caps(fingers))
+    return stacked.StackedCore(name, cmpbank.DRAIN_SIZES, cmpbank.LATCH, unbalance, form, clock)
 
 
-def extracted_cores(directory, sizes, form=cmpbank.FORM, jobs=3, signoff="signoff"):
+def extracted_cores(directory, sizes, form=cmpbank.FORM, jobs=3, signoff="signoff", clock="tail"):
     placements = {}
     for side, fingers, wu, lu in sizes:
         name = label(side, fingers, wu, lu)
-        placements[name] = fit_placement(name, side, fingers, wu, lu, form)
+        placements[name] = fit_placement(name, side, fingers, wu, lu, form, clock)
     paths = extract(directory, placements, jobs, signoff)
 
     cores = []
@@ -193,11 +210,12 @@ def searched(cores, run_dir, corner, search_run=None):
 
 # Extracted cores share a run two at a time, so that the runs of one corner
 # spread over more workers.
-def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=None, extracted=False, moved=None):
+def measure(run_dir, sizes=SIZES, corners=TRIM_CORNERS, jobs=4, group=None, extracted=False, moved=None,
+            clock="tail"):
     if group is None:
         group = 2 if extracted else 5
     if extracted:
-        cores = extracted_cores(Path(run_dir) / "extracted", sizes, jobs=jobs)
+        cores = extracted_cores(Path(run_dir) / "extracted", sizes, jobs=jobs, clock=clock)
     else:
         cores = fit_cores(Path(run_dir) / "netlist", sizes)
     groups = [cores[i:i + group] for i in range(0, len(cores), group)]
@@ -227,7 +245,7 @@ def pair(extracted):
     return w * fingers, l
 
 
-def write_csv(path, command, sizes, corners, results, extracted=False, commit=None, moved=()):
+def write_csv(path, command, sizes, corners, results, extracted=False, commit=None, moved=(), clock="tail"):
     pair_w, pair_l = pair(extracted)
     made = f"# made by {command} on {datetime.date.today().isoformat()}"
     if commit:
@@ -237,6 +255,9 @@ def write_csv(path, command, sizes, corners, results, extracted=False, commit=No
             "# cores drawn by oriel.compiler.stacked and extracted by signoff extract (Magic, c parasitics)",
             f"# no wiring allowance, {TRIM_FF:g} fF of trim load on each integration node",
         ]
+        if clock == "drain":
+            loading.append("# drain form: a clock switch at each drain of the pair, half the dummy's "
+                           "fingers capacitors gated by the input of its side (blocks.cmpbank.drain_caps)")
     else:
         loading = [f"# load allowances of benches.core.loads with {TRIM_FF:g} fF of trim load "
                    f"on each integration node"]
@@ -272,28 +293,34 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--extracted", action="store_true",
                         help="search the cores extracted from their layouts, with the trim load only")
+    parser.add_argument("--clock", choices=stacked.CLOCKS, default="tail",
+                        help="clock switch of the extracted cores (the drain form needs --extracted)")
     parser.add_argument("--out", type=Path, help="CSV written (default tests/cases/threshold_lean.csv, "
-                                                 "or threshold_extracted.csv with --extracted)")
+                                                 "threshold_extracted.csv with --extracted, or "
+                                                 "threshold_drain.csv with --clock drain)")
     parser.add_argument("--run", type=Path, help="run folder (default build/threshold/fitdata, "
-                                                 "or fitdata_extracted with --extracted)")
+                                                 "fitdata_extracted with --extracted, or fitdata_drain)")
     parser.add_argument("--corners", nargs="+", default=TRIM_CORNERS, choices=sorted(search.CORNERS))
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side, one thread each")
     args = parser.parse_args(argv)
-    kind = "extracted" if args.extracted else "lean"
+    if args.clock == "drain" and not args.extracted:
+        parser.error("the drain form is fitted on extracted cores only (--extracted)")
+    kind = "drain" if args.clock == "drain" else "extracted" if args.extracted else "lean"
     out = args.out or Path(f"tests/cases/threshold_{kind}.csv")
-    run_dir = args.run or Path("build/threshold/fitdata" + ("_extracted" if args.extracted else ""))
+    run_dir = args.run or Path("build/threshold/fitdata" + ("" if kind == "lean" else f"_{kind}"))
 
-    sizes = EXTRACTED_SIZES if args.extracted else SIZES
+    sizes = DRAIN_SIZES if kind == "drain" else EXTRACTED_SIZES if args.extracted else SIZES
 
     command = "PYTHONPATH=. python3 -m " + " ".join([GENERATOR] + [shlex.quote(a) for a in (argv or sys.argv[1:])])
     source = commit()
     moved = []
     try:
-        results, runs = measure(run_dir, sizes, args.corners, args.jobs, extracted=args.extracted, moved=moved)
+        results, runs = measure(run_dir, sizes, args.corners, args.jobs, extracted=args.extracted, moved=moved,
+                                clock=args.clock)
     except (search.SearchError, ExtractError, loads.LoadError) as error:
         print(f"fit data not measured: {error}", file=sys.stderr)
         return 1
-    write_csv(out, command, sizes, args.corners, results, args.extracted, source, moved)
+    write_csv(out, command, sizes, args.corners, results, args.extracted, source, moved, args.clock)
 
     cpu = sum(run.cpu_s for run in runs)
     print(f"{len(results)} searches in {len(runs)} ngspice runs, cpu {cpu:.1f} s, "

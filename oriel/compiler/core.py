@@ -17,13 +17,17 @@ class Unbalance:
     """Mu and its dummy.  side "p" puts Mu beside the INP device (negative threshold).
 
     w is the width of one finger.  The dummy has Mu's width and fingers and the
-    length dummy_l, Mu's length unless given.
+    length dummy_l, Mu's length unless given. caps of the dummy's fingers are
+    drawn as capacitors instead: Mu's length, gated by the input of the dummy's
+    side, with both ends on the pair's drain there (the stacked floorplan's
+    drain form only).
     """
     side: str
     w: int
     l: int
     dummy_l: int = None
     fingers: int = 1
+    caps: int = 0
 
     def __post_init__(self):
         if self.side not in ("p", "n"):
@@ -32,6 +36,8 @@ class Unbalance:
             object.__setattr__(self, "dummy_l", self.l)
         if self.fingers < 1:
             raise ValueError(f"Mu needs at least one finger, not {self.fingers}")
+        if not 0 <= self.caps <= self.fingers:
+            raise ValueError(f"the dummy has {self.fingers} fingers, so it cannot draw {self.caps} as capacitors")
 
 
 # ---------------------------------------------------------------------------
@@ -90,6 +96,8 @@ def check_table(rows):
 def core(name, sizes, unbalance, form="vdd"):
     """Circuit and placement of one core.  unbalance None gives the 0 mV core."""
     check_form(form, unbalance)
+    if unbalance is not None and unbalance.caps:
+        raise ValueError("the compact tile draws no capacitor dummies")
     p = Compact(name, PORTS)
 
     def size(role):

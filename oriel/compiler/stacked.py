@@ -94,6 +94,8 @@ class StackedCore(Placement):
             check_form(form, unbalance)
             if form != "lean":
                 raise ValueError(f"the stacked floorplan draws the lean form only, not {form!r}")
+            if unbalance.caps and clock != "drain":
+                raise ValueError("the stacked floorplan draws capacitor dummies in the drain form only")
         self.sizes = sizes
         self.latch = latch
         self.unbalance = unbalance
@@ -131,7 +133,10 @@ class StackedCore(Placement):
             node, other = self.mu_nodes()
             self.device("MUA", NFET, u.w, u.l, drain(node), "INP", source, "VSS")
             self.device("MUB", NFET, u.w, u.l, drain(node), "INN", source, "VSS")
-            self.device("MUD", NFET, u.w, u.dummy_l, drain(other), "VSS", source, "VSS")
+            if u.caps < u.fingers:
+                self.device("MUD", NFET, u.w, u.dummy_l, drain(other), "VSS", source, "VSS")
+            if u.caps:
+                self.device("MUC", NFET, u.w, u.l, drain(other), self.dummy_input(), drain(other), "VSS")
         dev("MLN1", NFET, "latch_n", "rn", "rp", "xp")
         dev("MLN2", NFET, "latch_n", "rp", "rn", "xn")
         dev("MLP1", PFET, "latch_p", "rn", "rp", "VDD")
@@ -187,6 +192,10 @@ class StackedCore(Placement):
     def mu_nodes(self):
         """Integration node of Mu, then of its dummy."""
         return ("xp", "xn") if self.unbalance.side == "p" else ("xn", "xp")
+
+    def dummy_input(self):
+        """Input of the dummy's side, which gates its capacitor fingers as Mu's own input gates Mu."""
+        return "INN" if self.unbalance.side == "p" else "INP"
 
     def _gate(self, device, head="bottom", level=0, bridge=None):
         d = self.devices[device]
@@ -255,7 +264,9 @@ class StackedCore(Placement):
         (AABA ABAA), with the other input's heads on level 1 above the own
         heads' li1 line. Both strips start and end on the pair's source net, and
         the dummy's regions take Mu's lengths, so that the two nodes carry
-        mirror images.
+        mirror images. The dummy's capacitor fingers (cap_fingers) lie in one
+        run with the drain on both sides, and their heads sit on the level of
+        Mu's other-input heads, under whose met1 line they join their input.
         """
         u = self.unbalance
         node, other = self.mu_nodes()
@@ -269,11 +280,17 @@ class StackedCore(Placement):
             pattern = [cross if i % 4 == (2 if i // 4 % 2 == 0 else 1) else own for i in range(u.fingers)]
             gates = [Gate(device, net, u.w, u.l, "top", 1 if (device, net) == cross else 0)
                      for device, net in pattern]
-        dummy = [Gate("MUD", "VSS", u.w, u.dummy_l, "top") for _ in pattern]
+        caps = cap_fingers(u.fingers, u.caps)
+        level = 0 if u.fingers == 4 else 1
+        dummy = [Gate("MUC", self.dummy_input(), u.w, u.l, "top", level) if i in caps
+                 else Gate("MUD", "VSS", u.w, u.dummy_l, "top") for i in range(len(pattern))]
         source, drain, drain_other = self.source, self.drain(node), self.drain(other)
         nets = [source if i % 2 == 0 else drain for i in range(u.fingers + 1)]
         mu = Strip(NFET, nets, gates)
-        off = Strip(NFET, [drain_other if net == drain else net for net in nets], dummy)
+        # the regions on either side of each capacitor finger are the drain's
+        covered = range(caps.start, caps.stop + 1) if caps else range(0)
+        off_nets = [drain_other if net == drain or i in covered else net for i, net in enumerate(nets)]
+        off = Strip(NFET, off_nets, dummy)
         least = dict(enumerate(max(a, b) for a, b in zip(mu.lengths, off.lengths)))
         mu = Strip(NFET, mu.nets, mu.gates, least=least)
         off = Strip(NFET, off.nets, off.gates, least=least)
@@ -669,28 +686,51 @@ class _Plan:
             w.via1(drain, riser.x, y)
 
             if net != node:
-                # dummy gates to the ring side on li1
-                heads = strip.heads
-                edge = self.p_left + TAP // 2 if index == 0 else self.p_right - TAP // 2
-                xs = [h.x for h in heads] + [edge]
-                w.hline("VSS", "li1", heads[0].y, min(xs), max(xs))
+                if not any(h.net == net_in for h in strip.heads):
+                    # dummy gates to the ring side on li1
+                    heads = strip.heads
+                    edge = self.p_left + TAP // 2 if index == 0 else self.p_right - TAP // 2
+                    xs = [h.x for h in heads] + [edge]
+                    w.hline("VSS", "li1", heads[0].y, min(xs), max(xs))
+                    continue
+                # Beside capacitor fingers each off gate takes VSS from the source
+                # region at its side on li1; the capacitor gates join Mu's
+                # other-input line on met1 (below).
+                sources = [r for r in strip.regions if r.net == source]
+                for head in strip.heads:
+                    if head.net != "VSS":
+                        continue
+                    region = min(sources, key=lambda r: abs(r.x - head.x))
+                    w.vline("VSS", "li1", region.x, region.high, head.y)
+                    w.hline("VSS", "li1", head.y, min(region.x, head.x) - LICON // 2,
+                            max(region.x, head.x) + LICON // 2, width=LI1_PAD[1])
                 continue
 
             # Mu gates: own heads on li1 to the own input, the other input's on met1
             own = [h for h in strip.heads if h.net == net_in]
             x_own, y_own = inputs[net_in]
             xs = [h.x for h in own] + [x_own]
-            w.hline(net_in, "li1", own[0].y, min(xs) - LICON // 2, max(xs) + LICON // 2)
+            # in the drain form the line takes the pads' height, so that no notch
+            # stays between a head and the riser's stack beside it
+            w.hline(net_in, "li1", own[0].y, min(xs) - LICON // 2, max(xs) + LICON // 2,
+                    width=LI1_PAD[1] if drain_form else None)
             w.stack(net_in, x_own, own[0].y, "li1", "met2")
             w.vline(net_in, "met2", x_own, y_own, own[0].y)
 
             other = "INN" if net_in == "INP" else "INP"
             cross = [h for h in strip.heads if h.net == other]
             x_other, y_other = inputs[other]
-            for head in cross:
+            # the dummy's capacitor gates, on the same level, share the line
+            dummy = halves[1 - index][1]
+            caps = [h for h in dummy.heads if h.net == other]
+            if any(h.y != cross[0].y for h in caps):
+                raise ValueError(f"{cell.name}: the dummy's capacitor heads miss Mu's other-input line")
+            for head in cross + caps:
                 w.mcon(other, head.x, head.y)
-            xs = [h.x for h in cross] + [x_other]
-            w.hline(other, "met1", cross[0].y, min(xs), max(xs))
+            xs = [h.x for h in cross + caps] + [x_other]
+            # beside capacitor heads the line takes the via pad's height, so that
+            # no notch stays between a head's mcon pad and the riser's via pad
+            w.hline(other, "met1", cross[0].y, min(xs), max(xs), width=VIA1_PAD[1] if caps else None)
             w.via1(other, x_other, cross[0].y)
             w.vline(other, "met2", x_other, y_other, cross[0].y)
 
@@ -902,6 +942,22 @@ class _Plan:
             y = self.ring_n_top + TAP // 2
             pin(net, "met2", Box(x - 70, y - 150, x + 70, y + 150))
         return ports
+
+
+def cap_fingers(fingers, caps):
+    """Fingers of the dummy strip drawn as capacitors: one run, nearest the middle.
+
+    The strip's regions alternate between the source (even) and the drain
+    (odd). A capacitor finger has the drain on both sides, so the run turns
+    its regions into the drain, and it starts and ends where every off finger
+    beside it still lies between the source and the drain.
+    """
+    if caps == 0:
+        return range(0)
+    starts = [s for s in range(fingers - caps + 1)
+              if (s == 0 or s % 2) and (s + caps == fingers or (s + caps) % 2)]
+    start = min(starts, key=lambda s: (abs(2 * s + caps - fingers), s))
+    return range(start, start + caps)
 
 
 def _contact_y(region):

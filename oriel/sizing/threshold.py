@@ -4,8 +4,11 @@
 
 import math
 
-from oriel.sizing import threshold_fit as fit
+from oriel.sizing import threshold_fit, threshold_fit_drain
 from oriel.tech import sky130
+
+# Fitted constants of each clock form of the stacked core (oriel.compiler.stacked.CLOCKS)
+FITS = {"tail": threshold_fit, "drain": threshold_fit_drain}
 
 W_MIN = 420
 L_MIN = 150
@@ -18,13 +21,22 @@ W_MAX = 4000
 WIDE_NM = 420
 
 
-def check_pair(pair_w, pair_l):
+def fitted(clock):
+    """Fitted constants of a clock form."""
+    if clock not in FITS:
+        raise ValueError(f"no threshold fit for the clock form {clock!r}, fitted: {', '.join(FITS)}")
+    return FITS[clock]
+
+
+def check_pair(pair_w, pair_l, clock="tail"):
+    fit = fitted(clock)
     if (pair_w, pair_l) != tuple(fit.PAIR_NM):
         raise ValueError(f"input pair {pair_w}/{pair_l} nm is not the fitted pair "
                          f"{fit.PAIR_NM[0]}/{fit.PAIR_NM[1]} nm")
 
 
-def curve(corner, side, fingers):
+def curve(corner, side, fingers, clock="tail"):
+    fit = fitted(clock)
     if (corner, side, fingers) not in fit.CURVES:
         known = sorted({c for c, _, _ in fit.CURVES})
         groups = ", ".join(f"{s} side {n} fingers" for s, n in fit.SPAN)
@@ -33,14 +45,14 @@ def curve(corner, side, fingers):
     return fit.CURVES[(corner, side, fingers)]
 
 
-def predict(side, wu, lu, fingers, pair_w, pair_l, corner="tt"):
+def predict(side, wu, lu, fingers, pair_w, pair_l, corner="tt", clock="tail"):
     """Threshold (mV) of a core whose lean Mu has `fingers` fingers of wu/lu nm."""
-    check_pair(pair_w, pair_l)
+    check_pair(pair_w, pair_l, clock)
     if side not in ("p", "n"):
         raise ValueError(f"unbalance side must be 'p' or 'n', not {side!r}")
-    a, b, c = curve(corner, side, fingers)
+    a, b, c = curve(corner, side, fingers, clock)
     x = wu / lu
-    low, high = fit.SPAN[(side, fingers)]
+    low, high = fitted(clock).SPAN[(side, fingers)]
     if not low <= x <= high:
         raise ValueError(f"Mu of {fingers} x {wu}/{lu} nm lies outside the fitted sizes, "
                          f"W/L of a finger {low:.3f} to {high:.3f}")
@@ -48,9 +60,9 @@ def predict(side, wu, lu, fingers, pair_w, pair_l, corner="tt"):
     return -value if side == "p" else value
 
 
-def sizable_ranges(side):
+def sizable_ranges(side, clock="tail"):
     """|threshold| (mV) at tt that each finger count of one side can be sized for."""
-    return {count: limits for (s, count), limits in fit.RANGE_MV.items() if s == side}
+    return {count: limits for (s, count), limits in fitted(clock).RANGE_MV.items() if s == side}
 
 
 def _finger(x, pair_l):
@@ -64,14 +76,15 @@ def _finger(x, pair_l):
     return [(w, l) for w in widths for l in lengths]
 
 
-def size_unbalance(threshold_mv, pair_w, pair_l):
+def size_unbalance(threshold_mv, pair_w, pair_l, clock="tail"):
     """Side, Wu, Lu, the dummy's length and the finger count (nm) for a design threshold; None for 0 mV."""
-    check_pair(pair_w, pair_l)
+    check_pair(pair_w, pair_l, clock)
+    fit = fitted(clock)
     if threshold_mv == 0:
         return None
     target = abs(threshold_mv)
     side = "p" if threshold_mv < 0 else "n"
-    ranges = sizable_ranges(side)
+    ranges = sizable_ranges(side, clock)
     for fingers in fit.FINGERS:
         if fingers in ranges and ranges[fingers][0] <= target <= ranges[fingers][1]:
             break
@@ -80,14 +93,14 @@ def size_unbalance(threshold_mv, pair_w, pair_l):
         raise ValueError(f"threshold {threshold_mv} mV lies outside the ranges that can be sized "
                          f"on the {side} side ({listed or 'none'})")
 
-    a, b, c = curve("tt", side, fingers)
+    a, b, c = curve("tt", side, fingers, clock)
     x = (-b + math.sqrt(b * b - 4 * c * (a - target))) / (2 * c) if c else (target - a) / b
     span = fit.SPAN[(side, fingers)]
     inside = [(w, l) for w, l in _finger(x, pair_l) if span[0] <= w / l <= span[1]]
     if not inside:
         raise ValueError(f"threshold {threshold_mv} mV needs a finger W/L of {x:.3f}, "
                          f"which does not snap inside the fitted {span[0]:.3f} to {span[1]:.3f}")
-    wu, lu = min(inside, key=lambda size: abs(abs(predict(side, *size, fingers, pair_w, pair_l)) - target))
+    wu, lu = min(inside, key=lambda size: abs(abs(predict(side, *size, fingers, pair_w, pair_l, clock=clock)) - target))
     if not (W_MIN <= wu <= W_MAX and L_MIN <= lu <= L_MAX):
         raise ValueError(f"threshold {threshold_mv} mV needs Mu of {wu}/{lu} nm, beyond the sizing limits")
     return side, wu, lu, lu, fingers

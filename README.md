@@ -62,6 +62,13 @@ PYTHONPATH=. python3 -m benches.threshold.fitdata --extracted --jobs 3
 PYTHONPATH=. python3 -m oriel.sizing.fit
 ```
 
+The compiler also draws the stacked core in a drain form (`PYTHONPATH=. python3 -m blocks.build --clock drain`), with a clock switch at each drain of the pair and half of Mu's dummy drawn as capacitors, which the bank does not use yet. Its Mu has its own fit, kept in `tests/cases/threshold_drain.csv` and `oriel/sizing/threshold_fit_drain.py` and made with the two commands below. Its Mu is sized for the threshold that the shared sampling network moves to the design value (`NETWORK` in `blocks/cmpbank.py`).
+
+```
+PYTHONPATH=. python3 -m benches.threshold.fitdata --extracted --clock drain --jobs 6
+PYTHONPATH=. python3 -m oriel.sizing.fit tests/cases/threshold_drain.csv --out oriel/sizing/threshold_fit_drain.py --what "the lean Mu of the drain form"
+```
+
 The searches of the schematic cores, which carry the load allowances of `benches/core/loads.py`, are still made with `PYTHONPATH=. python3 -m benches.threshold.fitdata` into `tests/cases/threshold_lean.csv`. They hold one n-side size for each finger count, so the generator refuses them. The study that chose the threshold form is run with `PYTHONPATH=. python3 -m benches.threshold.form`.
 
 ## 5 Core sizing
@@ -126,3 +133,5 @@ In the converter the cores of each group share one sampling network on each inpu
 ```
 PYTHONPATH=. python3 -m benches.bank.network build/extracted --jobs 2
 ```
+
+With `--ideal` the bench also searches each core alone from ideal input sources and prints the ratio of its two thresholds.
