@@ -39,7 +39,9 @@ own, after the revised core plan whose review is recorded in section 9. The
 reviews of the NAND latch and of the stacked core are recorded in sections 10
 and 11, and that of a drain-switched core, which was not taken, in section
 14. The compiler also draws the stacked core in a drain form, which the bank
-does not use yet, and its review is recorded in section 15. The guard-ring
+does not use yet, and its review is recorded in section 15. The capacitor
+fingers of the drain form's dummy and the sizing of its Mu for the shared
+sampling network are reviewed in section 16. The guard-ring
 check runs on every built cell
 in CI, and the planted fault guard_ring_deleted is caught by it. The trim
 arrays, the code register, the sequencer and the bank assembly are not built
@@ -1501,3 +1503,134 @@ memory or trim run.
        to 1.73 and 1.69. These probes ran the search of
        ``benches.bank.network`` and ``benches.threshold.search`` from
        scratch scripts that are not kept.
+
+16 Review of the capacitor dummy
+================================
+
+In the drain form half of the dummy's fingers are drawn as capacitors of Mu's
+length, gated by the input of the dummy's side, with the pair's drain on both
+sides, so that INP and INN carry the same gate area
+(``blocks.cmpbank.drain_caps``). Mu of the drain form has its own fit from
+ideal sources on extracted fit cores (``oriel.sizing.threshold_fit_drain``)
+and is sized for the threshold that the shared sampling network moves to the
+design value (``blocks.cmpbank.NETWORK``). f2 and f4 take the least fitted Mu,
+and f1 takes a stronger Mu that keeps it within 150 um2. The bank keeps the
+tail form. The table below gives the drain form on the network, from
+``benches.bank.network --ideal`` on its extraction at commit 5e332b5.
+
+.. table:: Table 16-1. Drain form with capacitor dummies on the shared network
+
+   ======  ========  ==================  =============  =========  =============
+   Group   Corner    Threshold minus     Decision kept  Wrong      Delay at
+                     design (mV)         (mV)           decisions  20 mV (ns)
+   ======  ========  ==================  =============  =========  =============
+   fine    tt        -20.4 to 18.6       -1.2 to -0.6   0          0.738 to 0.767
+   fine    ss_cold   -27.8 to 29.7       3.5 to 6.4     0          1.153 to 1.201
+   fine    ff_hot    -45.9 to 54.3       -2.3 to -1.2   0          0.554 to 0.582
+   fine    fs        -21.0 to 24.1       -1.2 to -0.6   0          0.734 to 0.773
+   coarse  tt        -1.7 to 7.1         -0.6           0          0.725 to 0.761
+   coarse  ss_cold   -72.3 to 76.0       4.7 to 5.9     2 of c2    1.131 to 1.200
+   coarse  ff_hot    -100.4 to 107.6     -1.2 to 0.0    0          0.546 to 0.571
+   coarse  fs        -53.8 to 59.3       -0.6           0          0.728 to 0.763
+   ======  ========  ==================  =============  =========  =============
+
+At tt f0, f1, f5, c0 and c2 lie within 7.1 mV of their design values, and f2
+and f4 lie 20.4 and 18.6 mV beyond theirs. From ideal sources the cores with
+Mu read 1.71 to 3.22 times less. With the capacitors turned off in a copy of
+an earlier build the network multiplied each fine threshold by 1.51 to 1.59,
+and in that build f0 or f2 alone on its own network kept its ideal threshold
+within 10%, so the other cores of the group move each threshold. These two probes ran the
+bench's searches from scratch scripts that are not kept. On the extraction
+the held figures of c1 and f0 are 245.1 and 289.1 fJ at ff_hot and 1.104 and
+1.137 ns at ss_cold (``benches.core.stacked_targets``), while c0 and c2 could
+not be measured there at tt, ss_hot, ff_hot and sf, because at 20 mV beyond
+the threshold searched with an ideal clock they did not decide through the
+chain copy. One reviewer who had no part in the change worked its snapshot
+on its own builds and extractions at tt and at ss_cold (*Capacitor dummy of
+the drain form, design review*), and found the items below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R14-1
+     - The extraction gives one capacitor finger of each core the whole
+       diffusion of the dummy's drain net a second time (f2: 1.3578 um2
+       against 0.0588 um2 drawn). With that removed in copies, f2 reads
+       -28.58 mV from ideal sources against -18.03 mV.
+     - serious
+     - Give each capacitor finger its own diffusion in the extracted
+       netlist, or draw the capacitors so that the extractor splits them,
+       then take the fit and ``NETWORK`` again.
+     - ``tests/test_threshold_drivers.py`` (capacitor finger's diffusion)
+     - Open. The extractor's fault is listed in ``signoff/pending`` as a
+       tool item, and the test is a strict expected failure. The bank's
+       cores hold no device whose source and drain share a net.
+   * - R14-2
+     - (28.125 - 25) / 1.38 = 2.3 mV lies below the least fitted Mu, so f2
+       and f4 are clamped to 4 x 0.42/0.70 um without a message and search
+       at -48.5 and 46.7 mV on the network at tt.
+     - serious
+     - Fit a weaker Mu, size Mu from searches of the group on the network,
+       and report the clamp.
+     - ``benches.bank.network`` threshold against the design value
+     - Open. Unit tests of ``blocks.build.ideal_mv``, its clamp and the
+       area loop were added (``tests/test_stacked.py``).
+   * - R14-3
+     - The fit cores carry 5 fF of trim load, the network bench each core's
+       stand-in (3.58 to 10.33 fF), so f0 and f6 read 14% and 18% above the
+       fit from ideal sources and f6 lands 7.1 mV beyond its design value.
+     - minor
+     - Take the fit and the network line with each core's stand-in.
+     - ``benches.bank.network --ideal`` against ``threshold.predict``
+     - Open.
+   * - R14-4
+     - The four-finger fit is one curve in W/L over a length branch and a
+       width branch, and its largest residuals (+4.4 mV at tt, +10.1 mV at
+       ff_hot) sit at 0.42/0.35 um, where f0 and f6 are sized.
+     - minor
+     - Fit length and width as two variables, or hold one fixed.
+     - a residual limit in ``tests/test_threshold.py``
+     - Open.
+   * - R14-5
+     - The area loop makes f1's Mu 10.4% stronger to reach 149.28 um2, but
+       f2 and f4 set the fine tile frame at 165.20 um2, so the bank gains
+       no area and f1 lies 1.65 mV beyond its design value.
+     - minor
+     - Judge area on the group's frame (R10-9).
+     - ``benches.core.stacked_targets`` area on the frame
+     - Open. The area target is judged on each core without its frame.
+   * - R14-6
+     - Equal gate area does not balance the kick. In f2 the capacitors turn
+       the inputs' charge difference in the first 150 ps after the clock
+       edge from +0.36 to -1.15 fC and add 1.46 fC of common-mode charge.
+     - minor
+     - Size the capacitors for equal charge over the integration.
+     - ``benches.core.kickback`` per input
+     - Open. The docstring of ``drain_caps`` says that the capacitors do
+       not balance this charge.
+   * - R14-7
+     - The bench's gain is a ratio (1.777 to 3.221 in one run), while
+       ``NETWORK`` is a line that no code fits, and ``measure`` with the
+       ideal search had no unit test.
+     - minor
+     - Print each core's pair of thresholds, fit the line in code that
+       names its run, and test ``measure`` with stub searches.
+     - ``tests/test_network.py``
+     - Open for the fit in code. ``measure`` is tested with stub searches,
+       and the comment of ``NETWORK`` says how its line was drawn.
+   * - R14-8
+     - Comments in ``blocks/cmpbank.py`` said that the drain form's Mu was
+       sized by the tail form's fit, and the comment of ``NETWORK`` named no
+       run.
+     - minor
+     - Describe the drain form's own fit and the run behind ``NETWORK``.
+     - review of the change
+     - Fixed. The run behind ``NETWORK`` is not kept, and the comment says
+       so.
