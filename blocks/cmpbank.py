@@ -83,9 +83,10 @@ AREA_HELD = ("c1", "f0", "f1", "f3", "f5", "f6")
 
 # Threshold of the drain form on the shared sampling network at tt against the
 # same core's threshold alone from ideal sources, as magnitudes (mV): network =
-# slope x ideal + offset. The fine line was drawn by hand through f0, f1 and f2
-# and through f4, f5 and f6 of one benches.bank.network --ideal run, and the
-# coarse slope is c0's ratio in that run. The run was on a first build of the
+# slope x ideal + offset. The fine slope and offset are the rounded mean of two
+# lines of one benches.bank.network --ideal run at tt, one through f0 and f2
+# (1.378, 23.5 mV) and one through f4 and f6 (1.381, 26.6 mV), and the coarse
+# slope is c0's ratio in that run (1.711). The run was on a first build of the
 # drain form with Mu sized by guessed ratios, and is not kept. Mu is sized from
 # ideal sources for (|design| - offset) / slope, and a core whose value lies
 # below the fitted range takes the least Mu of that range.

@@ -39,9 +39,10 @@ own, after the revised core plan whose review is recorded in section 9. The
 reviews of the NAND latch and of the stacked core are recorded in sections 10
 and 11, and that of a drain-switched core, which was not taken, in section
 14. The compiler also draws the stacked core in a drain form, which the bank
-does not use yet, and its review is recorded in section 15. The capacitor
-fingers of the drain form's dummy and the sizing of its Mu for the shared
-sampling network are reviewed in section 16. The guard-ring
+does not use yet, and its review is recorded in section 15. The review of a
+snapshot of the capacitor fingers of the drain form's dummy and of the sizing
+of its Mu for the shared sampling network is recorded in section 16, with what
+it did not run. The guard-ring
 check runs on every built cell
 in CI, and the planted fault guard_ring_deleted is caught by it. The trim
 arrays, the code register, the sequencer and the bank assembly are not built

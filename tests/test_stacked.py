@@ -372,6 +372,22 @@ def test_ideal_threshold_below_the_fitted_range_takes_the_least_mu(name, side):
     assert abs(build.ideal_mv(comparator(name))) == pytest.approx(least + 0.01)
 
 
+@pytest.mark.parametrize("past, clamped", [(-0.02, True), (0.02, False)])
+def test_ideal_threshold_just_either_side_of_the_least_mu(monkeypatch, past, clamped):
+    least = min(low for low, _ in threshold.sizable_ranges("p", "drain").values())
+    # an offset that puts f1's value just below or just above the least fitted Mu
+    offset = 56.25 - (least + 0.01 + past)
+    monkeypatch.setitem(cmpbank.NETWORK, "fine", (1.0, offset))
+    value = abs(build.ideal_mv(comparator("f1")))
+    assert value == pytest.approx(least + 0.01 if clamped else least + 0.01 + past)
+
+
+def test_group_without_a_network_line_is_refused(monkeypatch):
+    monkeypatch.delitem(cmpbank.NETWORK, "coarse")
+    with pytest.raises(KeyError, match="coarse"):
+        build.ideal_mv(comparator("c0"))
+
+
 def test_cores_held_to_the_area_target_stay_within_it_in_the_drain_form():
     cells = build.core_cells("drain")
     for name in cmpbank.AREA_HELD:

@@ -48,7 +48,8 @@ EXTRACTED_SIZES = [
 # The drain form's dummy draws half its fingers as capacitors
 # (blocks.cmpbank.drain_caps) of Mu's length, which work against Mu: four
 # fingers of 0.42/0.9 um set the extracted core's threshold on the other side
-# of 0 mV at fs, so the fine sizes stop at 0.7 um.
+# of 0 mV at fs (-1.519 mV on the n side, in the first run of these sizes with
+# 0.9 um among them, which the fit refused), so the fine sizes stop at 0.7 um.
 DRAIN_SIZES = [
     (side, 4, w, l) for side in ("p", "n")
     for w, l in ((420, 700), (420, 600), (420, 500), (420, 420), (420, 350), (525, 350), (630, 350),

@@ -262,7 +262,8 @@ class StackedCore(Placement):
         leaves the strip towards the centre. More fingers put it third in the
         first group of four from the outer end and mirror the second group
         (AABA ABAA), with the other input's heads on level 1 above the own
-        heads' li1 line. Both strips start and end on the pair's source net, and
+        heads' li1 line. Both strips start and end on the pair's source net,
+        unless a run of capacitor fingers reaches an end of the dummy, and
         the dummy's regions take Mu's lengths, so that the two nodes carry
         mirror images. The dummy's capacitor fingers (cap_fingers) lie in one
         run with the drain on both sides, and their heads sit on the level of
