@@ -26,8 +26,9 @@ THRESHOLDS = [
 # ---------------------------------------------------------------------------
 # Cores drawn as shared-diffusion stacks (oriel.compiler.stacked)
 # ---------------------------------------------------------------------------
-# Every core of the bank is drawn in this floorplan, with Mu sized from the
-# extracted fit (oriel.sizing.threshold_fit).
+# Every core of the bank is drawn in this floorplan. The sizes below are those
+# of the tail form, with Mu sized from its extracted fit
+# (oriel.sizing.threshold_fit); DRAIN_SIZES gives the bank's drain form.
 
 # Output stage: a NAND set-reset latch on the regeneration nodes, with one
 # inverter per output (oriel.compiler.stacked.LATCHES)
@@ -54,15 +55,15 @@ STACKED_SIZES = {
     "trim_room":    (12000,    ),
 }
 
-# The drain form of the same floorplan (oriel.compiler.stacked.CLOCKS) puts one
-# clock switch at each drain of the pair, with the pair's sources on VSS, so
-# that the pair keeps its channel while the sampling network is connected. It
-# is drawn for the mend of the shared-network fault (Comparator Core
-# Characterisation, section 9) and is not yet the bank's form. Its Mu has a fit
-# of its own (oriel.sizing.threshold_fit_drain). The latch NMOS is twice as
-# wide, because the drain switch lets its mismatch reach the input more
-# strongly.
-CLOCK = "tail"
+# The bank's cores take the drain form of the same floorplan
+# (oriel.compiler.stacked.CLOCKS): one clock switch at each drain of the pair,
+# with the pair's sources on VSS, so that the pair keeps its channel through
+# reset and draws no channel charge from the floating inputs of the shared
+# sampling network when CLK rises. Its Mu has a fit of its own
+# (oriel.sizing.threshold_fit_drain). The latch NMOS is twice as wide, because
+# the drain switch lets its mismatch reach the input more strongly. The tail
+# form (STACKED_SIZES) is still drawn with blocks.build --clock tail.
+CLOCK = "drain"
 
 
 def drain_caps(fingers):

@@ -41,10 +41,11 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def measured(built, tmp_path_factory):
-    # The fit places c2 at 250 mV with its load allowances, so the bare
-    # netlist is driven about its own searched threshold.
-    found = search.search([search.Core("c2", built / "cmp_c2.spice", (150.5, 350.5))],
-                          tmp_path_factory.mktemp("search"), "tt", resolution_mv=1.0)
+    # c2's Mu is sized for its threshold on the shared sampling network, so
+    # the bare netlist is driven about its own threshold, searched through
+    # the same chain copy as the run.
+    found = search.search([search.Core("c2", built / "cmp_c2.spice", (50.5, 350.5))],
+                          tmp_path_factory.mktemp("search"), "tt", resolution_mv=1.0, clock_copy=clock.copy)
     cores = [
         characterise.Core("c1", built / "cmp_c1.spice", 0.0),
         characterise.Core("c2", built / "cmp_c2.spice", found.results["c2"].threshold_mv),

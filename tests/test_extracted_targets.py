@@ -13,8 +13,10 @@ from pathlib import Path
 import pytest
 
 from benches.core import budget, characterise, loads, targets
+from benches.threshold import cores as kinds
 from benches.threshold import search
-from blocks import cmpbank
+from blocks import build, cmpbank
+from oriel.netlist import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 VIEW = ROOT / "views" / "netlist" / "cmp_c1.spice"
@@ -112,8 +114,8 @@ def test_extracted_load_is_the_trim_load_alone(tmp_path):
 
 
 # The extracted table holds only the nets that the compact core, the stacked
-# core with the NOR latch and the one with the NAND latch all have.
-SHARED = ("xp", "xn", "rn", "rp", "tail")
+# core with the NOR latch and the drain form with the NAND latch all have.
+SHARED = ("xp", "xn", "rn", "rp")
 
 
 def test_extracted_load_names_only_the_shared_nets():
@@ -141,6 +143,31 @@ def test_extracted_load_refuses_a_core_lacking_a_shared_net(tmp_path, core_kinds
 # Schematic cores, allowances of their own kind
 # ---------------------------------------------------------------------------
 
+def tail_view(tmp_path):
+    """Schematic of c1 in the tail form, which the bank no longer takes."""
+    placement = build.stacked_core("cmp_c1", cmpbank.STACKED_SIZES, clock="tail")
+    return write(tmp_path / "cmp_c1_tail.spice", spice.subcircuit(placement.circuit(), "tests"))
+
+
+def test_drain_form_takes_no_tail_allowance_and_the_tail_form_keeps_it(tmp_path):
+    assert kinds.has_drain_switches(VIEW)
+    assert "tail" not in kinds.wiring(VIEW)
+    tail = tail_view(tmp_path)
+    assert not kinds.has_drain_switches(tail)
+    assert "tail" in kinds.wiring(tail)
+
+
+def test_a_core_with_both_drain_nets_and_a_tail_is_not_the_drain_form(tmp_path):
+    both = write(tmp_path / "cmp_c1.spice", VIEW.read_text().replace(".ends", "Cw0 tail VSS 1e-16\n.ends"))
+    assert not kinds.has_drain_switches(both)
+    assert "tail" in kinds.wiring(both)
+
+
+def test_drain_form_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(kinds.KindError, match="cannot read netlist"):
+        kinds.has_drain_switches(tmp_path / "nokit.spice")
+
+
 def test_schematic_cores_take_the_allowances_of_their_kind(tmp_path, core_kinds, monkeypatch):
     searched = []
 
@@ -157,6 +184,7 @@ def test_schematic_cores_take_the_allowances_of_their_kind(tmp_path, core_kinds,
     assert figures == {"c1": (0.0, "cmp_c1.spice"), "f0": (0.0, "cmp_compact.spice")}
     added = {core.label: {line.split()[1] for line in core.netlist.read_text().splitlines()
                           if line.startswith("CALLOW_")} for core in searched}
+    # the committed view of c1 is the drain form, which has no tail node
     assert added["c1"] == set(SHARED) | {"a", "b", "na", "nb"}
     assert added["f0"] == set(loads.WIRING_FF)
 

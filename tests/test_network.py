@@ -439,10 +439,6 @@ def test_ideal_search_that_fails_is_a_network_failure(tmp_path):
 ALTERNATE_MV = {"fine": 150.0, "coarse": 400.0}
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="on the shared 40 fF and 1 kOhm network the input gates of the group draw the held "
-                          "inputs down when CLK rises, and f0, f1 and f2 decide high at -150 mV and c0 at "
-                          "-400 mV at tt")
 @pytest.mark.parametrize("group", ["fine", "coarse"])
 def test_group_decides_every_cycle_on_the_shared_network(group, extracted, tmp_path):
     if shutil.which("ngspice") is None:
@@ -458,3 +454,43 @@ def test_group_decides_every_cycle_on_the_shared_network(group, extracted, tmp_p
     wrong = [(number, name) for number, cycle in enumerate(cycles) for name in names
              if cycle.decisions[name] is not (cycle.input_mv > 0)]
     assert not wrong
+
+
+# ---------------------------------------------------------------------------
+# The network row
+# ---------------------------------------------------------------------------
+# Both groups of extracted cores on their networks, the bank's clock path,
+# their trim stand-ins and loads at 250 MHz with CLK high 1 ns, at each
+# corner of the bank rows: no wrong decision over the ramp across the
+# group's thresholds and its shuffled copy, and every core decides every
+# delay cycle at 20 mV about its threshold on the network within 1.5 ns.
+
+ROW_CASES = [
+    pytest.param(group, corner, marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason="at ss_cold c2 keeps its last decision over 5.9 mV about its threshold on the network, and two "
+               "of its 94 judged ramp inputs, 2 mV or more from the threshold, are decided the wrong way"))
+    if (group, corner) == ("coarse", "ss_cold") else (group, corner)
+    for group in network.GROUPS for corner in network.CORNER_LIST
+]
+
+
+@pytest.mark.parametrize("group,corner", ROW_CASES)
+def test_network_row(group, corner, extracted, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found on PATH")
+    names = [name for name, kind, _ in cmpbank.THRESHOLDS if kind == group]
+    for name in names:
+        netlist = extracted(f"cmp_{name}")
+    result = network.measure(group, corner, netlist.parent, tmp_path, jobs=2)
+    assert not result.failure, result.failure
+    assert set(result.searches) == set(names)
+    print("\n".join(network.report(result)))
+    missed = {}
+    for name, search in result.searches.items():
+        bad, judged = network.wrong(result.cycles, name, search.threshold_mv)
+        assert judged > 0, f"{name}: no ramp input judged"
+        timed = network.delays(result, name)
+        if bad or None in timed or max(timed) > network.DELAY_LIMIT_NS:
+            missed[name] = (len(bad), judged, timed)
+    assert not missed, f"{group} at {corner}: {missed}"

@@ -263,11 +263,11 @@ def test_drain_form_clock_leaves_on_met3_and_the_core_lies_in_its_rings(unbalanc
     assert result.passed, result.problems
 
 
-def test_drain_form_builds_every_core_and_the_bank_keeps_the_tail():
-    drain = build.core_cells("drain")
-    tail = build.core_cells()
+def test_the_bank_takes_the_drain_form_and_the_tail_form_still_builds():
+    drain = build.core_cells()
+    tail = build.core_cells("tail")
     assert set(drain) == set(tail) == {f"cmp_{name}" for name, _, _ in cmpbank.THRESHOLDS}
-    assert cmpbank.CLOCK == "tail"
+    assert cmpbank.CLOCK == "drain"
     for name in drain:
         assert "MSW1" in drain[name].devices and "MT" not in drain[name].devices
         assert "MT" in tail[name].devices and "MSW1" not in tail[name].devices

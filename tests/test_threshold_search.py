@@ -208,3 +208,15 @@ def test_deck_starts_with_its_title(tmp_path):
     assert text.startswith("* threshold search  cmp_c1 at tt")
     assert "set num_threads=1" in text and ".options klu" in text
     assert os.fspath(search.MODELS) in text
+
+
+def test_deck_with_a_clock_copy_drives_each_core_from_its_own_copy(tmp_path):
+    from benches.core import clock
+    netlist = c1_netlist(tmp_path)
+    cores_ = [search.Core("a", netlist, cell="cmp_c1"), search.Core("b", netlist, cell="cmp_c1")]
+    text = search.deck(cores_, "tt", 1.8, 12, 1, clock_copy=clock.copy)
+    assert "XCORE0 vdd vss clk0 inp0" in text and "XCORE1 vdd vss clk1 inp1" in text
+    assert "VCK0   vck0 0 1.8" in text and "VCK1   vck1 0 1.8" in text
+    assert "VCLK  clk 0 PULSE" in text
+    plain = search.deck(cores_, "tt", 1.8, 12, 1)
+    assert "XCORE0 vdd vss clk inp0" in plain and "VCK0" not in plain

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from benches.core import budget as bench
-from benches.core import characterise, extracted_sweep, loads
+from benches.core import characterise, clock, extracted_sweep, loads
 from benches.threshold import search
 from benches.threshold.corners import TRIM_CORNERS
 from blocks import build, cmpbank
@@ -19,7 +19,11 @@ GENERATOR = "benches.core.stacked_targets"
 ENERGY_CORNER = "ff_hot"
 DELAY_CORNER = "ss_cold"
 # Searched threshold window about each core's design value, wide enough for
-# the corner spread of the coarse cores
+# the corner spread of the coarse cores. The search drives the core through
+# the same copy of the clock chain as the decision that it sets, because the
+# drain form's threshold follows the clock's edge (c0 at tt searched at
+# -147.6 mV with the ideal clock's 50 ps edge and did not decide 20 mV below
+# that through the chain copy).
 HALF_WINDOW_MV = 200.0
 
 # ---------------------------------------------------------------------------
@@ -128,7 +132,8 @@ def measure_corner(item, netlist, corner, run_dir):
     try:
         loaded, cell = loads.loaded(netlist, run_dir / "loaded", item.trim_ff, extracted_sweep.EXTRACTED)
         window = (item.design_mv - HALF_WINDOW_MV - 0.5, item.design_mv + HALF_WINDOW_MV - 0.5)
-        found = search.search([search.Core(item.name, loaded, window, cell)], run_dir / "search", corner)
+        found = search.search([search.Core(item.name, loaded, window, cell)], run_dir / "search", corner,
+                              clock_copy=clock.copy)
         threshold = found.results[item.name].threshold_mv
         budget = extracted_sweep.decision(netlist, threshold, run_dir, corner, item.trim_ff, item.name,
                                           cmpbank.LATCH)

@@ -27,9 +27,9 @@ HALF_WINDOW_MV = 150.0
 # An extracted netlist carries its own wiring, so it takes the trim load alone:
 # a wiring table of zeros adds no capacitor but still holds the nets of the
 # integration and regeneration stages, which every core kind has, to be
-# present under their schematic names.
+# present under their schematic names. The drain form has no tail node.
 
-EXTRACTED_WIRING = {net: 0.0 for net in ("xp", "xn", "rn", "rp", "tail")}
+EXTRACTED_WIRING = {net: 0.0 for net in ("xp", "xn", "rn", "rp")}
 PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN")   # the benches' instance order
 # Corners at which every extracted core must decide 20 mV either side of its
 # own threshold before CLK falls; they hold the targets' corners.

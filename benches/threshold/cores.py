@@ -101,16 +101,25 @@ def has_clock_buffer(netlist):
     return bool(nets(netlist) & set(CLOCK_NETS))
 
 
+def has_drain_switches(netlist):
+    """True for the drain form, whose pair drains dp and dn replace the tail node."""
+    present = nets(netlist)
+    return {"dp", "dn"} <= present and "tail" not in present
+
+
 def wiring(netlist, table=None):
     """Allowance table for a core's own kind.
 
-    Nets of the other latch, and of the clock buffer on a core without one,
-    are left out. Every net of the core's own kind stays, so that a bench copy
-    still refuses a core that lacks one of them.
+    Nets of the other latch, of the clock buffer on a core without one, and
+    the tail node on a core of the drain form, are left out. Every net of the
+    core's own kind stays, so that a bench copy still refuses a core that
+    lacks one of them.
     """
     table = {**loads.WIRING_FF, **loads.NAND_WIRING_FF} if table is None else table
     own = latch(netlist)
     other = {net for found in LATCHES if found is not own for net in found.nets} - set(own.nets)
     if not has_clock_buffer(netlist):
         other |= set(CLOCK_NETS)
+    if has_drain_switches(netlist):
+        other.add("tail")
     return {net: value for net, value in table.items() if net not in other}

@@ -168,7 +168,8 @@ def step_count(window_mv, resolution_mv):
 # Deck
 # ---------------------------------------------------------------------------
 
-def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=None, cards=(), network=None):
+def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=None, cards=(), network=None,
+         clock_copy=None):
     corner_section, _, temperature = CORNERS[corner]
     section = section or corner_section
     read_ns = DELAY_NS + (cycles - 1) * PERIOD_NS + READ_NS
@@ -186,8 +187,12 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=No
                     f"SS{side.upper()}{i}   sw{side}{i} in{side}{i} 0 clk sampling",
                     f"CS{side.upper()}{i}   in{side}{i} vss {network.pin_ff:g}f",
                 ]
+        core_clock = "clk"
+        if clock_copy is not None:
+            core_clock = f"clk{i}"
+            instances.append(clock_copy(i, vdd, "clk", core_clock))
         instances += [
-            f"XCORE{i} vdd vss clk inp{i} inn{i} outp{i} outn{i} {core.cell}",
+            f"XCORE{i} vdd vss {core_clock} inp{i} inn{i} outp{i} outn{i} {core.cell}",
             f"CLP{i}   outp{i} 0 {load_ff}f",
             f"CLN{i}   outn{i} 0 {load_ff}f",
             "",
@@ -271,13 +276,18 @@ def deck(cores, corner, vdd, steps, cycles, vcm=VCM, load_ff=LOAD_FF, section=No
 # ---------------------------------------------------------------------------
 
 def search(cores, run_dir, corner="tt", vdd=None, vcm=VCM, resolution_mv=RESOLUTION_MV,
-           cycles=CYCLES, load_ff=LOAD_FF, ngspice="ngspice", section=None, cards=(), network=None):
+           cycles=CYCLES, load_ff=LOAD_FF, ngspice="ngspice", section=None, cards=(), network=None,
+           clock_copy=None):
     """Bisection of every core in one run.
 
     section replaces the corner's model section (tt_mm for tt with mismatch)
     and keeps its supply and temperature. cards are further netlist lines,
     such as .option seed=N. network, a Network, drives every input pin
     through its own copy of the sampling network instead of an ideal source.
+    clock_copy(index, vdd, source, output), such as benches.core.clock.copy,
+    gives each core its own copy of the clock chain driven by the ideal clock,
+    in place of the ideal clock at the core's pin. The decision is still read
+    0.9 ns after the ideal clock's rising edge.
     """
     if not cores:
         raise SearchError("no core to search")
@@ -295,7 +305,7 @@ def search(cores, run_dir, corner="tt", vdd=None, vcm=VCM, resolution_mv=RESOLUT
     vdd = CORNERS[corner][1] if vdd is None else vdd
     steps = max(step_count(core.window_mv, resolution_mv) for core in cores)
 
-    text = deck(cores, corner, vdd, steps, cycles, vcm, load_ff, section, cards, network)
+    text = deck(cores, corner, vdd, steps, cycles, vcm, load_ff, section, cards, network, clock_copy)
     cpu, deck_path, log_path = ngspice_run.run(text, run_dir, "search", SearchError, "threshold search", ngspice)
     results = parse(log_path.read_text(errors="replace"), cores, steps, vdd, log_path)
     return Run(results, steps, cycles, steps + 2, cpu, deck_path, log_path)
