@@ -37,12 +37,12 @@ to searches of extracted cores. The two 0 mV cores, c1 and f3, are drawn
 instead as stacked cores with a NAND output latch and no clock buffer of their
 own, after the revised core plan whose review is recorded in section 9. The
 reviews of the NAND latch and of the stacked core are recorded in sections 10
-and 11, and that of a drain-switched core, which was not taken, in section
-14. The compiler also draws the stacked core in a drain form, which the bank
-does not use yet, and its review is recorded in section 15. The review of a
-snapshot of the capacitor fingers of the drain form's dummy and of the sizing
-of its Mu for the shared sampling network is recorded in section 16, with what
-it did not run. The guard-ring
+and 11, and that of a first drain-switched core in section 14. The bank's
+cores now take the drain form of the stacked core, whose review is recorded
+in section 15. The review of a snapshot of the capacitor fingers of its
+dummy and of the sizing of its Mu for the shared sampling network is
+recorded in section 16, with what it did not run, and the review of the
+drain form's entry into the bank in section 17. The guard-ring
 check runs on every built cell
 in CI, and the planted fault guard_ring_deleted is caught by it. The trim
 arrays, the code register, the sequencer and the bank assembly are not built
@@ -1325,7 +1325,9 @@ Characterisation*, section 9) gave the finding below.
      - serious
      - Clock the drains, not the tail, and regain c1's sigma.
      - ``tests/test_network.py``
-     - Open (sections 14 and 15).
+     - Fixed by the drain form with the capacitor dummy. Both groups decide
+       every judged input at tt, ss_cold, ff_hot and fs, but c2 two of 94
+       at ss_cold, within 1.201 ns.
 
 14 Review of the drain-switched core
 ====================================
@@ -1345,8 +1347,9 @@ tt, with dp and dn back at VSS before each rising edge. At ss_cold c0 and c2
 missed one or two decisions, which the review of the built change traced to
 Mu not being fitted again, and on the variant c0 decided one cycle wrong at
 ff_hot, 2.3 mV from its threshold. The change
-was not taken because of R12-1 and R12-2, and every finding stays open with
-it.
+was not taken because of R12-1 and R12-2. The drain form of section 15
+draws the same devices, and the bank takes it with the capacitor dummy of
+section 16.
 
 .. list-table::
    :header-rows: 1
@@ -1367,7 +1370,9 @@ it.
      - Fit Mu with the group on the network, or take each trim range from
        searches on the network.
      - ``benches.bank.network`` (threshold minus design)
-     - Open, the change was not taken.
+     - Open. Mu of the drain form is sized for the network with the line of
+       ``NETWORK`` (section 16), and the network multiplies the fine
+       thresholds at tt by 1.78 to 3.22.
    * - R12-2
      - The corner spread grows: f6 spreads 87.1 mV from ss_cold to ff_hot
        against 57.0 mV, and c2 with its present Mu reaches 636.95 mV at
@@ -1376,7 +1381,8 @@ it.
      - Fit Mu on the new core and derive every range and stand-in again
        before the change is taken.
      - ``benches.core.stacked_targets`` (departure)
-     - Open, the change was not taken.
+     - Open. On the network the drain form lies -45.9 to 54.3 mV (fine)
+       and -100.4 to 107.6 mV (coarse) from its design values at ff_hot.
    * - R12-3
      - CLK couples 0.092 fF to INP and 0.124 fF to INN in c1, so c1 moves
        +1.17 mV on its own network and the 0 mV cores sit 4.2 to 6.8 mV off
@@ -1384,7 +1390,7 @@ it.
      - minor
      - Route both CLK risers so that each input sees the same coupling.
      - ``benches.core.kickback``
-     - Open, the change was not taken.
+     - Fixed in the drain form, whose clock rises on met3 (section 15).
    * - R12-4
      - At ss_cold the cores keep their last decision over 3.5 to 5.9 mV on
        the network, against 0 to 0.6 mV at tt.
@@ -1392,14 +1398,15 @@ it.
      - Carry the band in the threshold error budget or shorten
        regeneration at ss_cold.
      - ``benches.bank.network`` (kept band)
-     - Open, the change was not taken.
+     - Open, with R13-3. c2 decides two ramp inputs wrong at ss_cold.
    * - R12-5
      - f1's offset sigma is 9.906 mV over 50 seeds against 8.888 mV, within
        the sampling error of 50 seeds but 4.1 mV more of range.
      - minor
      - Repeat the offset runs after the refit.
      - ``benches.core.offset``
-     - Open, the change was not taken.
+     - Open. In the drain form f1 carries 12.480 mV over 50 seeds, and the
+       fine cores 8.581 to 12.480 mV.
    * - R12-6
      - xp shares charge with dp at the edge and the integration window
        halves (0.050 against 0.105 ns to VDD - 0.5 V at tt), which a hand
@@ -1408,14 +1415,16 @@ it.
      - minor
      - Build the noise bench and run it on the new core.
      - the noise row of the specification
-     - Open, the change was not taken.
+     - Open. The noise bench is not built.
    * - R12-7
      - The comments of the device table and of the compiler, and Table 12
        of the report, still described a tail device.
      - minor
      - Describe the drain switch wherever the tail was described.
      - review of the change
-     - Open, the change was not taken.
+     - Fixed. The comments and section 10 of *Comparator Core
+       Characterisation* describe the drain switch, and its Table 12 gives
+       the tail form.
 
 
 15 Review of the drain form
@@ -1426,8 +1435,9 @@ The compiler draws the stacked core in a drain form
 leaves its head towards the strip's VSS end, the clock rises from the switch
 heads on met3, and the latch gates cross the centre on li1, so that CLK
 couples 0.20 to 0.24 fF to each input of the cores with Mu, against 0.50 to
-0.69 fF in the tail form (``signoff extract`` on either build). The bank
-keeps the tail form, because Mu is not fitted again for the drain form. One reviewer who had no part in it worked
+0.69 fF in the tail form (``signoff extract`` on either build). Mu was
+not fitted again for the drain form at the time of this review. One reviewer
+who had no part in it worked
 the drawn form at commit 28b1c57 on its own builds and extractions, with c0
 and c2 drawn with Mu of 8 x 0.96/0.35 um (*Drain form of the stacked core,
 design review*). On the network the fine group at tt, ss_cold and ff_hot
@@ -1461,7 +1471,8 @@ memory or trim run.
        or with mirror-image crossings of the latch gates.
      - the capacitance check, and c1's spread in
        ``benches.core.stacked_targets``
-     - Open. The bank keeps the tail form.
+     - Open. c1 searches at -0.79 mV at tt through the chain copy and
+       spreads 0.78 mV over the six trim corners.
    * - R13-2
      - In c1 and f3 each input device's source reached the ring over about
        24 squares of li1 (about 300 Ohm), which the capacitance-only
@@ -1496,7 +1507,7 @@ memory or trim run.
        network, and fit Mu there with the trim at mid-scale.
      - a trim-load shift on the network against the same shift from ideal
        sources
-     - Open. The bank keeps the tail form. On copies of the drain form's
+     - Open. On copies of the drain form's
        extraction at tt, 0.5 fF moved on f3 shifts it 22.8 mV against
        20.6 mV when f3 is alone on its network and 42.5 mV when six copies
        of f3 share the network with it, so the other cores of a group carry
@@ -1515,8 +1526,8 @@ sides, so that INP and INN carry the same gate area
 ideal sources on extracted fit cores (``oriel.sizing.threshold_fit_drain``)
 and is sized for the threshold that the shared sampling network moves to the
 design value (``blocks.cmpbank.NETWORK``). f2 and f4 take the least fitted Mu,
-and f1 takes a stronger Mu that keeps it within 150 um2. The bank keeps the
-tail form. The table below gives the drain form on the network, from
+and f1 takes a stronger Mu that keeps it within 150 um2. The table below
+gives the drain form on the network, from
 ``benches.bank.network --ideal`` on its extraction at commit 5e332b5.
 
 .. table:: Table 16-1. Drain form with capacitor dummies on the shared network
@@ -1572,7 +1583,8 @@ the drain form, design review*), and found the items below.
      - ``tests/test_threshold_drivers.py`` (capacitor finger's diffusion)
      - Open. The extractor's fault is listed in ``signoff/pending`` as a
        tool item, and the test is a strict expected failure. The bank's
-       cores hold no device whose source and drain share a net.
+       cores hold such devices. On copies with the drawn junction the fine
+       thresholds at tt lie 7.5 to 27.5 mV beyond their design values.
    * - R14-2
      - (28.125 - 25) / 1.38 = 2.3 mV lies below the least fitted Mu, so f2
        and f4 are clamped to 4 x 0.42/0.70 um without a message and search
@@ -1582,7 +1594,9 @@ the drain form, design review*), and found the items below.
        and report the clamp.
      - ``benches.bank.network`` threshold against the design value
      - Open. Unit tests of ``blocks.build.ideal_mv``, its clamp and the
-       area loop were added (``tests/test_stacked.py``).
+       area loop were added (``tests/test_stacked.py``). The bank takes the
+       clamped f2 and f4, whose distance from the design value before trim
+       lies within the trim's reach (R15-1).
    * - R14-3
      - The fit cores carry 5 fF of trim load, the network bench each core's
        stand-in (3.58 to 10.33 fF), so f0 and f6 read 14% and 18% above the
@@ -1635,3 +1649,95 @@ the drain form, design review*), and found the items below.
      - review of the change
      - Fixed. The run behind ``NETWORK`` is not kept, and the comment says
        so.
+
+
+17 Review of the drain form in the bank
+=======================================
+
+The move of the bank's ten cores to the drain form with the capacitor dummy
+(commit ca71593) was worked by one reviewer who had no part in it, on its
+own builds and extractions (*Drain form in the bank, design review*). The
+tail form is still drawn byte for byte as at dc119ef, and the claims that
+the review ran held: DRC, LVS and extraction of the ten cells, the held
+figures of c1 and f0 within their goals, c0 measured at the six trim
+corners, the coarse group at ss_cold and the fine group at ff_hot on the
+network, and c1's memory at ss_cold. The review did not run the other six
+group and corner pairs on the network, the targets of seven cores, the
+trim bench, noise or an RC extraction. Its findings are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 16 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R15-1
+     - With the trim stand-ins of the tail form, a code step of minimum
+       switches moves f0 about 10.9 mV at ff_hot on the network (5.1 mV
+       from ideal sources, 2.29 mV in the tail form), and c2 about 9.2 and
+       16.7 mV at ss_cold and ff_hot, against the 6 mV of the trim step
+       row. The reach is not the limit.
+     - serious
+     - Take each core's trim slope, range, step and stand-in again for the
+       drain form with the group on the network.
+     - ``benches.core.trim`` on the network, against the trim step row
+     - Open. The trim arrays are not built, and the trim step row of
+       ``signoff/pending`` carries the figures.
+   * - R15-2
+     - c2 decides 2 of its 94 judged ramp inputs at ss_cold the wrong way
+       on the network, at 180 mV, 2.25 mV above its threshold, inside its
+       kept band of 5.9 mV.
+     - serious
+     - Shorten regeneration at ss_cold, or carry half the kept band in the
+       threshold error budget.
+     - ``test_network_row`` (coarse, ss_cold)
+     - Open, with R13-3. The case is a strict expected failure, and the
+       delay row of ``signoff/pending`` states the miss.
+   * - R15-3
+     - The extraction fault of R14-1 is in the bank's cells: one capacitor
+       finger of each core with Mu carries the whole diffusion of the
+       dummy's drain net (1.3578 um2 in the fine cores, 2.2734 and
+       2.3406 um2 in c0 and c2), and ``NETWORK`` rests on it.
+     - serious
+     - Draw the capacitors so that the extractor splits them, or take the
+       fit and ``NETWORK`` again on corrected netlists.
+     - ``test_extraction_gives_each_capacitor_finger_its_own_diffusion``
+     - Open as a tool item. The pending row and R14-1 give the figures of
+       copies with the drawn junction.
+   * - R15-4
+     - c2's offset sigma over 50 seeds rises from 18.589 to 26.548 mV, and
+       c0's from 23.075 to 24.009 mV.
+     - minor
+     - Record the drain form's sigma and take each needed range from it.
+     - ``benches.core.offset``
+     - Open. Table 34 of *Comparator Core Characterisation* gives every
+       core's sigma and section 10.3 the ranges needed.
+   * - R15-5
+     - The idle bench stopped on every core with Mu ("repeats a value"),
+       because a device with source and drain on one net put that net in
+       its list twice.
+     - minor
+     - Keep each net once.
+     - ``tests/test_idle.py``
+     - Fixed. Every core draws 20.2 pA at ff_room.
+   * - R15-6
+     - The expected failure of the coarse group at ss_cold took any
+       assertion, so a miss of c0 or c1 there would have been hidden.
+     - minor
+     - Accept c2 alone, with no more than its two wrong decisions.
+     - ``tests/test_network.py``
+     - Fixed. Any other miss raises an error that the expected failure
+       does not take.
+   * - R15-7
+     - The report, the review table, the pending rows and one docstring
+       still described the tail form as the bank's.
+     - minor
+     - Describe the drain form as the bank's.
+     - review of the change
+     - Fixed. *Comparator Core Characterisation* gives the drain form in
+       sections 9 and 10.

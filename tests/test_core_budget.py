@@ -155,11 +155,12 @@ def test_own_kind_allowances_are_the_default(tmp_path, core_kinds):
         added[kind] = {line.split()[1] for line in path.read_text().splitlines() if line.startswith("CALLOW_")}
     assert added["compact"] == set(loads.WIRING_FF)
     assert added["stacked_nor"] == set(loads.WIRING_FF) - {"clki", "clkb"}
-    assert added["stacked_nand"] == {"xp", "xn", "rp", "rn", "tail", "a", "b", "na", "nb"}
+    # the committed views are the drain form, which has no tail node
+    assert added["stacked_nand"] == {"xp", "xn", "rp", "rn", "a", "b", "na", "nb"}
 
 
 @pytest.mark.parametrize("kind, net", [("compact", "sp1"), ("compact", "clkb"), ("stacked_nor", "sp2"),
-                                       ("stacked_nand", "tail")])
+                                       ("stacked_nor", "tail"), ("stacked_nand", "na")])
 def test_a_core_lacking_a_net_of_its_kind_is_refused(tmp_path, core_kinds, kind, net):
     text = re.sub(rf"\b{net}\b", "n7", core_kinds[kind].read_text())
     with pytest.raises(loads.LoadError, match=f"nets {net} of the allowance table"):

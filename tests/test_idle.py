@@ -28,6 +28,8 @@ IDLE_V = {
     "clkb": VDD,
     "clki": 0.0,
     "tail": 0.73,
+    "dp":   0.0,
+    "dn":   0.0,
     "xp":   VDD,
     "xn":   VDD,
     "rp":   VDD,
@@ -150,7 +152,8 @@ OFF = {
                     {"xmsn1a", "xmsn1b", "xmsp2b", "xmon1", "xmop2"},
                     {"xmsn2a", "xmsn2b", "xmsp1b", "xmon2", "xmop1"},
                     ("xmbp1", 200)),
-    "stacked_nand": (set(),
+    # the drain switches stand off between xp or xn at VDD and dp or dn at VSS
+    "stacked_nand": ({"xmsw1", "xmsw2"},
                      {"xmsna2", "xmspb1", "xmspb2", "xmon1", "xmop2"},
                      {"xmsnb2", "xmspa1", "xmspa2", "xmon2", "xmop1"},
                      ("xmspa1", cmpbank.STACKED_SIZES["nand_p_in"][1])),
@@ -183,13 +186,13 @@ def drop(text, start):
 @pytest.mark.parametrize("change, message", [
     (lambda text: drop(text, "SUPPLY 1 "), "OUTP low: supply current missing"),
     (lambda text: drop(text, "NODE 0 b "), "OUTP high: voltage of b missing"),
-    (lambda text: drop(text, "DEVICE 1 xmt "), "OUTP low: current of xmt missing"),
+    (lambda text: drop(text, "DEVICE 1 xmsw1 "), "OUTP low: current of xmsw1 missing"),
     (lambda text: text.replace("SUPPLY 0 2.000000E-11", "SUPPLY 0 x"), "cannot parse"),
     (lambda text: text.replace("SUPPLY 0 2.000000E-11", "SUPPLY 0"), "cannot parse"),
     (lambda text: text.replace("SUPPLY 0 2.000000E-11", "SUPPLY 0 nan"), "cannot parse"),
     (lambda text: text.replace(" -1.0E-22\n", "\n", 1), "cannot parse"),
     (lambda text: text.replace("SUPPLY 1 ", "SUPPLY 2 "), "cannot parse"),
-    (lambda text: text.replace("NODE 0 tail", "NODE 0 nowhere"), "net nowhere"),
+    (lambda text: text.replace("NODE 0 dp", "NODE 0 nowhere"), "net nowhere"),
     (lambda text: text + "SUPPLY 0 2.0E-11\n", "repeats"),
     (lambda text: text.replace("DONE", ""), "did not finish"),
     (lambda text: "Reference value :  0.00000e+00Error: &id_0_3: no such variable.\n" + text,
@@ -245,7 +248,7 @@ QB_DEVICE = "XQB q qb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 m=1\n.e
     ("stacked_nand", lambda text: text.replace("VDD VSS CLK INP INN OUTP OUTN", "VSS VDD CLK INP INN OUTP OUTN"),
      "ports"),
     ("stacked_nand", lambda text: text.replace(".ends", "R1 a b 1meg\n.ends"), "kind the idle bench cannot read"),
-    ("stacked_nand", lambda text: re.sub(r" L=\S+ nf=1 m=2", " nf=1 m=2", text, count=1), "no numeric L"),
+    ("stacked_nand", lambda text: re.sub(r" L=\S+ nf=1 m=1", " nf=1 m=1", text, count=1), "no numeric L"),
     ("stacked_nand", lambda text: re.sub(r"\bb\b", "bx", text), "has neither of the latch net pairs"),
     ("stacked_nand", lambda text: text.replace(".ends", QB_DEVICE), "has both of the latch net pairs"),
     ("stacked_nor", lambda text: re.sub(r"\bqb\b", "qx", text), "has neither of the latch net pairs"),
@@ -267,7 +270,7 @@ def test_deck_sets_both_states(core):
     assert ".nodeset v(xcore0.a)=1.98 v(xcore0.b)=0\n" in text
     assert ".nodeset v(xcore1.a)=0 v(xcore1.b)=1.98\n" in text
     assert ".nodeset v(xcore1.xp)=1.98 v(xcore1.xn)=1.98 v(xcore1.rp)=1.98 v(xcore1.rn)=1.98\n" in text
-    assert "let id_1_0 = @m.xcore1.xmt.msky130_fd_pr__nfet_01v8[id]\n" in text
+    assert "let id_1_0 = @m.xcore1.xmsw1.msky130_fd_pr__nfet_01v8[id]\n" in text
 
 
 def test_deck_of_the_compact_core_sets_its_clock_and_buffers(kinds):
@@ -302,3 +305,10 @@ def test_real_run(kinds, tmp_path):
             assert 0.001 < state.supply_na < 1.0, f"{kind}, {state.name}: {state.supply_na:.4f} nA"
         listed = {(row.state, row.device.name) for row in idle.leaks(result)}
         assert expected <= listed and absent not in listed, kind
+
+
+def test_capacitor_finger_puts_its_one_net_in_the_list_once():
+    core = idle.Core("cmp_f2", ROOT / "views" / "netlist" / "cmp_f2.spice")
+    assert any(device.drain == device.source for device in core.devices)
+    assert len(core.nets) == len(set(core.nets))
+    assert "dn" in core.nets

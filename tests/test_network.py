@@ -465,14 +465,31 @@ def test_group_decides_every_cycle_on_the_shared_network(group, extracted, tmp_p
 # group's thresholds and its shuffled copy, and every core decides every
 # delay cycle at 20 mV about its threshold on the network within 1.5 ns.
 
+# Known misses of the row: the cores that miss and the most wrong decisions
+# that each may take. Any other failure at that corner is not the known one.
+KNOWN_MISSES = {("coarse", "ss_cold"): {"c2": 2}}
+
+
+class UnknownMiss(RuntimeError):
+    pass
+
+
 ROW_CASES = [
     pytest.param(group, corner, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
         reason="at ss_cold c2 keeps its last decision over 5.9 mV about its threshold on the network, and two "
                "of its 94 judged ramp inputs, 2 mV or more from the threshold, are decided the wrong way"))
-    if (group, corner) == ("coarse", "ss_cold") else (group, corner)
+    if (group, corner) in KNOWN_MISSES else (group, corner)
     for group in network.GROUPS for corner in network.CORNER_LIST
 ]
+
+
+def check_known(missed, known):
+    """Fail unless every miss is a known one of no more wrong decisions, with every delay cycle decided in time."""
+    for name, (bad, _, timed) in missed.items():
+        late = None in timed or max(timed) > network.DELAY_LIMIT_NS
+        if name not in known or bad > known[name] or late:
+            raise UnknownMiss(f"{name}: {bad} wrong, delays {timed}, not the known miss {known}")
 
 
 @pytest.mark.parametrize("group,corner", ROW_CASES)
@@ -483,14 +500,37 @@ def test_network_row(group, corner, extracted, tmp_path):
     for name in names:
         netlist = extracted(f"cmp_{name}")
     result = network.measure(group, corner, netlist.parent, tmp_path, jobs=2)
-    assert not result.failure, result.failure
-    assert set(result.searches) == set(names)
+    if result.failure:
+        raise UnknownMiss(result.failure)
+    if set(result.searches) != set(names):
+        raise UnknownMiss(f"searched {sorted(result.searches)}, not {names}")
     print("\n".join(network.report(result)))
     missed = {}
     for name, search in result.searches.items():
+        if search.at_edge():
+            raise UnknownMiss(f"{name}: search ended at the window's edge")
         bad, judged = network.wrong(result.cycles, name, search.threshold_mv)
-        assert judged > 0, f"{name}: no ramp input judged"
+        if not judged:
+            raise UnknownMiss(f"{name}: no ramp input judged")
         timed = network.delays(result, name)
         if bad or None in timed or max(timed) > network.DELAY_LIMIT_NS:
             missed[name] = (len(bad), judged, timed)
+    check_known(missed, KNOWN_MISSES.get((group, corner), {}))
     assert not missed, f"{group} at {corner}: {missed}"
+
+
+@pytest.mark.parametrize("missed", [
+    {"c0": (1, 94, [0.9, 0.9, 0.9])},
+    {"c2": (3, 94, [0.9, 0.9, 0.9])},
+    {"c2": (2, 94, [0.9, None, 0.9])},
+    {"c2": (2, 94, [0.9, 1.51, 0.9])},
+], ids=["other_core", "more_wrong", "missed_delay", "late_delay"])
+def test_a_miss_other_than_the_known_one_is_not_expected(missed):
+    with pytest.raises(UnknownMiss):
+        check_known(missed, {"c2": 2})
+
+
+def test_the_known_miss_and_no_miss_pass_the_check():
+    check_known({"c2": (2, 94, [0.9, 1.2, 1.5])}, {"c2": 2})
+    check_known({"c2": (1, 94, [0.9, 0.9, 0.9])}, {"c2": 2})
+    check_known({}, {})

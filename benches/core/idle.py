@@ -201,7 +201,10 @@ def read_netlist(netlist):
         terminals = [word.lower() for word in positional[1:5]]
         devices.append(Device(words[0].lower(), match.group(1).lower(), positional[-1].lower(),
                               *terminals, length))
-        nets += [net for net in terminals if net not in nets]
+        # a capacitor finger has its source and drain on one net
+        for net in terminals:
+            if net not in nets:
+                nets.append(net)
 
     if not devices:
         raise IdleError(f"{netlist}: {cell} holds no MOSFET")

@@ -20,7 +20,7 @@ def schematic(name, unbalance, form=cmpbank.FORM):
 
 
 def stacked_schematic(name, unbalance, form=cmpbank.FORM):
-    """Schematic netlist text of one core in the stacked floorplan of the bank."""
+    """Schematic netlist text of one core in the tail form of the stacked floorplan."""
     placement = stacked.StackedCore(name, cmpbank.STACKED_SIZES, cmpbank.LATCH, unbalance, form)
     return spice.subcircuit(placement.circuit(), GENERATOR)
 

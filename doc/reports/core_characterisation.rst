@@ -387,7 +387,9 @@ were made by short scripts that are not kept.
 7 Stacked core
 ==============
 
-c1 and f3 are drawn as stacked cores (``oriel/compiler/stacked.py``) from
+Sections 7 and 8 give the tail form of the stacked core, which the bank took
+up to commit dc119ef. The bank's cores now take the drain form of
+section 10. c1 and f3 are drawn as stacked cores (``oriel/compiler/stacked.py``) from
 the device table ``STACKED_SIZES`` of ``blocks/cmpbank.py``. CLK drives the
 tail switch and the four reset PMOS directly, because the core has no clock
 buffer of its own. The tail switch, input device and latch NMOS of each side
@@ -747,7 +749,8 @@ allowance tables of schematic benches.
 8 Ten cores in the stacked floorplan
 ====================================
 
-Every core of the bank is now drawn in the stacked floorplan of section 7.
+Every core is drawn in the stacked floorplan of section 7, and this section
+gives the tail form.
 The cores with a threshold carry Mu and its dummy in strips of their own
 above the integration row, one strip on each side of the centre. Mu sits on
 the node of its side (xp for the negative thresholds, xn for the positive
@@ -1006,8 +1009,8 @@ delay of the fine cores grows with their trim stand-in, from 1.217 ns for c1
 at 3.58 fF to 1.270 ns for f4 at 4.96 fF and 1.348 ns for f6 at 9.57 fF, so
 every core with Mu misses the 1.25 ns target at ss_cold. These delays are
 from ideal input sources. On the shared 40 fF and 1 kOhm sampling network
-the cores of both groups fail to decide within the cycle at tt, so the built
-cores miss the delay row (section 9).
+the cores of both groups of the tail form failed to decide within the cycle
+(section 9).
 
 8.5 Kickback
 ------------
@@ -1022,10 +1025,9 @@ the other, so a core with Mu kicks its inputs unequally, and more with a
 larger Mu.
 
 Cores that share one network add their kicks. On the shared network the
-cores of both groups fail to decide within the cycle and keep their last
-decision, because their input gates draw more charge than the 40 fF holds
-(section 9).
-The bank bench must hold the shared networks.
+cores of both groups of the tail form failed to decide within the cycle and
+kept their last decision, because their input gates drew more charge than
+the 40 fF holds (section 9).
 
 8.6 Figures held by signoff
 ---------------------------
@@ -1034,13 +1036,13 @@ The extracted energy at ff_hot and delay at ss_cold of c1 and of f0, the
 fine core with the largest Mu on the p side, are measured in signoff by
 ``benches.core.held``, which runs the search and the measurement of section
 8.4 on signoff's own extraction. Four stretch rows of the configuration make
-signoff run it at its two corners, and four goals hold the figures at the
-values reached (273.9 fJ and 1.217 ns for c1, 340.0 fJ and 1.339 ns for f0),
-so that a change that loses them fails signoff. A run of ``signoff run
+signoff run it at its two corners. While the bank took the tail form, four
+goals held the figures at the values reached (273.9 fJ and 1.217 ns for c1,
+340.0 fJ and 1.339 ns for f0), and a run of ``signoff run
 signoff/cmpbank.toml --only pex,spec,goals`` printed the same four figures as
 Table 26 and passed its 14 goals in 43 s on eight cores, at b6086aa with
-the stand-ins and goals of the commit that follows it. The wiring goals
-are held within 2 fF of the figures reached by each core.
+the stand-ins and goals of the commit that follows it. The goals now hold
+the figures of the drain form (section 10.5).
 
 8.7 Attempts
 ------------
@@ -1096,7 +1098,8 @@ section. Every variant misses the 15 fF target by more than 7 fF.
 ----------
 
 The targets that the cores miss are listed in Table 28 with their best
-figure. Each stays on the pending list of signoff, and none was eased.
+figure. None was eased. Section 10.6 lists the misses of the drain form,
+which the pending list of signoff carries.
 
 .. table:: Table 28. Misses of the ten cores
 
@@ -1192,62 +1195,334 @@ point of the clock at the pin to the 50% point of the later output. A ramp of
 inputs in 10 mV steps from 50 mV below the group's lowest threshold to 50 mV
 above its highest follows, and the same inputs shuffled with a fixed seed. A
 decision is wrong when the input lies 2 mV or more from the core's threshold
-and the core decides the other way or leaves its output latch unset. Table 30
-gives the figures on the extraction of commit e1a2076.
+and the core decides the other way or leaves its output latch unset.
+
+Table 30 gives the figures of the bank's cores, which take the drain form of
+section 10, on the extraction of commit ca71593. The thresholds are taken
+against the design values of the threshold table, at the nominal folding
+gain.
 
 .. table:: Table 30. Both groups on the shared sampling network
 
-   ======  ========  ===============  ================  ==============  ==================================
-   Group   Corner    Decision kept    Threshold minus   Wrong           Delay at 20 mV (limit 1.5 ns)
-                     (mV)             design (mV)       decisions
-   ======  ========  ===============  ================  ==============  ==================================
-   fine    tt        -4.7 to 353.3    -183.0 to 131.4   7 to 43 of      every core misses a decision
-                                                        106 to 108
-   fine    ss_cold   75.6 to 534.4    -249.5 to 223.6   10 to 65 of     every core misses a decision
-                                                        144 to 146
-   fine    ff_hot    -4.1 to 75.0     -86.6 to 112.6    2 to 14 of      f3 1.360 ns, the other six miss a
-                                                        96 to 98        decision
-   fine    fs        -387.3 to -3.5   -233.4 to 216.0   10 to 84 of     every core misses a decision
-                                                        94 to 96
-   coarse  tt        -3.5 to 293.0    -161.3 to 0.1     12 to 35 of     every core misses a decision
-                                                        154 to 156
-   coarse  ss_cold   321.7 to 569.5   -29.8 to 26.2     12 to 34 of     every core misses a decision
-                                                        112 to 114
-   coarse  ff_hot    -0.6 to 21.1     -109.5 to 102.6   0 to 2 of       c1 1.253 ns, c2 1.337 ns, c0
-                                                        164 to 166      misses a decision
-   coarse  fs        -2.9 to 460.5    -242.5 to 0.4     10 to 52 of     every core misses a decision
-                                                        168 to 170
-   ======  ========  ===============  ================  ==============  ==================================
+   ======  ========  ===============  ================  ==============  ===============
+   Group   Corner    Decision kept    Threshold minus   Wrong           Delay at 20 mV
+                     (mV)             design (mV)       decisions       (ns)
+   ======  ========  ===============  ================  ==============  ===============
+   fine    tt        -1.2 to -0.6     -20.4 to 18.6     0 of 58 to 60   0.738 to 0.767
+   fine    ss_cold   3.5 to 6.4       -27.8 to 29.7     0 of 44 to 46   1.153 to 1.201
+   fine    ff_hot    -2.3 to -1.2     -45.9 to 54.3     0 of 76 to 78   0.554 to 0.582
+   fine    fs        -1.2 to -0.6     -21.0 to 24.1     0 of 48 to 50   0.734 to 0.773
+   coarse  tt        -0.6             -1.7 to 7.1       0 of 124 to     0.725 to 0.761
+                                                        126
+   coarse  ss_cold   4.7 to 5.9       -72.3 to 76.0     2 of 94 (c2),   1.131 to 1.200
+                                                        0 of 92 to 94
+   coarse  ff_hot    -1.2 to 0.0      -100.4 to 107.6   0 of 164 to     0.546 to 0.571
+                                                        166
+   coarse  fs        -0.6             -53.8 to 59.3     0 of 100 to     0.728 to 0.763
+                                                        102
+   ======  ========  ===============  ================  ==============  ===============
 
-No group decides every input at any corner, and only f3, c1 and c2 at
-ff_hot keep pace with 20 mV of input. The thresholds on the network lie up
-to 250 mV from their design values, beyond the reach of the trim. When CLK
-rises and the tail falls, the channel of every input device and Mu finger of
-the group forms and draws its charge from the floating inputs. Summed from
-the extracted netlists of e1a2076 by a short script that is not kept, the
-devices gated by each input hold 11.6 um2 of gate in the fine group and
-7.9 um2 in the coarse group, against 40 fF. The held common mode falls and
-the pair's overdrive with it, the differential input is divided down by the gates' inversion
-charge, and the three Mu fingers on one input and one on the other draw the
-two inputs unequally. The cores then integrate so slowly that the latch has
-not resolved when CLK falls, and the NAND latch keeps the previous decision.
+Both groups decide every judged input at the four corners but two, and every
+core decides each delay cycle within 1.201 ns of the clock at the pin,
+against the 1.5 ns of the delay row. The two are c2's decisions at 180 mV
+in the ramp and in its shuffled copy at ss_cold, 2.25 mV above its threshold
+of 177.75 mV on the network, which c2 decides low. At ss_cold every core
+keeps its last decision over 3.5 to 6.4 mV, so an input up to half that band
+from a threshold can keep the previous decision (design review R13-3). At tt
+the cores lie within 7.1 mV of their design values, except f2 and f4 at
+20.4 and 18.6 mV beyond theirs, whose Mu is the least of the fit
+(section 10.1). With the tail form of sections 7 and 8 no group decided
+every input at any of these corners, because every input device and Mu
+finger of the group formed its channel when CLK rose and drew its charge
+from the floating inputs.
 
 The unit test ``tests/test_network.py`` runs each group at tt with inputs
 alternating 150 mV (fine) and 400 mV (coarse) either side of zero, beyond
 every threshold of the group, and requires every core to flip in every
-cycle. It is a strict expected failure. The same six cycles, run at tt on
-the extraction of e1a2076 by a short script that is not kept, had f0, f1 and
-f2 decide high at -150 mV and c0 at -400 mV.
+cycle. Its ``test_network_row`` runs the bench of Table 30 on both groups at
+the four corners and requires no wrong decision and every delay cycle
+decided within 1.5 ns. The case of the coarse group at ss_cold is a strict
+expected failure, with c2's two wrong decisions.
 
-The bench was compared with the per-core benches on the coarse group with
-400 fF in place of 40 fF on each input, where the group decided every input
-of its ramp right at tt and at ss_cold. At tt c1's threshold on the network
-came out at 0.4 mV against 0.52 mV from the ideal-source search of section
-7, and c0's at -252.3 mV against -248.25 mV (Table 24). At ss_cold c1 took
-1.333 ns at 20 mV from the bank's pin against 1.217 ns from the input of its
-chain copy (Table 26). The chain copy is driven by an ideal 50 ps edge,
-while the bank's pin is driven by the clock buffer and each tile adds line
-resistance. The runs were ``python3 -m benches.bank.network build/extracted
---corners C --jobs 2`` for each corner of Table 30 and ``python3 -m
-benches.bank.network build/extracted --groups coarse --corners tt --hold 400
---jobs 3`` and the same at ss_cold for the comparison.
+The bench was compared with the per-core benches on the coarse group of the
+tail form with 400 fF in place of 40 fF on each input, where the group
+decided every input of its ramp right at tt and at ss_cold. At tt c1's
+threshold on the network came out at 0.4 mV against 0.52 mV from the
+ideal-source search of section 7, and c0's at -252.3 mV against -248.25 mV
+(Table 24). At ss_cold c1 took 1.333 ns at 20 mV from the bank's pin against
+1.217 ns from the input of its chain copy (Table 26). The chain copy is
+driven by an ideal 50 ps edge, while the bank's pin is driven by the clock
+buffer and each tile adds line resistance. These runs were made on the
+extraction of commit e1a2076 with ``python3 -m benches.bank.network
+build/extracted --groups coarse --corners tt --hold 400 --jobs 3`` and the
+same at ss_cold. The runs of Table 30 are listed in Table 37.
+
+10 Drain form in the bank
+=========================
+
+The bank's cores take the drain form of the stacked floorplan
+(``blocks.cmpbank.CLOCK``). Each side has a clock switch of 0.75/0.15 um
+from its integration node (xp, xn) to the drain of its input device (dp,
+dn), and the input devices, Mu and its dummy have their sources on VSS, with
+no tail device. The pair keeps its channel through reset, so it draws no
+channel charge from the floating inputs when CLK rises. The latch NMOS are
+1.26/0.15 um. Mu sits on the pair's drain of its side with its fingers gated
+as in section 8, and half the fingers of its dummy are MOS capacitors of
+Mu's size, gated by the input of the dummy's side, with source and drain on
+the pair's drain of that side (``blocks.cmpbank.drain_caps``), so that INP
+and INN carry the same gate area. The other half keep their gates on VSS.
+Each input leaves its head towards the strip's VSS end, the clock rises
+from the switch heads on met3, and the latch gates cross the centre on li1.
+The capacitor heads sit on the level of Mu's cross heads and join Mu's
+other-input line on met1. c1 and f3 keep the bridged 0 mV dummy of
+section 7.
+
+Every figure of this section was made on 2026-12-26 (UTC) on an 8-core
+machine, from the root of the repository with ``PYTHONPATH=.``, on the
+layout of commit ca71593 built by ``make build`` and extracted by
+``signoff extract signoff/cmpbank.toml -j 8`` into a scratch folder, with
+each core's trim stand-in of Table 25 and 5 fF on each output, unless it
+says otherwise. The commands are listed in Table 37.
+
+10.1 Mu of every core
+---------------------
+
+Mu of the drain form has its own fit, from threshold searches of 30
+extracted fit cores from ideal sources at the six trim corners
+(``oriel.sizing.threshold_fit_drain``, largest residual 10.1 mV). The
+shared network moves each threshold away from the one from ideal sources,
+so Mu is sized for the threshold from ideal sources that the network brings
+to the design value. The line of ``blocks.cmpbank.NETWORK`` gives it as
+(\|design\| - offset) / slope, with 1.38 and 25 mV for the fine group and
+1.71 and 0 mV for the coarse group. f2 and f4 fall below the fitted range
+and take its least Mu, and f1 takes a stronger Mu that keeps it within
+150 um2. Table 31 gives Mu, the core area without trim sites, and the
+wiring of the extracted core as signoff reports it and as switching wiring
+(without the part between VDD and VSS).
+
+.. table:: Table 31. Mu, area and wiring of every core in the drain form
+
+   ======  ====================  ============  ============  ==============
+   Core    Mu (um)               Area (um2)    Wiring (fF)   Switching
+                                                             wiring (fF)
+   ======  ====================  ============  ============  ==============
+   c0      8 x 0.755/0.35        213.2         34.52         27.73
+   c1, f3  none                  144.7         26.09         18.20
+   c2      8 x 0.795/0.35        213.7         34.54         27.75
+   f0      4 x 0.42/0.38         144.7         31.24         23.66
+   f1      4 x 0.42/0.575        149.3         31.57         24.21
+   f2      4 x 0.42/0.70         165.2         31.58         24.54
+   f4      4 x 0.42/0.70         165.2         31.58         24.55
+   f5      4 x 0.42/0.57         148.6         31.58         24.20
+   f6      4 x 0.42/0.36         144.7         31.19         23.60
+   ======  ====================  ============  ============  ==============
+
+The tile frame is taken over each group: 12.62 by 16.93 um (213.7 um2) for
+the coarse cores and 10.38 by 15.915 um (165.2 um2) for the fine cores,
+against 222.7 and 176.4 um2 in the tail form.
+
+10.2 Targets of every core
+--------------------------
+
+``benches.core.stacked_targets`` searches each core at each trim corner and
+then measures its energy, its delay from the input of the clock chain copy
+and its decision margin with alternating 20 mV inputs about that threshold.
+The search drives the core through the same chain copy as the measurement,
+because the drain form's threshold follows the clock's edge. c0 searched at
+-147.6 mV at tt with the ideal clock's 50 ps edge, and through the chain
+copy it did not decide 20 mV below that. Table 32 gives the figures.
+
+.. table:: Table 32. Targets of every core in the drain form
+
+   ======  ===========  ===========  ===========  ====================
+   Core    Energy at    Delay at     Least        Targets missed
+           ff_hot (fJ)  ss_cold      margin (ns)
+                        (ns)
+   ======  ===========  ===========  ===========  ====================
+   target  175          1.25         0.2          \
+   c0      305.4        1.148        0.416        wiring, area
+   c1, f3  245.2        1.102        0.466        wiring, energy
+   c2      297.4        1.159        0.419        wiring, area
+   f0      288.1        1.145        0.420        wiring, energy
+   f1      277.0        1.135        0.432        wiring, energy
+   f2      266.7        1.128        0.444        wiring, energy, area
+   f4      260.5        1.121        0.442        wiring, energy, area
+   f5      277.8        1.140        0.433        wiring, energy
+   f6      291.9        1.158        0.418        wiring, energy
+   ======  ===========  ===========  ===========  ====================
+
+Every core meets the delay target at ss_cold and decides at least 0.416 ns
+before CLK falls at the six trim corners, each least at ss_cold. The energy
+of c0 and c2 is reported and not judged, as in section 8.4. The mean energy
+of the ten cores at ff_hot is 275.5 fJ, against the plan's core budget of
+160 fJ. Table 33 gives the thresholds that the bench searched from ideal
+input sources through the chain copy. The cores with Mu lie well inside
+their design values there, because Mu is sized for the network.
+
+.. table:: Table 33. Thresholds from ideal sources through the chain copy (mV)
+
+   ======  ========  ========  ========  ========  ========  ========
+   Core    tt        ss_cold   ss_hot    ff_hot    fs        sf
+   ======  ========  ========  ========  ========  ========  ========
+   c0      -172.67   -114.46   -231.46   -246.50   -118.76   -234.58
+   c1, f3  -0.79     -0.21     -0.79     -0.40     -0.79     -0.99
+   c2      177.53    118.15    239.44    254.48    121.67    240.42
+   f0      -53.72    -31.65    -63.49    -81.26    -32.82    -77.55
+   f1      -32.43    -21.69    -42.39    -45.32    -19.35    -48.25
+   f2      -26.38    -18.96    -35.75    -35.17    -14.86    -40.25
+   f4      24.40     18.35     33.58     34.17     12.49     37.88
+   f5      30.65     21.28     40.42     43.93     17.96     45.89
+   f6      55.26     32.80     65.22     85.73     33.58     80.26
+   ======  ========  ========  ========  ========  ========  ========
+
+10.3 Offset, memory and idle current
+------------------------------------
+
+The offset Monte Carlo (``benches.core.offset``, 50 seeds, one device a
+finger, tt) was run from ideal sources on every core with 3.4 fF of trim
+stand-in, c1 at its own 3.58 fF, each about its threshold from ideal
+sources. Table 34 gives the sigma against that of the tail form in Table 25.
+
+.. table:: Table 34. Offset sigma of every core in the drain form (mV)
+
+   ======  ==========  ==========  ==========
+   Core    Sigma       Mean        Tail form
+   ======  ==========  ==========  ==========
+   c0      24.007      -6.319      23.075
+   c1, f3  6.960       -1.225      6.790
+   c2      26.543      -4.743      18.589
+   f0      11.172      -0.372      8.555
+   f1      12.480      0.712       8.888
+   f2      11.390      -0.592      9.048
+   f4      10.741      -0.647      6.882
+   f5      9.936       -0.694      8.976
+   f6      8.581       0.762       9.300
+   ======  ==========  ==========  ==========
+
+c1 keeps its sigma within its 8 mV target. The fine cores but f6 carry 1.0
+to 3.9 mV more sigma than in the tail form and c2 8.0 mV more, which the
+trim range must cover. The sigma of one core carries about 10% of sampling error over 50
+seeds (section 8.3). These are sigmas at the core's inputs from ideal
+sources. On the shared network a trim load moves a threshold about twice as
+far as from ideal sources (design review R13-4), so the sigma at the pins
+was not measured here and must be taken on the network.
+
+The range that each core needs from its trim grows with it. Taken as in
+section 8.3, from the largest distance of the threshold on the network from
+its design value over the four corners of Table 30, the folding-gain error,
+four sigma of Table 34 and the specification's 8 mV of headroom, the fine
+cores need 78.5 (f5) to 108.0 mV (f0), c1 and f3 37.2 mV, and c0 and c2
+204.4 and 221.8 mV, against 48.7 to 88.9, 35.8 and 179.7 and 162.5 mV in
+the tail form (Table 25). The plan's complementary arrays give 100 mV or
+more at ss_cold, so the trim arrays must be sized for these ranges on the
+network, where a trim load moves a threshold about twice as far.
+
+With ``benches.core.memory`` c1 follows every input at tt and ff_hot, and at
+ss_cold it keeps its last decision at 0.5 mV above its threshold after
+-400 mV and 0.5 mV below it after +400 mV, as the tail form did. The strict
+expected failure of ``tests/test_memory.py`` stands for it. With CLK low and
+the inputs at 0.9 V every core draws 20.2 pA at ff_room in either latch
+state (``benches.core.idle``), against 19.6 pA for c1 in the tail form. The
+off clock switches stand between an integration node at VDD and a pair
+drain at VSS.
+
+10.4 Capacitor fingers in the extraction
+----------------------------------------
+
+Magic's extraction gives one capacitor finger of each core with Mu the whole
+diffusion of the pair's drain net a second time (f2: 1.3578 um2 and 11.9 um
+of perimeter on one finger against 0.0588 um2 drawn, design review R14-1),
+and another finger of the same core none. Each figure of Tables 30 to 34
+carries that extra junction on the pair's drain of the dummy's side. On
+copies of the extraction with that finger's area and perimeter set to those
+of its other terminal, the fine group at tt decided every judged input in
+0.738 to 0.766 ns, and its thresholds on the network lay 7.5 to 27.5 mV
+beyond their design values (f2 27.5 mV, f4 26.2 mV, f6 13.0 mV), against
+-20.4 to 18.6 mV on the extraction. The drawn cores therefore sit further
+from their design values than Table 30 shows, and the trim must cover the
+difference. On the same copies the coarse group at tt decided every judged
+input in 0.726 to 0.760 ns, with c0 and c2 12.2 and 18.0 mV beyond their
+design values, against 1.7 and 7.1 mV on the extraction.
+
+10.5 Figures held by signoff
+----------------------------
+
+``benches.core.held`` measures the energy at ff_hot and the delay at
+ss_cold of c1 and f0 in signoff, with the search of section 10.2, and four
+goals hold them at the values reached in the drain form (246.0 fJ and
+1.105 ns for c1, 289.0 fJ and 1.146 ns for f0). The wiring goals are held
+within 2 fF of the figures of Table 31.
+
+10.6 Misses
+-----------
+
+The targets that the cores of the drain form miss are listed in Table 35
+with their best figure. Each stays on the pending list of signoff.
+
+.. table:: Table 35. Misses of the drain form
+
+   ===================  ==========  ==================================
+   Target               Limit       Best figure
+   ===================  ==========  ==================================
+   Switching wiring     15 fF       18.20 fF (c1, f3), 23.60 fF with
+                                    Mu
+   Energy at ff_hot     175 fJ      245.2 fJ (c1, f3), 260.5 fJ with
+                                    Mu
+   Core area            150 um2     165.2 um2 (f2, f4), 213.2 um2 (c0)
+   Decisions on the     none wrong  2 of 94 wrong (c2 at ss_cold)
+   shared network
+   ===================  ==========  ==================================
+
+Table 36 sets the drain form against the tail form of section 8 on the
+figures that changed.
+
+.. table:: Table 36. Drain form against the tail form
+
+   ==========================  ====================  ====================
+   Figure                      Tail form             Drain form
+   ==========================  ====================  ====================
+   Wrong decisions on the      7 to 84 a core at     none, but 2 of c2 at
+   network                     every corner          ss_cold
+   Delay at ss_cold, chain     1.217 to 1.394 ns     1.102 to 1.159 ns
+   copy
+   Least decision margin       0.190 ns (c0)         0.416 ns (c0)
+   Energy at ff_hot, c1        273.9 fJ              245.2 fJ
+   Mean energy of the ten      332.7 fJ              275.5 fJ
+   Offset sigma of c1          6.790 mV              6.960 mV
+   Idle current a core         19.6 pA (c1)          20.2 pA
+   Area of f2 and f4           167.1 and 172.2 um2   165.2 um2
+   ==========================  ====================  ====================
+
+10.7 Commands
+-------------
+
+The commands behind the figures of sections 9 and 10 are listed in Table
+36. They were run from the root of the repository with ``PYTHONPATH=.``
+on the extraction of commit ca71593 in the folder EXT.
+
+.. table:: Table 37. Commands behind the figures of the drain form
+
+   ============  ===============================================================
+   Figures       Command
+   ============  ===============================================================
+   extraction    ``signoff extract signoff/cmpbank.toml -j 8 --to EXT``
+   Table 30      ``python3 -m benches.bank.network EXT --corners C --jobs 2``
+                 for each corner, with ``--ideal`` at tt
+   Table 31      ``signoff run signoff/cmpbank.toml --only drc,lvs,pex``
+                 (wiring) and ``benches.core.stacked_targets`` (area and
+                 switching wiring)
+   Tables 32,    ``python3 -m benches.core.stacked_targets EXT --jobs 3``
+   33
+   section 10.3  ``python3 -m benches.core.offset EXT/cmp_c1.spice:0 --trim
+                 3.58 --seeds tests/cases/offset_seeds.txt --jobs 2``,
+                 ``python3 -m benches.core.offset EXT/cmp_c0.spice:-147.5
+                 EXT/cmp_c2.spice:147.4 --trim 3.4 --seeds
+                 tests/cases/offset_seeds.txt --jobs 2`` and the same for
+                 f0 and f6 at -49.1 and 51.1, f1 and f5 at -26.4 and 24.6,
+                 f2 and f4 at -18.0 and 14.5, ``python3 -m benches.core.memory
+                 EXT/cmp_c1.spice`` and ``python3 -m benches.core.idle
+                 EXT/cmp_*.spice --corner ff_room``
+   section 10.4  ``python3 -m benches.bank.network FIXED --corners tt --jobs
+                 2 --ideal`` on copies FIXED of the extraction, edited by a
+                 short script that is not kept
+   ============  ===============================================================
