@@ -1332,24 +1332,14 @@ Characterisation*, section 9) gave the finding below.
 14 Review of the drain-switched core
 ====================================
 
-A core with its clock switch at the drains of the input pair was drawn and
-extracted as the fix of R11-1: a switch of 0.75/0.15 um from xp to dp and from
-xn to dn, the sources of the pair, Mu and the dummies on VSS with no tail
-device, and latch NMOS of 1.26/0.15 um. One reviewer who had no part in it
-worked it on its extracted netlists before it entered the block table, with
-Mu not fitted again (*Drain-switched core, design review*). A variant that
-kept the tail device with its gate at VDD had no layout, and another
-reviewer ran the benches that its review lists on netlist copies of it
+A core with its clock switch at the drains of the input pair (a switch of
+0.75/0.15 um from xp to dp and from xn to dn, the sources of the pair, Mu
+and the dummies on VSS with no tail device, and latch NMOS of 1.26/0.15 um)
+was worked by one reviewer who had no part in it, on its extracted netlists
+with Mu not fitted again (*Drain-switched core, design review*). Another
+reviewer worked a variant that kept the tail device on netlist copies
 (*Drain-switched core with the tail kept, design review*), with the same two
-serious findings. In both reviews the fine group decided every judged input
-on the shared network at every corner run, and so did the coarse group at
-tt, with dp and dn back at VSS before each rising edge. At ss_cold c0 and c2
-missed one or two decisions, which the review of the built change traced to
-Mu not being fitted again, and on the variant c0 decided one cycle wrong at
-ff_hot, 2.3 mV from its threshold. The change
-was not taken because of R12-1 and R12-2. The drain form of section 15
-draws the same devices, and the bank takes it with the capacitor dummy of
-section 16.
+serious findings. The drain form of section 15 draws the same devices.
 
 .. list-table::
    :header-rows: 1
@@ -1433,23 +1423,13 @@ section 16.
 The compiler draws the stacked core in a drain form
 (``blocks.build --clock drain``) with the devices of section 14. Each input
 leaves its head towards the strip's VSS end, the clock rises from the switch
-heads on met3, and the latch gates cross the centre on li1, so that CLK
-couples 0.20 to 0.24 fF to each input of the cores with Mu, against 0.50 to
-0.69 fF in the tail form (``signoff extract`` on either build). Mu was
-not fitted again for the drain form at the time of this review. One reviewer
-who had no part in it worked
-the drawn form at commit 28b1c57 on its own builds and extractions, with c0
-and c2 drawn with Mu of 8 x 0.96/0.35 um (*Drain form of the stacked core,
-design review*). On the network the fine group at tt, ss_cold and ff_hot
-and the coarse group at ss_cold decided every judged input in 0.552 to
-1.195 ns, c1 moved 0.00 mV on its own network against the fifth attempt's
-1.17 mV (R12-3), and the claims of the commit that were run held. The
-network's factor on Mu's threshold stayed within 5.4% for each fine core over
-the three corners run but differed from core to core (1.22 to 1.53), so
-R12-2 stays open. The
-review found the items below. It did not repeat the offset Monte Carlo, the
-network runs at fs or of the coarse group at tt and ff_hot, or any noise,
-memory or trim run.
+heads on met3, and the latch gates cross the centre on li1. One reviewer who
+had no part in it worked the drawn form at commit 28b1c57 on its own builds
+and extractions, with c0 and c2 drawn with Mu of 8 x 0.96/0.35 um and Mu
+not fitted again (*Drain form of the stacked core, design review*). The
+review did not repeat the offset Monte Carlo, the network runs at fs or of
+the coarse group at tt and ff_hot, or any noise, memory or trim run, and
+found the items below.
 
 .. list-table::
    :header-rows: 1
@@ -1525,41 +1505,11 @@ sides, so that INP and INN carry the same gate area
 (``blocks.cmpbank.drain_caps``). Mu of the drain form has its own fit from
 ideal sources on extracted fit cores (``oriel.sizing.threshold_fit_drain``)
 and is sized for the threshold that the shared sampling network moves to the
-design value (``blocks.cmpbank.NETWORK``). f2 and f4 take the least fitted Mu,
-and f1 takes a stronger Mu that keeps it within 150 um2. The table below
-gives the drain form on the network, from
-``benches.bank.network --ideal`` on its extraction at commit 5e332b5.
-
-.. table:: Table 16-1. Drain form with capacitor dummies on the shared network
-
-   ======  ========  ==================  =============  =========  =============
-   Group   Corner    Threshold minus     Decision kept  Wrong      Delay at
-                     design (mV)         (mV)           decisions  20 mV (ns)
-   ======  ========  ==================  =============  =========  =============
-   fine    tt        -20.4 to 18.6       -1.2 to -0.6   0          0.738 to 0.767
-   fine    ss_cold   -27.8 to 29.7       3.5 to 6.4     0          1.153 to 1.201
-   fine    ff_hot    -45.9 to 54.3       -2.3 to -1.2   0          0.554 to 0.582
-   fine    fs        -21.0 to 24.1       -1.2 to -0.6   0          0.734 to 0.773
-   coarse  tt        -1.7 to 7.1         -0.6           0          0.725 to 0.761
-   coarse  ss_cold   -72.3 to 76.0       4.7 to 5.9     2 of c2    1.131 to 1.200
-   coarse  ff_hot    -100.4 to 107.6     -1.2 to 0.0    0          0.546 to 0.571
-   coarse  fs        -53.8 to 59.3       -0.6           0          0.728 to 0.763
-   ======  ========  ==================  =============  =========  =============
-
-At tt f0, f1, f5, c0 and c2 lie within 7.1 mV of their design values, and f2
-and f4 lie 20.4 and 18.6 mV beyond theirs. From ideal sources the cores with
-Mu read 1.71 to 3.22 times less. With the capacitors turned off in a copy of
-an earlier build the network multiplied each fine threshold by 1.51 to 1.59,
-and in that build f0 or f2 alone on its own network kept its ideal threshold
-within 10%, so the other cores of the group move each threshold. These two probes ran the
-bench's searches from scratch scripts that are not kept. On the extraction
-the held figures of c1 and f0 are 245.1 and 289.1 fJ at ff_hot and 1.104 and
-1.137 ns at ss_cold (``benches.core.stacked_targets``), while c0 and c2 could
-not be measured there at tt, ss_hot, ff_hot and sf, because at 20 mV beyond
-the threshold searched with an ideal clock they did not decide through the
-chain copy. One reviewer who had no part in the change worked its snapshot
-on its own builds and extractions at tt and at ss_cold (*Capacitor dummy of
-the drain form, design review*), and found the items below.
+design value (``blocks.cmpbank.NETWORK``). One reviewer who had no part in
+the change worked its snapshot on its own builds and extractions at tt and
+at ss_cold (*Capacitor dummy of the drain form, design review*), and found
+the items below. The figures of the form on the network are those of
+*Comparator Core Characterisation*, section 9.
 
 .. list-table::
    :header-rows: 1
@@ -1695,7 +1645,7 @@ below.
      - serious
      - Shorten regeneration at ss_cold, or carry half the kept band in the
        threshold error budget.
-     - ``test_network_row`` (coarse, ss_cold)
+     - ``test_network_row`` (ss_cold)
      - Open, with R13-3. The case is a strict expected failure, and the
        delay row of ``signoff/pending`` states the miss.
    * - R15-3

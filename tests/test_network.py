@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 import pytest
@@ -58,6 +59,23 @@ def test_sequence_deck_shares_one_network(tmp_path):
 def test_coarse_chain_takes_three_sevenths(tmp_path):
     text = "\n".join(network.circuit([member(tmp_path, "c1")], "tt", "coarse"))
     assert "m=0.42857142857142855" in text
+
+
+@pytest.mark.parametrize("half, steps", [(600.0, 11), (200.0, 9)])
+def test_search_deck_takes_its_window_about_the_design_value(tmp_path, half, steps):
+    target = network.Member("f0", -84.375, member(tmp_path).netlist, 9.06, "cmp_f3")
+    _, found, window, _ = network.search_deck([member(tmp_path)], "tt", "fine", target, half_window_mv=half)
+    assert found == steps
+    assert window == (pytest.approx(-84.875 - half), pytest.approx(-84.875 + half))
+
+
+def test_measure_passes_its_window_to_every_search(tmp_path, monkeypatch):
+    fake_group(tmp_path, monkeypatch, None)
+    windows = []
+    monkeypatch.setattr(network, "search_one", lambda members, corner, group_name, target, run_dir, hold, ngspice,
+                        half: (windows.append(half), (network.Search(-1.0, 1.0, (-200.5, 199.5)), 1.0))[1])
+    network.measure("fine", "tt", tmp_path, tmp_path / "run", half_window_mv=200.0)
+    assert windows == [200.0, 200.0]
 
 
 @pytest.mark.parametrize("preset, default", [(0, "let high = 1"), (1, "let high = 0")])
@@ -475,13 +493,17 @@ class UnknownMiss(RuntimeError):
 
 
 ROW_CASES = [
-    pytest.param(group, corner, marks=pytest.mark.xfail(
+    pytest.param(corner, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
         reason="at ss_cold c2 keeps its last decision over 5.9 mV about its threshold on the network, and two "
                "of its 94 judged ramp inputs, 2 mV or more from the threshold, are decided the wrong way"))
-    if (group, corner) in KNOWN_MISSES else (group, corner)
-    for group in network.GROUPS for corner in network.CORNER_LIST
+    if any(known == corner for _, known in KNOWN_MISSES) else corner
+    for corner in network.CORNER_LIST
 ]
+# Every threshold of the drain form lies within 110 mV of its design value
+# on the network at these corners, so the row searches 200 mV either side,
+# two bisection steps fewer than the bench's own 600 mV.
+ROW_HALF_WINDOW_MV = 200.0
 
 
 def check_known(missed, known):
@@ -492,14 +514,10 @@ def check_known(missed, known):
             raise UnknownMiss(f"{name}: {bad} wrong, delays {timed}, not the known miss {known}")
 
 
-@pytest.mark.parametrize("group,corner", ROW_CASES)
-def test_network_row(group, corner, extracted, tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not found on PATH")
+def row_misses(group, corner, folder, run_dir):
+    """Cores of one group that miss the row at one corner: wrong decisions, judged inputs and delays."""
     names = [name for name, kind, _ in cmpbank.THRESHOLDS if kind == group]
-    for name in names:
-        netlist = extracted(f"cmp_{name}")
-    result = network.measure(group, corner, netlist.parent, tmp_path, jobs=2)
+    result = network.measure(group, corner, folder, run_dir, jobs=2, half_window_mv=ROW_HALF_WINDOW_MV)
     if result.failure:
         raise UnknownMiss(result.failure)
     if set(result.searches) != set(names):
@@ -516,7 +534,21 @@ def test_network_row(group, corner, extracted, tmp_path):
         if bad or None in timed or max(timed) > network.DELAY_LIMIT_NS:
             missed[name] = (len(bad), judged, timed)
     check_known(missed, KNOWN_MISSES.get((group, corner), {}))
-    assert not missed, f"{group} at {corner}: {missed}"
+    return missed
+
+
+@pytest.mark.parametrize("corner", ROW_CASES)
+def test_network_row(corner, extracted, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found on PATH")
+    for name, _, _ in cmpbank.THRESHOLDS:
+        netlist = extracted(f"cmp_{name}")
+    # the two groups side by side, so that neither core idles while one
+    # group's sequence runs alone
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {group: pool.submit(row_misses, group, corner, netlist.parent, tmp_path) for group in network.GROUPS}
+    missed = {group: run.result() for group, run in runs.items()}
+    assert not any(missed.values()), f"at {corner}: {missed}"
 
 
 @pytest.mark.parametrize("missed", [

@@ -246,7 +246,7 @@ def sequence_deck(group_members, corner, group, values_mv, hold_ff=HOLD_FF):
     ]) + "\n"
 
 
-def search_deck(group_members, corner, group, target, hold_ff=HOLD_FF):
+def search_deck(group_members, corner, group, target, hold_ff=HOLD_FF, half_window_mv=SEARCH_HALF_MV):
     """Deck that bisects one core's threshold after each preset, with the whole group in place.
 
     Every step runs from reset: a preset cycle, then the tried input, read
@@ -254,8 +254,8 @@ def search_deck(group_members, corner, group, target, hold_ff=HOLD_FF):
     the whole window ends the search at the window's edge.
     """
     _, vdd, _ = CORNERS[corner]
-    low = target.design_mv - SEARCH_HALF_MV - RESOLUTION_MV / 2
-    high = target.design_mv + SEARCH_HALF_MV - RESOLUTION_MV / 2
+    low = target.design_mv - half_window_mv - RESOLUTION_MV / 2
+    high = target.design_mv + half_window_mv - RESOLUTION_MV / 2
     steps = math.ceil(math.log2((high - low) / RESOLUTION_MV))
     read = read_ns(1)
     move = rise_ns(0) + HIGH_NS + MOVE_NS
@@ -483,8 +483,9 @@ def wrong(cycles, name, threshold_mv):
 # Runs
 # ---------------------------------------------------------------------------
 
-def search_one(group_members, corner, group, target, run_dir, hold_ff=HOLD_FF, ngspice="ngspice"):
-    text, steps, window, vdd = search_deck(group_members, corner, group, target, hold_ff)
+def search_one(group_members, corner, group, target, run_dir, hold_ff=HOLD_FF, ngspice="ngspice",
+               half_window_mv=SEARCH_HALF_MV):
+    text, steps, window, vdd = search_deck(group_members, corner, group, target, hold_ff, half_window_mv)
     folder = Path(run_dir) / "search" / target.name
     try:
         cpu, _, log = ngspice_run.run(text, folder, "search", NetworkError, "network search", ngspice)
@@ -535,12 +536,13 @@ def gain(network_mv, ideal_mv):
     return network_mv / ideal_mv
 
 
-def measure(group, corner, netlist_dir, run_dir, jobs=2, hold_ff=HOLD_FF, ngspice="ngspice", with_ideal=False):
+def measure(group, corner, netlist_dir, run_dir, jobs=2, hold_ff=HOLD_FF, ngspice="ngspice", with_ideal=False,
+            half_window_mv=SEARCH_HALF_MV):
     run_dir = Path(run_dir) / f"{group}_{corner}"
     group_members = members(group, netlist_dir, run_dir)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         found = list(pool.map(lambda member: search_one(group_members, corner, group, member, run_dir,
-                                                         hold_ff, ngspice), group_members))
+                                                         hold_ff, ngspice, half_window_mv), group_members))
         alone = []
         if with_ideal:
             alone = list(pool.map(lambda member: search_ideal(member, corner, run_dir, ngspice), group_members))

@@ -1240,9 +1240,10 @@ The unit test ``tests/test_network.py`` runs each group at tt with inputs
 alternating 150 mV (fine) and 400 mV (coarse) either side of zero, beyond
 every threshold of the group, and requires every core to flip in every
 cycle. Its ``test_network_row`` runs the bench of Table 30 on both groups at
-the four corners and requires no wrong decision and every delay cycle
-decided within 1.5 ns. The case of the coarse group at ss_cold is a strict
-expected failure, with c2's two wrong decisions.
+the four corners, with each search 200 mV either side of the design value,
+and requires no wrong decision and every delay cycle decided within 1.5 ns.
+The case of ss_cold is a strict expected failure that takes c2's two wrong
+decisions and no other miss.
 
 The bench was compared with the per-core benches on the coarse group of the
 tail form with 400 fF in place of 40 fF on each input, where the group
