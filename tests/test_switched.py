@@ -10,6 +10,8 @@ import pytest
 from benches.core import characterise, loads, switched
 from benches.core.switched import (AFTER_HIGH, AFTER_LOW, END, HIGH, HIGHEST, LOW, LOWEST, MIRROR, REST, SETTLED,
                                    Capacitor, Circuit, SwitchedError)
+from blocks import build, cmpbank
+from oriel.netlist import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -609,10 +611,21 @@ def test_missing_ngspice_fails(tmp_path):
         switched.measure(toy_netlist(tmp_path), 3.4, "ff_hot", tmp_path / "run", ngspice="no-such-ngspice")
 
 
+# The timeline holds the tail form's nets, so the bench runs on c1 drawn in
+# the tail form and refuses the drain form of the committed views.
+
 @pytest.fixture(scope="module")
 def view_run(tmp_path_factory):
-    return switched.measure(ROOT / "views" / "netlist" / "cmp_c1.spice", 3.37, "ff_hot",
-                            tmp_path_factory.mktemp("switched"))
+    folder = tmp_path_factory.mktemp("switched")
+    placement = build.stacked_core("cmp_c1", cmpbank.STACKED_SIZES, clock="tail")
+    netlist = folder / "cmp_c1.spice"
+    netlist.write_text(spice.subcircuit(placement.circuit(), "tests.test_switched"))
+    return switched.measure(netlist, 3.37, "ff_hot", folder / "run")
+
+
+def test_drain_form_view_is_refused(tmp_path):
+    with pytest.raises(SwitchedError, match="nets dn, dp have no place in the decision timeline"):
+        switched.measure(ROOT / "views" / "netlist" / "cmp_c1.spice", 3.37, "ff_hot", tmp_path)
 
 
 def test_view_estimate_within_limit(view_run):

@@ -150,7 +150,9 @@ def test_copies_take_the_allowances_of_their_kind(tmp_path, core_kinds, kind, cl
         added = {line.split()[1] for line in core.netlist.read_text().splitlines() if line.startswith("CALLOW_")}
         assert ("clki" in added) is clock
         assert ("q" in added) is (kind != "stacked_nand")
-        assert {"xp", "xn", "rp", "rn", "tail"} <= added
+        # the committed views are the drain form, which has no tail node
+        assert {"xp", "xn", "rp", "rn"} <= added
+        assert ("tail" in added) is (kind != "stacked_nand")
         sign = trim.SUFFIXES[core.label][1]
         assert allowance(core.netlist, "xp") == pytest.approx(loads.WIRING_FF["xp"] + 7.0 + 2.0 * sign)
 

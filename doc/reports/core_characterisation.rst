@@ -1449,10 +1449,11 @@ design values, against 1.7 and 7.1 mV on the extraction.
 ----------------------------
 
 ``benches.core.held`` measures the energy at ff_hot and the delay at
-ss_cold of c1 and f0 in signoff, with the search of section 10.2, and four
-goals hold them at the values reached in the drain form (246.0 fJ and
-1.105 ns for c1, 289.0 fJ and 1.146 ns for f0). The wiring goals are held
-within 2 fF of the figures of Table 31.
+ss_cold of c1 and f0 in signoff, with the search of section 10.2. A run of
+``signoff run signoff/cmpbank.toml --only pex,spec,goals`` printed the
+figures of Table 32 (245.2 fJ and 1.102 ns for c1, 288.1 fJ and 1.145 ns
+for f0), and four goals hold them at 246.0 fJ, 1.105 ns, 289.0 fJ and
+1.146 ns. The wiring goals are held within 2 fF of the figures of Table 31.
 
 10.6 Misses
 -----------
@@ -1526,4 +1527,5 @@ on the extraction of commit ca71593 in the folder EXT.
    section 10.4  ``python3 -m benches.bank.network FIXED --corners tt --jobs
                  2 --ideal`` on copies FIXED of the extraction, edited by a
                  short script that is not kept
+   section 10.5  ``signoff run signoff/cmpbank.toml --only pex,spec,goals``
    ============  ===============================================================
