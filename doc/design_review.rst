@@ -1605,7 +1605,7 @@ the items below. The figures of the form on the network are those of
 =======================================
 
 The move of the bank's ten cores to the drain form with the capacitor dummy
-(commit ca71593) was worked by one reviewer who had no part in it, on its
+(commit 7a8e565) was worked by one reviewer who had no part in it, on its
 own builds and extractions (*Drain form in the bank, design review*). The
 tail form is still drawn byte for byte as at dc119ef, and the claims that
 the review ran held: DRC, LVS and extraction of the ten cells, the held

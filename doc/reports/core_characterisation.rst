@@ -1198,7 +1198,7 @@ decision is wrong when the input lies 2 mV or more from the core's threshold
 and the core decides the other way or leaves its output latch unset.
 
 Table 30 gives the figures of the bank's cores, which take the drain form of
-section 10, on the extraction of commit ca71593. The thresholds are taken
+section 10, on the extraction of commit 7a8e565. The thresholds are taken
 against the design values of the threshold table, at the nominal folding
 gain.
 
@@ -1280,7 +1280,7 @@ section 7.
 
 Every figure of this section was made on 2026-12-26 (UTC) on an 8-core
 machine, from the root of the repository with ``PYTHONPATH=.``, on the
-layout of commit ca71593 built by ``make build`` and extracted by
+layout of commit 7a8e565 built by ``make build`` and extracted by
 ``signoff extract signoff/cmpbank.toml -j 8`` into a scratch folder, with
 each core's trim stand-in of Table 25 and 5 fF on each output, unless it
 says otherwise. The commands are listed in Table 37.
@@ -1483,8 +1483,8 @@ figures that changed.
    ==========================  ====================  ====================
    Figure                      Tail form             Drain form
    ==========================  ====================  ====================
-   Wrong decisions on the      7 to 84 a core at     none, but 2 of c2 at
-   network                     every corner          ss_cold
+   Wrong decisions on the      up to 84 a core,      none, but 2 of c2 at
+   network                     some at every corner  ss_cold
    Delay at ss_cold, chain     1.217 to 1.394 ns     1.102 to 1.159 ns
    copy
    Least decision margin       0.190 ns (c0)         0.416 ns (c0)
@@ -1500,7 +1500,7 @@ figures that changed.
 
 The commands behind the figures of sections 9 and 10 are listed in Table
 36. They were run from the root of the repository with ``PYTHONPATH=.``
-on the extraction of commit ca71593 in the folder EXT.
+on the extraction of commit 7a8e565 in the folder EXT.
 
 .. table:: Table 37. Commands behind the figures of the drain form
 

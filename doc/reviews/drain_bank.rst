@@ -8,7 +8,7 @@ Drain form in the bank, design review
 1 Design under review
 ---------------------
 
-Commit ca71593 on top of dc119ef makes the drain form the bank's form
+Commit 7a8e565 on top of dc119ef makes the drain form the bank's form
 (``blocks.cmpbank.CLOCK = "drain"``). Each of the ten cores switches the
 clock at the drains of its pair, with the pair's sources on VSS, and half of
 each Mu dummy's fingers are MOS capacitors gated by the input of the dummy's
@@ -43,7 +43,7 @@ of the change are listed in the table below.
        expected failure. ``tests/test_characterise.py`` searches c2 through
        the chain copy.
 
-The review was made on the worktree ``/tmp/rev32`` at ca71593, with its run
+The review was made on the worktree ``/tmp/rev32`` at 7a8e565, with its run
 folders and scratch scripts in ``/tmp/rev32run``. The cells were built with
 ``make build``, checked with ``signoff run signoff/cmpbank.toml --only
 drc,lvs,pex`` and extracted with ``signoff extract signoff/cmpbank.toml -j 3
@@ -197,12 +197,12 @@ were run, are listed in the table below with the review's figures.
      - Review's figure
      - Source
    * - The tail form is drawn as before
-     - ``blocks.build --clock tail`` at ca71593 and ``blocks.build`` at
+     - ``blocks.build --clock tail`` at 7a8e565 and ``blocks.build`` at
        dc119ef give the same 10 GDS files and 10 netlists, byte for byte
      - ``cmp`` of the two build folders
    * - The cells are the drain form of 5e332b5
      - ``blocks.build --clock drain`` on a ``git archive`` of 5e332b5 gives
-       the same 20 files as ``make build`` at ca71593
+       the same 20 files as ``make build`` at 7a8e565
      - ``cmp``
    * - ``views/netlist`` matches the build
      - 10 of 10 netlists the same
