@@ -1327,7 +1327,8 @@ Characterisation*, section 9) gave the finding below.
      - ``tests/test_network.py``
      - Fixed by the drain form with the capacitor dummy. Both groups decide
        every judged input at tt, ss_cold, ff_hot and fs, but c2 two of 94
-       at ss_cold, within 1.201 ns.
+       at ss_cold, within 1.201 ns (*Comparator Core Characterisation*,
+       section 9).
 
 14 Review of the drain-switched core
 ====================================
@@ -1362,7 +1363,8 @@ serious findings. The drain form of section 15 draws the same devices.
      - ``benches.bank.network`` (threshold minus design)
      - Open. Mu of the drain form is sized for the network with the line of
        ``NETWORK`` (section 16), and the network multiplies the fine
-       thresholds at tt by 1.78 to 3.22.
+       thresholds at tt by 1.78 to 3.22 (*Comparator Core
+       Characterisation*, section 9).
    * - R12-2
      - The corner spread grows: f6 spreads 87.1 mV from ss_cold to ff_hot
        against 57.0 mV, and c2 with its present Mu reaches 636.95 mV at
@@ -1372,7 +1374,8 @@ serious findings. The drain form of section 15 draws the same devices.
        before the change is taken.
      - ``benches.core.stacked_targets`` (departure)
      - Open. On the network the drain form lies -45.9 to 54.3 mV (fine)
-       and -100.4 to 107.6 mV (coarse) from its design values at ff_hot.
+       and -100.4 to 107.6 mV (coarse) from its design values at ff_hot
+       (*Comparator Core Characterisation*, Table 30).
    * - R12-3
      - CLK couples 0.092 fF to INP and 0.124 fF to INN in c1, so c1 moves
        +1.17 mV on its own network and the 0 mV cores sit 4.2 to 6.8 mV off
@@ -1388,7 +1391,8 @@ serious findings. The drain form of section 15 draws the same devices.
      - Carry the band in the threshold error budget or shorten
        regeneration at ss_cold.
      - ``benches.bank.network`` (kept band)
-     - Open, with R13-3. c2 decides two ramp inputs wrong at ss_cold.
+     - Open, with R13-3. c2 decides two ramp inputs wrong at ss_cold
+       (*Comparator Core Characterisation*, section 9).
    * - R12-5
      - f1's offset sigma is 9.906 mV over 50 seeds against 8.888 mV, within
        the sampling error of 50 seeds but 4.1 mV more of range.
@@ -1396,7 +1400,8 @@ serious findings. The drain form of section 15 draws the same devices.
      - Repeat the offset runs after the refit.
      - ``benches.core.offset``
      - Open. In the drain form f1 carries 12.480 mV over 50 seeds, and the
-       fine cores 8.581 to 12.480 mV.
+       fine cores 8.581 to 12.480 mV (*Comparator Core Characterisation*,
+       Table 34).
    * - R12-6
      - xp shares charge with dp at the edge and the integration window
        halves (0.050 against 0.105 ns to VDD - 0.5 V at tt), which a hand
@@ -1452,7 +1457,8 @@ found the items below.
      - the capacitance check, and c1's spread in
        ``benches.core.stacked_targets``
      - Open. c1 searches at -0.79 mV at tt through the chain copy and
-       spreads 0.78 mV over the six trim corners.
+       spreads 0.78 mV over the six trim corners (*Comparator Core
+       Characterisation*, Table 33).
    * - R13-2
      - In c1 and f3 each input device's source reached the ring over about
        24 squares of li1 (about 300 Ohm), which the capacitance-only
@@ -1534,7 +1540,8 @@ the items below. The figures of the form on the network are those of
      - Open. The extractor's fault is listed in ``signoff/pending`` as a
        tool item, and the test is a strict expected failure. The bank's
        cores hold such devices. On copies with the drawn junction the fine
-       thresholds at tt lie 7.5 to 27.5 mV beyond their design values.
+       thresholds at tt lie 7.5 to 27.5 mV beyond their design values
+       (*Comparator Core Characterisation*, section 10.4).
    * - R14-2
      - (28.125 - 25) / 1.38 = 2.3 mV lies below the least fitted Mu, so f2
        and f4 are clamped to 4 x 0.42/0.70 um without a message and search
@@ -1674,7 +1681,8 @@ below.
      - minor
      - Keep each net once.
      - ``tests/test_idle.py``
-     - Fixed. Every core draws 20.2 pA at ff_room.
+     - Fixed. Every core draws 20.2 pA at ff_room (*Comparator Core
+       Characterisation*, section 10.3).
    * - R15-6
      - The expected failure of the coarse group at ss_cold took any
        assertion, so a miss of c0 or c1 there would have been hidden.

@@ -50,9 +50,9 @@ def core_kinds(tmp_path_factory):
     """0 mV core netlist of each kind, by kind.
 
     compact is c1 in the compact floorplan, with its own clock buffer and the
-    NOR latch. stacked_nor is c1 in the stacked floorplan with the NOR latch.
-    stacked_nand is the committed view of c1. The cells are named apart, so
-    that one deck can hold all three.
+    NOR latch. stacked_nor is c1 in the tail form of the stacked floorplan
+    with the NOR latch. stacked_nand is the committed view of c1, in the drain
+    form. The cells are named apart, so that one deck can hold all three.
     """
     folder = tmp_path_factory.mktemp("kinds")
     nor = build.stacked_core("cmp_nor", dict(cmpbank.STACKED_SIZES, **NOR_SIZES), "nor")
@@ -61,3 +61,11 @@ def core_kinds(tmp_path_factory):
         "stacked_nor": cores.write(folder, "cmp_nor", spice.subcircuit(nor.circuit(), "tests.conftest")),
         "stacked_nand": VIEWS / "cmp_c1.spice",
     }
+
+
+@pytest.fixture(scope="session")
+def tail_c1(tmp_path_factory):
+    """c1 in the tail form with the NAND latch, which the bank no longer takes."""
+    placement = build.stacked_core("cmp_c1", cmpbank.STACKED_SIZES, clock="tail")
+    return cores.write(tmp_path_factory.mktemp("tail"), "cmp_c1",
+                       spice.subcircuit(placement.circuit(), "tests.conftest"))

@@ -15,8 +15,7 @@ import pytest
 from benches.core import budget, characterise, loads, targets
 from benches.threshold import cores as kinds
 from benches.threshold import search
-from blocks import build, cmpbank
-from oriel.netlist import spice
+from blocks import cmpbank
 
 ROOT = Path(__file__).resolve().parents[1]
 VIEW = ROOT / "views" / "netlist" / "cmp_c1.spice"
@@ -143,18 +142,11 @@ def test_extracted_load_refuses_a_core_lacking_a_shared_net(tmp_path, core_kinds
 # Schematic cores, allowances of their own kind
 # ---------------------------------------------------------------------------
 
-def tail_view(tmp_path):
-    """Schematic of c1 in the tail form, which the bank no longer takes."""
-    placement = build.stacked_core("cmp_c1", cmpbank.STACKED_SIZES, clock="tail")
-    return write(tmp_path / "cmp_c1_tail.spice", spice.subcircuit(placement.circuit(), "tests"))
-
-
-def test_drain_form_takes_no_tail_allowance_and_the_tail_form_keeps_it(tmp_path):
+def test_drain_form_takes_no_tail_allowance_and_the_tail_form_keeps_it(tail_c1):
     assert kinds.has_drain_switches(VIEW)
     assert "tail" not in kinds.wiring(VIEW)
-    tail = tail_view(tmp_path)
-    assert not kinds.has_drain_switches(tail)
-    assert "tail" in kinds.wiring(tail)
+    assert not kinds.has_drain_switches(tail_c1)
+    assert "tail" in kinds.wiring(tail_c1)
 
 
 def test_a_core_with_both_drain_nets_and_a_tail_is_not_the_drain_form(tmp_path):

@@ -495,14 +495,15 @@ class UnknownMiss(RuntimeError):
 ROW_CASES = [
     pytest.param(corner, marks=pytest.mark.xfail(
         strict=True, raises=AssertionError,
-        reason="at ss_cold c2 keeps its last decision over 5.9 mV about its threshold on the network, and two "
-               "of its 94 judged ramp inputs, 2 mV or more from the threshold, are decided the wrong way"))
+        reason="at ss_cold c2 keeps its last decision over 5.5 mV about its threshold on the network, and two "
+               "of its 94 judged ramp inputs, 2.4 mV from the threshold, are decided the wrong way"))
     if any(known == corner for _, known in KNOWN_MISSES) else corner
     for corner in network.CORNER_LIST
 ]
 # Every threshold of the drain form lies within 110 mV of its design value
-# on the network at these corners, so the row searches 200 mV either side,
-# two bisection steps fewer than the bench's own 600 mV.
+# on the network at these corners (Comparator Core Characterisation, Table
+# 30), so the row searches 200 mV either side, two bisection steps fewer than
+# the bench's own 600 mV.
 ROW_HALF_WINDOW_MV = 200.0
 
 

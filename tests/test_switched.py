@@ -10,8 +10,6 @@ import pytest
 from benches.core import characterise, loads, switched
 from benches.core.switched import (AFTER_HIGH, AFTER_LOW, END, HIGH, HIGHEST, LOW, LOWEST, MIRROR, REST, SETTLED,
                                    Capacitor, Circuit, SwitchedError)
-from blocks import build, cmpbank
-from oriel.netlist import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -615,12 +613,8 @@ def test_missing_ngspice_fails(tmp_path):
 # the tail form and refuses the drain form of the committed views.
 
 @pytest.fixture(scope="module")
-def view_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("switched")
-    placement = build.stacked_core("cmp_c1", cmpbank.STACKED_SIZES, clock="tail")
-    netlist = folder / "cmp_c1.spice"
-    netlist.write_text(spice.subcircuit(placement.circuit(), "tests.test_switched"))
-    return switched.measure(netlist, 3.37, "ff_hot", folder / "run")
+def view_run(tail_c1, tmp_path_factory):
+    return switched.measure(tail_c1, 3.37, "ff_hot", tmp_path_factory.mktemp("switched"))
 
 
 def test_drain_form_view_is_refused(tmp_path):

@@ -23,7 +23,7 @@ DELAY_CORNER = "ss_cold"
 # the same copy of the clock chain as the decision that it sets, because the
 # drain form's threshold follows the clock's edge (c0 at tt searched at
 # -147.6 mV with the ideal clock's 50 ps edge and did not decide 20 mV below
-# that through the chain copy).
+# that through the chain copy, on the extraction of 7a8e565).
 HALF_WINDOW_MV = 200.0
 
 # ---------------------------------------------------------------------------

@@ -1231,7 +1231,10 @@ keeps its last decision over 3.5 to 6.4 mV, so an input up to half that band
 from a threshold can keep the previous decision (design review R13-3). At tt
 the cores lie within 7.1 mV of their design values, except f2 and f4 at
 20.4 and 18.6 mV beyond theirs, whose Mu is the least of the fit
-(section 10.1). With the tail form of sections 7 and 8 no group decided
+(section 10.1). The run at tt with ``--ideal`` also searched each core alone
+from ideal sources, and the network put the fine cores with Mu at 1.78 (f0)
+to 3.22 (f4) times those thresholds and c0 and c2 at 1.71 and 1.74 times.
+With the tail form of sections 7 and 8 no group decided
 every input at any of these corners, because every input device and Mu
 finger of the group formed its channel when CLK rose and drew its charge
 from the floating inputs.
@@ -1417,6 +1420,10 @@ cores need 78.5 (f5) to 108.0 mV (f0), c1 and f3 37.2 mV, and c0 and c2
 the tail form (Table 25). The plan's complementary arrays give 100 mV or
 more at ss_cold, so the trim arrays must be sized for these ranges on the
 network, where a trim load moves a threshold about twice as far.
+The switched-capacitance method of section 7 places every net in the
+timeline of a tail-form decision and refuses the drain form's pair drains,
+so the drain form's energy was not taken by a second method and rests on
+the simulation of section 10.2.
 
 With ``benches.core.memory`` c1 follows every input at tt and ff_hot, and at
 ss_cold it keeps its last decision at 0.5 mV above its threshold after
